@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# loop.py  closed-loop bench, transistor or behavioural blocks
+# ==========================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from flucap import measure, rawfile  # noqa: E402
+
+# --------------------------------------------------------------------------
+# Operating point at the typical corner
+# --------------------------------------------------------------------------
+
+F_REF = 156.25e6
+RATIO = 25.6
+BASE, FRAC = 25, 629146
+
+PRESET = {
+    "band":      10,        # band that holds 4.000 GHz nearest vmid
+    "trim":      8,         # 200 uA
+    "ctrl":      0.90,      # control voltage for 4.000 GHz in that band
+    "vmid":      0.90,
+}
+
+# Behavioural values, used only where a block runs as its model
+MODEL = {
+    "icp":       200e-6,
+    "kvco":      133e6,
+    "f_mid":     4.0e9,
+    "r1":        3.4e3,
+    "r_real":    600.0,
+    "c_eff":     160e-12,
+    "reset_ps":  200,
+}
+
+BLOCKS = ("pfd", "pump", "filter", "vco", "divider")
+
+STEP_PS = 5             # 50 steps an oscillator cycle at 4 GHz
+REF_EDGE_PS = 50
+REF_SOURCE_OHM = 50
+PHASE_ERROR_NS = 1.0
+SETTLED_CYCLES = 256
+
+
+def fail(message):
+    print(f"loop: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# --------------------------------------------------------------------------
+# Deck pieces
+# --------------------------------------------------------------------------
+
+def supply_and_reference(ref_delay_ns):
+    period = 1e9 / F_REF
+    return f"""
+* supply and reference
+vdd vdd 0 {{vdd}}
+vref ref_src 0 pulse(0 {{vdd}} {ref_delay_ns:.4f}n {REF_EDGE_PS}p {REF_EDGE_PS}p {period / 2 - REF_EDGE_PS / 1000:.4f}n {period:.4f}n)
+rref ref_src ref {REF_SOURCE_OHM}
+cref ref 0 5f
+"""
+
+
+def logic_drivers(blocks):
+    """Static controls and the modulator, driven into kit buffers as the logic would."""
+    if not blocks:
+        return ""
+    transistor_divider = "divider" in blocks
+    band = [(PRESET["band"] >> bit) & 1 for bit in range(5)]
+    trim = [(PRESET["trim"] >> bit) & 1 for bit in range(4)]
+    lines = ["* static controls through kit buffers"]
+    levels = {"enable": 1, "hold": 0}
+    levels.update({f"band{bit}": value for bit, value in enumerate(band)})
+    levels.update({f"trim{bit}": value for bit, value in enumerate(trim)})
+    for name, value in levels.items():
+        lines.append(f"xdrv_{name} {'vdd' if value else '0'} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    if transistor_divider:
+        words = " ".join([f"wa{bit}" for bit in range(3, -1, -1)] + [f"wb{bit}" for bit in range(3, -1, -1)])
+        lines += [
+            "* modulator: clk_mod through a kit buffer into the bridge",
+            "xrcv_clk_mod clk_mod 0 0 vdd vdd clk_mod_buf sky130_fd_sc_hd__buf_2",
+            "abr_in [clk_mod_buf rst_src] [clk_mod_d rst_d] bridge_in",
+            f"amash [clk_mod_d rst_d] [{words}] mash",
+            f".model mash d_cosim simulation=\"ivlng\" sim_args=[\"mash\" \"+mash_log+mash.log\"]",
+            f"abr_out [{words}] [{words.replace('w', 'wv')}] bridge_out",
+        ]
+        for word in ("a", "b"):
+            for bit in range(4):
+                lines.append(f"xdrv_ratio_{word}{bit} wv{word}{bit} 0 0 vdd vdd ratio_{word}{bit} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines) + "\n"
+
+
+def bridges():
+    # The bridges stand for the logic's own flops: 50 ps clock-to-output and
+    # 30 ps edges, so the kit buffers behind them see realistic slopes.
+    return """
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p input_load=1f
+vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
+"""
+
+
+def transistor_blocks(blocks):
+    """Instances of the cells that run as transistors, on the top-level net names."""
+    if not blocks:
+        return ""
+    lines = ["* transistor blocks", "xbias enable iref ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias"]
+    if "pfd" in blocks:
+        lines.append("xpfd ref fb up up_b down down_b vdd 0 pfd")
+    if "pump" in blocks:
+        lines.append("xcp up up_b down down_b pump vmid hold trim0 trim1 trim2 trim3 iref vdd 0 chargepump")
+    if "filter" in blocks:
+        lines += ["xfilter pump zero ctrl 0 filter", "xcapmult zero vmid hold ibias_cap vdd 0 capmult"]
+    if "vco" in blocks:
+        lines += [
+            "xvco tank_p tank_n ctrl band0 band1 band2 band3 band4 itail vdd 0 vco",
+            "xcoil tank_p tank_n 0 coil",
+            "xcmlbuf tank_p tank_n out_p out_n ibias_buf vdd 0 cmlbuf",
+            "cout_p out_p 0 150f",
+            "cout_n out_n 0 150f",
+        ]
+    if "divider" in blocks:
+        lines += [
+            "xdivider tank_p tank_n clk_fast fb_raw p0 p1 p2 p3 ibias_cml vdd 0 divider",
+            "xretime fb_raw clk_fast fb clk_mod ratio_a0 ratio_a1 ratio_a2 ratio_a3"
+            " ratio_b0 ratio_b1 ratio_b2 ratio_b3 p0 p1 p2 p3 vdd 0 retime",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def behavioural_blocks(blocks):
+    """The model of every block that does not run as transistors."""
+    m = MODEL
+    lines = ["* behavioural blocks"]
+    if "pfd" not in blocks:
+        # a behavioural divider hands its fb edge over without a bridge
+        inputs = "[ref fb] [ref_d fb_d]" if "divider" in blocks else "[ref] [ref_d]"
+        lines += [
+            f"abr_pfd {inputs} bridge_in",
+            "ahigh one high_model",
+            ".model high_model d_pullup load=0",
+            "alow low low_model",
+            ".model low_model d_pulldown load=0",
+            "aup one ref_d low reset_d up_d up_b_d ff_model",
+            "adown one fb_d low reset_d down_d down_b_d ff_model",
+            ".model ff_model d_dff clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p",
+            "areset [up_d down_d] reset_d reset_model",
+            f".model reset_model d_and rise_delay={m['reset_ps']}p fall_delay=10p",
+            "abr_updown [up_d up_b_d down_d down_b_d] [up up_b down down_b] bridge_out",
+        ]
+    if "pump" not in blocks:
+        lines.append(f"bpump 0 pump i={m['icp']}*(v(up)-v(down))/{{vdd}}")
+    if "filter" not in blocks:
+        lines += [
+            "c2 pump 0 8p",
+            f"r1 pump zero {m['r1']}",
+            f"rmult zero zero_c {m['r_real']}",
+            f"cmult zero_c 0 {m['c_eff']}",
+            "r3 pump ctrl 5k",
+            "c3 ctrl 0 1p",
+        ]
+    if "vco" not in blocks:
+        low = m["f_mid"] - m["kvco"] * PRESET["ctrl"]
+        high = m["f_mid"] + m["kvco"] * (1.8 - PRESET["ctrl"])
+        lines += [
+            "aosc ctrl osc_d osc_model",
+            f".model osc_model d_osc cntl_array=[0 1.8] freq_array=[{low:.6g} {high:.6g}] duty_cycle=0.5"
+            " init_phase=0 rise_delay=1p fall_delay=1p",
+            "abr_osc [osc_d] [osc] bridge_out",
+        ]
+    elif "divider" not in blocks:
+        lines += [
+            "aosc_in [%vd(tank_p tank_n)] [osc_d] bridge_diff",
+            ".model bridge_diff adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p",
+            "abr_osc [osc_d] [osc] bridge_out",
+        ]
+    if "divider" not in blocks:
+        lines += [
+            "adivider [rst_d osc_d] [clk_mod_d fb_d] divider_model",
+            ".model divider_model d_cosim simulation=\"ivlng\" sim_args=[\"divmodel\"]",
+            "abr_in_rst [rst_src] [rst_d] bridge_in",
+            "abr_fb [fb_d clk_mod_d] [fb clk_mod] bridge_out",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def presets(blocks):
+    ctrl = PRESET["ctrl"]
+    lines = [f".ic v(pump)={ctrl} v(zero)={ctrl} v(ctrl)={ctrl}"]
+    if "filter" not in blocks:
+        lines.append(f".ic v(zero_c)={ctrl}")
+    if "vco" in blocks:
+        # unequal tank voltages so the oscillation starts at once
+        lines.append(".ic v(tank_p)=1.0 v(tank_n)=0.6")
+    return "\n".join(lines) + "\n"
+
+
+def probes(blocks):
+    names = ["v(ref)", "v(fb)", "v(ctrl)", "i(vdd)"]
+    names += ["v(tank_p)", "v(tank_n)"] if "vco" in blocks else ["v(osc)"]
+    if "divider" in blocks:
+        names += [f"v(p{bit})" for bit in range(4)] + ["v(clk_mod)"]
+    return names
+
+
+def deck(blocks, cycles, ref_delay_ns, header, netlist):
+    stop_ns = cycles * 1e9 / F_REF
+    includes = ""
+    if header:
+        includes += f".include {header}\n"
+    if netlist:
+        includes += f".include {netlist}\n"
+    if "divider" in blocks:
+        includes += f".include {ROOT / 'cells' / 'divider.spice'}\n"
+    return (
+        f"flucap closed loop, transistor blocks: {' '.join(sorted(blocks)) or 'none'}\n"
+        + includes
+        + supply_and_reference(ref_delay_ns)
+        + bridges()
+        + logic_drivers(blocks)
+        + transistor_blocks(blocks)
+        + behavioural_blocks(blocks)
+        + presets(blocks)
+        + f"""
+.options method=trap
+.tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p
+.control
+set num_threads=1
+set filetype=binary
+run
+write loop.raw {' '.join(probes(blocks))}
+.endc
+.end
+"""
+    )
+
+
+# --------------------------------------------------------------------------
+# Build and run
+# --------------------------------------------------------------------------
+
+def compile_logic(folder, blocks):
+    rtl = ROOT / "rtl"
+    if "divider" in blocks:
+        top, sources, name = "flucap_mash_cosim", ["flucap_mash_cosim.sv", "flucap_mash.sv"], "mash"
+    else:
+        top, sources, name = "flucap_divmodel", ["flucap_divmodel.sv", "flucap_mash.sv"], "divmodel"
+    command = ["iverilog", "-g2012", "-o", str(folder / name), f"-P{top}.BASE={BASE}", f"-P{top}.FRAC={FRAC}",
+               *[str(rtl / source) for source in sources]]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode:
+        fail(f"iverilog failed: {done.stderr.strip()}")
+
+
+def simulate(folder, text):
+    (folder / "loop.sp").write_text(text)
+    with open(folder / "loop.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "loop.log").read_text(errors="replace")
+    problems = re.findall(r"(?m)^.*(?:Error|error:|aborted|Timestep too small|Unable to open).*$", output)
+    if done.returncode or problems or not (folder / "loop.raw").is_file():
+        fail(f"ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; see {folder / 'loop.log'}")
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+def figures(folder, blocks, cycles):
+    vectors = rawfile.read(folder / "loop.raw")
+    time = vectors["time"]
+    threshold = PRESET["vmid"]
+    ref = measure.edges(time, vectors["v(ref)"], threshold, rising=True)
+    fb = measure.edges(time, vectors["v(fb)"], threshold, rising=True)
+    if "vco" in blocks:
+        oscillator = measure.edges(time, vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0, rising=True)
+    else:
+        oscillator = measure.edges(time, vectors["v(osc)"], threshold, rising=True)
+    ratios = measure.delivered_ratios(oscillator, fb)
+    error = measure.phase_error(ref, fb, ratios, RATIO, 1 / F_REF)
+
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    window = (ref[-SETTLED_CYCLES], ref[-1])
+    power = measure.power_mw(time, -vectors["i(vdd)"], supply, window)
+
+    print(f"phase_error_ps = {error.mean_ps:.2f}")
+    print(f"peak_error_ps = {error.peak_ps:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"raw_mean_ps = {error.raw_mean_ps:.2f}")
+    print(f"initial_error_ps = {error.initial_ps:.1f}")
+    print(f"cycles = {len(fb)}")
+    print(f"ctrl_final_v = {vectors['v(ctrl)'][-1]:.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="flucap closed-loop bench")
+    parser.add_argument("--transistor", default=",".join(BLOCKS),
+                        help="blocks that run as transistors, comma-separated, or 'none' for the model loop")
+    parser.add_argument("--cycles", type=int, default=512, help="reference cycles to simulate")
+    parser.add_argument("--ref-delay-ns", type=float, default=None)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+
+    blocks = set() if args.transistor == "none" else set(filter(None, args.transistor.split(",")))
+    if unknown := blocks - set(BLOCKS):
+        fail(f"unknown blocks {sorted(unknown)}")
+    if "divider" in blocks and "vco" not in blocks:
+        fail("a transistor divider needs the transistor oscillator")
+    if not args.folder:
+        fail("no run folder: set SIGNOFF_DIR or give --folder")
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if blocks and not (header and netlist):
+        fail("transistor blocks need $SIGNOFF_HEADER and $SIGNOFF_NETLIST")
+    ref_delay = args.ref_delay_ns if args.ref_delay_ns is not None else 5.4
+
+    compile_logic(folder, blocks)
+    simulate(folder, deck(blocks, args.cycles, ref_delay, header, netlist))
+    figures(folder, blocks, args.cycles)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,181 @@
+.. ==========================================================================
+.. design_review.rst  findings against the flucap plan
+.. ==========================================================================
+
+=====================
+flucap design review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reading and arithmetic, with a
+bit-true MASH 1-1-1 model, a linear loop model and a model of the band
+search. Each finding below is a failing case with its severity, the fix taken
+into the plan, and the test or run that covers it now. Where that test is not
+built yet, the row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A perfectly settled loop at N = 25.6 shows a reference-to-fb edge
+       difference of about 145 ps mean magnitude (84 to 219 ps over 64-cycle
+       windows) because fb carries the modulator's accumulated quantization,
+       so edge-to-edge settling rows fail on an ideal loop.
+     - serious
+     - Settling figures subtract T_vco times the running sum of
+       (ratio - N) taken from the ratios the run delivered. The raw
+       difference is kept for the sign check.
+     - ``tests/test_measure.py``: synthetic MASH edge list reads 0 ps
+       corrected and about 145 ps raw, 50 ps offsets read with their sign,
+       a missing ratio log fails. The loop bench applies the same code.
+   * - 2
+     - The multiplier adds 1/((M+1)gm1) = 781 ohm at gm1 = 80 uS to R1, so
+       bandwidth reaches 1.16 MHz at typical and 1.30 MHz at N = 24.96.
+     - serious
+     - R1 is chosen so that R1 plus the fitted real part at 0.7 MHz is
+       4.0 kohm. The multiplier is biased from a constant-gm source set by a
+       resistor of R1's type.
+     - The capmult bench fit to equation 7 of the multiplier paper and
+       ``tests/test_admittance.py`` (781 ohm case). The model bandwidth rows
+       at three frequencies are not built yet.
+   * - 3
+     - A 1 uA offset budget forces large mirror devices whose gate
+       capacitance puts the mirror pole near 1.5 MHz, adding 0.7 to 1.8 kohm
+       in series. The output leg's ratio error was left out.
+     - serious
+     - Offset budget of 2 uA (3 sigma) for node A and the output leg
+       together, mirror pole above 8 MHz with gate capacitance counted,
+       branch bias sized for about 50 uA, clipping accepted if recovery is
+       shown.
+     - The capmult bench (admittance, mirror pole, recovery). The 16-seed
+       offset run and the static phase error rows are not built yet.
+   * - 4
+     - A trim table indexed by band is off by 7 to 14% at the process
+       corners, because Kvco at a fixed frequency does not depend on the
+       band. Bandwidth reaches 1.24 to 1.40 MHz at ff.
+     - serious
+     - Trim indexed by the requested ratio, with the untrimmed terms
+       budgeted to 19% against a window of -22% to +23%.
+     - Model bandwidth and phase margin at three frequencies and every
+       corner: not built yet.
+   * - 5
+     - Both ratio words were registered on the rising edge of clk_mod and
+       ratio_b was selected from that edge, so it reached p too late at ss,
+       and the pair was applied in reverse order.
+     - serious
+     - ratio_a is registered on the rising edge and passed while clk_mod is
+       low, ratio_b on the falling edge and passed while clk_mod is high.
+     - ``flucap_mash`` RTL against the bit-true model in
+       ``tests/test_mash.py``, the chain bench at tt, and the loop bench's
+       comparison of the sequence that reached p with the modulator's log.
+       The ss chain run and agree.count_errors are not built yet.
+   * - 6
+     - A count one off can end the band search two bands from the target,
+       48 MHz away, and at 1.71 V a band reaches only 28 MHz downward.
+     - serious
+     - Keep the nearest band over all counts and count the unvisited
+       neighbour, matched control range vmid +/- 0.4 V at every supply, and
+       the band_reach row.
+     - Band search logic and the band_reach row: not built yet.
+   * - 7
+     - A calibration that cannot lock restarts forever with locked and
+       cal_fail both low, and a counter cleared in its own stopped clock
+       returns a stale count.
+     - serious
+     - Acquisition timeout after 1024 cycles, three retries stepping the
+       band, then cal_fail with its cause. Counts are snapshot differences
+       of a free-running Gray counter.
+     - Sequencer and logic bench: not built yet.
+   * - 8
+     - retime took clk_fast at CML levels, where the TSPC clock device
+       never turns off, and the modulus loop back into div23cml was not
+       timed.
+     - moderate
+     - retime is clocked from cml2cmos, the level shifts at div23cml's
+       mod_in and p are named, and the loop is budgeted.
+     - The chain bench at the highest oscillator frequency plus 10% for
+       every ratio from 16 to 31, at tt. Other corners are not run yet.
+   * - 9
+     - Below wc2 the node-A device noise reaches the filter multiplied by M,
+       about 0.58 ps thermal plus 0.7 to 1.35 ps flicker at ss.
+     - moderate
+     - Budget the multiplier as in-band current noise scaled by M squared,
+       gm2 low, M1 and M2 long, real part absorbed by lowering R1.
+     - .noise on the capmult bench feeding the jitter estimate: not built
+       yet.
+   * - 10
+     - The CI time was understated: the 640-cycle loop run needs 1.8 ms a
+       time step to finish in 25 minutes.
+     - moderate
+     - Size the loop run from a timed 20-cycle run and start it first.
+     - The 20-cycle timing run recorded in the README.
+   * - 11
+     - Unit and wording errors: loop gain in mA MHz/V, the purpose of the
+       goA bound, and the halved-mirror fault aimed at the bandwidth row.
+     - minor
+     - Corrected in the plan.
+     - The halved-mirror fault is not built yet.
+
+2 Second review
+===============
+
+A second reading of the plan and the specification raised five more cases.
+They were taken into the plan as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A band chosen cold keeps only about 10 MHz of control range for the
+       drift of a fixed band from -40 to 125 C and over supply, so lock can
+       be lost in service.
+     - serious
+     - Budget the drift of a fixed band into the reach, and bench one band
+       code across temperature with a row of its own.
+     - Not built yet (listed in ``signoff/pending``).
+   * - 13
+     - clk_mod is shorter than 12.8 ns when two small ratios meet (12.0 ns
+       at N = 25.01) and during the search at a fast corner (11.4 ns), so
+       logic timed at 12.8 ns can fail.
+     - moderate
+     - Constrain clk_mod to its shortest period and half period over
+       search, acquisition and every MASH sequence.
+     - The flow constraints: not built yet.
+   * - 14
+     - The cold-start model uses the small-signal multiplier, though cold
+       start drives it into clipping and slow recovery.
+     - serious
+     - Model clipping, recovery and pump compliance from transistor
+       benches and take lock time as the worst over initial phases.
+     - The capmult bench shows recovery at tt. The model is not built yet.
+   * - 15
+     - Taken from a later ripple stage, fb_raw would arrive 300 to 750 ps
+       after its clk_fast edge, a spread near one period, and fall into the
+       retiming flop's setup window somewhere in the range.
+     - serious
+     - fb_raw is taken from the first TSPC cell's mod_out, clocked directly
+       by clk_fast.
+     - The chain bench prints the fb_raw delay and retiming margin at tt.
+       The sweep over temperature and supply is not built yet.
+   * - 16
+     - Writing base and fraction separately can leave the loop locked at a
+       ratio nobody requested, whatever the write order.
+     - serious
+     - Base and fraction share one register word, or are held in shadow
+       registers until an apply write, and the range check is made on the
+       complete N.
+     - The register block: not built yet.

@@ -13,7 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from flucap import measure, rawfile  # noqa: E402
+import numpy as np  # noqa: E402
+
+from flucap import mash, measure, rawfile  # noqa: E402
 
 # --------------------------------------------------------------------------
 # Operating point at the typical corner
@@ -214,7 +216,7 @@ def probes(blocks):
 
 def deck(blocks, cycles, ref_delay_ns, header, netlist):
     stop_ns = cycles * 1e9 / F_REF
-    includes = ""
+    includes = "" if header else f".param vdd={os.environ.get('SIGNOFF_VDD', '1.8')}\n"
     if header:
         includes += f".include {header}\n"
     if netlist:
@@ -275,30 +277,70 @@ def simulate(folder, text):
 # Figures
 # --------------------------------------------------------------------------
 
-def figures(folder, blocks, cycles):
+def oscillator_edges(time, signal, fb):
+    """Edges of the polarity that lies farthest from every fb edge, so no count is ambiguous."""
+    best = None
+    for direction in ("rising", "falling"):
+        edges = measure.crossings(time, signal, 0.0, direction)
+        place = np.searchsorted(edges, fb)
+        inside = (place > 0) & (place < edges.size)
+        gap = np.min(np.minimum(fb[inside] - edges[place[inside] - 1], edges[place[inside]] - fb[inside]))
+        if best is None or gap > best[0]:
+            best = (gap, edges)
+    return best[1]
+
+
+def delivered_words(time, vectors, fb, supply):
+    """p as the chain saw it, read halfway through each fb cycle."""
+    middle = (fb[:-1] + fb[1:]) / 2
+    bits = [np.interp(middle, time, vectors[f"v(p{bit})"]) > supply / 2 for bit in range(4)]
+    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
+
+
+def figures(folder, blocks):
     vectors = rawfile.read(folder / "loop.raw")
+    first = None
     time = vectors["time"]
-    threshold = PRESET["vmid"]
-    ref = measure.edges(time, vectors["v(ref)"], threshold, rising=True)
-    fb = measure.edges(time, vectors["v(fb)"], threshold, rising=True)
-    if "vco" in blocks:
-        oscillator = measure.edges(time, vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0, rising=True)
-    else:
-        oscillator = measure.edges(time, vectors["v(osc)"], threshold, rising=True)
-    ratios = measure.delivered_ratios(oscillator, fb)
-    error = measure.phase_error(ref, fb, ratios, RATIO, 1 / F_REF)
-
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    window = (ref[-SETTLED_CYCLES], ref[-1])
-    power = measure.power_mw(time, -vectors["i(vdd)"], supply, window)
+    ref = measure.crossings(time, vectors["v(ref)"], supply / 2, "rising")
+    fb = measure.crossings(time, vectors["v(fb)"], supply / 2, "rising")
+    if "vco" in blocks:
+        swing = vectors["v(tank_p)"] - vectors["v(tank_n)"]
+    else:
+        swing = vectors["v(osc)"] - supply / 2
+    ratios = measure.counted_ratios(oscillator_edges(time, swing, fb), fb)
 
-    print(f"phase_error_ps = {error.mean_ps:.2f}")
-    print(f"peak_error_ps = {error.peak_ps:.2f}")
-    print(f"power_mw = {power:.3f}")
+    # The record starts at the fb cycle that carries the modulator's first
+    # sample, so the running sum of (ratio - N) is its own accumulated
+    # quantization. The cycles before it ran at the reset word.
+    expected = mash.ratio_sequence(BASE, FRAC, len(ratios))
+    start = measure.match_sequences(expected, ratios, max_latency=8).latency
+    if start < 0:
+        fail(f"the delivered ratios start {-start} samples into the modulator's sequence")
+    error = measure.phase_error(ref, fb[start:], ratios[start:], RATIO, 1 / F_REF)
+    first = error.reference_index
+
+    print(f"phase_error_ps = {error.phase_error_ps:.2f}")
+    print(f"peak_error_ps = {error.peak_error_ps:.2f}")
+    if blocks:
+        settled = ref[first + len(error.error) - SETTLED_CYCLES]
+        power = measure.power_mw(time, vectors["i(vdd)"], supply, settled, fb[start + len(error.error) - 1])
+        print(f"power_mw = {power:.3f}")
     print(f"raw_mean_ps = {error.raw_mean_ps:.2f}")
-    print(f"initial_error_ps = {error.initial_ps:.1f}")
-    print(f"cycles = {len(fb)}")
+    print(f"initial_error_ps = {error.error[0] * 1e12:.1f}")
+    print(f"modulator_start_cycle = {start}")
+    print(f"fb_cycles = {len(error.error)}")
     print(f"ctrl_final_v = {vectors['v(ctrl)'][-1]:.4f}")
+
+    if "divider" in blocks:
+        log = measure.read_ratio_log(folder / "mash.log")
+        words = delivered_words(time, vectors, fb, supply)
+        reached = measure.match_sequences(log.ratios - 16, words)
+        counted = measure.match_sequences(log.ratios, ratios)
+        print(f"sequence_latency = {reached.latency}")
+        print(f"sequence_checked = {reached.overlap}")
+        print(f"count_latency = {counted.latency}")
+    return error
 
 
 def main():
@@ -327,7 +369,7 @@ def main():
 
     compile_logic(folder, blocks)
     simulate(folder, deck(blocks, args.cycles, ref_delay, header, netlist))
-    figures(folder, blocks, args.cycles)
+    figures(folder, blocks)
 
 
 if __name__ == "__main__":

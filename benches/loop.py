@@ -92,7 +92,8 @@ def logic_drivers(blocks):
             "xrcv_clk_mod clk_mod 0 0 vdd vdd clk_mod_buf sky130_fd_sc_hd__buf_2",
             "abr_in [clk_mod_buf rst_src] [clk_mod_d rst_d] bridge_in",
             f"amash [clk_mod_d rst_d] [{words}] mash",
-            f".model mash d_cosim simulation=\"ivlng\" sim_args=[\"mash\" \"+mash_log+mash.log\"]",
+            # 500 ps stands for the logic's clock-to-output (kit flop and the base adder)
+            ".model mash d_cosim simulation=\"ivlng\" delay=500p sim_args=[\"mash\" \"+mash_log+mash.log\"]",
             f"abr_out [{words}] [{words.replace('w', 'wv')}] bridge_out",
         ]
         for word in ("a", "b"):
@@ -188,7 +189,8 @@ def behavioural_blocks(blocks):
     if "divider" not in blocks:
         lines += [
             "adivider [rst_d osc_d] [clk_mod_d fb_d] divider_model",
-            ".model divider_model d_cosim simulation=\"ivlng\" sim_args=[\"divmodel\"]",
+            # 100 ps stands for the chain's delay from an oscillator edge to fb
+            ".model divider_model d_cosim simulation=\"ivlng\" delay=100p sim_args=[\"divmodel\"]",
             "abr_in_rst [rst_src] [rst_d] bridge_in",
             "abr_fb [fb_d clk_mod_d] [fb clk_mod] bridge_out",
         ]

@@ -36,10 +36,14 @@ module flucap_mash_cosim #(
     // One line per register update: time in ps, word (r = reset, a, b), p.
     // $fstrobe prints after the nonblocking updates of the same time step.
     // Clock edges before the first reset are left out because d_cosim sets
-    // every input to 0 at time zero and the words are still unknown.
+    // every input to 0 at time zero and the words are still unknown. A
+    // falling edge ahead of the first rising edge after reset only reloads
+    // the reset word into ratio_b, so it is left out too and the log holds
+    // samples alone.
     integer log_file;
     string  log_name;
     logic   reset_seen = 1'b0;
+    logic   pair_seen  = 1'b0;
 
     initial begin
         if (!$value$plusargs("mash_log+%s", log_name))
@@ -53,15 +57,18 @@ module flucap_mash_cosim #(
 
     always @(negedge rst_n) begin
         reset_seen = 1'b1;
+        pair_seen  = 1'b0;
         $fstrobe(log_file, "%0t r %0d", $time, ratio_a);
     end
 
     always @(posedge clk_mod)
-        if (rst_n && reset_seen)
+        if (rst_n && reset_seen) begin
+            pair_seen = 1'b1;
             $fstrobe(log_file, "%0t a %0d", $time, ratio_a);
+        end
 
     always @(negedge clk_mod)
-        if (rst_n && reset_seen)
+        if (rst_n && pair_seen)
             $fstrobe(log_file, "%0t b %0d", $time, ratio_b);
 
     always @(posedge clk_mod or negedge clk_mod or negedge rst_n)

@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# capmult.py  multiplier admittance fit, leakage and clipping recovery
+# ==========================================================================
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from flucap import admittance  # noqa: E402
+
+# --------------------------------------------------------------------------
+# Settings
+# --------------------------------------------------------------------------
+
+F_START = 10.0
+F_STOP = 100e6
+POINTS_PER_DECADE = 50
+FIT_STOP = 20e6                 # above it the x2 cascode node adds phase
+F_REAL = 0.7e6                  # crossover, where the real part adds to R1
+ZERO_RESISTANCE = 4000.0        # R1 plus the real part
+LEAK_SWING = 0.4                # matched control range about vmid
+NOISE_POINTS = 10               # a decade, 1 kHz to 10 MHz
+NOISE_AT = (100e3, 1e6)
+
+ENABLE_NS = 20
+HOLD_NS = 2500                  # input on vmid while the bias settles
+PULSE_UA = 200                  # a full pump current, four times the linear range
+PULSE_NS = 30
+PULSES_NS = (3000, 6000)        # out of the input, then into it
+STOP_NS = 9000
+STEP_NS = 1
+SETTLE_MV = 2.0                 # node A back within this of its quiet value
+DRIFT_MV_PER_US = 2.0           # input slope once the mirror works again
+SOURCE_OHM = 10e6               # keeps the input's DC level defined
+
+SMALL_SIGNAL = """\
+capmult admittance
+.include "{header}"
+.include "{netlist}"
+.options method=trap
+
+vdd      vdd      0        {{vdd}}
+ven      enable   0        {{vdd}}
+vhold    hold     0        0
+xbias    enable   iref     ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias
+xref     iref     iref     0        0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vbias    ibias_cap ibias   0
+xcap     in       vmid     hold     ibias    vdd      0        capmult
+vin      in       vmid     dc 0 ac 1
+hsense   sense    0        vin      1
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+print v(vmid) v(xcap.a) i(vbias) > op.txt
+dc vin -{swing} {swing} {swing}
+let current = -i(vin)
+wrdata leak.txt current
+ac dec {points} {start} {stop}
+let y = -i(vin) / v(in)
+let gain = v(xcap.a) / v(in)
+wrdata admittance.txt y gain
+noise v(sense) vin dec {noise_points} {noise_start} {noise_stop}
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+RECOVERY = """\
+capmult clipping and recovery
+.include "{header}"
+.include "{netlist}"
+.options method=trap
+
+vdd      vdd      0        {{vdd}}
+ven      enable   0        pwl(0 0 {enable}n 0 {enable_end}n {{vdd}})
+vhold    hold     0        pwl(0 {{vdd}} {hold}n {{vdd}} {hold_end}n 0)
+xbias    enable   iref     ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias
+xref     iref     iref     0        0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vhs      vmid     vmidcap  0
+xcap     in       vmidcap  hold     ibias_cap vdd     0        capmult
+rsource  in       vmid     {source}
+iin      in       0        pwl({pulses})
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {step}n {stop}n 0 {step}n
+wrdata recovery.txt v(in) v(xcap.a) v(vmid) i(vhs)
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"capmult: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"{', '.join(missing)} not set")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            fail(f"{path}: no such file")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return header.resolve(), netlist.resolve(), folder
+
+
+def pulse_points():
+    points = [(0.0, 0.0)]
+    for start, sign in zip(PULSES_NS, (1, -1)):
+        level = sign * PULSE_UA * 1e-6
+        for t, value in ((start, 0), (start + 1, level), (start + PULSE_NS, level),
+                         (start + PULSE_NS + 1, 0)):
+            points.append((t * 1e-9, value))
+    return " ".join(f"{t:.12g} {value:.6g}" for t, value in points)
+
+
+def run(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                          capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail(f"{name}: ngspice exited with {done.returncode}, see {name}.log")
+    for line in (done.stdout + done.stderr).splitlines():
+        lowered = line.lower()
+        if "error" in lowered and "no error" not in lowered:
+            fail(f"{name}: {line.strip()}")
+
+
+def table(path, columns):
+    """Columns of a wrdata file with vector names, complex pairs joined."""
+    if not path.is_file():
+        fail(f"{path.name}: not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        fail(f"{path.name}: empty")
+    names = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        fail(f"{path.name}: {error}")
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        fail(f"{path.name}: garbled table")
+    vectors = {}
+    for index, name in enumerate(names):
+        if name in vectors:
+            vectors[name] = vectors[name] + 1j * data[:, index]
+        else:
+            vectors[name] = data[:, index]
+    for name in columns:
+        if name not in vectors:
+            fail(f"{path.name}: no column {name}")
+    return vectors
+
+
+def operating_point(path):
+    if not path.is_file():
+        fail(f"{path.name}: not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            values[name.strip()] = float(value)
+    for name in ("v(vmid)", "v(xcap.a)", "i(vbias)"):
+        if name not in values:
+            fail(f"{path.name}: no {name}")
+    return values
+
+
+# --------------------------------------------------------------------------
+# Measurements
+# --------------------------------------------------------------------------
+
+def leakage(vectors):
+    sweep, current = vectors["v-sweep"], vectors["current"]
+    if sweep.size != 3:
+        fail(f"leakage sweep has {sweep.size} points, 3 expected")
+    centre = current[1]
+    return centre, max(abs(current[0] - centre), abs(current[2] - centre))
+
+
+def recovery(vectors):
+    """Time after each pulse until node A is back and the input has stopped
+    slewing, the worse of the two pulses."""
+    t = vectors["time"] * 1e9
+    node, source = vectors["v(xcap.a)"], vectors["v(in)"]
+    worst = 0.0
+    for start in PULSES_NS:
+        before = (t > start - 200) & (t < start - 10)
+        after = t > start + PULSE_NS
+        if not before.any() or not after.any():
+            fail("recovery transient is too short")
+        quiet = np.mean(node[before])
+        slope = np.gradient(source, t) * 1e6      # mV/us
+        bad = after & ((np.abs(node - quiet) > SETTLE_MV * 1e-3) | (np.abs(slope) > DRIFT_MV_PER_US))
+        window = after & (t < start + 2900)
+        if bad[window][-20:].any():
+            fail(f"no recovery within 2.9 us of the pulse at {start} ns")
+        last = t[bad & window].max() if (bad & window).any() else start + PULSE_NS
+        worst = max(worst, last - (start + PULSE_NS))
+    return worst
+
+
+def main():
+    header, netlist, folder = environment()
+    fill = {"header": header, "netlist": netlist}
+    decks = {
+        "small_signal": SMALL_SIGNAL.format(
+            swing=LEAK_SWING, points=POINTS_PER_DECADE, start=F_START, stop=F_STOP,
+            noise_points=NOISE_POINTS, noise_start=1e3, noise_stop=10e6, **fill),
+        "recovery": RECOVERY.format(
+            enable=ENABLE_NS, enable_end=ENABLE_NS + 1, hold=HOLD_NS, hold_end=HOLD_NS + 1,
+            source=SOURCE_OHM, pulses=pulse_points(), step=STEP_NS, stop=STOP_NS, **fill),
+    }
+
+    began = time.monotonic()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for job in [pool.submit(run, folder, name, text) for name, text in decks.items()]:
+            job.result()
+    seconds = time.monotonic() - began
+
+    op = operating_point(folder / "op.txt")
+    sweep = table(folder / "admittance.txt", ("frequency", "y", "gain"))
+    expected = int(round(np.log10(F_STOP / F_START) * POINTS_PER_DECADE)) + 1
+    if sweep["frequency"].size != expected:
+        fail(f"admittance sweep has {sweep['frequency'].size} points, {expected} expected")
+    band = sweep["frequency"] <= FIT_STOP
+    try:
+        result = admittance.fit(sweep["frequency"][band], sweep["y"][band], sweep["gain"][band])
+    except admittance.AdmittanceError as error:
+        fail(str(error))
+    model = result.multiplier
+    real = model.series_real(F_REAL)
+    measured_real = float(np.real(1 / np.interp(F_REAL, sweep["frequency"], sweep["y"])))
+    top = np.abs(model.admittance(F_STOP) / sweep["y"][-1]) - 1
+
+    noise = table(folder / "noise.txt", ("frequency", "onoise_spectrum"))
+    density = [np.interp(f, noise["frequency"], noise["onoise_spectrum"]) for f in NOISE_AT]
+
+    offset, leak = leakage(table(folder / "leak.txt", ("v-sweep", "current")))
+    recovered = recovery(table(folder / "recovery.txt", ("time", "v(in)", "v(xcap.a)", "i(vhs)")))
+    hold_peak = np.max(np.abs(table(folder / "recovery.txt", ("i(vhs)",))["i(vhs)"]))
+
+    figures = {
+        "c_eff_pf":         model.c_eff * 1e12,
+        "real_ohm_0p7mhz":  real,
+        "real_ohm_sweep":   measured_real,
+        "gm1_us":           model.gm1 * 1e6,
+        "mirror_pole_mhz":  model.mirror_pole / 1e6,
+        "ci_pf":            model.ci * 1e12,
+        "cp1_pf":           model.cp1 * 1e12,
+        "cp2_pf":           model.cp2 * 1e12,
+        "fc1_hz":           model.fc1,
+        "fc2_mhz":          model.fc2 / 1e6,
+        "fc3_mhz":          model.fc3 / 1e6,
+        "goa_ns":           model.goa * 1e9,
+        "fit_rms_pct":      result.rms * 100,
+        "fit_error_100mhz_pct": top * 100,
+        "leak_na":          leak * 1e9,
+        "offset_na":        offset * 1e9,
+        "ibias_ua":         op["i(vbias)"] * 1e6,
+        "vmid_v":           op["v(vmid)"],
+        "node_a_v":         op["v(xcap.a)"],
+        "noise_pa_100khz":  density[0] * 1e12,
+        "noise_pa_1mhz":    density[1] * 1e12,
+        "hold_peak_ua":     hold_peak * 1e6,
+        "recover_ns":       recovered,
+        "r1_ohm":           ZERO_RESISTANCE - real,
+        "sim_s":            seconds,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            fail(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

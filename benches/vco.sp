@@ -1,0 +1,382 @@
+flucap vco testbench
+* ==========================================================================
+* vco.sp  oscillator bands, gain, tank and buffer figures
+* ==========================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8
+
+.include ../cells/coil.spice
+.include ../cells/vco.spice
+.include ../cells/cmlbuf.spice
+.include ../cells/div23cml.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param code=16
+.param ctrl=0.9
+
+.options method=trap
+
+* --------------------------------------------------------------------------
+* Supplies and bias references
+* --------------------------------------------------------------------------
+
+* Each block has its own source so its current can be read.
+vdd      vdd       0  {vdd}
+vddvco   vdd_vco   0  {vdd}
+vddbuf   vdd_buf   0  {vdd}
+vdddiv   vdd_div   0  {vdd}
+
+* The bias cell is not in this deck, so its reference devices stand in,
+* each fed by a bench current source.
+iitail   itail     0      100u
+XMitail  itail     itail  vdd  vdd  sky130_fd_pr__pfet_01v8  W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+iibuf    vdd       ibias_buf  100u
+XMibuf   ibias_buf ibias_buf  0  0  sky130_fd_pr__nfet_01v8  W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iicml    vdd       ibias_cml  100u
+XMicml   ibias_cml ibias_cml  0  0  sky130_fd_pr__nfet_01v8  W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+vctrl    ctrl      0  {ctrl}
+
+* --------------------------------------------------------------------------
+* Band code through kit buffers
+* --------------------------------------------------------------------------
+
+vcode0   code0     0  {vdd*(code-2*floor(code/2))}
+vcode1   code1     0  {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2   code2     0  {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3   code3     0  {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4   code4     0  {vdd*(floor(code/16)-2*floor(code/32))}
+Xbuf0    code0  0 0 vdd vdd  band0  sky130_fd_sc_hd__buf_2
+Xbuf1    code1  0 0 vdd vdd  band1  sky130_fd_sc_hd__buf_2
+Xbuf2    code2  0 0 vdd vdd  band2  sky130_fd_sc_hd__buf_2
+Xbuf3    code3  0 0 vdd vdd  band3  sky130_fd_sc_hd__buf_2
+Xbuf4    code4  0 0 vdd vdd  band4  sky130_fd_sc_hd__buf_2
+
+* --------------------------------------------------------------------------
+* Oscillator, coil and loads
+* --------------------------------------------------------------------------
+
+Xcoil    tank_p tank_n 0  coil
+Xvco     tank_p tank_n ctrl band0 band1 band2 band3 band4 itail vdd_vco 0  vco
+Xcmlbuf  tank_p tank_n out_p out_n ibias_buf vdd_buf 0  cmlbuf
+Cout_p   out_p  0  150f
+Cout_n   out_n  0  150f
+
+* The first divider cell runs at a fixed ratio of 2, with nothing on its outputs.
+Xdiv     tank_p tank_n div_p div_n 0 div_mod 0 ibias_cml vdd_div 0  div23cml
+
+* The offset puts about 30 mA in the coil at time zero, close to its
+* running amplitude, so the oscillation settles within a few cycles.
+.ic v(tank_p)=0.84 v(tank_n)=0.76
+
+.control
+set num_threads=1
+
+* --------------------------------------------------------------------------
+* Run settings
+* --------------------------------------------------------------------------
+
+* Frequency is taken over count cycles after settle cycles. The stop time
+* covers both counts at the slowest period the bank can reach.
+let settle     = 12
+let count      = 16
+let last       = settle + count
+let period_max = 1/3.2e9
+let tstop      = (last + 2)*period_max
+let vmid       = 0.9
+let reach_v    = 0.4
+let target     = 4000
+let serve_low  = 3900
+let serve_high = 4100
+
+* Every vector that outlives a transient is made here, in the constant
+* plot, because vectors made later vanish with the plot of their run.
+let bands      = 32
+let band       = 0
+let side       = 0
+let vc         = 0
+let f          = 0
+let preset_band   = -1
+let preset_ctrl   = 0
+let preset_gain   = 0
+let best          = 1e9
+let ctrl_previous = 0
+let f_previous    = 0
+let f_preset      = 0
+let step          = 0
+let delta         = 0.05
+let f_side        = vector(2)
+let f_low_ctl  = vector(32)
+let f_mid_ctl  = vector(32)
+let f_high_ctl = vector(32)
+let failures   = 0
+
+* --------------------------------------------------------------------------
+* Band sweep
+* --------------------------------------------------------------------------
+
+let band = 0
+while band < bands
+  let side = -1
+  while side <= 1
+    let vc = vmid + side*reach_v
+    alterparam code = $&band
+    alterparam ctrl = $&vc
+    reset
+    tran 5p $&tstop 0 5p
+    let vd = v(tank_p) - v(tank_n)
+    let t_first = -1
+    let t_last  = -1
+    meas tran t_first when vd=0 rise=$&settle
+    meas tran t_last  when vd=0 rise=$&last
+    if t_first < 0 or t_last <= t_first
+      echo error: no oscillation in band $&band at ctrl $&vc
+      let failures = failures + 1
+      let f = 0
+    else
+      let f = count/(t_last - t_first)/1e6
+    end
+    if side < 0
+      let f_low_ctl[band] = f
+    end
+    if side eq 0
+      let f_mid_ctl[band] = f
+    end
+    if side > 0
+      let f_high_ctl[band] = f
+    end
+    let side = side + 1
+  end
+  let band = band + 1
+end
+
+if failures > 0
+  echo error: $&failures runs did not oscillate
+  quit 1
+end
+
+* --------------------------------------------------------------------------
+* Bands, gain and reach
+* --------------------------------------------------------------------------
+
+let band = 0
+while band < bands
+  let f_a = f_low_ctl[band]
+  let f_b = f_mid_ctl[band]
+  let f_c = f_high_ctl[band]
+  let kvco = (f_c - f_a)/(2*reach_v)
+  echo f_low_band$&band = $&f_a
+  echo f_mid_band$&band = $&f_b
+  echo f_high_band$&band = $&f_c
+  echo kvco_band$&band = $&kvco
+  let band = band + 1
+end
+
+let f_low  = vecmin(f_low_ctl)/1000
+let f_high = vecmax(f_high_ctl)/1000
+echo f_low_ghz = $&f_low
+echo f_high_ghz = $&f_high
+
+* The frequency falls as the code rises, so band k+1 lies below band k.
+let overlap_min = 1e9
+let spacing_min = 1e9
+let spacing_max = 0
+let band = 0
+while band < bands - 1
+  let spacing = f_mid_ctl[band] - f_mid_ctl[band+1]
+  let overlap = 100*(f_high_ctl[band+1] - f_low_ctl[band])/spacing
+  if spacing <= 0
+    echo error: band $&band does not lie above the next band
+    quit 1
+  end
+  if overlap < overlap_min
+    let overlap_min = overlap
+  end
+  if spacing < spacing_min
+    let spacing_min = spacing
+  end
+  if spacing > spacing_max
+    let spacing_max = spacing
+  end
+  let band = band + 1
+end
+echo overlap_pct = $&overlap_min
+echo spacing_min_mhz = $&spacing_min
+echo spacing_max_mhz = $&spacing_max
+
+* Serving bands run from the one nearest 4.10 GHz at vmid to the one
+* nearest 3.90 GHz, because the search keeps the band nearest its target.
+let serve_first = 0
+let serve_last  = 0
+let band = 0
+while band < bands
+  if abs(f_mid_ctl[band] - serve_high) < abs(f_mid_ctl[serve_first] - serve_high)
+    let serve_first = band
+  end
+  if abs(f_mid_ctl[band] - serve_low) < abs(f_mid_ctl[serve_last] - serve_low)
+    let serve_last = band
+  end
+  let band = band + 1
+end
+let reach_min = 1e9
+let band = serve_first
+while band <= serve_last
+  let reach_up   = f_high_ctl[band] - f_mid_ctl[band]
+  let reach_down = f_mid_ctl[band] - f_low_ctl[band]
+  if reach_up < reach_min
+    let reach_min = reach_up
+  end
+  if reach_down < reach_min
+    let reach_min = reach_down
+  end
+  let band = band + 1
+end
+echo serve_first_band = $&serve_first
+echo serve_last_band = $&serve_last
+echo reach_mhz = $&reach_min
+
+* --------------------------------------------------------------------------
+* Preset for 4.000 GHz
+* --------------------------------------------------------------------------
+
+* Each band's control voltage for the target comes from its two sweep
+* segments, and the band whose voltage lies nearest vmid is kept.
+let band = 0
+while band < bands
+  let gain_low  = (f_mid_ctl[band] - f_low_ctl[band])/reach_v
+  let gain_high = (f_high_ctl[band] - f_mid_ctl[band])/reach_v
+  let estimate = vmid + (target - f_mid_ctl[band])/gain_high
+  let gain = gain_high
+  if target < f_mid_ctl[band]
+    let estimate = vmid + (target - f_mid_ctl[band])/gain_low
+    let gain = gain_low
+  end
+  if abs(estimate - vmid) < best
+    let best = abs(estimate - vmid)
+    let preset_band = band
+    let preset_ctrl = estimate
+    let preset_gain = gain
+  end
+  let band = band + 1
+end
+
+* Two secant steps refine the control voltage on the chosen band.
+alterparam code = $&preset_band
+let ctrl_previous = preset_ctrl
+let step = 0
+while step < 3
+  alterparam ctrl = $&preset_ctrl
+  reset
+  tran 5p $&tstop 0 5p
+  let vd = v(tank_p) - v(tank_n)
+  let t_first = -1
+  let t_last  = -1
+  meas tran t_first when vd=0 rise=$&settle
+  meas tran t_last  when vd=0 rise=$&last
+  if t_first < 0 or t_last <= t_first
+    echo error: no oscillation at the preset
+    quit 1
+  end
+  let f_preset = count/(t_last - t_first)/1e6
+  if step > 0
+    let preset_gain = (f_preset - f_previous)/(preset_ctrl - ctrl_previous)
+  end
+  let ctrl_previous = preset_ctrl
+  let f_previous = f_preset
+  if step < 2
+    let preset_ctrl = preset_ctrl + (target - f_preset)/preset_gain
+  end
+  let step = step + 1
+end
+echo preset_band = $&preset_band
+echo preset_ctrl_v = $&preset_ctrl
+echo preset_f_mhz = $&f_preset
+let preset_error = f_preset - target
+echo preset_error_mhz = $&preset_error
+
+* --------------------------------------------------------------------------
+* Tank, supplies and buffer at the preset
+* --------------------------------------------------------------------------
+
+let t_end = -1
+let t_out_rise = -1
+let t_out_next = -1
+meas tran t_end when vd=0 rise=$&last
+let vcm = (v(tank_p) + v(tank_n))/2
+let vo = v(out_p) - v(out_n)
+meas tran t_out_rise when vo=0 rise=$&settle
+meas tran t_out_next when vo=0 rise=$&last
+if t_end < 0 or t_out_rise < 0 or t_out_next <= t_out_rise
+  echo error: buffer output crossings not found
+  quit 1
+end
+meas tran tank_max  max v(tank_p) from=$&t_first to=$&t_end
+meas tran tank_min  min v(tank_p) from=$&t_first to=$&t_end
+meas tran tank_diff max vd        from=$&t_first to=$&t_end
+meas tran tank_cm   avg vcm       from=$&t_first to=$&t_end
+meas tran i_vco     avg i(vddvco) from=$&t_first to=$&t_end
+meas tran i_buf     avg i(vddbuf) from=$&t_first to=$&t_end
+meas tran out_max   max vo        from=$&t_out_rise to=$&t_out_next
+meas tran out_min   min vo        from=$&t_out_rise to=$&t_out_next
+
+* Duty is the mean high time of the differential output over the counted
+* cycles, so a single edge sampled off the step grid cannot bias it.
+let high_sum = 0
+let cycle = 0
+let t_rise = t_out_rise
+while cycle < count
+  let t_fall = -1
+  let t_next = -1
+  meas tran t_fall when vo=0 fall=1 td=$&t_rise
+  meas tran t_next when vo=0 rise=1 td=$&t_fall
+  if t_fall <= t_rise or t_next <= t_fall
+    echo error: buffer cycle $&cycle not found
+    quit 1
+  end
+  let high_sum = high_sum + (t_fall - t_rise)
+  let t_rise = t_next
+  let cycle = cycle + 1
+end
+let duty = 100*high_sum/(t_rise - t_out_rise)
+
+let tank_pp = tank_max - tank_min
+let out_pp = out_max - out_min
+let i_vco_ma = -1000*i_vco
+let i_buf_ma = -1000*i_buf
+echo tank_swing_se_vpp = $&tank_pp
+echo tank_swing_diff_vpk = $&tank_diff
+echo tank_cm_v = $&tank_cm
+echo vco_current_ma = $&i_vco_ma
+echo cmlbuf_current_ma = $&i_buf_ma
+echo cmlbuf_swing_diff_vpp = $&out_pp
+echo cmlbuf_duty_pct = $&duty
+
+* --------------------------------------------------------------------------
+* Gain at the preset
+* --------------------------------------------------------------------------
+
+let side = 0
+while side < 2
+  let vc = preset_ctrl + (2*side - 1)*delta
+  alterparam ctrl = $&vc
+  reset
+  tran 5p $&tstop 0 5p
+  let vd = v(tank_p) - v(tank_n)
+  let t_first = -1
+  let t_last  = -1
+  meas tran t_first when vd=0 rise=$&settle
+  meas tran t_last  when vd=0 rise=$&last
+  if t_first < 0 or t_last <= t_first
+    echo error: no oscillation beside the preset
+    quit 1
+  end
+  let f_side[side] = count/(t_last - t_first)/1e6
+  let side = side + 1
+end
+let kvco_preset = (f_side[1] - f_side[0])/(2*delta)
+echo kvco_preset_mhz_per_v = $&kvco_preset
+.endc
+
+.end

@@ -1,0 +1,117 @@
+* ==========================================================================
+* vco.spice  complementary LC oscillator core, band bank and varactors
+* ==========================================================================
+
+.subckt vco tank_p tank_n ctrl band0 band1 band2 band3 band4 itail vdd vss
+
+* --------------------------------------------------------------------------
+* Core
+* --------------------------------------------------------------------------
+
+XMtail   source_p  itail     vdd       vdd       sky130_fd_pr__pfet_01v8       W=5    L=0.5  m=64   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 320 um at 12.5 uA/um, 4 mA
+
+* cross-coupled pairs
+* The PMOS pair is lvt and wide because the tail needs 0.4 V across it
+* with the tank common mode near 0.8 V.
+XMp1     tank_p    tank_n    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ top of tail at 1.4 V
+XMp2     tank_n    tank_p    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMn1     tank_p    tank_n    vss       vss       sky130_fd_pr__nfet_01v8       W=5    L=0.15 m=6    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ sets tank common mode near 0.8 V
+XMn2     tank_n    tank_p    vss       vss       sky130_fd_pr__nfet_01v8       W=5    L=0.15 m=6    ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* --------------------------------------------------------------------------
+* Varactors
+* --------------------------------------------------------------------------
+
+* Two groups with the wells on ctrl. The direct group's gates sit at the tank
+* common mode and tune the lower half of the control range. The coupled
+* group's gates are biased at 1.43 V through poly resistors, which moves its
+* C-V step up by 0.6 V and keeps Kvco up in the upper half.
+
+* direct group
+XVdp     tank_p    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=10  $ Kvco near 135 MHz/V at 4 GHz with the coupled group
+XVdn     tank_n    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=10
+
+* coupled group
+XVcp     varg_p    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=16
+XVcn     varg_n    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=16
+XCcp     tank_p    varg_p                        sky130_fd_pr__cap_mim_m3_1    W=18   L=18  $ 0.66 pF, twice the group's Cmax
+XCcn     tank_n    varg_n                        sky130_fd_pr__cap_mim_m3_1    W=18   L=18
+XRvp     varg_p    var_bias  vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ 21 k, well above the coupling reactance
+XRvn     varg_n    var_bias  vss                 sky130_fd_pr__res_high_po     W=0.35 L=20
+
+* coupled group bias
+XRbt     vdd       var_bias  vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ 1.43 V, 18 uA
+XRbb     var_bias  vss       vss                 sky130_fd_pr__res_high_po     W=0.35 L=80
+XCbias   var_bias  vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10
+
+* --------------------------------------------------------------------------
+* Band bank
+* --------------------------------------------------------------------------
+
+* A high band bit switches its capacitor pair in, so the frequency falls as
+* the code rises. An off bit has its plates pulled to vdd to keep the switch
+* and its junctions reverse biased under the tank swing.
+
+* bit 0
+XC0p     tank_p    plate0_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=1  $ 57 fF unit, about 31 MHz a step at 4 GHz
+XC0n     tank_n    plate0_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=1
+XS0      plate0_p  band0     plate0_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 um a unit, bank Q near 17
+XD0p     plate0_p  band0     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU0p     plate0_p  band0     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD0n     plate0_n  band0     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU0n     plate0_n  band0     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 1
+XC1p     tank_p    plate1_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=2
+XC1n     tank_n    plate1_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=2
+XS1      plate1_p  band1     plate1_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD1p     plate1_p  band1     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU1p     plate1_p  band1     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD1n     plate1_n  band1     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU1n     plate1_n  band1     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 2
+XC2p     tank_p    plate2_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=4
+XC2n     tank_n    plate2_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=4
+XS2      plate2_p  band2     plate2_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2p     plate2_p  band2     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU2p     plate2_p  band2     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD2n     plate2_n  band2     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU2n     plate2_n  band2     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 3
+XC3p     tank_p    plate3_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=8
+XC3n     tank_n    plate3_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=8
+XS3      plate3_p  band3     plate3_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD3p     plate3_p  band3     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU3p     plate3_p  band3     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD3n     plate3_n  band3     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU3n     plate3_n  band3     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* bit 4
+XC4p     tank_p    plate4_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=16
+XC4n     tank_n    plate4_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=16
+XS4      plate4_p  band4     plate4_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=32   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD4p     plate4_p  band4     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU4p     plate4_p  band4     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XD4n     plate4_n  band4     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU4n     plate4_n  band4     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* --------------------------------------------------------------------------
+* Fixed tank capacitance and wiring
+* --------------------------------------------------------------------------
+
+XCfix    tank_p    tank_n                        sky130_fd_pr__cap_mim_m3_1    W=16.7 L=16.7  $ puts band 0 at 4.55 GHz
+
+* wire, 100 um tank runs, 50 um tail node, 60 um ctrl, 40 um band lines
+Cwtp     tank_p    vss  10f
+Cwtn     tank_n    vss  10f
+Cwsrc    source_p  vss  5f
+Cwctrl   ctrl      vss  6f
+Cwb0     band0     vss  4f
+Cwb1     band1     vss  4f
+Cwb2     band2     vss  4f
+Cwb3     band3     vss  4f
+Cwb4     band4     vss  4f
+
+.ends vco

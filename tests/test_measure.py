@@ -1,0 +1,358 @@
+# ==========================================================================
+# test_measure.py  measurement functions on signals with known answers
+# ==========================================================================
+
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from flucap import mash, measure
+from flucap.measure import MeasureError
+
+T_REF = 6.4e-9
+N = 25.6
+T_VCO = T_REF / N
+
+
+# --------------------------------------------------------------------------
+# Synthetic loop records
+# --------------------------------------------------------------------------
+
+def mash_ratios(count):
+    base, frac = mash.split_ratio(N)
+    return mash.ratio_sequence(base, frac, count)
+
+
+def perfect_loop(cycles=1024, offset=0.0):
+    """Reference and fb edges of an ideal loop at N = 25.6, fb moved by offset."""
+    ratios = mash_ratios(cycles)
+    ref = 10e-9 + T_REF * np.arange(cycles)
+    accumulated = np.concatenate([[0.0], np.cumsum(ratios[:-1] - N)])
+    fb = ref + T_VCO * accumulated + offset
+    return ref, fb, ratios
+
+
+# --------------------------------------------------------------------------
+# Phase error
+# --------------------------------------------------------------------------
+
+def test_ideal_loop_reads_zero_corrected_and_mash_wander_raw():
+    ref, fb, ratios = perfect_loop(4096)
+    result = measure.phase_error(ref, fb, ratios, N)
+    assert result.phase_error_ps < 0.01
+    assert result.peak_error_ps < 0.01
+    raw_magnitude = np.mean(np.abs(result.raw)) * 1e12
+    assert 120 < raw_magnitude < 170
+    assert np.max(np.abs(result.raw)) * 1e12 > 300
+
+
+@pytest.mark.parametrize("offset_ps", [50.0, -50.0])
+def test_fb_offset_reads_with_its_sign(offset_ps):
+    ref, fb, ratios = perfect_loop(offset=offset_ps * 1e-12)
+    result = measure.phase_error(ref, fb, ratios, N)
+    assert result.signed_error_ps == pytest.approx(offset_ps, abs=0.01)
+    assert result.phase_error_ps == pytest.approx(abs(offset_ps), abs=0.01)
+    assert result.peak_error_ps == pytest.approx(abs(offset_ps), abs=0.01)
+    assert np.sign(result.raw_mean_ps) == np.sign(offset_ps)
+
+
+def test_pairing_uses_nearest_reference_edge():
+    ref, fb, ratios = perfect_loop(offset=1e-9)
+    early_ref = np.concatenate([ref[0] - T_REF * np.arange(3, 0, -1), ref])
+    result = measure.phase_error(early_ref, fb, ratios, N)
+    assert result.reference_index == 3
+    assert result.signed_error_ps == pytest.approx(1000.0, abs=0.01)
+
+
+def test_wrong_ratio_order_is_seen():
+    ref, fb, ratios = perfect_loop()
+    swapped = ratios.copy()
+    swapped[0::2], swapped[1::2] = ratios[1::2], ratios[0::2]
+    result = measure.phase_error(ref, fb, swapped, N)
+    assert result.peak_error_ps > 0.5 * T_VCO * 1e12
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_peak_found_at_either_end_of_window(where):
+    ref, fb, ratios = perfect_loop()
+    bumped = fb.copy()
+    index = -measure.PEAK_WINDOW if where == "first" else -1
+    bumped[index] += 300e-12
+    bumped[-measure.PEAK_WINDOW // 2] -= 200e-12
+    result = measure.phase_error(ref, bumped, ratios, N)
+    assert result.peak_error_ps == pytest.approx(300.0, abs=0.01)
+
+
+def test_peak_ignores_error_before_window():
+    ref, fb, ratios = perfect_loop()
+    bumped = fb.copy()
+    bumped[-measure.PEAK_WINDOW - 1] += 900e-12
+    bumped[-10] -= 200e-12
+    assert measure.phase_error(ref, bumped, ratios, N).peak_error_ps == pytest.approx(200.0, abs=0.01)
+
+
+def test_phase_error_refuses_short_or_bad_input():
+    ref, fb, ratios = perfect_loop()
+    with pytest.raises(MeasureError):
+        measure.phase_error(ref[:100], fb[:100], ratios, N)
+    with pytest.raises(MeasureError):
+        measure.phase_error(ref, fb, ratios[:500], N)
+    bad = fb.copy()
+    bad[7] = np.nan
+    with pytest.raises(MeasureError):
+        measure.phase_error(ref, bad, ratios, N)
+    with pytest.raises(MeasureError):
+        measure.phase_error(ref, fb, ratios + 0.5, N)
+    with pytest.raises(MeasureError):
+        measure.phase_error(ref[5:], fb, ratios, N)
+
+
+# --------------------------------------------------------------------------
+# Ratio log and sequence agreement
+# --------------------------------------------------------------------------
+
+def write_log(path, ratios, reset_word=9):
+    lines = ["# flucap_mash BASE=25 FRAC=629146", "# time_ps word p", f"1000 r {reset_word}"]
+    for index, ratio in enumerate(ratios):
+        lines.append(f"{5000 + 6400 * index} {'ab'[index % 2]} {ratio - 16}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_ratio_log_reads_in_order(tmp_path):
+    ratios = mash_ratios(40)
+    write_log(tmp_path / "mash.log", ratios)
+    log = measure.read_ratio_log(tmp_path / "mash.log")
+    assert np.array_equal(log.ratios, ratios)
+    assert log.reset_word == 9
+    assert log.times[1] - log.times[0] == pytest.approx(6.4e-9)
+    assert list(log.words[:3]) == ["a", "b", "a"]
+
+
+def test_missing_ratio_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_ratio_log(tmp_path / "mash.log")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "1000 r 9\n",
+    "5000 a 9\n",
+    "1000 r 9\n5000 a x\n",
+    "1000 r 9\n5000 a 9\n11400 a 11\n",
+    "1000 r 9\n5000 c 9\n",
+    "1000 r 9\n5000 a 9 extra\n",
+    "1000 r 9\n5000 a 17\n",
+])
+def test_garbled_ratio_log_fails(tmp_path, text):
+    (tmp_path / "mash.log").write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_ratio_log(tmp_path / "mash.log")
+
+
+def test_sequence_latency_found_and_stated():
+    expected = mash_ratios(400)
+    delivered = np.concatenate([[25, 25], expected[:-5]])
+    match = measure.match_sequences(expected, delivered)
+    assert match.latency == 2
+    assert match.overlap == 395
+    late_start = expected[3:]
+    assert measure.match_sequences(expected, late_start).latency == -3
+
+
+def test_sequence_disagreement_fails():
+    expected = mash_ratios(400)
+    delivered = expected.copy()
+    delivered[200] += 1
+    with pytest.raises(MeasureError, match="disagree"):
+        measure.match_sequences(expected, delivered)
+    swapped = expected.copy()
+    swapped[0::2], swapped[1::2] = expected[1::2], expected[0::2]
+    with pytest.raises(MeasureError):
+        measure.match_sequences(expected, swapped)
+
+
+def test_regular_sequence_is_ambiguous():
+    regular = np.tile([25, 26], 100)
+    with pytest.raises(MeasureError, match="regular"):
+        measure.match_sequences(regular, regular)
+    assert measure.match_sequences(regular, regular, latency=0).latency == 0
+
+
+# --------------------------------------------------------------------------
+# Edges, frequency and counted ratios
+# --------------------------------------------------------------------------
+
+def test_sine_crossings_within_tenth_of_ps():
+    frequency = 4e9
+    time = np.arange(0, 5e-9, 1e-12)
+    volts = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)
+    rising = measure.crossings(time, volts, 1.35, "rising")
+    falling = measure.crossings(time, volts, 1.35, "falling")
+
+    # sin = 0.5 at 1/12 and 5/12 of a period
+    period = 1 / frequency
+    expected_rising = period / 12 + period * np.arange(rising.size)
+    expected_falling = 5 * period / 12 + period * np.arange(falling.size)
+    assert rising.size == 20 and falling.size == 20
+    assert np.max(np.abs(rising - expected_rising)) < 0.1e-12
+    assert np.max(np.abs(falling - expected_falling)) < 0.1e-12
+
+
+def test_ramp_crossings_on_uneven_steps():
+    time = np.array([0, 0.3, 1.0, 1.1, 1.5, 4.0, 4.2, 5.0]) * 1e-9
+    volts = np.array([0, 0.54, 1.8, 1.8, 1.8, 0.0, 0.0, 1.8])
+    assert measure.crossings(time, volts, 0.9, "rising") == pytest.approx([0.5e-9, 4.6e-9], abs=1e-16)
+    assert measure.crossings(time, volts, 0.9, "falling") == pytest.approx([2.75e-9], abs=1e-16)
+
+
+def test_crossing_refuses_bad_direction_and_trace():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.crossings(time, time, 0.5e-9, "up")
+    with pytest.raises(MeasureError):
+        measure.crossings(time, time[:-1], 0.5e-9, "rising")
+    with pytest.raises(MeasureError):
+        measure.crossings(time[::-1], time, 0.5e-9, "rising")
+    with pytest.raises(MeasureError):
+        measure.crossings(time, np.full(11, np.nan), 0.5, "rising")
+
+
+def test_frequency_of_four_gigahertz():
+    time = np.arange(0, 30e-9, 2e-12)
+    volts = 0.9 + 0.6 * np.sin(2 * np.pi * 4e9 * time + 0.3)
+    edges = measure.crossings(time, volts, 0.9, "rising")
+    assert measure.frequency(edges, 100) / 1e9 == pytest.approx(4.000, abs=1e-4)
+    assert measure.frequency(edges, 16, start=10e-9) / 1e9 == pytest.approx(4.000, abs=1e-4)
+    with pytest.raises(MeasureError):
+        measure.frequency(edges, edges.size)
+    with pytest.raises(MeasureError):
+        measure.frequency(edges, 16, start=28e-9)
+
+
+def test_counted_ratios_in_order():
+    ratios = np.array([21, 30, 25, 26, 24, 27, 22, 29, 23, 28, 25, 25])
+    oscillator = 1e-9 + T_VCO * np.arange(ratios.sum() + 40)
+    divider_delay = 0.73e-9
+    fb_index = 3 + np.concatenate([[0], np.cumsum(ratios)])
+    fb = oscillator[fb_index] + divider_delay
+    assert np.array_equal(measure.counted_ratios(oscillator, fb), ratios)
+    with pytest.raises(MeasureError):
+        measure.counted_ratios(oscillator[10:], fb)
+    with pytest.raises(MeasureError):
+        measure.counted_ratios(oscillator, fb[:1])
+
+
+def test_counted_ratios_feed_phase_error():
+    ratios = mash_ratios(600)
+    oscillator = T_VCO * np.arange(ratios.sum() + 100)
+    fb = oscillator[5 + np.concatenate([[0], np.cumsum(ratios[:-1])])] + 40e-12
+    ref = fb[0] - 40e-12 + T_REF * np.arange(fb.size)
+    counted = measure.counted_ratios(oscillator, fb)
+    result = measure.phase_error(ref, fb, counted, N, reference_period=T_REF)
+    assert result.signed_error_ps == pytest.approx(40.0, abs=0.01)
+
+
+# --------------------------------------------------------------------------
+# Power
+# --------------------------------------------------------------------------
+
+def test_power_is_time_weighted():
+    time = np.array([0, 1, 1.001, 1.999, 2, 4]) * 1e-9
+    current = np.array([-5, -5, -15, -15, -5, -5]) * 1e-3
+    assert measure.power_mw(time, current, 1.8, 0, 1e-9) == pytest.approx(9.0)
+    assert measure.power_mw(time, current, 1.8, 0.5e-9, 2.5e-9) == pytest.approx(1.8 * 10.0 * 0.99975, rel=1e-3)
+
+
+def test_power_refuses_bad_window_or_sign():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.power_mw(time, np.full(11, -1e-3), 1.8, 0, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.power_mw(time, np.full(11, -1e-3), 1.8, 0.5e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.power_mw(time, np.full(11, 1e-3), 1.8, 0, 1e-9)
+
+
+# --------------------------------------------------------------------------
+# wrdata files
+# --------------------------------------------------------------------------
+
+def test_wrdata_layouts(tmp_path):
+    single = tmp_path / "single.txt"
+    single.write_text(" time  v(a)  v(b)\n 0 1 2\n 1e-12 3 4\n")
+    paired = tmp_path / "paired.txt"
+    paired.write_text(" time  v(a)  time  v(b)\n 0 1 0 2\n 1e-12 3 1e-12 4\n")
+    bare = tmp_path / "bare.txt"
+    bare.write_text(" 0 1 2\n 1e-12 3 4\n")
+    for data in (measure.read_wrdata(single), measure.read_wrdata(paired),
+                 measure.read_wrdata(bare, ["v(a)", "v(b)"])):
+        assert list(data) == ["time", "v(a)", "v(b)"]
+        assert np.array_equal(data["v(b)"], [2, 4])
+        with pytest.raises(MeasureError):
+            data["v(c)"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n",
+    " time v(a)\n 0 1\n",
+    " time v(a)\n 0 1\n 1e-12 oops\n",
+    " time v(a)\n 0 1\n 1e-12 2 3\n",
+    " time v(a)\n 0 1\n 1e-12 nan\n",
+    " time v(a)\n 0 1\n\n 1e-12 2\n",
+    " time v(a)\n 1e-12 1\n 0 2\n",
+    " time v(a) time v(b)\n 0 1 0 2\n 1e-12 3 2e-12 4\n",
+    " time v(a) v(b)\n 0 1\n 1e-12 2\n",
+    " time v(a)\n 0 1\n# note\n 1e-12 2\n",
+    "\n time v(a)\n 0 1\n 1e-12 2\n",
+])
+def test_garbled_wrdata_fails(tmp_path, text):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_wrdata_missing_file_or_names(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+    bare = tmp_path / "bare.txt"
+    bare.write_text(" 0 1 2\n 1e-12 3 4\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(bare)
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(bare, ["v(a)"])
+    single = tmp_path / "single.txt"
+    single.write_text(" time  v(a)\n 0 1\n 1e-12 3\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(single, ["v(z)"])
+
+
+def test_wrdata_from_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "ramp.sp"
+    deck.write_text(
+        "wrdata reader case\n"
+        "vramp a 0 pwl(0 0 1n 1 2n 3)\n"
+        "rload a b 1k\n"
+        "rdown b 0 1k\n"
+        ".tran 10p 2n 0 10p\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "run\n"
+        "set wr_vecnames\n"
+        "wrdata paired.txt v(a) v(b)\n"
+        "set wr_singlescale\n"
+        "wrdata single.txt v(a) v(b) i(vramp)\n"
+        ".endc\n"
+        ".end\n")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
+    for name in ("paired.txt", "single.txt"):
+        data = measure.read_wrdata(tmp_path / name, ["v(a)", "v(b)"])
+        assert np.interp(1.5e-9, data["time"], data["v(a)"]) == pytest.approx(2.0, abs=1e-6)
+        assert np.interp(1.5e-9, data["time"], data["v(b)"]) == pytest.approx(1.0, abs=1e-6)
+        assert measure.crossings(data["time"], data["v(a)"], 0.5, "rising") == pytest.approx([0.5e-9], abs=1e-15)
+    assert measure.read_wrdata(tmp_path / "single.txt")["i(vramp)"][-1] == pytest.approx(-1.5e-3, rel=1e-6)

@@ -28,7 +28,9 @@ FIT_STOP = 20e6                 # above it the x2 cascode node adds phase
 F_REAL = 0.7e6                  # crossover, where the real part adds to R1
 ZERO_RESISTANCE = 4000.0        # R1 plus the real part
 LEAK_SWING = 0.4                # matched control range about vmid
-NOISE_POINTS = 10               # a decade, 1 kHz to 10 MHz
+NOISE_START = 1e3
+NOISE_STOP = 10e6
+NOISE_POINTS = 10               # a decade
 NOISE_AT = (100e3, 1e6)
 
 ENABLE_NS = 20
@@ -232,7 +234,7 @@ def main():
     decks = {
         "small_signal": SMALL_SIGNAL.format(
             swing=LEAK_SWING, points=POINTS_PER_DECADE, start=F_START, stop=F_STOP,
-            noise_points=NOISE_POINTS, noise_start=1e3, noise_stop=10e6, **fill),
+            noise_points=NOISE_POINTS, noise_start=NOISE_START, noise_stop=NOISE_STOP, **fill),
         "recovery": RECOVERY.format(
             enable=ENABLE_NS, enable_end=ENABLE_NS + 1, hold=HOLD_NS, hold_end=HOLD_NS + 1,
             source=SOURCE_OHM, pulses=pulse_points(), step=STEP_NS, stop=STOP_NS, **fill),
@@ -257,41 +259,55 @@ def main():
     model = result.multiplier
     real = model.series_real(F_REAL)
     measured_real = float(np.real(1 / np.interp(F_REAL, sweep["frequency"], sweep["y"])))
-    top = np.abs(model.admittance(F_STOP) / sweep["y"][-1]) - 1
+    high_error = np.abs(model.admittance(F_STOP) / sweep["y"][-1]) - 1
 
     noise = table(folder / "noise.txt", ("frequency", "onoise_spectrum"))
     density = [np.interp(f, noise["frequency"], noise["onoise_spectrum"]) for f in NOISE_AT]
 
     offset, leak = leakage(table(folder / "leak.txt", ("v-sweep", "current")))
-    recovered = recovery(table(folder / "recovery.txt", ("time", "v(in)", "v(xcap.a)", "i(vhs)")))
-    hold_peak = np.max(np.abs(table(folder / "recovery.txt", ("i(vhs)",))["i(vhs)"]))
+    transient = table(folder / "recovery.txt", ("time", "v(in)", "v(xcap.a)", "i(vhs)"))
+    recovered = recovery(transient)
+    t = transient["time"] * 1e9
+    held = t < HOLD_NS
+    hold_peak = np.max(np.abs(transient["i(vhs)"][held]))
+    quiet = np.mean(transient["v(xcap.a)"][(t > HOLD_NS - 200) & (t < HOLD_NS - 10)])
+    away = held & (np.abs(transient["v(xcap.a)"] - quiet) > SETTLE_MV * 1e-3)
+    if not away.any():
+        fail("node A never moved at start-up")
+    settle = t[away].max() - ENABLE_NS
+    first = (t > PULSES_NS[0]) & (t < PULSES_NS[0] + PULSE_NS + 50)
+    node_low = np.min(transient["v(xcap.a)"][first])
+    if node_low > 0.3:
+        fail(f"node A fell only to {node_low:.3f} V, so the pulse did not clip the mirror")
 
     figures = {
-        "c_eff_pf":         model.c_eff * 1e12,
-        "real_ohm_0p7mhz":  real,
-        "real_ohm_sweep":   measured_real,
-        "gm1_us":           model.gm1 * 1e6,
-        "mirror_pole_mhz":  model.mirror_pole / 1e6,
-        "ci_pf":            model.ci * 1e12,
-        "cp1_pf":           model.cp1 * 1e12,
-        "cp2_pf":           model.cp2 * 1e12,
-        "fc1_hz":           model.fc1,
-        "fc2_mhz":          model.fc2 / 1e6,
-        "fc3_mhz":          model.fc3 / 1e6,
-        "goa_ns":           model.goa * 1e9,
-        "fit_rms_pct":      result.rms * 100,
-        "fit_error_100mhz_pct": top * 100,
-        "leak_na":          leak * 1e9,
-        "offset_na":        offset * 1e9,
-        "ibias_ua":         op["i(vbias)"] * 1e6,
-        "vmid_v":           op["v(vmid)"],
-        "node_a_v":         op["v(xcap.a)"],
-        "noise_pa_100khz":  density[0] * 1e12,
-        "noise_pa_1mhz":    density[1] * 1e12,
-        "hold_peak_ua":     hold_peak * 1e6,
-        "recover_ns":       recovered,
-        "r1_ohm":           ZERO_RESISTANCE - real,
-        "sim_s":            seconds,
+        "c_eff_pf":             model.c_eff * 1e12,
+        "real_ohm_0p7mhz":      real,
+        "real_ohm_sweep":       measured_real,
+        "gm1_us":               model.gm1 * 1e6,
+        "mirror_pole_mhz":      model.mirror_pole / 1e6,
+        "ci_pf":                model.ci * 1e12,
+        "cp1_pf":               model.cp1 * 1e12,
+        "cp2_pf":               model.cp2 * 1e12,
+        "fc1_hz":               model.fc1,
+        "fc2_mhz":              model.fc2 / 1e6,
+        "fc3_mhz":              model.fc3 / 1e6,
+        "goa_ns":               model.goa * 1e9,
+        "fit_rms_pct":          result.rms * 100,
+        "fit_error_100mhz_pct": high_error * 100,
+        "leak_na":              leak * 1e9,
+        "offset_na":            offset * 1e9,
+        "ibias_ua":             op["i(vbias)"] * 1e6,
+        "vmid_v":               op["v(vmid)"],
+        "node_a_v":             op["v(xcap.a)"],
+        "noise_pa_100khz":      density[0] * 1e12,
+        "noise_pa_1mhz":        density[1] * 1e12,
+        "settle_ns":            settle,
+        "hold_peak_ua":         hold_peak * 1e6,
+        "clip_node_a_v":        node_low,
+        "recover_ns":           recovered,
+        "r1_ohm":               ZERO_RESISTANCE - real,
+        "sim_s":                seconds,
     }
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -13,8 +13,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import numpy as np  # noqa: E402
-
 from flucap import mash, measure, rawfile  # noqa: E402
 
 # --------------------------------------------------------------------------
@@ -73,23 +71,25 @@ cref ref 0 5f
 
 
 def logic_drivers(blocks):
-    """Static controls and the modulator, driven into kit buffers as the logic would."""
+    """Presets from kit tie cells, and the modulator's words through kit buffers."""
     if not blocks:
         return ""
-    transistor_divider = "divider" in blocks
-    band = [(PRESET["band"] >> bit) & 1 for bit in range(5)]
-    trim = [(PRESET["trim"] >> bit) & 1 for bit in range(4)]
-    lines = ["* static controls through kit buffers"]
     levels = {"enable": 1, "hold": 0}
-    levels.update({f"band{bit}": value for bit, value in enumerate(band)})
-    levels.update({f"trim{bit}": value for bit, value in enumerate(trim)})
+    levels.update({f"band{bit}": (PRESET["band"] >> bit) & 1 for bit in range(5)})
+    levels.update({f"trim{bit}": (PRESET["trim"] >> bit) & 1 for bit in range(4)})
+
+    # Presets stay put for the whole run, so a tie cell stands for the
+    # logic's flop and buffer: a kit driver with no devices to evaluate.
+    lines = ["* presets"]
     for name, value in levels.items():
-        lines.append(f"xdrv_{name} {'vdd' if value else '0'} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
-    if transistor_divider:
+        outputs = f"{name} {name}_unused" if value else f"{name}_unused {name}"
+        lines.append(f"xtie_{name} 0 0 vdd vdd {outputs} sky130_fd_sc_hd__conb_1")
+
+    if "divider" in blocks:
         words = " ".join([f"wa{bit}" for bit in range(3, -1, -1)] + [f"wb{bit}" for bit in range(3, -1, -1)])
         lines += [
-            "* modulator: clk_mod through a kit buffer into the bridge",
-            "xrcv_clk_mod clk_mod 0 0 vdd vdd clk_mod_buf sky130_fd_sc_hd__buf_2",
+            "* modulator",
+            "xrcv_clk_mod clk_mod 0 0 vdd vdd clk_mod_buf sky130_fd_sc_hd__buf_1",
             "abr_in [clk_mod_buf rst_src] [clk_mod_d rst_d] bridge_in",
             f"amash [clk_mod_d rst_d] [{words}] mash",
             # 500 ps stands for the logic's clock-to-output (kit flop and the base adder)
@@ -98,7 +98,7 @@ def logic_drivers(blocks):
         ]
         for word in ("a", "b"):
             for bit in range(4):
-                lines.append(f"xdrv_ratio_{word}{bit} wv{word}{bit} 0 0 vdd vdd ratio_{word}{bit} sky130_fd_sc_hd__buf_2")
+                lines.append(f"xdrv_ratio_{word}{bit} wv{word}{bit} 0 0 vdd vdd ratio_{word}{bit} sky130_fd_sc_hd__buf_1")
     return "\n".join(lines) + "\n"
 
 
@@ -133,7 +133,7 @@ def transistor_blocks(blocks):
         ]
     if "divider" in blocks:
         lines += [
-            "xdivider tank_p tank_n clk_fast fb_raw p0 p1 p2 p3 ibias_cml vdd 0 divider",
+            "xdivider tank_p tank_n clk_fast fb_raw p0 p1 p2 p3 ibias_cml vdd vdd 0 divider",
             "xretime fb_raw clk_fast fb clk_mod ratio_a0 ratio_a1 ratio_a2 ratio_a3"
             " ratio_b0 ratio_b1 ratio_b2 ratio_b3 p0 p1 p2 p3 vdd 0 retime",
         ]
@@ -235,12 +235,13 @@ def deck(blocks, cycles, ref_delay_ns, header, netlist):
         + behavioural_blocks(blocks)
         + presets(blocks)
         + f"""
-.options method=trap
+.options method=trap klu
 .tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p
 .control
 set num_threads=1
 set filetype=binary
 run
+rusage all
 write loop.raw {' '.join(probes(blocks))}
 .endc
 .end
@@ -266,6 +267,12 @@ def compile_logic(folder, blocks):
 
 
 def simulate(folder, text):
+    # A .spiceinit in the run folder replaces the tool's own, so it carries
+    # those lines and adds xtrtol: XSPICE devices otherwise force trtol to 1
+    # on the whole analog circuit and cost time steps.
+    inherited = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+    lines = inherited.read_text().splitlines() if inherited.is_file() else ["set num_threads=1"]
+    (folder / ".spiceinit").write_text("\n".join(lines + ["set xtrtol=7"]) + "\n")
     (folder / "loop.sp").write_text(text)
     with open(folder / "loop.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -279,26 +286,6 @@ def simulate(folder, text):
 # Figures
 # --------------------------------------------------------------------------
 
-def oscillator_edges(time, signal, fb):
-    """Edges of the polarity that lies farthest from every fb edge, so no count is ambiguous."""
-    best = None
-    for direction in ("rising", "falling"):
-        edges = measure.crossings(time, signal, 0.0, direction)
-        place = np.searchsorted(edges, fb)
-        inside = (place > 0) & (place < edges.size)
-        gap = np.min(np.minimum(fb[inside] - edges[place[inside] - 1], edges[place[inside]] - fb[inside]))
-        if best is None or gap > best[0]:
-            best = (gap, edges)
-    return best[1]
-
-
-def delivered_words(time, vectors, fb, supply):
-    """p as the chain saw it, read halfway through each fb cycle."""
-    middle = (fb[:-1] + fb[1:]) / 2
-    bits = [np.interp(middle, time, vectors[f"v(p{bit})"]) > supply / 2 for bit in range(4)]
-    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
-
-
 def figures(folder, blocks):
     vectors = rawfile.read(folder / "loop.raw")
     first = None
@@ -310,7 +297,7 @@ def figures(folder, blocks):
         swing = vectors["v(tank_p)"] - vectors["v(tank_n)"]
     else:
         swing = vectors["v(osc)"] - supply / 2
-    ratios = measure.counted_ratios(oscillator_edges(time, swing, fb), fb)
+    ratios = measure.counted_ratios(measure.clear_edges(time, swing, fb), fb)
 
     # The record starts at the fb cycle that carries the modulator's first
     # sample, so the running sum of (ratio - N) is its own accumulated
@@ -336,7 +323,7 @@ def figures(folder, blocks):
 
     if "divider" in blocks:
         log = measure.read_ratio_log(folder / "mash.log")
-        words = delivered_words(time, vectors, fb, supply)
+        words = measure.sampled_words(time, [vectors[f"v(p{bit})"] for bit in range(4)], fb, supply)
         reached = measure.match_sequences(log.ratios - 16, words)
         counted = measure.match_sequences(log.ratios, ratios)
         print(f"sequence_latency = {reached.latency}")

@@ -16,7 +16,7 @@ flucap vco testbench
 .param code=16
 .param ctrl=0.9
 
-.options method=trap
+.options method=trap noinit
 
 * --------------------------------------------------------------------------
 * Supplies and bias references
@@ -79,25 +79,38 @@ set num_threads=1
 * --------------------------------------------------------------------------
 
 * Frequency is taken over count cycles after settle cycles. The stop time
-* covers both counts at the slowest period the bank can reach.
-let settle     = 12
-let count      = 16
-let last       = settle + count
-let period_max = 1/3.2e9
-let tstop      = (last + 2)*period_max
-let vmid       = 0.9
-let reach_v    = 0.4
-let target     = 4000
-let serve_low  = 3900
-let serve_high = 4100
+* covers both counts at the slowest period the bank can reach. The preset
+* run settles longer because the buffer's input coupling keeps part of the
+* start-up offset for several nanoseconds, which would skew its duty cycle.
+let settle      = 10
+let count       = 12
+let last        = settle + count
+let period_max  = 1/3.2e9
+let tstop       = (last + 2)*period_max
+let settle_long = 80
+let last_long   = settle_long + count
+let tstop_long  = (last_long + 2)*period_max
+let vmid        = 0.9
+let reach_v     = 0.4
+let target      = 4000
+let serve_low   = 3900
+let serve_high  = 4100
 
 * Every vector that outlives a transient is made here, in the constant
 * plot, because vectors made later vanish with the plot of their run.
-let bands      = 32
-let band       = 0
-let side       = 0
-let vc         = 0
-let f          = 0
+let bands         = 32
+let band          = 0
+let side          = 0
+let vc            = 0
+let f             = 0
+let failures      = 0
+let supply        = @vdd[dc]
+let bit           = 0
+let rest          = 0
+let bit_v         = 0
+let f_low_ctl     = vector(32)
+let f_mid_ctl     = vector(32)
+let f_high_ctl    = vector(32)
 let preset_band   = -1
 let preset_ctrl   = 0
 let preset_gain   = 0
@@ -108,23 +121,27 @@ let f_preset      = 0
 let step          = 0
 let delta         = 0.05
 let f_side        = vector(2)
-let f_low_ctl  = vector(32)
-let f_mid_ctl  = vector(32)
-let f_high_ctl = vector(32)
-let failures   = 0
 
 * --------------------------------------------------------------------------
 * Band sweep
 * --------------------------------------------------------------------------
 
+* The code and ctrl sources are altered between runs, so the deck is never
+* reparsed, and every run starts again from the same initial condition.
 let band = 0
 while band < bands
+  let bit = 0
+  let rest = band
+  while bit < 5
+    let bit_v = supply*(rest - 2*floor(rest/2))
+    alter vcode$&bit dc = $&bit_v
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
   let side = -1
   while side <= 1
     let vc = vmid + side*reach_v
-    alterparam code = $&band
-    alterparam ctrl = $&vc
-    reset
+    alter vctrl dc = $&vc
     tran 5p $&tstop 0 5p
     let vd = v(tank_p) - v(tank_n)
     let t_first = -1
@@ -262,19 +279,27 @@ while band < bands
   let band = band + 1
 end
 
-* Two secant steps refine the control voltage on the chosen band.
-alterparam code = $&preset_band
+* Two secant steps refine the control voltage on the chosen band. These
+* runs settle longer, and the last one also gives the tank and buffer
+* figures.
+let bit = 0
+let rest = preset_band
+while bit < 5
+  let bit_v = supply*(rest - 2*floor(rest/2))
+  alter vcode$&bit dc = $&bit_v
+  let rest = floor(rest/2)
+  let bit = bit + 1
+end
 let ctrl_previous = preset_ctrl
 let step = 0
 while step < 3
-  alterparam ctrl = $&preset_ctrl
-  reset
-  tran 5p $&tstop 0 5p
+  alter vctrl dc = $&preset_ctrl
+  tran 5p $&tstop_long 0 5p
   let vd = v(tank_p) - v(tank_n)
   let t_first = -1
   let t_last  = -1
-  meas tran t_first when vd=0 rise=$&settle
-  meas tran t_last  when vd=0 rise=$&last
+  meas tran t_first when vd=0 rise=$&settle_long
+  meas tran t_last  when vd=0 rise=$&last_long
   if t_first < 0 or t_last <= t_first
     echo error: no oscillation at the preset
     quit 1
@@ -303,11 +328,11 @@ echo preset_error_mhz = $&preset_error
 let t_end = -1
 let t_out_rise = -1
 let t_out_next = -1
-meas tran t_end when vd=0 rise=$&last
+meas tran t_end when vd=0 rise=$&last_long
 let vcm = (v(tank_p) + v(tank_n))/2
 let vo = v(out_p) - v(out_n)
-meas tran t_out_rise when vo=0 rise=$&settle
-meas tran t_out_next when vo=0 rise=$&last
+meas tran t_out_rise when vo=0 rise=$&settle_long
+meas tran t_out_next when vo=0 rise=$&last_long
 if t_end < 0 or t_out_rise < 0 or t_out_next <= t_out_rise
   echo error: buffer output crossings not found
   quit 1
@@ -360,8 +385,7 @@ echo cmlbuf_duty_pct = $&duty
 let side = 0
 while side < 2
   let vc = preset_ctrl + (2*side - 1)*delta
-  alterparam ctrl = $&vc
-  reset
+  alter vctrl dc = $&vc
   tran 5p $&tstop 0 5p
   let vd = v(tank_p) - v(tank_n)
   let t_first = -1

@@ -85,7 +85,7 @@ XMPR     pr       pr       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf
 * Reference outputs
 * --------------------------------------------------------------------------
 
-XMIR     iref     pr       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 25 uA to the pump
+XMIR     iref     pr       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=39.5 L=2 nf=1 ad=11.455 as=11.455 pd=79.58 ps=79.58  $ 25 uA into the pump reference at 0.73 V
 XMCML    ibias_cml pr       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9  $ 100 uA
 XMBUF    ibias_buf pr       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=160 L=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9  $ 100 uA
 XMDC     ibias_cml ibias_cml vss      vss  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ line reference, 25 uA per um

@@ -9,20 +9,20 @@
 * --------------------------------------------------------------------------
 
 * reference and cascode gates
-Xref        iref      iref      vss       vss   sky130_fd_pr__nfet_01v8     W=8.22  L=1    nf=2 ad=1.1919 as=2.3838 pd=8.8    ps=17.6   $ narrower than two units because its drain sits 0.4 V higher
-Xpb_n       vpb       iref      vss       vss   sky130_fd_pr__nfet_01v8     W=5     L=1    nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ one unit into the tail reference
-Xpb_p       vpb       vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=20    L=1    nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ wide, low saturation voltage for the amplifier tails
-Xcn_p       vcn       vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=20    L=1    nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ copies the tail reference
-Xcn_n       vcn       vcn       vss       vss   sky130_fd_pr__nfet_01v8     W=0.8   L=1.6  nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18   $ narrow, sets 0.2 V across the sinks
+Xref        iref      iref      vss       vss   sky130_fd_pr__nfet_01v8     W=8.22  L=1    nf=2 ad=1.1919 as=2.3838 pd=8.8    ps=17.6   $ two fingers, narrower than sink units because its drain sits 0.4 V higher
+Xpb_n       vpb       iref      vss       vss   sky130_fd_pr__nfet_01v8     W=5     L=1    nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ one unit, feeds the pmos bias
+Xpb_p       vpb       vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=20    L=1    nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ wide so the amplifier tails keep 0.1 V of headroom
+Xcn_p       vcn       vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=20    L=1    nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ copy of the pmos bias
+Xcn_n       vcn       vcn       vss       vss   sky130_fd_pr__nfet_01v8     W=0.8   L=1.6  nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18   $ narrow, leaves 0.33 V across the sinks
 Xcp_n       vcp       iref      vss       vss   sky130_fd_pr__nfet_01v8     W=5     L=1    nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ one unit
-Xcp_p       vcp       vcp       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=0.8   L=0.8  nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18   $ narrow, sets 0.2 V across the sources
+Xcp_p       vcp       vcp       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=0.8   L=0.5  nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18   $ narrow, splits 0.55 V evenly between source and cascode
 
-* hold gating of the output gates
+* hold gating of the array gates
 Xhold_ip    hold_b    hold      vdd       vdd   sky130_fd_pr__pfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum
 Xhold_in    hold_b    hold      vss       vss   sky130_fd_pr__nfet_01v8     W=0.5   L=0.15 nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ minimum
-Xvbn_pass   iref      hold_b    vbn       vss   sky130_fd_pr__nfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ carries no DC current
+Xvbn_pass   iref      hold_b    vbn       vss   sky130_fd_pr__nfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ gate line only, no DC current
 Xvbn_clr    vbn       hold      vss       vss   sky130_fd_pr__nfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ turns the sinks off in hold
-Xvbp_pass   vbp       hold      vbp_out   vdd   sky130_fd_pr__pfet_01v8_lvt W=1     L=0.35 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt so it passes 0.6 V with its gate at vss
+Xvbp_pass   vbp       hold      vbp_out   vdd   sky130_fd_pr__pfet_01v8_lvt W=1     L=0.35 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, passes 0.63 V with its gate at vss
 Xvbp_set    vbp_out   hold_b    vdd       vdd   sky130_fd_pr__pfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ turns the sources off in hold
 
 * trim inverters
@@ -39,6 +39,8 @@ Xtrim3_n    trim_b3   trim3     vss       vss   sky130_fd_pr__nfet_01v8     W=0.
 * Sink array
 * --------------------------------------------------------------------------
 
+* Idle current is steered into the dummy node, which the buffer holds at the
+* pump voltage, so the cascode drain barely moves at a steering edge.
 Xsink_f     sink_src  vbn       sink_s8   vss   sky130_fd_pr__nfet_01v8     W=40    L=1    nf=8 ad=5.8    as=7.25   pd=42.32  ps=52.9   $ eight units, 100 uA base
 Xsink_fsw   sink_s8   vdd       vss       vss   sky130_fd_pr__nfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ always on, matches the trim switches
 Xsink_t0    sink_src  vbn       sink_s0   vss   sky130_fd_pr__nfet_01v8     W=5     L=1    nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 1 unit
@@ -49,9 +51,9 @@ Xsink_t2    sink_src  vbn       sink_s2   vss   sky130_fd_pr__nfet_01v8     W=20
 Xsink_t2sw  sink_s2   trim2     vss       vss   sky130_fd_pr__nfet_01v8     W=4     L=0.15 nf=4 ad=0.58   as=0.87   pd=5.16   ps=7.74   $ same drop per unit as the base
 Xsink_t3    sink_src  vbn       sink_s3   vss   sky130_fd_pr__nfet_01v8     W=40    L=1    nf=8 ad=5.8    as=7.25   pd=42.32  ps=52.9   $ 8 units
 Xsink_t3sw  sink_s3   trim3     vss       vss   sky130_fd_pr__nfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ same drop per unit as the base
-Xsink_cas   sink_drn  vcn       sink_src  vss   sky130_fd_pr__nfet_01v8     W=64    L=0.5  nf=16 ad=9.28   as=10.44  pd=68.64  ps=77.22  $ sized for 287 uA at code 15
-Xsink_out   pump      down      sink_drn  vss   sky130_fd_pr__nfet_01v8     W=4     L=0.15 nf=8 ad=0.58   as=0.725  pd=6.32   ps=7.9    $ steers the sink to the output
-Xsink_dum   dummy     down_b    sink_drn  vss   sky130_fd_pr__nfet_01v8     W=4     L=0.15 nf=8 ad=0.58   as=0.725  pd=6.32   ps=7.9    $ steers the sink to the dummy node
+Xsink_cas   sink_drn  vcn       sink_src  vss   sky130_fd_pr__nfet_01v8     W=64    L=0.5  nf=16 ad=9.28   as=10.44  pd=68.64  ps=77.22  $ 16 fingers, sized for 287 uA at code 15
+Xsink_out   pump      down      sink_drn  vss   sky130_fd_pr__nfet_01v8     W=4     L=0.15 nf=8 ad=0.58   as=0.725  pd=6.32   ps=7.9    $ 8 fingers, drops 70 mV at the 0.5 V end
+Xsink_dum   dummy     down_b    sink_drn  vss   sky130_fd_pr__nfet_01v8     W=4     L=0.15 nf=8 ad=0.58   as=0.725  pd=6.32   ps=7.9    $ copy of the output switch
 
 * --------------------------------------------------------------------------
 * Source array
@@ -68,8 +70,8 @@ Xsrc_t2sw   src_s2    trim_b2   vdd       vdd   sky130_fd_pr__pfet_01v8     W=8 
 Xsrc_t3     src_src   vbp_out   src_s3    vdd   sky130_fd_pr__pfet_01v8     W=128   L=1    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22 $ 8 units
 Xsrc_t3sw   src_s3    trim_b3   vdd       vdd   sky130_fd_pr__pfet_01v8     W=16    L=0.15 nf=8 ad=2.32   as=2.9    pd=18.32  ps=22.9   $ same drop per unit as the base
 Xsrc_cas    src_drn   vcp       src_src   vdd   sky130_fd_pr__pfet_01v8_lvt W=96    L=0.5  nf=16 ad=13.92  as=15.66  pd=100.64 ps=113.22 $ lvt for headroom at the 1.3 V end
-Xsrc_out    pump      up_b      src_drn   vdd   sky130_fd_pr__pfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ steers the source to the output
-Xsrc_dum    dummy     up        src_drn   vdd   sky130_fd_pr__pfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ steers the source to the dummy node
+Xsrc_out    pump      up_b      src_drn   vdd   sky130_fd_pr__pfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ 8 fingers, drops 130 mV at the 1.3 V end
+Xsrc_dum    dummy     up        src_drn   vdd   sky130_fd_pr__pfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ copy of the output switch
 
 * --------------------------------------------------------------------------
 * Replica branch, two units
@@ -88,10 +90,10 @@ Xrep_nsw    rep_ns    vdd       vss       vss   sky130_fd_pr__nfet_01v8     W=2 
 * Replica amplifier
 * --------------------------------------------------------------------------
 
-* Raises vbp when rep sits above pump. The pair bodies ride on the tail to
-* keep the common-mode range up to 1.35 V.
-Xra_tail    ra_t      vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=8     L=1    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 5 uA
-Xra_inp     ra_a      rep       ra_t      ra_t  sky130_fd_pr__pfet_01v8_lvt W=40    L=0.5  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ weak inversion, low gate-source voltage
+* The pair bodies are tied to the tail so that the input range reaches 1.35 V.
+* vbp rises when rep sits above pump.
+Xra_tail    ra_t      vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=8     L=1    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 6 uA, slow loop is enough
+Xra_inp     ra_a      rep       ra_t      ra_t  sky130_fd_pr__pfet_01v8_lvt W=40    L=0.5  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ weak inversion, 0.36 V gate-source
 Xra_inn     vbp       pump      ra_t      ra_t  sky130_fd_pr__pfet_01v8_lvt W=40    L=0.5  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ matches its partner
 Xra_ld1     ra_a      ra_a      vss       vss   sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ mirror load
 Xra_ld2     vbp       ra_a      vss       vss   sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ mirror load
@@ -103,8 +105,8 @@ Xcc        vbp       rep       sky130_fd_pr__cap_mim_m3_1 W=16.0 L=16.0
 * Dummy buffer
 * --------------------------------------------------------------------------
 
-Xdb_tail    db_t      vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=32    L=1    nf=1 ad=9.28   as=9.28   pd=64.58  ps=64.58  $ 10 uA, recovers the dummy node within a cycle
-Xdb_inp     db_a      pump      db_t      db_t  sky130_fd_pr__pfet_01v8_lvt W=40    L=0.5  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ weak inversion, low gate-source voltage
+Xdb_tail    db_t      vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=32    L=1    nf=1 ad=9.28   as=9.28   pd=64.58  ps=64.58  $ 24 uA, recovers the dummy node within a cycle
+Xdb_inp     db_a      pump      db_t      db_t  sky130_fd_pr__pfet_01v8_lvt W=40    L=0.5  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ weak inversion, 0.36 V gate-source
 Xdb_inn     dummy     dummy     db_t      db_t  sky130_fd_pr__pfet_01v8_lvt W=40    L=0.5  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ unity-gain follower
 Xdb_ld1     db_a      db_a      vss       vss   sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ mirror load
 Xdb_ld2     dummy     db_a      vss       vss   sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ mirror load
@@ -114,8 +116,10 @@ Xcd        dummy     vss       sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0 $ holds 
 * Hold switch
 * --------------------------------------------------------------------------
 
-Xhold_n     pump      hold      vmid      vss   sky130_fd_pr__nfet_01v8     W=2     L=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ about 1 kohm, C2 settles in tens of ns
-Xhold_p     pump      hold_b    vmid      vdd   sky130_fd_pr__pfet_01v8     W=4     L=0.15 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ covers the upper half of the range
+* The switch is kept weak because vmid can only source or sink 50 uA. It settles
+* C2 and C3 within about 6 us, well inside the band search.
+Xhold_n     pump      hold      vmid      vss   sky130_fd_pr__nfet_01v8     W=0.42  L=3    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, draws at most 18 uA from vmid with the filter at a rail
+Xhold_p     pump      hold_b    vmid      vdd   sky130_fd_pr__pfet_01v8_lvt W=0.42  L=3    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ lvt, conducts near vmid where the nmos is weak
 
 * wire loads
 Cwire_pump pump      vss 5f   $ wire, 50 um to the filter

@@ -9,7 +9,7 @@
 * --------------------------------------------------------------------------
 
 XTA      csA        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=12    L=0.5   nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 300 uA tail, 25 uA/um from ibias
-XCA1     tsA        clk_n      csA        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt so the 0.8 V tank common mode leaves tail headroom
+XCA1     tsA        clk_n      csA        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt keeps the tail saturated at the clock crossing
 XCA2     hsA        clk_p      csA        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches the tracking clock device
 XDA1     out_p      a          tsA        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ steers the tail fully at 0.25 V above vref
 XDA2     out_p      delayed    nsw        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ series pair, same width keeps its off leakage low
@@ -25,7 +25,7 @@ XRA2     vdd        out_p      vss                   sky130_fd_pr__res_high_po w
 * --------------------------------------------------------------------------
 
 XTB      csB        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=12    L=0.5   nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 300 uA tail, 25 uA/um from ibias
-XCB1     tsB        clk_p      csB        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt so the 0.8 V tank common mode leaves tail headroom
+XCB1     tsB        clk_p      csB        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt keeps the tail saturated at the clock crossing
 XCB2     hsB        clk_n      csB        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches the tracking clock device
 XDB1     a_b        out_p      tsB        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ full differential input, no reference
 XDB2     a          out_n      tsB        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ matches its partner
@@ -39,7 +39,7 @@ XRB2     vdd        a_b        vss                   sky130_fd_pr__res_high_po w
 * --------------------------------------------------------------------------
 
 XTC      csC        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=12    L=0.5   nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 300 uA tail, 25 uA/um from ibias
-XCC1     tsC        clk_n      csC        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt so the 0.8 V tank common mode leaves tail headroom
+XCC1     tsC        clk_n      csC        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt keeps the tail saturated at the clock crossing
 XCC2     hsC        clk_p      csC        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches the tracking clock device
 XDC1     held_b     a          tsC        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ full differential input, no reference
 XDC2     held       a_b        tsC        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ matches its partner
@@ -53,7 +53,7 @@ XRC2     vdd        held_b     vss                   sky130_fd_pr__res_high_po w
 * --------------------------------------------------------------------------
 
 XTD      csD        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=12    L=0.5   nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 300 uA tail, 25 uA/um from ibias
-XCD1     tsD        clk_p      csD        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt so the 0.8 V tank common mode leaves tail headroom
+XCD1     tsD        clk_p      csD        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt keeps the tail saturated at the clock crossing
 XCD2     hsD        clk_n      csD        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches the tracking clock device
 XDD1     delayed_b  held       tsD        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ full differential input, no reference
 XDD2     delayed    held_b     tsD        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ matches its partner
@@ -75,6 +75,8 @@ XRCN     vck        clk_n      vss                   sky130_fd_pr__res_xhigh_po 
 XK1      vck        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 100 uA
 XRK      vdd        vck        vss                   sky130_fd_pr__res_high_po w=0.69 l=12.67                       $ sets vck 0.65 V below vdd
 XK2      vss        vck        vss        vss   sky130_fd_pr__nfet_01v8      W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ about 70 fF decoupling
+Cwckp    clk_p      vss        4f                                  $ wire, 40 um along four latches
+Cwckn    clk_n      vss        4f                                  $ wire, 40 um along four latches
 
 * --------------------------------------------------------------------------
 * Level shift of mod_in and p into CML
@@ -87,6 +89,7 @@ XL3      mod_out    vck        tls        vss   sky130_fd_pr__nfet_01v8      W=2
 XL4      tls        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=6     L=0.5   nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 150 uA
 XRL1     vdd        mod_out    vss                   sky130_fd_pr__res_high_po w=0.69 l=8.85                       $ 0.7 V swing, so request stays off below vref
 XRL2     vdd        request_b  vss                   sky130_fd_pr__res_high_po w=0.69 l=8.85                       $ matches its partner
+Cwreq    mod_out    vss        2f                                  $ wire, 20 um to the next-state latch
 
 * --------------------------------------------------------------------------
 * Reference for the single-ended pairs
@@ -95,10 +98,4 @@ XRL2     vdd        request_b  vss                   sky130_fd_pr__res_high_po w
 XV1      vref       ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 100 uA
 XRV      vdd        vref       vss                   sky130_fd_pr__res_high_po w=0.69 l=4.19                       $ vref at half the latch swing below vdd
 XV2      vss        vref       vss        vss   sky130_fd_pr__nfet_01v8      W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ about 70 fF, holds vref against gate kickback
-
-* --------------------------------------------------------------------------
-* Outputs and wiring
-* --------------------------------------------------------------------------
-
-* Nothing loads mod_out in the chain.
 .ends div23cml

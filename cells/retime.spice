@@ -34,31 +34,88 @@ XNdy2    nyd        fb         vss        vss   sky130_fd_pr__nfet_01v8      W=2
 XPdq     half_b     yd         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ output pull-up
 XNdq1    half_b     fb         nqd        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
 XNdq2    nqd        yd         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
-XPcm     clk_mod    half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives a buf_2 input, the select and wire
+XPcm     clk_mod    half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives a buf_2 input and wire
 XNcm     clk_mod    half_b     vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
 XPk      half_b     clk_mod    vdd        vdd   sky130_fd_pr__pfet_01v8      W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
 XNk      half_b     clk_mod    vss        vss   sky130_fd_pr__nfet_01v8      W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
-XPsb     sel_b      clk_mod    vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ complement for the pass gates
-XNsb     sel_b      clk_mod    vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ half the pull-up width
+XPsel    sel        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ own driver, so the external clk_mod load does not delay p
+XNsel    sel        half_b     vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
 
 * --------------------------------------------------------------------------
 * Ratio select, ratio_a while clk_mod is low
 * --------------------------------------------------------------------------
 
-XNa0     p0         sel_b      ratio_a0   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPa0     p0         clk_mod    ratio_a0   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNb0     p0         clk_mod    ratio_b0   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPb0     p0         sel_b      ratio_b0   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNa1     p1         sel_b      ratio_a1   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPa1     p1         clk_mod    ratio_a1   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNb1     p1         clk_mod    ratio_b1   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPb1     p1         sel_b      ratio_b1   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNa2     p2         sel_b      ratio_a2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPa2     p2         clk_mod    ratio_a2   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNb2     p2         clk_mod    ratio_b2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPb2     p2         sel_b      ratio_b2   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNa3     p3         sel_b      ratio_a3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPa3     p3         clk_mod    ratio_a3   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNb3     p3         clk_mod    ratio_b3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPb3     p3         sel_b      ratio_b3   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
+* Static NAND select with the consensus term, so p holds steady where both words agree.
+XPsa0    na0        ratio_a0   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XPsh0    na0        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsa0    na0        half_b     sa0        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNsh0    sa0        ratio_a0   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPsb0    nb0        ratio_b0   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XPss0    nb0        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsb0    nb0        sel        sb0        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNss0    sb0        ratio_b0   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPca0    nc0        ratio_a0   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
+XPcb0    nc0        ratio_b0   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
+XNca0    nc0        ratio_a0   sc0        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
+XNcb0    sc0        ratio_b0   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
+XPoa0    p0         na0        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XPob0    p0         nb0        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XPoc0    p0         nc0        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XNoa0    p0         na0        so0        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XNob0    so0        nb0        sq0        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XNoc0    sq0        nc0        vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XPsa1    na1        ratio_a1   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XPsh1    na1        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsa1    na1        half_b     sa1        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNsh1    sa1        ratio_a1   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPsb1    nb1        ratio_b1   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XPss1    nb1        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsb1    nb1        sel        sb1        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNss1    sb1        ratio_b1   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPca1    nc1        ratio_a1   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
+XPcb1    nc1        ratio_b1   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
+XNca1    nc1        ratio_a1   sc1        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
+XNcb1    sc1        ratio_b1   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
+XPoa1    p1         na1        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XPob1    p1         nb1        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XPoc1    p1         nc1        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XNoa1    p1         na1        so1        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XNob1    so1        nb1        sq1        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XNoc1    sq1        nc1        vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XPsa2    na2        ratio_a2   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XPsh2    na2        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsa2    na2        half_b     sa2        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNsh2    sa2        ratio_a2   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPsb2    nb2        ratio_b2   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XPss2    nb2        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsb2    nb2        sel        sb2        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNss2    sb2        ratio_b2   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPca2    nc2        ratio_a2   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
+XPcb2    nc2        ratio_b2   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
+XNca2    nc2        ratio_a2   sc2        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
+XNcb2    sc2        ratio_b2   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
+XPoa2    p2         na2        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XPob2    p2         nb2        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XPoc2    p2         nc2        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XNoa2    p2         na2        so2        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XNob2    so2        nb2        sq2        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XNoc2    sq2        nc2        vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XPsa3    na3        ratio_a3   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XPsh3    na3        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsa3    na3        half_b     sa3        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNsh3    sa3        ratio_a3   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPsb3    nb3        ratio_b3   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XPss3    nb3        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsb3    nb3        sel        sb3        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNss3    sb3        ratio_b3   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPca3    nc3        ratio_a3   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
+XPcb3    nc3        ratio_b3   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
+XNca3    nc3        ratio_a3   sc3        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
+XNcb3    sc3        ratio_b3   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
+XPoa3    p3         na3        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XPob3    p3         nb3        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XPoc3    p3         nc3        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
+XNoa3    p3         na3        so3        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XNob3    so3        nb3        sq3        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XNoc3    sq3        nc3        vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
 .ends retime

@@ -13,7 +13,7 @@ XMtail   source_p  itail     vdd       vdd       sky130_fd_pr__pfet_01v8       W
 * cross-coupled pairs
 * The PMOS pair is lvt and wide because the tail needs 0.4 V across it
 * with the tank common mode near 0.8 V.
-XMp1     tank_p    tank_n    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ top of tail at 1.4 V
+XMp1     tank_p    tank_n    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ holds source_p near 1.4 V in oscillation
 XMp2     tank_n    tank_p    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMn1     tank_p    tank_n    vss       vss       sky130_fd_pr__nfet_01v8       W=5    L=0.15 m=6    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ sets tank common mode near 0.8 V
 XMn2     tank_n    tank_p    vss       vss       sky130_fd_pr__nfet_01v8       W=5    L=0.15 m=6    ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -22,27 +22,37 @@ XMn2     tank_n    tank_p    vss       vss       sky130_fd_pr__nfet_01v8       W
 * Varactors
 * --------------------------------------------------------------------------
 
-* Two groups with the wells on ctrl. The direct group's gates sit at the tank
-* common mode and tune the lower half of the control range. The coupled
-* group's gates are biased at 1.43 V through poly resistors, which moves its
-* C-V step up by 0.6 V and keeps Kvco up in the upper half.
+* Three groups with their wells on ctrl flatten Kvco over the control range.
+* The direct group's gates sit at the tank common mode, and the two coupled
+* groups' gates are biased at 1.30 V and 1.65 V through poly resistors,
+* which moves their C-V steps up by 0.5 V and 0.85 V.
 
 * direct group
-XVdp     tank_p    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=10  $ Kvco near 135 MHz/V at 4 GHz with the coupled group
-XVdn     tank_n    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=10
+XVdp     tank_p    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=9  $ tunes the lower third of the range
+XVdn     tank_n    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=9
 
-* coupled group
-XVcp     varg_p    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=16
-XVcn     varg_n    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=16
-XCcp     tank_p    varg_p                        sky130_fd_pr__cap_mim_m3_1    W=18   L=18  $ 0.66 pF, twice the group's Cmax
-XCcn     tank_n    varg_n                        sky130_fd_pr__cap_mim_m3_1    W=18   L=18
-XRvp     varg_p    var_bias  vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ 21 k, well above the coupling reactance
-XRvn     varg_n    var_bias  vss                 sky130_fd_pr__res_high_po     W=0.35 L=20
+* coupled group at 1.30 V
+XVap     varga_p   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=8  $ smaller, its step overlaps both others
+XVan     varga_n   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=8
+XCap     tank_p    varga_p                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14  $ 0.40 pF, about twice the group's Cmax
+XCan     tank_n    varga_n                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14
+XRap     varga_p   bias_a    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ 21 k, far above the coupling reactance
+XRan     varga_n   bias_a    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20
 
-* coupled group bias
-XRbt     vdd       var_bias  vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ 1.43 V, 18 uA
-XRbb     var_bias  vss       vss                 sky130_fd_pr__res_high_po     W=0.35 L=80
-XCbias   var_bias  vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10
+* coupled group at 1.65 V
+XVbp     vargb_p   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=10  $ larger, the top of the range
+XVbn     vargb_n   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=10
+XCbp     tank_p    vargb_p                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14
+XCbn     tank_n    vargb_n                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14
+XRbp     vargb_p   bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20
+XRbn     vargb_n   bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20
+
+* group bias divider, 18 uA
+XRdt     vdd       bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=7.4
+XRdm     bias_b    bias_a    vss                 sky130_fd_pr__res_high_po     W=0.35 L=18.5
+XRdb     bias_a    vss       vss                 sky130_fd_pr__res_high_po     W=0.35 L=71.6
+XCda     bias_a    vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10
+XCdb     bias_b    vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10
 
 * --------------------------------------------------------------------------
 * Band bank
@@ -101,7 +111,7 @@ XU4n     plate4_n  band4     vdd       vdd       sky130_fd_pr__pfet_01v8       W
 * Fixed tank capacitance and wiring
 * --------------------------------------------------------------------------
 
-XCfix    tank_p    tank_n                        sky130_fd_pr__cap_mim_m3_1    W=16.7 L=16.7  $ puts band 0 at 4.55 GHz
+XCfix    tank_p    tank_n                        sky130_fd_pr__cap_mim_m3_1    W=16.55 L=16.55  $ puts band 0 at 4.55 GHz
 
 * wire, 100 um tank runs, 50 um tail node, 60 um ctrl, 40 um band lines
 Cwtp     tank_p    vss  10f

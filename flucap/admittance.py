@@ -20,9 +20,10 @@ class AdmittanceError(ValueError):
 
 @dataclass(frozen=True)
 class Multiplier:
-    """Small-signal multiplier after equation 7 of the reference paper on the
-    2.4 GHz synthesizer (Section IV-B). Node A is the mirror input, where the
-    bottom plate of Ci and the mirror gates sit."""
+    """Small-signal multiplier after equation 7 of "A 2.4-GHz Monolithic
+    Fractional-N Frequency Synthesizer With Robust Phase-Switching Prescaler
+    and Loop Capacitance Multiplier", Section IV-B. Node A is the mirror
+    input, where the bottom plate of Ci and the mirror gates sit."""
 
     goa: float                  # S, conductance at the input
     cp2: float                  # F, parasitic at the input

@@ -419,3 +419,45 @@ def power_mw(time, supply_current, supply_voltage, start, stop):
     if power <= 0:
         raise MeasureError(f"supply absorbs {-power:.3g} mW; is this the supply's branch current?")
     return power
+
+
+# --------------------------------------------------------------------------
+# Loop records
+# --------------------------------------------------------------------------
+
+def clear_edges(time, swing, fb_edges):
+    """Oscillator edges of the polarity that lies farther from every fb edge.
+
+    fb is made from an oscillator edge, so one polarity can sit within a
+    time step of the fb edges and make a count ambiguous. swing crosses zero
+    (a differential tank voltage, or a single-ended one less its midpoint).
+    """
+    fb_edges = _edges(fb_edges, "fb edges")
+    best = None
+    for direction in ("rising", "falling"):
+        edges = crossings(time, swing, 0.0, direction)
+        place = np.searchsorted(edges, fb_edges)
+        inside = (place > 0) & (place < edges.size)
+        if not inside.any():
+            raise MeasureError(f"no {direction} oscillator edge brackets an fb edge")
+        gap = np.min(np.minimum(fb_edges[inside] - edges[place[inside] - 1], edges[place[inside]] - fb_edges[inside]))
+        if best is None or gap > best[0]:
+            best = (gap, edges)
+    return best[1]
+
+
+def sampled_words(time, bits, fb_edges, supply):
+    """A 4-bit word read halfway through each fb cycle, bits listed LSB first."""
+    fb_edges = _edges(fb_edges, "fb edges")
+    if len(bits) != 4:
+        raise MeasureError(f"a word has four bits, {len(bits)} given")
+    if fb_edges.size < 2:
+        raise MeasureError("a word needs two fb edges around it")
+    middle = (fb_edges[:-1] + fb_edges[1:]) / 2
+    word = np.zeros(middle.size, dtype=int)
+    for index, values in enumerate(bits):
+        time_checked, values = _trace(time, values)
+        if middle[0] < time_checked[0] or middle[-1] > time_checked[-1]:
+            raise MeasureError("fb cycles lie outside the bit record")
+        word |= (np.interp(middle, time_checked, values) > supply / 2).astype(int) << index
+    return word

@@ -356,3 +356,59 @@ def test_wrdata_from_ngspice(tmp_path):
         assert np.interp(1.5e-9, data["time"], data["v(b)"]) == pytest.approx(1.0, abs=1e-6)
         assert measure.crossings(data["time"], data["v(a)"], 0.5, "rising") == pytest.approx([0.5e-9], abs=1e-15)
     assert measure.read_wrdata(tmp_path / "single.txt")["i(vramp)"][-1] == pytest.approx(-1.5e-3, rel=1e-6)
+
+
+# --------------------------------------------------------------------------
+# Loop records
+# --------------------------------------------------------------------------
+
+def oscillator_and_fb(delay):
+    """A 4 GHz sine and fb edges made from its rising edges, `delay` later."""
+    time = np.arange(0, 20e-9, 1e-12)
+    swing = np.sin(2 * np.pi * 4e9 * time)
+    rising = np.arange(1, 80) / 4e9
+    fb = rising[::25] + delay
+    return time, swing, fb
+
+
+def test_clear_edges_avoids_coincident_polarity():
+    time, swing, fb = oscillator_and_fb(0.5e-12)
+    edges = measure.clear_edges(time, swing, fb)
+    # rising edges sit 0.5 ps from fb, so the falling ones are taken
+    assert np.sin(2 * np.pi * 4e9 * edges[0] + 0.01) < 0
+    assert np.all(np.diff(measure.counted_ratios(edges, fb)) == 0)
+    assert np.all(measure.counted_ratios(edges, fb) == 25)
+
+
+def test_clear_edges_keeps_rising_when_fb_is_between():
+    time, swing, fb = oscillator_and_fb(125e-12)
+    edges = measure.clear_edges(time, swing, fb)
+    assert np.sin(2 * np.pi * 4e9 * edges[0] + 0.01) > 0
+
+
+def test_sampled_words_known_bits():
+    time = np.linspace(0, 40e-9, 4001)
+    fb = np.array([0.0, 10e-9, 20e-9, 30e-9, 40e-9]) + 1e-9
+    fb = fb[fb < 40e-9]
+    words = [3, 12, 5]
+    bits = []
+    for bit in range(4):
+        level = np.zeros_like(time)
+        for cycle, word in enumerate(words):
+            level[(time >= fb[cycle]) & (time < fb[cycle + 1])] = 1.8 * ((word >> bit) & 1)
+        bits.append(level)
+    assert list(measure.sampled_words(time, bits, fb, 1.8)) == words
+    # bits given MSB first read as another word
+    assert list(measure.sampled_words(time, bits[::-1], fb, 1.8)) != words
+
+
+def test_sampled_words_needs_four_bits():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.sampled_words(time, [time] * 3, [0.1e-9, 0.5e-9], 1.8)
+
+
+def test_sampled_words_outside_record():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.sampled_words(time, [time] * 4, [0.5e-9, 3e-9], 1.8)

@@ -1,0 +1,118 @@
+# ==========================================================================
+# test_chain.py  chain testbench measurements on known signals
+# ==========================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import chain  # noqa: E402
+from flucap.measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+
+
+# --------------------------------------------------------------------------
+# Word schedule
+# --------------------------------------------------------------------------
+
+def test_schedule_fills_the_unselected_word():
+    changes, edges = chain.word_schedule(0.0, False, [24, 21, 30], 0.2e-9, 0.8e-9)
+    assert [(slot, ratio) for _, slot, ratio in changes] == [("b", 21), ("a", 30)]
+    assert np.allclose([time for time, _, _ in changes], [0.8e-9, 5.6e-9])
+    assert np.allclose(edges, [0.0, 4.8e-9, 9.0e-9])
+
+
+def test_schedule_follows_the_starting_select():
+    changes, _ = chain.word_schedule(0.0, True, [24, 21, 30], 0.2e-9, 0.8e-9)
+    assert [slot for _, slot, _ in changes] == ["a", "b"]
+
+
+def test_pwl_holds_between_changes():
+    text = chain.pwl([(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], VDD, 1e-10)
+    values = [float(x) for x in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.allclose(times, [0, 1e-9, 1.1e-9, 3e-9, 3.1e-9])
+    assert levels == [0, 0, 1.8, 1.8, 0]
+
+
+# --------------------------------------------------------------------------
+# Counts and words
+# --------------------------------------------------------------------------
+
+def test_count_errors_counts_each_wrong_cycle():
+    assert chain.count_errors([21, 22, 30], [21, 21, 30]) == 1
+    assert chain.count_errors([21, 21, 30], [21, 22, 30]) == 1
+    assert chain.count_errors([16, 31], [16, 31]) == 0
+
+
+@pytest.mark.parametrize("counts, expected", [([], []), ([21, 22], [21])])
+def test_count_errors_refuses_bad_lists(counts, expected):
+    with pytest.raises(MeasureError):
+        chain.count_errors(counts, expected)
+
+
+def test_word_reads_p0_as_the_low_bit():
+    t = np.array([0.0, 1.0])
+    bits = [np.full(2, VDD), np.zeros(2), np.full(2, VDD), np.zeros(2)]
+    assert chain.word_at(t, bits, [0.5], VDD).tolist() == [5]
+    assert chain.word_at(t, bits[::-1], [0.5], VDD).tolist() == [10]
+
+
+# --------------------------------------------------------------------------
+# Timing
+# --------------------------------------------------------------------------
+
+def test_delay_and_slack_against_the_clock():
+    clock = [0.0, 1.0, 2.0]
+    assert np.allclose(chain.edge_delays(clock, [0.3, 1.5]), [0.3, 0.5])
+    assert np.allclose(chain.edge_slack(clock, [0.3, 1.5]), [0.7, 0.5])
+
+
+def test_delay_needs_an_earlier_clock_edge():
+    with pytest.raises(MeasureError):
+        chain.edge_delays([1.0, 2.0], [0.5])
+    with pytest.raises(MeasureError):
+        chain.edge_slack([1.0, 2.0], [2.5])
+
+
+# --------------------------------------------------------------------------
+# Simulator output
+# --------------------------------------------------------------------------
+
+def test_missing_or_garbled_output_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        chain.read_columns(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 2\n1 2 x\n")
+    with pytest.raises(MeasureError):
+        chain.read_columns(garbled)
+
+
+def test_columns_come_back_by_name(tmp_path):
+    rows = np.zeros((3, 2 * len(chain.COLUMNS)))
+    rows[:, 0::2] = np.array([[0.0], [1.0], [2.0]])
+    rows[:, 2 * chain.COLUMNS.index("fb") + 1] = [0.0, VDD, 0.0]
+    path = tmp_path / "good.dat"
+    np.savetxt(path, rows)
+    t, v = chain.read_columns(path)
+    assert t.tolist() == [0.0, 1.0, 2.0]
+    assert v["fb"].tolist() == [0.0, VDD, 0.0]
+
+
+def test_failed_run_is_recognised():
+    assert chain.FAILURE.search("Error: no such vector fb")
+    assert chain.FAILURE.search("doAnalyses: TRAN:  Timestep too small")
+    assert not chain.FAILURE.search("Note: Simulation executed from .control section")
+
+
+def test_select_slack_is_taken_at_the_next_clock_edge():
+    margin, delay = chain.select_slack([1.0, 5.0], [0.9, 1.4, 1.9, 5.4], [1.25, 5.1])
+    assert np.allclose(margin, [0.15, 0.3])
+    assert np.allclose(delay, [0.25, 0.1])
+    margin, _ = chain.select_slack([1.0], [0.9, 1.4, 1.9], [1.6])
+    assert margin[0] < 0

@@ -8,7 +8,7 @@ CORNER  ?= tt
 BLOCK   ?=
 STAMP   := build/.requirements
 
-.PHONY: help setup bench loop fit budget layout extract datasheet check test signoff pending
+.PHONY: help setup bench loop timing fit budget layout extract datasheet check test signoff pending
 
 help:
 	@echo "make bench BLOCK=<bench> CORNER=<tt|ss|ff>   one block bench"
@@ -39,6 +39,9 @@ loop: $(STAMP)
 	    exit 1; \
 	fi
 	signoff sim $(CONFIG) loop --corner tt
+
+timing: $(STAMP)
+	signoff sim $(CONFIG) loop_timing --corner tt
 
 fit budget layout extract datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -48,6 +48,7 @@ REF_EDGE_PS = 50
 REF_SOURCE_OHM = 50
 PHASE_ERROR_NS = 1.0
 SETTLED_CYCLES = 256
+RESET_NS = 30
 
 
 def fail(message):
@@ -103,12 +104,23 @@ def logic_drivers(blocks):
 
 
 def bridges():
+    # The modulator leaves reset once the oscillator and chain run cleanly.
     # The bridges stand for the logic's own flops: 50 ps clock-to-output and
     # 30 ps edges, so the kit buffers behind them see realistic slopes.
+    return f"""
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30p t_fall=30p input_load=1f
+vrst rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})
+"""
+
+
+def whole_loop():
     return """
-.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p input_load=1f
-vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
+* the whole transistor loop
+xpll ref enable hold trim0 trim1 trim2 trim3 band0 band1 band2 band3 band4
++ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod out_p out_n vdd 0 flucap
+cout_p out_p 0 150f
+cout_n out_n 0 150f
 """
 
 
@@ -116,6 +128,8 @@ def transistor_blocks(blocks):
     """Instances of the cells that run as transistors, on the top-level net names."""
     if not blocks:
         return ""
+    if blocks == set(BLOCKS):
+        return whole_loop()
     lines = ["* transistor blocks", "xbias enable iref ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias"]
     if "pfd" in blocks:
         lines.append("xpfd ref fb up up_b down down_b vdd 0 pfd")
@@ -197,23 +211,27 @@ def behavioural_blocks(blocks):
     return "\n".join(lines) + "\n"
 
 
+def inner(blocks, net):
+    """A net's name in the deck: inside the top level when every block is transistors."""
+    return f"xpll.{net}" if blocks == set(BLOCKS) else net
+
+
 def presets(blocks):
     ctrl = PRESET["ctrl"]
-    lines = [f".ic v(pump)={ctrl} v(zero)={ctrl} v(ctrl)={ctrl}"]
+    lines = [f".ic v({inner(blocks, 'pump')})={ctrl} v({inner(blocks, 'zero')})={ctrl} v({inner(blocks, 'ctrl')})={ctrl}"]
     if "filter" not in blocks:
         lines.append(f".ic v(zero_c)={ctrl}")
     if "vco" in blocks:
         # unequal tank voltages so the oscillation starts at once
-        lines.append(".ic v(tank_p)=1.0 v(tank_n)=0.6")
+        lines.append(f".ic v({inner(blocks, 'tank_p')})=1.0 v({inner(blocks, 'tank_n')})=0.6")
     return "\n".join(lines) + "\n"
 
 
 def probes(blocks):
-    names = ["v(ref)", "v(fb)", "v(ctrl)", "i(vdd)"]
-    names += ["v(tank_p)", "v(tank_n)"] if "vco" in blocks else ["v(osc)"]
+    nets = ["fb", "ctrl"] + (["tank_p", "tank_n"] if "vco" in blocks else ["osc"])
     if "divider" in blocks:
-        names += [f"v(p{bit})" for bit in range(4)] + ["v(clk_mod)"]
-    return names
+        nets += [f"p{bit}" for bit in range(4)]
+    return ["i(vdd)", "v(ref)"] + [f"v({inner(blocks, net)})" for net in nets]
 
 
 def deck(blocks, cycles, ref_delay_ns, header, netlist):
@@ -225,6 +243,8 @@ def deck(blocks, cycles, ref_delay_ns, header, netlist):
         includes += f".include {netlist}\n"
     if "divider" in blocks:
         includes += f".include {ROOT / 'cells' / 'divider.spice'}\n"
+    if blocks == set(BLOCKS):
+        includes += f".include {ROOT / 'cells' / 'flucap.spice'}\n"
     return (
         f"flucap closed loop, transistor blocks: {' '.join(sorted(blocks)) or 'none'}\n"
         + includes
@@ -287,8 +307,8 @@ def simulate(folder, text):
 # --------------------------------------------------------------------------
 
 def figures(folder, blocks):
-    vectors = rawfile.read(folder / "loop.raw")
-    first = None
+    found = rawfile.read(folder / "loop.raw")
+    vectors = {name.replace("xpll.", ""): values for name, values in found.items()}
     time = vectors["time"]
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     ref = measure.crossings(time, vectors["v(ref)"], supply / 2, "rising")
@@ -332,6 +352,24 @@ def figures(folder, blocks):
     return error
 
 
+def timing(folder, cycles):
+    """Time a step from ngspice's own counters, and what a full run would take."""
+    log = (folder / "loop.log").read_text(errors="replace")
+    found = {}
+    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"), ("seconds", r"Transient analysis time\s*=\s*([\d.]+)")):
+        match = re.search(pattern, log)
+        if not match:
+            fail(f"ngspice printed no '{pattern.split(chr(92))[0]}' line; see {folder / 'loop.log'}")
+        found[key] = float(match[1])
+    per_step = found["seconds"] / found["points"]
+    steps_per_cycle = found["points"] / cycles
+    print(f"timing_cycles = {cycles}")
+    print(f"timing_steps = {found['points']:.0f}")
+    print(f"step_ms = {per_step * 1e3:.3f}")
+    for total in (384, 512, 640):
+        print(f"run_{total}_cycles_min = {per_step * steps_per_cycle * total / 60:.1f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="flucap closed-loop bench")
     parser.add_argument("--transistor", default=",".join(BLOCKS),
@@ -339,6 +377,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=512, help="reference cycles to simulate")
     parser.add_argument("--ref-delay-ns", type=float, default=None)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--timing", action="store_true", help="time a short run instead of measuring the loop")
     args = parser.parse_args()
 
     blocks = set() if args.transistor == "none" else set(filter(None, args.transistor.split(",")))
@@ -358,7 +397,10 @@ def main():
 
     compile_logic(folder, blocks)
     simulate(folder, deck(blocks, args.cycles, ref_delay, header, netlist))
-    figures(folder, blocks)
+    if args.timing:
+        timing(folder, args.cycles)
+    else:
+        figures(folder, blocks)
 
 
 if __name__ == "__main__":

@@ -103,7 +103,6 @@ let band          = 0
 let side          = 0
 let vc            = 0
 let f             = 0
-let failures      = 0
 let supply        = @vdd[dc]
 let bit           = 0
 let rest          = 0
@@ -150,11 +149,9 @@ while band < bands
     meas tran t_last  when vd=0 rise=$&last
     if t_first < 0 or t_last <= t_first
       echo error: no oscillation in band $&band at ctrl $&vc
-      let failures = failures + 1
-      let f = 0
-    else
-      let f = count/(t_last - t_first)/1e6
+      quit 1
     end
+    let f = count/(t_last - t_first)/1e6
     if side < 0
       let f_low_ctl[band] = f
     end
@@ -167,11 +164,6 @@ while band < bands
     let side = side + 1
   end
   let band = band + 1
-end
-
-if failures > 0
-  echo error: $&failures runs did not oscillate
-  quit 1
 end
 
 * --------------------------------------------------------------------------

@@ -17,13 +17,15 @@ Xcn_n       vcn       vcn       vss       vss   sky130_fd_pr__nfet_01v8     W=0.
 Xcp_n       vcp       iref      vss       vss   sky130_fd_pr__nfet_01v8     W=5     L=1    nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ one unit
 Xcp_p       vcp       vcp       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=0.8   L=0.5  nf=1 ad=0.232  as=0.232  pd=2.18   ps=2.18   $ narrow, splits 0.55 V evenly between source and cascode
 
-* hold gating of the array gates
+* Hold turns the output cascodes off while the sources and the replica keep
+* their bias. The source array leaves saturation in hold, so Icp overshoots to
+* about 370 uA when hold falls and is back within 2% after 200 ns.
 Xhold_ip    hold_b    hold      vdd       vdd   sky130_fd_pr__pfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum
 Xhold_in    hold_b    hold      vss       vss   sky130_fd_pr__nfet_01v8     W=0.5   L=0.15 nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ minimum
-Xvbn_pass   iref      hold_b    vbn       vss   sky130_fd_pr__nfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ gate line only, no DC current
-Xvbn_clr    vbn       hold      vss       vss   sky130_fd_pr__nfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ turns the sinks off in hold
-Xvbp_pass   vbp       hold      vbp_out   vdd   sky130_fd_pr__pfet_01v8_lvt W=1     L=0.35 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, passes 0.63 V with its gate at vss
-Xvbp_set    vbp_out   hold_b    vdd       vdd   sky130_fd_pr__pfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ turns the sources off in hold
+Xvcn_pass   vcn       hold      vcn_out   vdd   sky130_fd_pr__pfet_01v8_lvt W=1     L=0.35 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt, passes 1.12 V with its gate at vss
+Xvcn_clr    vcn_out   hold      vss       vss   sky130_fd_pr__nfet_01v8     W=0.5   L=0.15 nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ minimum, static
+Xvcp_pass   vcp       hold_b    vcp_out   vss   sky130_fd_pr__nfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ passes 0.66 V with its gate at vdd
+Xvcp_set    vcp_out   hold_b    vdd       vdd   sky130_fd_pr__pfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum, static
 
 * trim inverters
 Xtrim0_p    trim_b0   trim0     vdd       vdd   sky130_fd_pr__pfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum, static
@@ -41,17 +43,17 @@ Xtrim3_n    trim_b3   trim3     vss       vss   sky130_fd_pr__nfet_01v8     W=0.
 
 * Idle current is steered into the dummy node, which the buffer holds at the
 * pump voltage, so the cascode drain barely moves at a steering edge.
-Xsink_f     sink_src  vbn       sink_s8   vss   sky130_fd_pr__nfet_01v8     W=40    L=1    nf=8 ad=5.8    as=7.25   pd=42.32  ps=52.9   $ eight units, 100 uA base
+Xsink_f     sink_src  iref      sink_s8   vss   sky130_fd_pr__nfet_01v8     W=40    L=1    nf=8 ad=5.8    as=7.25   pd=42.32  ps=52.9   $ eight units, 100 uA base
 Xsink_fsw   sink_s8   vdd       vss       vss   sky130_fd_pr__nfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ always on, matches the trim switches
-Xsink_t0    sink_src  vbn       sink_s0   vss   sky130_fd_pr__nfet_01v8     W=5     L=1    nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 1 unit
+Xsink_t0    sink_src  iref      sink_s0   vss   sky130_fd_pr__nfet_01v8     W=5     L=1    nf=1 ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 1 unit
 Xsink_t0sw  sink_s0   trim0     vss       vss   sky130_fd_pr__nfet_01v8     W=1     L=0.15 nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same drop per unit as the base
-Xsink_t1    sink_src  vbn       sink_s1   vss   sky130_fd_pr__nfet_01v8     W=10    L=1    nf=2 ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 2 units
+Xsink_t1    sink_src  iref      sink_s1   vss   sky130_fd_pr__nfet_01v8     W=10    L=1    nf=2 ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 2 units
 Xsink_t1sw  sink_s1   trim1     vss       vss   sky130_fd_pr__nfet_01v8     W=2     L=0.15 nf=2 ad=0.29   as=0.58   pd=2.58   ps=5.16   $ same drop per unit as the base
-Xsink_t2    sink_src  vbn       sink_s2   vss   sky130_fd_pr__nfet_01v8     W=20    L=1    nf=4 ad=2.9    as=4.35   pd=21.16  ps=31.74  $ 4 units
+Xsink_t2    sink_src  iref      sink_s2   vss   sky130_fd_pr__nfet_01v8     W=20    L=1    nf=4 ad=2.9    as=4.35   pd=21.16  ps=31.74  $ 4 units
 Xsink_t2sw  sink_s2   trim2     vss       vss   sky130_fd_pr__nfet_01v8     W=4     L=0.15 nf=4 ad=0.58   as=0.87   pd=5.16   ps=7.74   $ same drop per unit as the base
-Xsink_t3    sink_src  vbn       sink_s3   vss   sky130_fd_pr__nfet_01v8     W=40    L=1    nf=8 ad=5.8    as=7.25   pd=42.32  ps=52.9   $ 8 units
+Xsink_t3    sink_src  iref      sink_s3   vss   sky130_fd_pr__nfet_01v8     W=40    L=1    nf=8 ad=5.8    as=7.25   pd=42.32  ps=52.9   $ 8 units
 Xsink_t3sw  sink_s3   trim3     vss       vss   sky130_fd_pr__nfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ same drop per unit as the base
-Xsink_cas   sink_drn  vcn       sink_src  vss   sky130_fd_pr__nfet_01v8     W=64    L=0.5  nf=16 ad=9.28   as=10.44  pd=68.64  ps=77.22  $ 16 fingers, sized for 287 uA at code 15
+Xsink_cas   sink_drn  vcn_out   sink_src  vss   sky130_fd_pr__nfet_01v8     W=64    L=0.5  nf=16 ad=9.28   as=10.44  pd=68.64  ps=77.22  $ 16 fingers, sized for 287 uA at code 15
 Xsink_out   pump      down      sink_drn  vss   sky130_fd_pr__nfet_01v8     W=4     L=0.15 nf=8 ad=0.58   as=0.725  pd=6.32   ps=7.9    $ 8 fingers, drops 70 mV at the 0.5 V end
 Xsink_dum   dummy     down_b    sink_drn  vss   sky130_fd_pr__nfet_01v8     W=4     L=0.15 nf=8 ad=0.58   as=0.725  pd=6.32   ps=7.9    $ copy of the output switch
 
@@ -59,17 +61,20 @@ Xsink_dum   dummy     down_b    sink_drn  vss   sky130_fd_pr__nfet_01v8     W=4 
 * Source array
 * --------------------------------------------------------------------------
 
-Xsrc_f      src_src   vbp_out   src_s8    vdd   sky130_fd_pr__pfet_01v8     W=128   L=1    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22 $ eight units, 100 uA base
+* The array gates hang on vbp through a resistive channel, which keeps their
+* 3 pF out of the replica loop.
+Xvbp_iso    vbp       vss       vbp_array vdd   sky130_fd_pr__pfet_01v8_lvt W=4     L=0.35 nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ always on, weak channel that low-passes the array gates
+Xsrc_f      src_src   vbp_array src_s8    vdd   sky130_fd_pr__pfet_01v8     W=128   L=1    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22 $ eight units, 100 uA base
 Xsrc_fsw    src_s8    vss       vdd       vdd   sky130_fd_pr__pfet_01v8     W=16    L=0.15 nf=8 ad=2.32   as=2.9    pd=18.32  ps=22.9   $ always on, matches the trim switches
-Xsrc_t0     src_src   vbp_out   src_s0    vdd   sky130_fd_pr__pfet_01v8     W=16    L=1    nf=2 ad=2.32   as=4.64   pd=16.58  ps=33.16  $ 1 unit
+Xsrc_t0     src_src   vbp_array src_s0    vdd   sky130_fd_pr__pfet_01v8     W=16    L=1    nf=2 ad=2.32   as=4.64   pd=16.58  ps=33.16  $ 1 unit
 Xsrc_t0sw   src_s0    trim_b0   vdd       vdd   sky130_fd_pr__pfet_01v8     W=2     L=0.15 nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ same drop per unit as the base
-Xsrc_t1     src_src   vbp_out   src_s1    vdd   sky130_fd_pr__pfet_01v8     W=32    L=1    nf=4 ad=4.64   as=6.96   pd=33.16  ps=49.74  $ 2 units
+Xsrc_t1     src_src   vbp_array src_s1    vdd   sky130_fd_pr__pfet_01v8     W=32    L=1    nf=4 ad=4.64   as=6.96   pd=33.16  ps=49.74  $ 2 units
 Xsrc_t1sw   src_s1    trim_b1   vdd       vdd   sky130_fd_pr__pfet_01v8     W=4     L=0.15 nf=2 ad=0.58   as=1.16   pd=4.58   ps=9.16   $ same drop per unit as the base
-Xsrc_t2     src_src   vbp_out   src_s2    vdd   sky130_fd_pr__pfet_01v8     W=64    L=1    nf=8 ad=9.28   as=11.6   pd=66.32  ps=82.9   $ 4 units
+Xsrc_t2     src_src   vbp_array src_s2    vdd   sky130_fd_pr__pfet_01v8     W=64    L=1    nf=8 ad=9.28   as=11.6   pd=66.32  ps=82.9   $ 4 units
 Xsrc_t2sw   src_s2    trim_b2   vdd       vdd   sky130_fd_pr__pfet_01v8     W=8     L=0.15 nf=4 ad=1.16   as=1.74   pd=9.16   ps=13.74  $ same drop per unit as the base
-Xsrc_t3     src_src   vbp_out   src_s3    vdd   sky130_fd_pr__pfet_01v8     W=128   L=1    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22 $ 8 units
+Xsrc_t3     src_src   vbp_array src_s3    vdd   sky130_fd_pr__pfet_01v8     W=128   L=1    nf=16 ad=18.56  as=20.88  pd=132.64 ps=149.22 $ 8 units
 Xsrc_t3sw   src_s3    trim_b3   vdd       vdd   sky130_fd_pr__pfet_01v8     W=16    L=0.15 nf=8 ad=2.32   as=2.9    pd=18.32  ps=22.9   $ same drop per unit as the base
-Xsrc_cas    src_drn   vcp       src_src   vdd   sky130_fd_pr__pfet_01v8_lvt W=96    L=0.5  nf=16 ad=13.92  as=15.66  pd=100.64 ps=113.22 $ lvt for headroom at the 1.3 V end
+Xsrc_cas    src_drn   vcp_out   src_src   vdd   sky130_fd_pr__pfet_01v8_lvt W=96    L=0.5  nf=16 ad=13.92  as=15.66  pd=100.64 ps=113.22 $ lvt for headroom at the 1.3 V end
 Xsrc_out    pump      up_b      src_drn   vdd   sky130_fd_pr__pfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ 8 fingers, drops 130 mV at the 1.3 V end
 Xsrc_dum    dummy     up        src_drn   vdd   sky130_fd_pr__pfet_01v8     W=8     L=0.15 nf=8 ad=1.16   as=1.45   pd=10.32  ps=12.9   $ copy of the output switch
 
@@ -99,13 +104,13 @@ Xra_ld1     ra_a      ra_a      vss       vss   sky130_fd_pr__nfet_01v8     W=4 
 Xra_ld2     vbp       ra_a      vss       vss   sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ mirror load
 
 * Miller compensation, the replica branch is the second stage
-Xcc        vbp       rep       sky130_fd_pr__cap_mim_m3_1 W=16.0 L=16.0
+Xcc        vbp       rep       sky130_fd_pr__cap_mim_m3_1 W=16.0 L=16.0 $ 0.5 pF, settles in 20 ns without ringing
 
 * --------------------------------------------------------------------------
 * Dummy buffer
 * --------------------------------------------------------------------------
 
-Xdb_tail    db_t      vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=32    L=1    nf=1 ad=9.28   as=9.28   pd=64.58  ps=64.58  $ 24 uA, recovers the dummy node within a cycle
+Xdb_tail    db_t      vpb       vdd       vdd   sky130_fd_pr__pfet_01v8_lvt W=80    L=1    nf=1 ad=23.2   as=23.2   pd=160.58 ps=160.58 $ 61 uA, holds the dummy node through one-sided pulses up to 3 ns
 Xdb_inp     db_a      pump      db_t      db_t  sky130_fd_pr__pfet_01v8_lvt W=40    L=0.5  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ weak inversion, 0.36 V gate-source
 Xdb_inn     dummy     dummy     db_t      db_t  sky130_fd_pr__pfet_01v8_lvt W=40    L=0.5  nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ unity-gain follower
 Xdb_ld1     db_a      db_a      vss       vss   sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ mirror load
@@ -123,8 +128,8 @@ Xhold_p     pump      hold_b    vmid      vdd   sky130_fd_pr__pfet_01v8_lvt W=0.
 
 * wire loads
 Cwire_pump pump      vss 5f   $ wire, 50 um to the filter
-Cwire_vbn  vbn       vss 4f   $ wire, 40 um across the sink array
-Cwire_vbp  vbp_out   vss 4f   $ wire, 40 um across the source array
+Cwire_iref iref      vss 4f   $ wire, 40 um across the sink array
+Cwire_vbp  vbp_array vss 4f   $ wire, 40 um across the source array
 Cwire_dum  dummy     vss 3f   $ wire, 30 um
 
 .ends chargepump

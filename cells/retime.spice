@@ -24,22 +24,36 @@ XNfb     fb         fb_b       vss        vss   sky130_fd_pr__nfet_01v8      W=2
 * Divide-by-2 on fb
 * --------------------------------------------------------------------------
 
-* fb stays low for most of a reference period, so the dynamic output holds through a keeper.
-XPd1     nd1        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
-XPd2     xd         fb         nd1        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
-XNd1     xd         half_b     vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ single device
-XPdy     yd         fb         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ precharge within the low phase
-XNdy1    yd         xd         nyd        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
-XNdy2    nyd        fb         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
-XPdq     half_b     yd         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ output pull-up
-XNdq1    half_b     fb         nqd        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
-XNdq2    nqd        yd         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
-XPcm     clk_mod    half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives a buf_2 input and wire
-XNcm     clk_mod    half_b     vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
-XPk      half_b     clk_mod    vdd        vdd   sky130_fd_pr__pfet_01v8      W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
-XNk      half_b     clk_mod    vss        vss   sky130_fd_pr__nfet_01v8      W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
-XPsel    sel        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ own driver, so the external clk_mod load does not delay p
-XNsel    sel        half_b     vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
+* A second flop samples sel on the same fb edge, so sel and sel_b each come one gate after
+* their flop. fb stays low for most of a reference period, so weak keepers hold both outputs.
+XPt1     nt1        toggle_b   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPt2     xt         fb         nt1        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNt1     xt         toggle_b   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ single device
+XPty     yt         fb         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ precharge within the low phase
+XNty1    yt         xt         nyt        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
+XNty2    nyt        fb         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
+XPtq     toggle_b   yt         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ output pull-up
+XNtq1    toggle_b   fb         nqt        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
+XNtq2    nqt        yt         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
+XPu1     nu1        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPu2     xu         fb         nu1        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNu1     xu         sel        vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ single device
+XPuy     yu         fb         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ precharge within the low phase
+XNuy1    yu         xu         nyu        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
+XNuy2    nyu        fb         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
+XPuq     toggle     yu         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ output pull-up
+XNuq1    toggle     fb         nqu        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
+XNuq2    nqu        yu         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
+XPsel    sel        toggle_b   vdd        vdd   sky130_fd_pr__pfet_01v8      W=6     L=0.15  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ drives four select gates and the second flop
+XNsel    sel        toggle_b   vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ half the pull-up width
+XPselb   sel_b      toggle     vdd        vdd   sky130_fd_pr__pfet_01v8      W=6     L=0.15  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ drives four select gates
+XNselb   sel_b      toggle     vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ half the pull-up width
+XPcm     clk_mod    toggle_b   vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ own driver for the buf_2 input and wire
+XNcm     clk_mod    toggle_b   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
+XPkt     toggle_b   sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=0.42  L=2     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
+XNkt     toggle_b   sel        vss        vss   sky130_fd_pr__nfet_01v8      W=0.42  L=2     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
+XPku     toggle     sel_b      vdd        vdd   sky130_fd_pr__pfet_01v8      W=0.42  L=2     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
+XNku     toggle     sel_b      vss        vss   sky130_fd_pr__nfet_01v8      W=0.42  L=2     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
 
 * --------------------------------------------------------------------------
 * Ratio select, ratio_a while clk_mod is low
@@ -47,8 +61,8 @@ XNsel    sel        half_b     vss        vss   sky130_fd_pr__nfet_01v8      W=2
 
 * Static NAND select with the consensus term, so p holds steady where both words agree.
 XPsa0    na0        ratio_a0   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
-XPsh0    na0        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
-XNsa0    na0        half_b     sa0        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPsh0    na0        sel_b      vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsa0    na0        sel_b      sa0        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XNsh0    sa0        ratio_a0   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XPsb0    nb0        ratio_b0   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
 XPss0    nb0        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
@@ -58,15 +72,15 @@ XPca0    nc0        ratio_a0   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1
 XPcb0    nc0        ratio_b0   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
 XNca0    nc0        ratio_a0   sc0        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
 XNcb0    sc0        ratio_b0   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
-XPoa0    p0         na0        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XPob0    p0         nb0        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XPoc0    p0         nc0        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XNoa0    p0         na0        so0        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
-XNob0    so0        nb0        sq0        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
-XNoc0    sq0        nc0        vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XPoa0    p0         na0        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XPob0    p0         nb0        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XPoc0    p0         nc0        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XNoa0    p0         na0        so0        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
+XNob0    so0        nb0        sq0        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
+XNoc0    sq0        nc0        vss        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
 XPsa1    na1        ratio_a1   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
-XPsh1    na1        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
-XNsa1    na1        half_b     sa1        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPsh1    na1        sel_b      vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsa1    na1        sel_b      sa1        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XNsh1    sa1        ratio_a1   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XPsb1    nb1        ratio_b1   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
 XPss1    nb1        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
@@ -76,15 +90,15 @@ XPca1    nc1        ratio_a1   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1
 XPcb1    nc1        ratio_b1   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
 XNca1    nc1        ratio_a1   sc1        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
 XNcb1    sc1        ratio_b1   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
-XPoa1    p1         na1        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XPob1    p1         nb1        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XPoc1    p1         nc1        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XNoa1    p1         na1        so1        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
-XNob1    so1        nb1        sq1        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
-XNoc1    sq1        nc1        vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XPoa1    p1         na1        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XPob1    p1         nb1        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XPoc1    p1         nc1        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XNoa1    p1         na1        so1        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
+XNob1    so1        nb1        sq1        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
+XNoc1    sq1        nc1        vss        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
 XPsa2    na2        ratio_a2   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
-XPsh2    na2        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
-XNsa2    na2        half_b     sa2        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPsh2    na2        sel_b      vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsa2    na2        sel_b      sa2        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XNsh2    sa2        ratio_a2   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XPsb2    nb2        ratio_b2   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
 XPss2    nb2        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
@@ -94,15 +108,15 @@ XPca2    nc2        ratio_a2   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1
 XPcb2    nc2        ratio_b2   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
 XNca2    nc2        ratio_a2   sc2        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
 XNcb2    sc2        ratio_b2   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
-XPoa2    p2         na2        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XPob2    p2         nb2        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XPoc2    p2         nc2        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XNoa2    p2         na2        so2        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
-XNob2    so2        nb2        sq2        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
-XNoc2    sq2        nc2        vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XPoa2    p2         na2        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XPob2    p2         nb2        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XPoc2    p2         nc2        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XNoa2    p2         na2        so2        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
+XNob2    so2        nb2        sq2        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
+XNoc2    sq2        nc2        vss        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
 XPsa3    na3        ratio_a3   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
-XPsh3    na3        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
-XNsa3    na3        half_b     sa3        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPsh3    na3        sel_b      vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
+XNsa3    na3        sel_b      sa3        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XNsh3    sa3        ratio_a3   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XPsb3    nb3        ratio_b3   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
 XPss3    nb3        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND, parallel pull-up
@@ -112,10 +126,10 @@ XPca3    nc3        ratio_a3   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1
 XPcb3    nc3        ratio_b3   vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ consensus NAND, off the select path
 XNca3    nc3        ratio_a3   sc3        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
 XNcb3    sc3        ratio_b3   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two in series
-XPoa3    p3         na3        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XPob3    p3         nb3        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XPoc3    p3         nc3        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ NAND3, parallel pull-up
-XNoa3    p3         na3        so3        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
-XNob3    so3        nb3        sq3        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
-XNoc3    sq3        nc3        vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XPoa3    p3         na3        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XPob3    p3         nb3        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XPoc3    p3         nc3        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ NAND3, parallel pull-up
+XNoa3    p3         na3        so3        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
+XNob3    so3        nb3        sq3        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
+XNoc3    sq3        nc3        vss        vss   sky130_fd_pr__nfet_01v8      W=4.5   L=0.15  nf=1 ad=1.305  as=1.305  pd=9.58   ps=9.58   $ three in series, drives the p wire
 .ends retime

@@ -8,15 +8,15 @@
 * Core
 * --------------------------------------------------------------------------
 
-XMtail   source_p  itail     vdd       vdd       sky130_fd_pr__pfet_01v8       W=5    L=0.5  m=64   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 320 um at 12.5 uA/um, 4 mA
+XMtail   source_p  itail     vdd       vdd       sky130_fd_pr__pfet_01v8       W=5    L=0.5  m=72   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 360 um, about 11 uA/um at the 0.35 V it keeps, 4 mA
 
 * cross-coupled pairs
 * The PMOS pair is lvt and wide because the tail needs 0.4 V across it
 * with the tank common mode near 0.8 V.
 XMp1     tank_p    tank_n    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ holds source_p near 1.4 V in oscillation
-XMp2     tank_n    tank_p    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMp2     tank_n    tank_p    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ matches its partner
 XMn1     tank_p    tank_n    vss       vss       sky130_fd_pr__nfet_01v8       W=5    L=0.15 m=6    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ sets tank common mode near 0.8 V
-XMn2     tank_n    tank_p    vss       vss       sky130_fd_pr__nfet_01v8       W=5    L=0.15 m=6    ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMn2     tank_n    tank_p    vss       vss       sky130_fd_pr__nfet_01v8       W=5    L=0.15 m=6    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ matches its partner
 
 * --------------------------------------------------------------------------
 * Varactors
@@ -29,30 +29,30 @@ XMn2     tank_n    tank_p    vss       vss       sky130_fd_pr__nfet_01v8       W
 
 * direct group
 XVdp     tank_p    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=9  $ tunes the lower third of the range
-XVdn     tank_n    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=9
+XVdn     tank_n    ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=9  $ matches its partner
 
 * coupled group at 1.30 V
 XVap     varga_p   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=8  $ smaller, its step overlaps both others
-XVan     varga_n   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=8
+XVan     varga_n   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=8  $ matches its partner
 XCap     tank_p    varga_p                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14  $ 0.40 pF, about twice the group's Cmax
-XCan     tank_n    varga_n                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14
+XCan     tank_n    varga_n                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14  $ matches its partner
 XRap     varga_p   bias_a    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ 21 k, far above the coupling reactance
-XRan     varga_n   bias_a    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20
+XRan     varga_n   bias_a    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ matches its partner
 
 * coupled group at 1.65 V
 XVbp     vargb_p   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=10  $ larger, the top of the range
-XVbn     vargb_n   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=10
-XCbp     tank_p    vargb_p                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14
-XCbn     tank_n    vargb_n                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14
-XRbp     vargb_p   bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20
-XRbn     vargb_n   bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20
+XVbn     vargb_n   ctrl      vss                 sky130_fd_pr__cap_var_lvt     W=5    L=0.5  vm=10  $ matches its partner
+XCbp     tank_p    vargb_p                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14  $ 0.40 pF, as for the 1.30 V group
+XCbn     tank_n    vargb_n                       sky130_fd_pr__cap_mim_m3_1    W=14   L=14  $ matches its partner
+XRbp     vargb_p   bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ same as the 1.30 V group
+XRbn     vargb_n   bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ matches its partner
 
 * group bias divider, 18 uA
-XRdt     vdd       bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=7.4
-XRdm     bias_b    bias_a    vss                 sky130_fd_pr__res_high_po     W=0.35 L=18.5
-XRdb     bias_a    vss       vss                 sky130_fd_pr__res_high_po     W=0.35 L=71.6
-XCda     bias_a    vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10
-XCdb     bias_b    vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10
+XRdt     vdd       bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=7.4  $ bias_b at 1.65 V
+XRdm     bias_b    bias_a    vss                 sky130_fd_pr__res_high_po     W=0.35 L=18.5  $ bias_a at 1.30 V
+XRdb     bias_a    vss       vss                 sky130_fd_pr__res_high_po     W=0.35 L=71.6  $ sets the 18 uA
+XCda     bias_a    vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10  $ 0.2 pF decoupling against swing fed through the resistors
+XCdb     bias_b    vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10  $ same decoupling
 
 * --------------------------------------------------------------------------
 * Band bank
@@ -64,54 +64,54 @@ XCdb     bias_b    vss                           sky130_fd_pr__cap_mim_m3_1    W
 
 * bit 0
 XC0p     tank_p    plate0_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=1  $ 57 fF unit, about 31 MHz a step at 4 GHz
-XC0n     tank_n    plate0_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=1
+XC0n     tank_n    plate0_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=1  $ matches its partner
 XS0      plate0_p  band0     plate0_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 um a unit, bank Q near 17
 XD0p     plate0_p  band0     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU0p     plate0_p  band0     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD0n     plate0_n  band0     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU0n     plate0_n  band0     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XU0p     plate0_p  band0     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XD0n     plate0_n  band0     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU0n     plate0_n  band0     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
 
 * bit 1
-XC1p     tank_p    plate1_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=2
-XC1n     tank_n    plate1_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=2
-XS1      plate1_p  band1     plate1_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=4    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD1p     plate1_p  band1     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU1p     plate1_p  band1     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD1n     plate1_n  band1     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU1n     plate1_n  band1     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC1p     tank_p    plate1_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=2  $ 2 units, binary weight
+XC1n     tank_n    plate1_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=2  $ matches its partner
+XS1      plate1_p  band1     plate1_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=4    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 switch units, same Q as bit 0
+XD1p     plate1_p  band1     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU1p     plate1_p  band1     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XD1n     plate1_n  band1     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU1n     plate1_n  band1     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
 
 * bit 2
-XC2p     tank_p    plate2_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=4
-XC2n     tank_n    plate2_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=4
-XS2      plate2_p  band2     plate2_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD2p     plate2_p  band2     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU2p     plate2_p  band2     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD2n     plate2_n  band2     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU2n     plate2_n  band2     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC2p     tank_p    plate2_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=4  $ 4 units, binary weight
+XC2n     tank_n    plate2_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=4  $ matches its partner
+XS2      plate2_p  band2     plate2_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=8    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 switch units, same Q as bit 0
+XD2p     plate2_p  band2     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU2p     plate2_p  band2     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XD2n     plate2_n  band2     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU2n     plate2_n  band2     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
 
 * bit 3
-XC3p     tank_p    plate3_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=8
-XC3n     tank_n    plate3_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=8
-XS3      plate3_p  band3     plate3_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=16   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD3p     plate3_p  band3     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU3p     plate3_p  band3     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD3n     plate3_n  band3     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU3n     plate3_n  band3     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC3p     tank_p    plate3_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=8  $ 8 units, binary weight
+XC3n     tank_n    plate3_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=8  $ matches its partner
+XS3      plate3_p  band3     plate3_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=16   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 switch units, same Q as bit 0
+XD3p     plate3_p  band3     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU3p     plate3_p  band3     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XD3n     plate3_n  band3     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU3n     plate3_n  band3     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
 
 * bit 4
-XC4p     tank_p    plate4_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=16
-XC4n     tank_n    plate4_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=16
-XS4      plate4_p  band4     plate4_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=32   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD4p     plate4_p  band4     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU4p     plate4_p  band4     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XD4n     plate4_n  band4     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
-XU4n     plate4_n  band4     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC4p     tank_p    plate4_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=16  $ 16 units, binary weight
+XC4n     tank_n    plate4_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=16  $ matches its partner
+XS4      plate4_p  band4     plate4_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=32   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 switch units, same Q as bit 0
+XD4p     plate4_p  band4     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU4p     plate4_p  band4     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XD4n     plate4_n  band4     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XU4n     plate4_n  band4     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
 
 * --------------------------------------------------------------------------
 * Fixed tank capacitance and wiring
 * --------------------------------------------------------------------------
 
-XCfix    tank_p    tank_n                        sky130_fd_pr__cap_mim_m3_1    W=16.55 L=16.55  $ puts band 0 at 4.55 GHz
+XCfix    tank_p    tank_n                        sky130_fd_pr__cap_mim_m3_1    W=16.35 L=16.35  $ puts band 0 at 4.55 GHz
 
 * wire, 100 um tank runs, 50 um tail node, 60 um ctrl, 40 um band lines
 Cwtp     tank_p    vss  10f

@@ -1,0 +1,54 @@
+* ==========================================================================
+* flucap.spice  PLL top level, every analog block
+* ==========================================================================
+
+.subckt flucap ref enable hold trim0 trim1 trim2 trim3 band0 band1 band2 band3 band4
++ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod out_p out_n vdd vss
+
+* --------------------------------------------------------------------------
+* Bias
+* --------------------------------------------------------------------------
+
+Xbias     enable iref ibias_cml ibias_cap ibias_buf itail vmid vdd vss                  bias
+
+* --------------------------------------------------------------------------
+* Phase detector, pump and filter
+* --------------------------------------------------------------------------
+
+Xpfd      ref fb up up_b down down_b vdd vss                                          pfd
+Xpump     up up_b down down_b pump vmid hold trim0 trim1 trim2 trim3 iref vdd vss      chargepump
+Xfilter   pump zero ctrl vss                                                          filter
+Xcapmult  zero vmid hold ibias_cap vdd vss                                            capmult
+
+* --------------------------------------------------------------------------
+* Oscillator, coil and output
+* --------------------------------------------------------------------------
+
+Xvco      tank_p tank_n ctrl band0 band1 band2 band3 band4 itail vdd vss              vco
+Xcoil     tank_p tank_n vss                                                           coil
+Xcmlbuf   tank_p tank_n out_p out_n ibias_buf vdd vss                                 cmlbuf
+
+* --------------------------------------------------------------------------
+* Divider and retiming
+* --------------------------------------------------------------------------
+
+Xdivider  tank_p tank_n clk_fast fb_raw p0 p1 p2 p3 ibias_cml vdd vdd vss             divider
+Xretime   fb_raw clk_fast fb clk_mod ratio_a0 ratio_a1 ratio_a2 ratio_a3
++         ratio_b0 ratio_b1 ratio_b2 ratio_b3 p0 p1 p2 p3 vdd vss                      retime
+
+* --------------------------------------------------------------------------
+* Wire loads between blocks, 0.1 fF/um
+* --------------------------------------------------------------------------
+
+Cwref     ref      vss  10f   $ wire, 100 um from the pad ring
+Cwfb      fb       vss  15f   $ wire, 150 um from retime to the pfd
+Cwup      up       vss  3f    $ wire, 30 um
+Cwupb     up_b     vss  3f    $ wire, 30 um
+Cwdown    down     vss  3f    $ wire, 30 um
+Cwdownb   down_b   vss  3f    $ wire, 30 um
+Cwctrl    ctrl     vss  15f   $ wire, 150 um from the filter to the varactors
+Cwtankp   tank_p   vss  8f    $ wire, 80 um to the divider and buffer
+Cwtankn   tank_n   vss  8f    $ wire, 80 um to the divider and buffer
+Cwclkmod  clk_mod  vss  10f   $ wire, 100 um to the logic
+
+.ends flucap

@@ -2,8 +2,6 @@
 # ==========================================================================
 # chain.py  divider chain testbench, counts every ratio
 # ==========================================================================
-"""Runs div23cml, cml2cmos, three div23tspc and retime at the top input
-frequency plus 10% and checks the input periods between fb edges."""
 
 import os
 import re
@@ -252,8 +250,8 @@ def main():
     ratios = [WARMUP_RATIO] + SEQUENCE
     changes, predicted = word_schedule(start, start_selects_b, ratios, period, LOGIC_DELAY)
     stop = predicted[-1] + ratios[-1] * period + 2e-9
-    t, v = simulate(folder, "count", deck(f"count at {frequency / 1e9:.2f} GHz", frequency, stop, scheduled_words(changes, vdd), vdd,
-                                          "count.dat"), "count.dat")
+    text = deck(f"count at {frequency / 1e9:.2f} GHz", frequency, stop, scheduled_words(changes, vdd), vdd, "count.dat")
+    t, v = simulate(folder, "count", text, "count.dat")
     input_edges = crossings(t, v["input"], 0.0, "rising")
     fast_edges = crossings(t, v["clk_fast"], vdd / 2, "rising")
     fb_edges = crossings(t, v["fb"], vdd / 2, "rising")

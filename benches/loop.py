@@ -28,6 +28,7 @@ PRESET = {
     "trim":      8,         # 200 uA
     "ctrl":      0.90,      # control voltage for 4.000 GHz in that band
     "vmid":      0.90,
+    "ref_ns":    7.0,       # first reference edge, for about 1 ns of phase error
 }
 
 # Behavioural values, used only where a block runs as its model
@@ -39,11 +40,13 @@ MODEL = {
     "r_real":    600.0,
     "c_eff":     160e-12,
     "reset_ps":  200,
+    "ref_ns":    4.5,
 }
 
 BLOCKS = ("pfd", "pump", "filter", "vco", "divider")
 
 STEP_PS = 5             # 50 steps an oscillator cycle at 4 GHz
+MODEL_STEP_PS = 20      # with the oscillator behavioural, the analog nodes move slowly
 REF_EDGE_PS = 50
 REF_SOURCE_OHM = 50
 PHASE_ERROR_NS = 1.0
@@ -236,6 +239,7 @@ def probes(blocks):
 
 def deck(blocks, cycles, ref_delay_ns, header, netlist):
     stop_ns = cycles * 1e9 / F_REF
+    step = STEP_PS if "vco" in blocks else MODEL_STEP_PS
     includes = "" if header else f".param vdd={os.environ.get('SIGNOFF_VDD', '1.8')}\n"
     if header:
         includes += f".include {header}\n"
@@ -256,7 +260,7 @@ def deck(blocks, cycles, ref_delay_ns, header, netlist):
         + presets(blocks)
         + f"""
 .options method=trap klu
-.tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p
+.tran {step}p {stop_ns:.3f}n 0 {step}p
 .control
 set num_threads=1
 set filetype=binary
@@ -374,7 +378,7 @@ def main():
     parser = argparse.ArgumentParser(description="flucap closed-loop bench")
     parser.add_argument("--transistor", default=",".join(BLOCKS),
                         help="blocks that run as transistors, comma-separated, or 'none' for the model loop")
-    parser.add_argument("--cycles", type=int, default=512, help="reference cycles to simulate")
+    parser.add_argument("--cycles", type=int, default=384, help="reference cycles to simulate")
     parser.add_argument("--ref-delay-ns", type=float, default=None)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--timing", action="store_true", help="time a short run instead of measuring the loop")
@@ -393,7 +397,9 @@ def main():
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if blocks and not (header and netlist):
         fail("transistor blocks need $SIGNOFF_HEADER and $SIGNOFF_NETLIST")
-    ref_delay = args.ref_delay_ns if args.ref_delay_ns is not None else 5.4
+    ref_delay = args.ref_delay_ns
+    if ref_delay is None:
+        ref_delay = (PRESET if blocks else MODEL)["ref_ns"]
 
     compile_logic(folder, blocks)
     simulate(folder, deck(blocks, args.cycles, ref_delay, header, netlist))

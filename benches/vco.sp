@@ -78,7 +78,9 @@ set num_threads=1
 * Run settings
 * --------------------------------------------------------------------------
 
-* Frequency is taken over count cycles after settle cycles. The stop time
+* Frequency is taken over count cycles after settle cycles, and a run whose
+* differential peak stays under swing_min in that window has failed, because
+* a dying ring of the start-up kick still crosses zero. The stop time
 * covers both counts at the slowest period the bank can reach. The preset
 * run settles longer because the buffer's input coupling keeps part of the
 * start-up offset for several nanoseconds, which would skew its duty cycle.
@@ -95,6 +97,7 @@ let reach_v     = 0.4
 let target      = 4000
 let serve_low   = 3900
 let serve_high  = 4100
+let swing_min   = 0.2
 
 * Every vector that outlives a transient is made here, in the constant
 * plot, because vectors made later vanish with the plot of their run.
@@ -120,6 +123,7 @@ let f_preset      = 0
 let step          = 0
 let delta         = 0.05
 let f_side        = vector(2)
+let swing         = 0
 
 * --------------------------------------------------------------------------
 * Band sweep
@@ -147,7 +151,9 @@ while band < bands
     let t_last  = -1
     meas tran t_first when vd=0 rise=$&settle
     meas tran t_last  when vd=0 rise=$&last
-    if t_first < 0 or t_last <= t_first
+    let swing = 0
+    meas tran swing max vd from=$&t_first to=$&t_last
+    if t_first < 0 or t_last <= t_first or swing < swing_min
       echo error: no oscillation in band $&band at ctrl $&vc
       quit 1
     end
@@ -195,11 +201,11 @@ let spacing_max = 0
 let band = 0
 while band < bands - 1
   let spacing = f_mid_ctl[band] - f_mid_ctl[band+1]
-  let overlap = 100*(f_high_ctl[band+1] - f_low_ctl[band])/spacing
   if spacing <= 0
     echo error: band $&band does not lie above the next band
     quit 1
   end
+  let overlap = 100*(f_high_ctl[band+1] - f_low_ctl[band])/spacing
   if overlap < overlap_min
     let overlap_min = overlap
   end
@@ -292,7 +298,9 @@ while step < 3
   let t_last  = -1
   meas tran t_first when vd=0 rise=$&settle_long
   meas tran t_last  when vd=0 rise=$&last_long
-  if t_first < 0 or t_last <= t_first
+  let swing = 0
+  meas tran swing max vd from=$&t_first to=$&t_last
+  if t_first < 0 or t_last <= t_first or swing < swing_min
     echo error: no oscillation at the preset
     quit 1
   end
@@ -384,7 +392,9 @@ while side < 2
   let t_last  = -1
   meas tran t_first when vd=0 rise=$&settle
   meas tran t_last  when vd=0 rise=$&last
-  if t_first < 0 or t_last <= t_first
+  let swing = 0
+  meas tran swing max vd from=$&t_first to=$&t_last
+  if t_first < 0 or t_last <= t_first or swing < swing_min
     echo error: no oscillation beside the preset
     quit 1
   end

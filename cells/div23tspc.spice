@@ -9,9 +9,9 @@
 * --------------------------------------------------------------------------
 
 * Stage 1 holds the complement of the next state, so xa doubles as an input of the mod flop.
-XPa1     na1        state_b    vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series with the clock switch
-XPa2     na1        swallow_b  vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series with the clock switch
-XPa3     xa         clk        na1        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ carries both pull-up branches
+XPa1     na1        state_b    vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two in series with the clock switch
+XPa2     na1        swallow_b  vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ swallow edge comes late, so xa must charge in 80 ps
+XPa3     xa         clk        na1        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ carries both pull-up branches
 XNa1     xa         state_b    na3        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XNa2     na3        swallow_b  vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XPay     ya         clk        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ precharge within the low phase
@@ -28,7 +28,7 @@ XNout    out        state_b    vss        vss   sky130_fd_pr__nfet_01v8      W=1
 * --------------------------------------------------------------------------
 
 XPe1     ne1        mod_in_b   vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
-XPe2     ne2        xa         ne1        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
+XPe2     ne2        xa         ne1        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ small, to keep the load on xa low
 XPe3     xe         clk        ne2        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ three in series
 XNe1     xe         xa         vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ single device
 XNe2     xe         mod_in_b   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ single device

@@ -21,39 +21,52 @@ XPfb     fb         fb_b       vdd        vdd   sky130_fd_pr__pfet_01v8      W=4
 XNfb     fb         fb_b       vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
 
 * --------------------------------------------------------------------------
-* Divide-by-2 on fb
+* Divide-by-2 of fb, toggled on the fb edge
 * --------------------------------------------------------------------------
 
-* A second flop samples sel on the same fb edge, so sel and sel_b each come one gate after
-* their flop. fb stays low for most of a reference period, so weak keepers hold both outputs.
-XPt1     nt1        toggle_b   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
-XPt2     xt         fb         nt1        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
-XNt1     xt         toggle_b   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ single device
-XPty     yt         fb         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ precharge within the low phase
+* Two flops on clk_fast toggle while fb_raw is high, so clk_mod changes on the same clk_fast
+* edge as fb. The second holds the complement, so sel and sel_b are each one gate away.
+* A flop clocked by fb itself made p1 late for the first TSPC cell.
+XPt1     nt1        fb_raw     vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ XNOR pull-up, three deep with the clock switch
+XPt2     nt1        state_b    vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ XNOR pull-up, three deep with the clock switch
+XPt3     nt2        raw_b      nt1        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ XNOR pull-up, three deep with the clock switch
+XPt4     nt2        sel        nt1        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ XNOR pull-up, three deep with the clock switch
+XPt5     xt         clk_fast   nt2        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ clock switch, kept small to spare clk_fast
+XNt1     xt         sel        nt3        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNt2     nt3        raw_b      vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNt3     xt         state_b    nt4        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNt4     nt4        fb_raw     vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPty     yt         clk_fast   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ precharge within the low phase
 XNty1    yt         xt         nyt        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
-XNty2    nyt        fb         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
+XNty2    nyt        clk_fast   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
 XPtq     toggle_b   yt         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ output pull-up
-XNtq1    toggle_b   fb         nqt        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
+XNtq1    toggle_b   clk_fast   nqt        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
 XNtq2    nqt        yt         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
-XPu1     nu1        sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
-XPu2     xu         fb         nu1        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
-XNu1     xu         sel        vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ single device
-XPuy     yu         fb         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ precharge within the low phase
+XPu1     nu1        raw_b      vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ XOR pull-up, three deep with the clock switch
+XPu2     nu1        state_b    vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ XOR pull-up, three deep with the clock switch
+XPu3     nu2        fb_raw     nu1        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ XOR pull-up, three deep with the clock switch
+XPu4     nu2        sel        nu1        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ XOR pull-up, three deep with the clock switch
+XPu5     xu         clk_fast   nu2        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ clock switch, kept small to spare clk_fast
+XNu1     xu         sel        nu3        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNu2     nu3        fb_raw     vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNu3     xu         state_b    nu4        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XNu4     nu4        raw_b      vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
+XPuy     yu         clk_fast   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ precharge within the low phase
 XNuy1    yu         xu         nyu        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
-XNuy2    nyu        fb         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
+XNuy2    nyu        clk_fast   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
 XPuq     toggle     yu         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ output pull-up
-XNuq1    toggle     fb         nqu        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
+XNuq1    toggle     clk_fast   nqu        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
 XNuq2    nqu        yu         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
-XPsel    sel        toggle_b   vdd        vdd   sky130_fd_pr__pfet_01v8      W=6     L=0.15  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ drives four select gates and the second flop
-XNsel    sel        toggle_b   vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ half the pull-up width
-XPselb   sel_b      toggle     vdd        vdd   sky130_fd_pr__pfet_01v8      W=6     L=0.15  nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ drives four select gates
-XNselb   sel_b      toggle     vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ half the pull-up width
-XPcm     clk_mod    toggle_b   vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ own driver for the buf_2 input and wire
-XNcm     clk_mod    toggle_b   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
-XPkt     toggle_b   sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=0.42  L=2     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
-XNkt     toggle_b   sel        vss        vss   sky130_fd_pr__nfet_01v8      W=0.42  L=2     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
-XPku     toggle     sel_b      vdd        vdd   sky130_fd_pr__pfet_01v8      W=0.42  L=2     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
-XNku     toggle     sel_b      vss        vss   sky130_fd_pr__nfet_01v8      W=0.42  L=2     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
+XPrb     raw_b      fb_raw     vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ fb_raw comes late in the high phase, so raw_b must follow fast
+XNrb     raw_b      fb_raw     vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
+XPsel    sel        toggle_b   vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives four select gates
+XNsel    sel        toggle_b   vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
+XPselb   sel_b      toggle     vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives four select gates
+XNselb   sel_b      toggle     vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
+XPst     state_b    sel        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ both flops take the state from sel alone, so they never disagree
+XNst     state_b    sel        vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ half the pull-up width
+XPcm     clk_mod    state_b    vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ own driver for the buf_2 input and wire
+XNcm     clk_mod    state_b    vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
 
 * --------------------------------------------------------------------------
 * Ratio select, ratio_a while clk_mod is low

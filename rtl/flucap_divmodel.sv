@@ -40,26 +40,25 @@ module flucap_divmodel #(
     // Chain model
     // ----------------------------------------------------------------------
 
-    // The ratio is taken two oscillator cycles into each output cycle, after
-    // the select has moved, so the word chosen at an fb edge sets that cycle.
-    always_ff @(posedge osc or negedge rst_n) begin
-        if (!rst_n) begin
-            count <= '0;
-            ratio <= 5'(BASE);
-            fb    <= 1'b0;
-        end else begin
-            count <= (count == ratio - 5'd1) ? 5'd0 : count + 5'd1;
-            fb    <= (count == ratio - 5'd1) || (fb && count < 5'd2);
-            if (count == 5'd2)
-                ratio <= {1'b1, p};
-        end
+    // The chain runs from power-up, as the transistor one does; rst_n holds
+    // only the modulator. The ratio is taken two oscillator cycles into each
+    // output cycle, after the select has moved, so the word chosen at an fb
+    // edge sets that cycle.
+    initial begin
+        count   = '0;
+        ratio   = 5'(BASE);
+        fb      = 1'b0;
+        clk_mod = 1'b0;
     end
 
-    always_ff @(posedge fb or negedge rst_n) begin
-        if (!rst_n)
-            clk_mod <= 1'b0;
-        else
-            clk_mod <= ~clk_mod;
+    always @(posedge osc) begin
+        count <= (count == ratio - 5'd1) ? 5'd0 : count + 5'd1;
+        fb    <= (count == ratio - 5'd1) || (fb && count < 5'd2);
+        if (count == 5'd2)
+            ratio <= {1'b1, p};
     end
+
+    always @(posedge fb)
+        clk_mod <= ~clk_mod;
 
 endmodule

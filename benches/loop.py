@@ -24,9 +24,9 @@ RATIO = 25.6
 BASE, FRAC = 25, 629146
 
 PRESET = {
-    "band":      10,        # band that holds 4.000 GHz nearest vmid
+    "band":      15,        # band that holds 4.000 GHz nearest vmid
     "trim":      8,         # 200 uA
-    "ctrl":      0.90,      # control voltage for 4.000 GHz in that band
+    "ctrl":      0.9635,    # control voltage for 4.000 GHz in that band
     "vmid":      0.90,
     "ref_ns":    7.0,       # first reference edge, for about 1 ns of phase error
 }
@@ -225,8 +225,9 @@ def presets(blocks):
     if "filter" not in blocks:
         lines.append(f".ic v(zero_c)={ctrl}")
     if "vco" in blocks:
-        # unequal tank voltages so the oscillation starts at once
-        lines.append(f".ic v({inner(blocks, 'tank_p')})=1.0 v({inner(blocks, 'tank_n')})=0.6")
+        # A kick near the running amplitude starts the tank at once. A larger
+        # one drives tens of mA through the coil, which is a DC short.
+        lines.append(f".ic v({inner(blocks, 'tank_p')})=0.885 v({inner(blocks, 'tank_n')})=0.805")
     return "\n".join(lines) + "\n"
 
 

@@ -18,8 +18,8 @@ XM2      amp        dio        vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  W=3
 * Output inverters
 * --------------------------------------------------------------------------
 
-XP1      amp_b      amp        vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ threshold placed at the amplifier midpoint
-XN1      amp_b      amp        vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
-XP2      out        amp_b      vdd        vdd   sky130_fd_pr__pfet_01v8      W=8     L=0.15  nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ drives the first TSPC cell and retime, about 30 fF
-XN2      out        amp_b      vss        vss   sky130_fd_pr__nfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ half the pull-up width
+XP1      amp_b      amp        vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ threshold placed at the amplifier midpoint
+XN1      amp_b      amp        vss        vss   sky130_fd_pr__nfet_01v8      W=1.5   L=0.15  nf=1 ad=0.435  as=0.435  pd=3.58   ps=3.58   $ half the pull-up width
+XP2      out        amp_b      vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives the first TSPC cell and retime, about 30 fF
+XN2      out        amp_b      vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
 .ends cml2cmos

@@ -18,7 +18,9 @@ XR1      pump     zero     vss      sky130_fd_pr__res_high_po W=1 L=8.96  $ 3.29
 
 XC2      pump     vss      sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1  $ 8.0 pF, met3 plate on vss
 XR3      pump     ctrl     vss      sky130_fd_pr__res_high_po W=1 L=14.22  $ 5.0 kohm
-XC3      ctrl     vss      sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21  $ 1.0 pF less the varactor port, met3 plate on vss
+* The varactors' control port adds about 0.81 pF at 0.9 V and the wires
+* 45 fF, so C3 itself is the rest of 1.0 pF.
+XC3      ctrl     vss      sky130_fd_pr__cap_mim_m3_1 W=8.6 L=8.6  $ 0.15 pF, met3 plate on vss
 
 * --------------------------------------------------------------------------
 * Wires

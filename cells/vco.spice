@@ -13,7 +13,7 @@ XMtail   source_p  itail     vdd       vdd       sky130_fd_pr__pfet_01v8       W
 * cross-coupled pairs
 * The PMOS pair is lvt and wide because the tail needs 0.4 V across it
 * with the tank common mode near 0.8 V.
-XMp1     tank_p    tank_n    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ holds source_p near 1.4 V in oscillation
+XMp1     tank_p    tank_n    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ holds source_p near 1.45 V in oscillation
 XMp2     tank_n    tank_p    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=48   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ matches its partner
 XMn1     tank_p    tank_n    vss       vss       sky130_fd_pr__nfet_01v8       W=5    L=0.15 m=6    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ sets tank common mode near 0.8 V
 XMn2     tank_n    tank_p    vss       vss       sky130_fd_pr__nfet_01v8       W=5    L=0.15 m=6    ad=1.45 as=1.45 pd=10.6 ps=10.6  $ matches its partner

@@ -23,15 +23,16 @@ CHAIN_CELLS = ["div23cml", "cml2cmos", "div23tspc", "retime"]
 # Run settings
 # --------------------------------------------------------------------------
 
-COUNT_FREQUENCY = {"tt": 5.0e9}   # highest oscillator frequency of the corner plus 10%
-F_POWER      = 4.0e9      # centre of the output range
-STEPS        = 50         # time steps an input period
-LOGIC_DELAY  = 0.8e-9     # word update after its clk_mod edge
-WORD_EDGE    = 100e-12    # rise and fall of the word sources
-WARMUP_RATIO = 24
-WARMUP_TIME  = 30e-9
-POWER_RATIO  = 25
-POWER_TIME   = 40e-9
+COUNT_FREQUENCY = {"tt": 5.0e9}         # highest oscillator frequency of the corner plus 10%
+F_POWER         = 4.0e9                 # centre of the output range
+STEPS           = 50                    # time steps an input period
+LOGIC_DELAY     = 0.8e-9                # word update after its clk_mod edge
+WORD_EDGE       = 100e-12               # rise and fall of the word sources
+WARMUP_RATIO    = 24
+WARMUP_TIME     = 30e-9
+POWER_RATIO     = 25
+POWER_TIME      = 40e-9
+SELECT_WINDOW   = 1e-9                  # p changes later than this after fb are not select changes
 
 # Each ratio once, each followed by 21, then 21 in the other slot.
 SEQUENCE = [r for ratio in range(16, 32) for r in (ratio, 21)] + [30, 25, 21, 29, 21, 30]
@@ -278,6 +279,12 @@ def main():
     if len(p_changes) == 0:
         raise MeasureError("p never changed")
     select_margin, select_delay = select_slack(fb_edges, fast_edges, p_changes)
+    # p changes long after an fb edge are word updates that met a selected word, counted apart
+    prompt = select_delay < SELECT_WINDOW
+    if not np.any(prompt):
+        raise MeasureError("no change of p followed an fb edge")
+    late_changes = int(np.sum(~prompt))
+    select_margin, select_delay = select_margin[prompt], select_delay[prompt]
 
     # supply current at the centre frequency, averaged over whole fb periods
     t, v = simulate(folder, "power", deck("power at 4.0 GHz", F_POWER, POWER_TIME, constant_words(POWER_RATIO, vdd),
@@ -309,6 +316,7 @@ def main():
     print(f"hold_margin_ps = {np.min(raw_delay) * 1e12:.1f}")
     print(f"select_delay_ps = {np.max(select_delay) * 1e12:.1f}")
     print(f"select_margin_ps = {np.min(select_margin) * 1e12:.1f}")
+    print(f"late_p_changes = {late_changes}")
 
     print(f"idd_cml_ma = {average(v['i_cml']) * 1e3:.3f}")
     print(f"idd_tspc_ma = {(average(v['i_tspc']) + average(v['i_ret'])) * 1e3:.3f}")

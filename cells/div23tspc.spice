@@ -61,7 +61,8 @@ XNmq2    nqm        ym         vss        vss   sky130_fd_pr__nfet_01v8      W=2
 * Swallow request and input inverter
 * --------------------------------------------------------------------------
 
-* p enters one static gate ahead of the state flop, because it changes late in the ratio-21 case.
+* p enters through a NAND ahead of the state flop, because a new select reaches the first
+* cell only about 150 ps before it samples p at 5 GHz.
 XPmk     marker     marker_b   vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ isolates the dynamic node
 XNmk     marker     marker_b   vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ half the pull-up width
 XPs1     swallow_b  marker     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ parallel pull-up

@@ -47,73 +47,68 @@ XCbn     tank_n    vargb_n                       sky130_fd_pr__cap_mim_m3_1    W
 XRbp     vargb_p   bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ same as the 1.30 V group
 XRbn     vargb_n   bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=20  $ matches its partner
 
-* group bias divider, 18 uA
+* group and bank bias divider, 18 uA
 XRdt     vdd       bias_b    vss                 sky130_fd_pr__res_high_po     W=0.35 L=7.4  $ bias_b at 1.65 V
 XRdm     bias_b    bias_a    vss                 sky130_fd_pr__res_high_po     W=0.35 L=18.5  $ bias_a at 1.30 V
-XRdb     bias_a    vss       vss                 sky130_fd_pr__res_high_po     W=0.35 L=71.6  $ sets the 18 uA
+XRdb     bias_a    bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=41.8  $ sets the 18 uA
+XRdc     bias_bank vss       vss                 sky130_fd_pr__res_high_po     W=0.35 L=29.8  $ bias_bank at 0.55 V
 XCda     bias_a    vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10  $ 0.2 pF decoupling against swing fed through the resistors
 XCdb     bias_b    vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10  $ same decoupling
+XCdc     bias_bank vss                           sky130_fd_pr__cap_mim_m3_1    W=10   L=10  $ same decoupling
 
 * --------------------------------------------------------------------------
 * Band bank
 * --------------------------------------------------------------------------
 
 * A high band bit switches its capacitor pair in, so the frequency falls as
-* the code rises. An off bit has its plates pulled to vdd to keep the switch
-* and its junctions reverse biased under the tank swing.
+* the code rises. One switch bridges the two bottom plates, and poly
+* resistors hold every plate at bias_bank in both states. That keeps an off
+* switch and its junctions reverse biased under the full tank swing (the
+* plates dip to about 0.03 V in band 0), at the cost of gate drive, which
+* the lvt switches make up.
 
 * bit 0
-XC0p     tank_p    plate0_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=1  $ 57 fF unit, about 31 MHz a step at 4 GHz
-XC0n     tank_n    plate0_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=1  $ matches its partner
-XS0      plate0_p  band0     plate0_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=2    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 um a unit, bank Q near 17
-XD0p     plate0_p  band0     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU0p     plate0_p  band0     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XD0n     plate0_n  band0     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU0n     plate0_n  band0     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XC0p     tank_p    plate0_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=1  $ 60 fF unit, about 31 MHz a step at 4 GHz
+XC0n     tank_n    plate0_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=1  $ matches its partner
+XS0      plate0_p  band0     plate0_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=3    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 12 um a unit, bank Q held with 1.25 V of drive
+XR0p     plate0_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
+XR0n     plate0_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
 
 * bit 1
-XC1p     tank_p    plate1_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=2  $ 2 units, binary weight
-XC1n     tank_n    plate1_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=2  $ matches its partner
-XS1      plate1_p  band1     plate1_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=4    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 switch units, same Q as bit 0
-XD1p     plate1_p  band1     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU1p     plate1_p  band1     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XD1n     plate1_n  band1     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU1n     plate1_n  band1     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XC1p     tank_p    plate1_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=2  $ 2 units, binary weight
+XC1n     tank_n    plate1_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=2  $ matches its partner
+XS1      plate1_p  band1     plate1_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=6    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 switch units, same Q as bit 0
+XR1p     plate1_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
+XR1n     plate1_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
 
 * bit 2
-XC2p     tank_p    plate2_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=4  $ 4 units, binary weight
-XC2n     tank_n    plate2_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=4  $ matches its partner
-XS2      plate2_p  band2     plate2_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=8    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 switch units, same Q as bit 0
-XD2p     plate2_p  band2     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU2p     plate2_p  band2     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XD2n     plate2_n  band2     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU2n     plate2_n  band2     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XC2p     tank_p    plate2_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=4  $ 4 units, binary weight
+XC2n     tank_n    plate2_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=4  $ matches its partner
+XS2      plate2_p  band2     plate2_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=12   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 switch units, same Q as bit 0
+XR2p     plate2_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
+XR2n     plate2_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
 
 * bit 3
-XC3p     tank_p    plate3_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=8  $ 8 units, binary weight
-XC3n     tank_n    plate3_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=8  $ matches its partner
-XS3      plate3_p  band3     plate3_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=16   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 switch units, same Q as bit 0
-XD3p     plate3_p  band3     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU3p     plate3_p  band3     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XD3n     plate3_n  band3     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU3n     plate3_n  band3     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XC3p     tank_p    plate3_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=8  $ 8 units, binary weight
+XC3n     tank_n    plate3_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=8  $ matches its partner
+XS3      plate3_p  band3     plate3_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=24   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 switch units, same Q as bit 0
+XR3p     plate3_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
+XR3n     plate3_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
 
 * bit 4
-XC4p     tank_p    plate4_p                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=16  $ 16 units, binary weight
-XC4n     tank_n    plate4_n                      sky130_fd_pr__cap_mim_m3_1    W=5.17 L=5.17 m=16  $ matches its partner
-XS4      plate4_p  band4     plate4_n  vss       sky130_fd_pr__nfet_01v8       W=4    L=0.15 m=32   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 switch units, same Q as bit 0
-XD4p     plate4_p  band4     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU4p     plate4_p  band4     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XD4n     plate4_n  band4     vss       vss       sky130_fd_pr__nfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
-XU4n     plate4_n  band4     vdd       vdd       sky130_fd_pr__pfet_01v8       W=0.42 L=1    m=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak, sets DC only
+XC4p     tank_p    plate4_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=16  $ 16 units, binary weight
+XC4n     tank_n    plate4_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=16  $ matches its partner
+XS4      plate4_p  band4     plate4_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=48   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 switch units, same Q as bit 0
+XR4p     plate4_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
+XR4n     plate4_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
 
 * --------------------------------------------------------------------------
 * Fixed tank capacitance and wiring
 * --------------------------------------------------------------------------
 
-XCfix    tank_p    tank_n                        sky130_fd_pr__cap_mim_m3_1    W=16.35 L=16.35  $ puts band 0 at 4.55 GHz
+XCfix    tank_p    tank_n                        sky130_fd_pr__cap_mim_m3_1    W=15.72 L=15.72  $ puts band 0 at 4.55 GHz
 
-* wire, 100 um tank runs, 50 um tail node, 60 um ctrl, 40 um band lines
+* wire, 100 um tank runs, 50 um tail node, 60 um ctrl, 40 um band and bias lines
 Cwtp     tank_p    vss  10f
 Cwtn     tank_n    vss  10f
 Cwsrc    source_p  vss  5f
@@ -123,5 +118,6 @@ Cwb1     band1     vss  4f
 Cwb2     band2     vss  4f
 Cwb3     band3     vss  4f
 Cwb4     band4     vss  4f
+Cwbank   bias_bank vss  4f
 
 .ends vco

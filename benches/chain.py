@@ -24,6 +24,7 @@ CHAIN_CELLS = ["div23cml", "cml2cmos", "div23tspc", "retime"]
 # --------------------------------------------------------------------------
 
 COUNT_FREQUENCY = {"tt": 5.0e9}         # highest oscillator frequency of the corner plus 10%
+LOOKAHEAD_BITS  = (1, 2, 3)             # p bits that carry the word of the next cycle
 F_POWER         = 4.0e9                 # centre of the output range
 STEPS           = 50                    # time steps an input period
 LOGIC_DELAY     = 0.8e-9                # word update after its clk_mod edge
@@ -49,6 +50,15 @@ def count_errors(counts, expected):
     if counts.shape != expected.shape or counts.size == 0:
         raise MeasureError("counts and expected ratios must be equal non-empty lists")
     return int(np.sum(counts != expected))
+
+
+def delivered_words(t, bits, fb_edges, vdd):
+    """The word each fb cycle counts. p0 is read within its own cycle and the
+    look-ahead bits within the cycle before, so the first cycle has no word."""
+    middles = (fb_edges[:-1] + fb_edges[1:]) / 2
+    word = word_at(t, bits, middles, vdd)
+    mask = sum(1 << bit for bit in LOOKAHEAD_BITS)
+    return (word[1:] & ~mask) | (word[:-1] & mask)
 
 
 def word_at(t, bits, times, vdd):
@@ -77,18 +87,29 @@ def edge_slack(clock_edges, data_edges):
     return clock_edges[index] - np.asarray(data_edges)
 
 
-def select_slack(fb_edges, clock_edges, changes):
-    """For each change of p, the time left before the first clock edge after
-    the fb edge that caused it, where the first TSPC cell samples p1."""
-    fb_edges = np.asarray(fb_edges, float)
+def read_times(clock_edges, mod_falls):
+    """A TSPC cell reads p at the clock edge that ends its mod_out pulse, the
+    last clock edge before each falling edge of mod_out."""
     clock_edges = np.asarray(clock_edges, float)
-    cause = np.searchsorted(fb_edges, changes) - 1
-    if np.any(cause < 0):
-        raise MeasureError("a change of p comes before every fb edge")
-    sample = np.searchsorted(clock_edges, fb_edges[cause])
-    if np.any(sample >= len(clock_edges)):
-        raise MeasureError("a change of p has no clock edge after its fb edge")
-    return clock_edges[sample] - np.asarray(changes), np.asarray(changes) - fb_edges[cause]
+    index = np.searchsorted(clock_edges, mod_falls) - 1
+    if np.any(index < 0):
+        raise MeasureError("a mod_out pulse ends before every clock edge")
+    return clock_edges[index]
+
+
+def read_margins(reads, changes):
+    """Setup and hold of p around each read, from the bit's changes. Each read
+    is a (start, end) pair, equal for an edge and a window for the CML cell."""
+    changes = np.sort(np.asarray(changes, float))
+    setup, hold = [], []
+    for start, end in reads:
+        before = changes[changes <= start]
+        after = changes[changes > end]
+        if len(before):
+            setup.append(start - before[-1])
+        if len(after):
+            hold.append(after[0] - end)
+    return np.array(setup), np.array(hold)
 
 
 def word_schedule(start, start_selects_b, ratios, period, delay):
@@ -176,7 +197,7 @@ def deck(name, frequency, stop, words, vdd, out):
         "set num_threads=1",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         f"wrdata {out} v(in_p)-v(in_n) v(clk_fast) v(fb_raw) v(fb) v(clk_mod) v(p0) v(p1) v(p2) v(p3)"
-        " i(vcml) i(vtspc) i(vret)",
+        " i(vcml) i(vtspc) i(vret) v(xdiv.div2) v(xdiv.div3) v(xdiv.mod3) v(xdiv.mod4)",
         ".endc",
         ".end",
     ]
@@ -184,7 +205,8 @@ def deck(name, frequency, stop, words, vdd, out):
 
 
 FAILURE = re.compile(r"(?im)^\s*error\b|interrupted due to error|timestep too small|no such vector")
-COLUMNS = ["input", "clk_fast", "fb_raw", "fb", "clk_mod", "p0", "p1", "p2", "p3", "i_cml", "i_tspc", "i_ret"]
+COLUMNS = ["input", "clk_fast", "fb_raw", "fb", "clk_mod", "p0", "p1", "p2", "p3", "i_cml", "i_tspc", "i_ret",
+           "div2", "div3", "mod3", "mod4"]
 
 
 def simulate(folder, name, text, out):
@@ -235,7 +257,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     if corner not in COUNT_FREQUENCY:
         raise MeasureError(f"no count frequency for corner {corner}, add it from the vco bench")
-    frequency = COUNT_FREQUENCY[corner]
+    frequency = float(sys.argv[1]) * 1e9 if len(sys.argv) > 1 else COUNT_FREQUENCY[corner]
     period = 1.0 / frequency
 
     # warm-up at a fixed ratio, to find the fb edge the sequence starts from
@@ -257,11 +279,10 @@ def main():
     fast_edges = crossings(t, v["clk_fast"], vdd / 2, "rising")
     fb_edges = crossings(t, v["fb"], vdd / 2, "rising")
     fb_edges = fb_edges[fb_edges > 3e-9]
-    counts = counted_ratios(input_edges, fb_edges)
-    middles = (fb_edges[:-1] + fb_edges[1:]) / 2
-    delivered = 16 + word_at(t, [v[f"p{bit}"] for bit in range(4)], middles, vdd)
+    counts = counted_ratios(input_edges, fb_edges)[1:]
+    delivered = 16 + delivered_words(t, [v[f"p{bit}"] for bit in range(4)], fb_edges, vdd)
     errors = count_errors(counts, delivered)
-    first = int(np.searchsorted(fb_edges, start - period / 2))
+    first = int(np.searchsorted(fb_edges, start - period / 2)) - 1
     shown = delivered[first:first + len(ratios)]
     sequence_errors = count_errors(shown, ratios[:len(shown)]) + len(ratios) - len(shown)
 
@@ -273,18 +294,41 @@ def main():
     raw_delay = edge_delays(fast_edges, raw)
     setup = edge_slack(fast_edges, raw)
 
-    p_changes = np.sort(np.concatenate([crossings(t, v[f"p{bit}"], vdd / 2, direction)
-                                        for bit in range(4) for direction in ("rising", "falling")]))
+    # when each bit is read, against the fb edge that starts the cycle it counts
+    settled = fb_edges[0] + 2e-9
+    rise = raw_rise[raw_rise > settled]
+    fall = raw_fall[raw_fall > rise[0]]
+    count = min(len(rise), len(fall))
+    reads = {0: list(zip(rise[:count], fall[:count]))}
+    for bit, clock, mod in ((1, "clk_fast", "fb_raw"), (2, "div2", "mod3"), (3, "div3", "mod4")):
+        falls = crossings(t, v[mod], vdd / 2, "falling")
+        edges = read_times(crossings(t, v[clock], vdd / 2, "rising"), falls[falls > settled])
+        reads[bit] = [(edge, edge) for edge in edges]
+    offsets, setups, holds = {}, [], []
+    for bit, windows in reads.items():
+        if not windows:
+            raise MeasureError(f"p{bit} is never read")
+        starts = np.array([start for start, _ in windows])
+        cause = np.searchsorted(fb_edges, starts)
+        cause = np.minimum(cause + (0 if bit in LOOKAHEAD_BITS else -1), len(fb_edges) - 1)
+        offsets[bit] = starts - fb_edges[cause]
+        changes = np.concatenate([crossings(t, v[f"p{bit}"], vdd / 2, direction) for direction in ("rising", "falling")])
+        bit_setup, bit_hold = read_margins(windows, changes)
+        setups.append(bit_setup)
+        holds.append(bit_hold)
+    setups, holds = np.concatenate(setups), np.concatenate(holds)
+    if len(setups) == 0 or len(holds) == 0:
+        raise MeasureError("p never changed around a read")
+
+    # the select delay is seen on p0, the one bit that follows the select
+    p_changes = np.sort(np.concatenate([crossings(t, v["p0"], vdd / 2, direction) for direction in ("rising", "falling")]))
     p_changes = p_changes[p_changes > fb_edges[0]]
     if len(p_changes) == 0:
-        raise MeasureError("p never changed")
-    select_margin, select_delay = select_slack(fb_edges, fast_edges, p_changes)
-    # p changes long after an fb edge are word updates that met a selected word, counted apart
+        raise MeasureError("p0 never changed")
+    select_delay = edge_delays(fb_edges, p_changes)
     prompt = select_delay < SELECT_WINDOW
     if not np.any(prompt):
-        raise MeasureError("no change of p followed an fb edge")
-    late_changes = int(np.sum(~prompt))
-    select_margin, select_delay = select_margin[prompt], select_delay[prompt]
+        raise MeasureError("no change of p0 followed an fb edge")
 
     # supply current at the centre frequency, averaged over whole fb periods
     t, v = simulate(folder, "power", deck("power at 4.0 GHz", F_POWER, POWER_TIME, constant_words(POWER_RATIO, vdd),
@@ -298,8 +342,8 @@ def main():
         return np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
 
     power_fb = fb_edges[fb_edges > 3e-9]
-    power_counts = counted_ratios(crossings(t, v["input"], 0.0, "rising"), power_fb)
-    power_delivered = 16 + word_at(t, [v[f"p{bit}"] for bit in range(4)], (power_fb[:-1] + power_fb[1:]) / 2, vdd)
+    power_counts = counted_ratios(crossings(t, v["input"], 0.0, "rising"), power_fb)[1:]
+    power_delivered = 16 + delivered_words(t, [v[f"p{bit}"] for bit in range(4)], power_fb, vdd)
     errors += count_errors(power_counts, power_delivered)
     counts = np.concatenate([counts, power_counts])
     delivered = np.concatenate([delivered, power_delivered])
@@ -314,9 +358,12 @@ def main():
     print(f"fb_raw_delay_ps = {np.max(raw_delay) * 1e12:.1f}")
     print(f"setup_margin_ps = {np.min(setup) * 1e12:.1f}")
     print(f"hold_margin_ps = {np.min(raw_delay) * 1e12:.1f}")
-    print(f"select_delay_ps = {np.max(select_delay) * 1e12:.1f}")
-    print(f"select_margin_ps = {np.min(select_margin) * 1e12:.1f}")
-    print(f"late_p_changes = {late_changes}")
+    print(f"select_delay_ps = {np.max(select_delay[prompt]) * 1e12:.1f}")
+    for bit in range(4):
+        print(f"p{bit}_read_min_ps = {np.min(offsets[bit]) * 1e12:.1f}")
+        print(f"p{bit}_read_max_ps = {np.max(offsets[bit]) * 1e12:.1f}")
+    print(f"p_setup_ps = {np.min(setups) * 1e12:.1f}")
+    print(f"p_hold_ps = {np.min(holds) * 1e12:.1f}")
 
     print(f"idd_cml_ma = {average(v['i_cml']) * 1e3:.3f}")
     print(f"idd_tspc_ma = {(average(v['i_tspc']) + average(v['i_ret'])) * 1e3:.3f}")

@@ -26,9 +26,9 @@ BASE, FRAC = 25, 629146
 PRESET = {
     "band":      15,        # band that holds 4.000 GHz nearest vmid
     "trim":      8,         # 200 uA
-    "ctrl":      0.9635,    # control voltage for 4.000 GHz in that band
+    "ctrl":      0.9649,    # control voltage for 4.000 GHz in that band
     "vmid":      0.90,
-    "ref_ns":    7.0,       # first reference edge, for about 1 ns of phase error
+    "ref_ns":    3.1,       # first reference edge, for about 1 ns of phase error
 }
 
 # Behavioural values, used only where a block runs as its model
@@ -51,7 +51,7 @@ REF_EDGE_PS = 50
 REF_SOURCE_OHM = 50
 PHASE_ERROR_NS = 1.0
 SETTLED_CYCLES = 256
-RESET_NS = 30
+RESET_NS = 8
 
 
 def fail(message):
@@ -292,12 +292,6 @@ def compile_logic(folder, blocks):
 
 
 def simulate(folder, text):
-    # A .spiceinit in the run folder replaces the tool's own, so it carries
-    # those lines and adds xtrtol: XSPICE devices otherwise force trtol to 1
-    # on the whole analog circuit and cost time steps.
-    inherited = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
-    lines = inherited.read_text().splitlines() if inherited.is_file() else ["set num_threads=1"]
-    (folder / ".spiceinit").write_text("\n".join(lines + ["set xtrtol=7"]) + "\n")
     (folder / "loop.sp").write_text(text)
     with open(folder / "loop.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -368,6 +362,10 @@ def timing(folder, cycles):
         found[key] = float(match[1])
     per_step = found["seconds"] / found["points"]
     steps_per_cycle = found["points"] / cycles
+    vectors = {name.replace("xpll.", ""): values for name, values in rawfile.read(folder / "loop.raw").items()}
+    fb = measure.crossings(vectors["time"], vectors["v(fb)"], float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2, "rising")
+    for index, edge in enumerate(fb[:6]):
+        print(f"fb_edge{index}_ns = {edge * 1e9:.3f}")
     print(f"timing_cycles = {cycles}")
     print(f"timing_steps = {found['points']:.0f}")
     print(f"step_ms = {per_step * 1e3:.3f}")

@@ -24,41 +24,38 @@ XNfb     fb         fb_b       vss        vss   sky130_fd_pr__nfet_01v8      W=2
 * Divide-by-2 on fb
 * --------------------------------------------------------------------------
 
-* fb stays low for most of a reference period, so the dynamic output holds through a keeper.
+* fb stays low for most of a reference period, so half_b is held only by its own charge.
+* At the typical corner the leakage moves it by well under 1 mV in 6.4 ns.
 XPd1     nd1        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XPd2     xd         fb         nd1        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XNd1     xd         half_b     vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ single device
 XPdy     yd         fb         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ precharge within the low phase
 XNdy1    yd         xd         nyd        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
 XNdy2    nyd        fb         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, evaluate within the high phase
-XPdq     half_b     yd         vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ output pull-up
-XNdq1    half_b     fb         nqd        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
-XNdq2    nqd        yd         vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, sized as the pull-up
+XPdq     half_b     yd         vdd        vdd   sky130_fd_pr__pfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ also drives the select gates
+XNdq1    half_b     fb         nqd        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ two in series, sized as the pull-up
+XNdq2    nqd        yd         vss        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ two in series, sized as the pull-up
 XPcm     clk_mod    half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives a buf_2 input, the select and wire
 XNcm     clk_mod    half_b     vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half the pull-up width
-XPk      half_b     clk_mod    vdd        vdd   sky130_fd_pr__pfet_01v8      W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
-XNk      half_b     clk_mod    vss        vss   sky130_fd_pr__nfet_01v8      W=0.42  L=1     nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak keeper, overridden by the output stage
-XPsb     sel_b      clk_mod    vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ complement for the pass gates
-XNsb     sel_b      clk_mod    vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ half the pull-up width
 
 * --------------------------------------------------------------------------
-* Ratio select, ratio_a while clk_mod is low
+* Ratio select
 * --------------------------------------------------------------------------
 
-XNa0     p0         sel_b      ratio_a0   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPa0     p0         clk_mod    ratio_a0   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNb0     p0         clk_mod    ratio_b0   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPb0     p0         sel_b      ratio_b0   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNa1     p1         sel_b      ratio_a1   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPa1     p1         clk_mod    ratio_a1   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNb1     p1         clk_mod    ratio_b1   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPb1     p1         sel_b      ratio_b1   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNa2     p2         sel_b      ratio_a2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPa2     p2         clk_mod    ratio_a2   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNb2     p2         clk_mod    ratio_b2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPb2     p2         sel_b      ratio_b2   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNa3     p3         sel_b      ratio_a3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPa3     p3         clk_mod    ratio_a3   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XNb3     p3         clk_mod    ratio_b3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
-XPb3     p3         sel_b      ratio_b3   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ pass gate, static load
+* p0 passes ratio_a while clk_mod is low. The TSPC cells read p1 to p3 shortly before the fb
+* edge that starts the cycle they count, so those bits pass the word selected next.
+XNa0     p0         half_b     ratio_a0   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the CML level shift
+XPa0     p0         clk_mod    ratio_a0   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the CML level shift
+XNb0     p0         clk_mod    ratio_b0   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the CML level shift
+XPb0     p0         half_b     ratio_b0   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the CML level shift
+XNb1     p1         half_b     ratio_b1   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the first TSPC cell
+XPb1     p1         clk_mod    ratio_b1   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the first TSPC cell
+XNa1     p1         clk_mod    ratio_a1   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the first TSPC cell
+XPa1     p1         half_b     ratio_a1   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the first TSPC cell
+
+* p2 and p3 drive one NMOS gate each and settle a whole cycle early, so a threshold drop is kept.
+XNb2     p2         half_b     ratio_b2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ NMOS only, high level near 1.2 V
+XNa2     p2         clk_mod    ratio_a2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ NMOS only, high level near 1.2 V
+XNb3     p3         half_b     ratio_b3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ NMOS only, high level near 1.2 V
+XNa3     p3         clk_mod    ratio_a3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ NMOS only, high level near 1.2 V
 .ends retime

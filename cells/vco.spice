@@ -64,43 +64,43 @@ XCdc     bias_bank vss                           sky130_fd_pr__cap_mim_m3_1    W
 * the code rises. One switch bridges the two bottom plates, and poly
 * resistors hold every plate at bias_bank in both states. That keeps an off
 * switch and its junctions reverse biased under the full tank swing (the
-* plates dip to about 0.03 V in band 0), at the cost of gate drive, which
+* plates dip to about 0.01 V in band 0), at the cost of gate drive, which
 * the lvt switches make up.
 
 * bit 0
 XC0p     tank_p    plate0_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=1  $ 60 fF unit, about 31 MHz a step at 4 GHz
 XC0n     tank_n    plate0_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=1  $ matches its partner
 XS0      plate0_p  band0     plate0_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=3    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 12 um a unit, bank Q held with 1.25 V of drive
-XR0p     plate0_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
-XR0n     plate0_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
+XR0p     plate0_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
+XR0n     plate0_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 
 * bit 1
 XC1p     tank_p    plate1_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=2  $ 2 units, binary weight
 XC1n     tank_n    plate1_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=2  $ matches its partner
 XS1      plate1_p  band1     plate1_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=6    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 switch units, same Q as bit 0
-XR1p     plate1_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
-XR1n     plate1_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
+XR1p     plate1_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
+XR1n     plate1_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 
 * bit 2
 XC2p     tank_p    plate2_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=4  $ 4 units, binary weight
 XC2n     tank_n    plate2_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=4  $ matches its partner
 XS2      plate2_p  band2     plate2_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=12   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 switch units, same Q as bit 0
-XR2p     plate2_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
-XR2n     plate2_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
+XR2p     plate2_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
+XR2n     plate2_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 
 * bit 3
 XC3p     tank_p    plate3_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=8  $ 8 units, binary weight
 XC3n     tank_n    plate3_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=8  $ matches its partner
 XS3      plate3_p  band3     plate3_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=24   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 switch units, same Q as bit 0
-XR3p     plate3_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
-XR3n     plate3_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
+XR3p     plate3_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
+XR3n     plate3_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 
 * bit 4
 XC4p     tank_p    plate4_p                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=16  $ 16 units, binary weight
 XC4n     tank_n    plate4_n                      sky130_fd_pr__cap_mim_m3_1    W=5.31 L=5.31 m=16  $ matches its partner
 XS4      plate4_p  band4     plate4_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=4    L=0.15 m=48   ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 switch units, same Q as bit 0
-XR4p     plate4_p  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ 136 k, light load on an off plate
-XR4n     plate4_n  bias_bank vss                 sky130_fd_pr__res_xhigh_po    W=0.35 L=20  $ matches its partner
+XR4p     plate4_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
+XR4n     plate4_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 
 * --------------------------------------------------------------------------
 * Fixed tank capacitance and wiring

@@ -110,9 +110,29 @@ def test_failed_run_is_recognised():
     assert not chain.FAILURE.search("Note: Simulation executed from .control section")
 
 
-def test_select_slack_is_taken_at_the_next_clock_edge():
-    margin, delay = chain.select_slack([1.0, 5.0], [0.9, 1.4, 1.9, 5.4], [1.25, 5.1])
-    assert np.allclose(margin, [0.15, 0.3])
-    assert np.allclose(delay, [0.25, 0.1])
-    margin, _ = chain.select_slack([1.0], [0.9, 1.4, 1.9], [1.6])
-    assert margin[0] < 0
+def test_read_is_the_clock_edge_that_ends_mod_out():
+    assert np.allclose(chain.read_times([0.0, 1.0, 2.0, 3.0], [1.05, 2.9]), [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        chain.read_times([1.0, 2.0], [0.5])
+
+
+def test_read_margins_take_the_nearest_changes():
+    setup, hold = chain.read_margins([(2.0, 2.0), (5.0, 5.5)], [1.2, 2.3, 4.0, 6.5])
+    assert np.allclose(setup, [0.8, 1.0])
+    assert np.allclose(hold, [0.3, 1.0])
+    setup, hold = chain.read_margins([(2.0, 2.0)], [2.3, 1.2])
+    assert np.allclose(setup, [0.8]) and np.allclose(hold, [0.3])
+
+
+def test_lookahead_bits_come_from_the_cycle_before():
+    t = np.array([0.0, 10.0, 10.001, 20.0, 20.001, 30.0])
+    high, low = np.full(6, VDD), np.zeros(6)
+    step_up = np.array([0.0, 0.0, VDD, VDD, VDD, VDD])
+    # p1 rises in the second cycle, so only the third cycle counts it
+    words = chain.delivered_words(t, [low, step_up, low, low], np.array([0.0, 10.0, 20.0, 30.0]), VDD)
+    assert words.tolist() == [0, 2]
+    words = chain.delivered_words(t, [step_up, low, low, high], np.array([0.0, 10.0, 20.0, 30.0]), VDD)
+    assert words.tolist() == [9, 9]
+    words = chain.delivered_words(t, [low, np.array([0.0, 0.0, 0.0, 0.0, VDD, VDD]), low, low],
+                                  np.array([0.0, 10.0, 20.0, 30.0]), VDD)
+    assert words.tolist() == [0, 0]

@@ -4,7 +4,8 @@
 
 # flucap design failures
 
-Each entry names the block, what failed, the cause and the fix.
+Each entry names what failed, its cause and its fix. Figures are from
+schematic runs at the typical corner.
 
 ## 1 Behavioural loop
 
@@ -14,8 +15,154 @@ delivered net up charge every cycle. The digital tie-low of the PFD model had
 been given the node name of the filter's zero node, so the two were joined.
 The tie-low node was renamed, and the loop then settled.
 
-**The modulator's inputs were swapped in co-simulation.** With the d_cosim
+**The divider model's inputs were swapped in co-simulation.** With the d_cosim
 input vector written as `[oscillator reset]`, the divider model held itself
 in reset and fb never moved. ngspice hands the first element of the vector to
-the most significant bit of the Verilog port, so the vector is written MSB
-first, `[reset oscillator]`.
+the most significant bit of the Verilog port, so vectors are written MSB
+first.
+
+**The corrected phase error depended on where the record began.** Cycles that
+ran at the reset word before the modulator's first sample added -0.6 of an
+oscillator period each to the running sum of (ratio - N), so a settled loop
+read 180 ps. The record now starts at the fb cycle that carries the
+modulator's first sample, found by aligning the counted ratios with the
+bit-true model.
+
+**A held divider model paired fb with the wrong reference edge.** Holding the
+divider model in reset for 30 ns let several reference edges pass before the
+first fb edge, and the loop settled one reference period away from the
+measurement's pairing. The chain model now runs from power-up, as the
+transistor chain does, and only the modulator is held in reset.
+
+## 2 Modulator and co-simulation
+
+**A plusarg with `=` broke the model card.** `"+mash_log=mash.log"` in
+`sim_args` gave "Undefined parameter", because ngspice parses `=` inside a
+model card's string vector as an assignment. The plusarg is `+mash_log+NAME`.
+
+**The log held junk from time zero.** The time-zero x-to-0 edge on clk_mod
+was logged as a b word. Logging now starts at the first reset, and the first
+falling edge after reset (which only reloads the reset word) is not logged.
+
+**d_cosim delays default to 1 ns.** The modulator's words left the logic a
+nanosecond after clk_mod. Every d_cosim card now sets `delay` on purpose.
+
+## 3 Simulation time of the transistor loop
+
+**The first transistor loop took 20 ms a time step.** With about 520
+MOSFETs at 5 ps steps, the 384-cycle run would have taken over two hours. The
+XSPICE devices also forced trtol to 1 on the whole circuit. Every cell was
+cut to the devices it needs (parallel fingers as one instance, trim applied
+in reference legs, tie cells for the presets), KLU is used, and `xtrtol`
+keeps the analog truncation tolerance.
+
+## 4 Capacitance multiplier and bias
+
+**Leakage too high.** Plain cascodes left goA at 160 nS. The output NMOS
+cascode now has a booster that holds its source at M1's drain, and the PMOS
+cascode is long, giving 13 to 21 nS.
+
+**Negative real part above 20 MHz.** Long cascodes put a pole at the node
+between the output mirror device and its cascode. The boosted cascode is kept
+short.
+
+**Bias core did not track R.** The start-up device kept injecting current, so
+ibias moved 3% for 14% in R. The sense device was made stronger and the
+pull-up weaker, and the core resistor was reset to 10 kohm.
+
+**vmid too soft.** It moved 100 mV under a 50 uA load. The buffer tail was
+raised to about 150 uA, giving about 45 mV.
+
+**Admittance fit degenerate.** Fitted to the input admittance alone, the fit
+drove Cp2 to zero and misplaced Cp1, because only Cp2 + Ci·Cp1/(Ci+Cp1) is
+visible there. The node-A voltage of the same run is now fitted jointly, up
+to 20 MHz.
+
+**itail headroom.** With the reference at vdd/4, the itail PMOS diode left
+its node at 0.40 V, below the reference. The reference was moved to vdd/8.
+
+**Start-up stall.** An NMOS start-up device shut itself off before the core's
+PMOS devices turned on, and the core took 1.3 us after a fast supply ramp. A
+low-threshold PMOS diode that conducts only while the core is off replaced
+it (0.45 us).
+
+**Clipping kick on ibias.** Clipping drove the cascode node below ground and
+kicked ibias by 70 mV, so recovery took 237 ns. A 1 pF MIM on ibias brings it
+to 160 ns.
+
+## 5 Phase detector and charge pump
+
+**Replica loop oscillated.** A shunt capacitor on the amplifier output left
+two high-impedance poles. A Miller capacitor from the PMOS gate line to the
+replica node fixed it.
+
+**Replica mismatch of 2.4%.** The replica was built from narrower devices,
+whose narrow-width effects differed. It now uses the arrays' finger width.
+
+**Hold switch starved the trim sum.** The series PMOS in the reference leg
+had its body on vdd while its source sat near 0.8 V, so Icp fell to 26 uA. A
+low-threshold device with its body on its source fixed it.
+
+**No headroom at code 15.** The reference diode pushed the trim mirrors into
+triode (208 uA instead of 287 uA). Every PMOS on that gate line became a
+low-threshold device.
+
+**PFD complement outputs lost charge.** Pass gates on both sides and double
+inverters left -9 to +18 fC a cycle, up to 45 ps of offset, because the
+pump's switches conduct only in part of each edge. The PFD outputs were
+sized against the pump's switch thresholds, giving -0.3 fC.
+
+**Passive dummy node failed.** Steering into a resistor to vmid gave +9 to
+-14 fC a cycle across the control range. The dummy node keeps its follower.
+
+**Model bin missing.** pfet_01v8_lvt has no model below L = 0.35 um ("could
+not find a valid modelname"). Every low-threshold PMOS is 0.35 um or longer.
+
+## 6 Oscillator and output buffer
+
+**PMOS tail headroom.** The first core left the tail at 0.17 V and ran
+2.6 mA. A wider cross-coupled PMOS pair and a 360 um tail give 4 mA.
+
+**Tank parasitics overestimated.** The core and bank alone ran at 9.5 GHz on
+band 0. A fixed MIM capacitor across the tank sets band 0 at 4.55 GHz.
+
+**Start-up kick too large.** An initial condition of 1.0 and 0.6 V put
+160 mA through the coil, which is a DC short. A kick of 40 mV each side
+starts the tank cleanly.
+
+**Uneven Kvco.** One varactor group ran Kvco from 98 to 169 MHz/V along ctrl.
+Groups offset through MIM coupling and a poly divider give 123 to 138 MHz/V.
+
+**CML input headroom.** The tank's 0.8 V common mode left the buffer's tail
+no headroom. The buffer inputs are AC-coupled and re-biased at 1.39 V.
+
+**A dying ring read as oscillation.** With the tail dead, the fading ring of
+the kick still crossed zero. The bench now requires 0.2 V of differential
+swing in its counting window.
+
+## 7 Divider
+
+**CML clock at the tank's common mode.** DC-coupled at 0.8 V, the clock
+pair's common source fell to 0.09 V and the latches never divided. The clock
+is AC-coupled and re-biased at 1.15 V.
+
+**Swallow request too close to the reference.** The level-shifted request
+went only 0.15 V below the reference, so the cell divided by 3 all the time.
+The level shift now swings 0.7 V.
+
+**Feedback into div23cml too slow.** Sampling mod_in AND p in a separate
+latch left -10 ps at 5 GHz. The request now enters the next-state latch in
+series with the delayed state.
+
+**p1 read on the fb edge itself.** The first TSPC cell read p1 on the clk_fast
+edge that makes fb, so a select change split a ratio between two words. Each
+TSPC cell now registers mod_out one clock ahead, so p1 is read one clk_fast
+period after fb.
+
+**Glitching select.** A NAND-NAND select without the consensus term glitched p
+for 90 ps at each switch. The select uses pass gates.
+
+**p1 rises late at 5.0 GHz.** After a select change that raises p1, the bit
+reaches the first TSPC cell about 22 ps after it is read, and the count comes
+out 2 short. It is listed in `signoff/pending` until the chain counts every
+ratio change at 5.0 GHz.

@@ -294,7 +294,8 @@ def main():
     raw_delay = edge_delays(fast_edges, raw)
     setup = edge_slack(fast_edges, raw)
 
-    # when each bit is read, against the fb edge that starts the cycle it counts
+    # when each bit is read, against the next fb edge, which ends the cycle p0 counts and starts
+    # the cycle the look-ahead bits count
     settled = fb_edges[0] + 2e-9
     rise = raw_rise[raw_rise > settled]
     fall = raw_fall[raw_fall > rise[0]]
@@ -306,12 +307,11 @@ def main():
         reads[bit] = [(edge, edge) for edge in edges]
     offsets, setups, holds = {}, [], []
     for bit, windows in reads.items():
+        windows = [window for window in windows if window[0] < fb_edges[-1]]
         if not windows:
             raise MeasureError(f"p{bit} is never read")
         starts = np.array([start for start, _ in windows])
-        cause = np.searchsorted(fb_edges, starts)
-        cause = np.minimum(cause + (0 if bit in LOOKAHEAD_BITS else -1), len(fb_edges) - 1)
-        offsets[bit] = starts - fb_edges[cause]
+        offsets[bit] = starts - fb_edges[np.searchsorted(fb_edges, starts)]
         changes = np.concatenate([crossings(t, v[f"p{bit}"], vdd / 2, direction) for direction in ("rising", "falling")])
         bit_setup, bit_hold = read_margins(windows, changes)
         setups.append(bit_setup)

@@ -8,7 +8,10 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -28,7 +31,7 @@ PRESET = {
     "trim":      8,         # 200 uA
     "ctrl":      0.9649,    # control voltage for 4.000 GHz in that band
     "vmid":      0.90,
-    "ref_ns":    3.1,       # first reference edge, for about 1 ns of phase error
+    "ref_ns":    8.0,       # first reference edge, 1 ns after an fb edge
 }
 
 # Behavioural values, used only where a block runs as its model
@@ -51,7 +54,7 @@ REF_EDGE_PS = 50
 REF_SOURCE_OHM = 50
 PHASE_ERROR_NS = 1.0
 SETTLED_CYCLES = 256
-RESET_NS = 8
+RESET_NS = 3
 
 
 def fail(message):
@@ -305,14 +308,26 @@ def simulate(folder, text):
 # Figures
 # --------------------------------------------------------------------------
 
-def figures(folder, blocks):
+@dataclass
+class Record:
+    vectors: dict
+    ref: np.ndarray
+    fb: np.ndarray
+    ratios: np.ndarray
+    start: int
+    count_errors: int
+    error: measure.PhaseError
+
+
+def read_record(folder):
+    """Edges, delivered ratios and phase error of a finished loop run."""
     found = rawfile.read(folder / "loop.raw")
     vectors = {name.replace("xpll.", ""): values for name, values in found.items()}
     time = vectors["time"]
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     ref = measure.crossings(time, vectors["v(ref)"], supply / 2, "rising")
     fb = measure.crossings(time, vectors["v(fb)"], supply / 2, "rising")
-    if "vco" in blocks:
+    if "v(tank_p)" in vectors:
         swing = vectors["v(tank_p)"] - vectors["v(tank_n)"]
     else:
         swing = vectors["v(osc)"] - supply / 2
@@ -322,10 +337,17 @@ def figures(folder, blocks):
     # sample, so the running sum of (ratio - N) is its own accumulated
     # quantization. The cycles before it ran at the reset word.
     expected = mash.ratio_sequence(BASE, FRAC, len(ratios))
-    start = measure.match_sequences(expected, ratios, max_latency=8).latency
-    if start < 0:
-        fail(f"the delivered ratios start {-start} samples into the modulator's sequence")
+    alignment = measure.best_alignment(expected, ratios)
+    start = alignment.latency
     error = measure.phase_error(ref, fb[start:], ratios[start:], RATIO, 1 / F_REF)
+    return Record(vectors, ref, fb, ratios, start, alignment.mismatches, error)
+
+
+def figures(folder, blocks):
+    record = read_record(folder)
+    vectors, ref, fb, error, start = record.vectors, record.ref, record.fb, record.error, record.start
+    time = vectors["time"]
+    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     first = error.reference_index
 
     print(f"phase_error_ps = {error.phase_error_ps:.2f}")
@@ -338,17 +360,16 @@ def figures(folder, blocks):
     print(f"initial_error_ps = {error.error[0] * 1e12:.1f}")
     print(f"modulator_start_cycle = {start}")
     print(f"fb_cycles = {len(error.error)}")
+    print(f"count_errors = {record.count_errors}")
     print(f"ctrl_final_v = {vectors['v(ctrl)'][-1]:.4f}")
 
     if "divider" in blocks:
+        # The words that reached p, in order, against the modulator's own log
         log = measure.read_ratio_log(folder / "mash.log")
         words = measure.sampled_words(time, [vectors[f"v(p{bit})"] for bit in range(4)], fb, supply)
-        reached = measure.match_sequences(log.ratios - 16, words)
-        counted = measure.match_sequences(log.ratios, ratios)
+        reached = measure.match_sequences(log.ratios - measure.CHAIN_OFFSET, words)
         print(f"sequence_latency = {reached.latency}")
         print(f"sequence_checked = {reached.overlap}")
-        print(f"count_latency = {counted.latency}")
-    return error
 
 
 def timing(folder, cycles):
@@ -398,7 +419,7 @@ def main():
         fail("transistor blocks need $SIGNOFF_HEADER and $SIGNOFF_NETLIST")
     ref_delay = args.ref_delay_ns
     if ref_delay is None:
-        ref_delay = (PRESET if blocks else MODEL)["ref_ns"]
+        ref_delay = (PRESET if "divider" in blocks else MODEL)["ref_ns"]
 
     compile_logic(folder, blocks)
     simulate(folder, deck(blocks, args.cycles, ref_delay, header, netlist))

@@ -8,7 +8,7 @@
 * Next state, transparent while in_p is low
 * --------------------------------------------------------------------------
 
-XTA      csA        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=12    L=0.5   nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 300 uA tail, 25 uA/um from ibias
+XRTA     csA        vss        vss                   sky130_fd_pr__res_high_po w=0.69 l=1.85                       $ 1.4 kohm tail, about 300 uA with vck at 1.15 V
 XCA1     tsA        clk_n      csA        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt keeps the tail saturated at the clock crossing
 XCA2     hsA        clk_p      csA        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches the tracking clock device
 XDA1     out_p      a          tsA        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ steers the tail fully at 0.25 V above vref
@@ -24,7 +24,7 @@ XRA2     vdd        out_p      vss                   sky130_fd_pr__res_high_po w
 * State, transparent while in_p is high
 * --------------------------------------------------------------------------
 
-XTB      csB        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=12    L=0.5   nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 300 uA tail, 25 uA/um from ibias
+XRTB     csB        vss        vss                   sky130_fd_pr__res_high_po w=0.69 l=1.85                       $ 1.4 kohm tail, about 300 uA with vck at 1.15 V
 XCB1     tsB        clk_p      csB        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt keeps the tail saturated at the clock crossing
 XCB2     hsB        clk_n      csB        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches the tracking clock device
 XDB1     a_b        out_p      tsB        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ full differential input, no reference
@@ -38,7 +38,7 @@ XRB2     vdd        a_b        vss                   sky130_fd_pr__res_high_po w
 * State delayed by one input period, master
 * --------------------------------------------------------------------------
 
-XTC      csC        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=12    L=0.5   nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 300 uA tail, 25 uA/um from ibias
+XRTC     csC        vss        vss                   sky130_fd_pr__res_high_po w=0.69 l=1.85                       $ 1.4 kohm tail, about 300 uA with vck at 1.15 V
 XCC1     tsC        clk_n      csC        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt keeps the tail saturated at the clock crossing
 XCC2     hsC        clk_p      csC        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches the tracking clock device
 XDC1     held_b     a          tsC        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ full differential input, no reference
@@ -52,7 +52,7 @@ XRC2     vdd        held_b     vss                   sky130_fd_pr__res_high_po w
 * State delayed by one input period, slave
 * --------------------------------------------------------------------------
 
-XTD      csD        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=12    L=0.5   nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 300 uA tail, 25 uA/um from ibias
+XRTD     csD        vss        vss                   sky130_fd_pr__res_high_po w=0.69 l=1.85                       $ 1.4 kohm tail, about 300 uA with vck at 1.15 V
 XCD1     tsD        clk_p      csD        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ low Vt keeps the tail saturated at the clock crossing
 XCD2     hsD        clk_n      csD        vss   sky130_fd_pr__nfet_01v8_lvt  W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches the tracking clock device
 XDD1     delayed_b  held       tsD        vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ full differential input, no reference
@@ -67,14 +67,15 @@ XRD2     vdd        delayed_b  vss                   sky130_fd_pr__res_high_po w
 * --------------------------------------------------------------------------
 
 * The tank common mode (0.8 V) leaves no headroom for the tails, so the clock is AC coupled
-* and re-biased near 1.15 V.
+* and re-biased near 1.15 V. The latch tails are resistors, so vck and the tail resistance set
+* the latch current.
 XCCP     in_p       clk_p                            sky130_fd_pr__cap_mim_m3_1 w=10 l=10                      $ about 200 fF, ten times the clock gate load
 XCCN     in_n       clk_n                            sky130_fd_pr__cap_mim_m3_1 w=10 l=10                      $ matches its partner
 XRCP     vck        clk_p      vss                   sky130_fd_pr__res_xhigh_po w=0.35 l=3.2                      $ about 20 kohm, corner far below the lowest input frequency
 XRCN     vck        clk_n      vss                   sky130_fd_pr__res_xhigh_po w=0.35 l=3.2                      $ matches its partner
-XK1      vck        ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 100 uA
-XRK      vdd        vck        vss                   sky130_fd_pr__res_high_po w=0.69 l=12.67                       $ sets vck 0.65 V below vdd
-XK2      vss        vck        vss        vss   sky130_fd_pr__nfet_01v8      W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ about 70 fF decoupling
+XRK      vdd        vck        vss                   sky130_fd_pr__res_high_po w=0.69 l=12.67                      $ 6.5 kohm, 100 uA divider
+XRK2     vck        vss        vss                   sky130_fd_pr__res_high_po w=0.69 l=23.27                      $ 11.5 kohm, vck near 1.15 V
+XCK      vck        vss                              sky130_fd_pr__cap_mim_m3_1 w=6 l=6                          $ about 70 fF decoupling
 Cwckp    clk_p      vss        4f                                  $ wire, 40 um along four latches
 Cwckn    clk_n      vss        4f                                  $ wire, 40 um along four latches
 
@@ -95,7 +96,7 @@ Cwreq    mod_out    vss        2f                                  $ wire, 20 um
 * Reference for the single-ended pairs
 * --------------------------------------------------------------------------
 
-XV1      vref       ibias      vss        vss   sky130_fd_pr__nfet_01v8      W=4     L=0.5   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 100 uA
 XRV      vdd        vref       vss                   sky130_fd_pr__res_high_po w=0.69 l=4.19                       $ vref at half the latch swing below vdd
-XV2      vss        vref       vss        vss   sky130_fd_pr__nfet_01v8      W=4     L=2     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ about 70 fF, holds vref against gate kickback
+XRV2     vref       vss        vss                   sky130_fd_pr__res_high_po w=0.69 l=31.75                      $ 15.5 kohm, 100 uA divider
+XCV      vref       vss                              sky130_fd_pr__cap_mim_m3_1 w=6 l=6                          $ about 70 fF, holds vref against gate kickback
 .ends div23cml

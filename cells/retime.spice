@@ -24,8 +24,8 @@ XNfb     fb         fb_b       vss        vss   sky130_fd_pr__nfet_01v8      W=2
 * Divide-by-2 on fb
 * --------------------------------------------------------------------------
 
-* fb stays low for most of a reference period, so half_b is held only by its own charge.
-* At the typical corner the leakage moves it by well under 1 mV in 6.4 ns.
+* half_b has no keeper and holds on its own charge while fb is low, most of a reference period.
+* The select gates it drives add to that charge.
 XPd1     nd1        half_b     vdd        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XPd2     xd         fb         nd1        vdd   sky130_fd_pr__pfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series
 XNd1     xd         half_b     vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ single device

@@ -461,3 +461,38 @@ def sampled_words(time, bits, fb_edges, supply):
             raise MeasureError("fb cycles lie outside the bit record")
         word |= (np.interp(middle, time_checked, values) > supply / 2).astype(int) << index
     return word
+
+
+@dataclass
+class Alignment:
+    latency: int
+    overlap: int
+    mismatches: int
+
+
+def best_alignment(expected, delivered, max_latency=8, min_overlap=64, min_agreement=0.9):
+    """The latency L at which delivered[k + L] agrees best with expected[k], for L of 0 to max_latency.
+
+    Unlike match_sequences it tolerates a few disagreements, which it counts.
+    The best latency must be unique and agree on at least min_agreement of
+    the overlap, or the sequences are taken as unrelated and it raises.
+    """
+    expected = _integers(expected, "expected sequence")
+    delivered = _integers(delivered, "delivered sequence")
+    scores = []
+    for shift in range(0, max_latency + 1):
+        second = delivered[shift:]
+        overlap = min(expected.size, second.size)
+        if overlap < min_overlap:
+            continue
+        agree = int(np.sum(expected[:overlap] == second[:overlap]))
+        scores.append((agree / overlap, shift, overlap, overlap - agree))
+    if not scores:
+        raise MeasureError(f"sequences of {expected.size} and {delivered.size} overlap by fewer than {min_overlap}")
+    scores.sort(reverse=True)
+    best = scores[0]
+    if best[0] < min_agreement:
+        raise MeasureError(f"best latency {best[1]} agrees on only {best[0]:.0%} of {best[2]} samples")
+    if len(scores) > 1 and scores[1][0] == best[0]:
+        raise MeasureError(f"latencies {best[1]} and {scores[1][1]} agree equally well")
+    return Alignment(latency=best[1], overlap=best[2], mismatches=best[3])

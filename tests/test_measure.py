@@ -412,3 +412,29 @@ def test_sampled_words_outside_record():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError):
         measure.sampled_words(time, [time] * 4, [0.5e-9, 3e-9], 1.8)
+
+
+# --------------------------------------------------------------------------
+# Tolerant alignment
+# --------------------------------------------------------------------------
+
+def test_best_alignment_counts_mismatches():
+    expected = mash_ratios(400)
+    delivered = np.concatenate([[25, 25, 25], expected])
+    delivered[100] += 2
+    delivered[250] -= 1
+    found = measure.best_alignment(expected, delivered)
+    assert found.latency == 3
+    assert found.mismatches == 2
+
+
+def test_best_alignment_unrelated_sequences():
+    expected = mash_ratios(400)
+    other = np.random.default_rng(7).integers(22, 30, 400)
+    with pytest.raises(MeasureError):
+        measure.best_alignment(expected, other)
+
+
+def test_best_alignment_too_short():
+    with pytest.raises(MeasureError):
+        measure.best_alignment([25] * 10, [25] * 10)

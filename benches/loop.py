@@ -56,6 +56,10 @@ PHASE_ERROR_NS = 1.0
 SETTLED_CYCLES = 256
 RESET_NS = 3
 
+# Where the chain reads each bit of p: p0 just before the fb edge that closes
+# its cycle, p1 to p3 just before the edge that opens it (shift, offset).
+P_READS = [(1, -200e-12), (0, -200e-12), (0, -200e-12), (0, -200e-12)]
+
 
 def fail(message):
     print(f"loop: {message}", file=sys.stderr)
@@ -366,7 +370,7 @@ def figures(folder, blocks):
     if "divider" in blocks:
         # The words that reached p, in order, against the modulator's own log
         log = measure.read_ratio_log(folder / "mash.log")
-        words = measure.sampled_words(time, [vectors[f"v(p{bit})"] for bit in range(4)], fb, supply)
+        words = measure.sampled_words(time, [vectors[f"v(p{bit})"] for bit in range(4)], fb, supply, P_READS)
         reached = measure.match_sequences(log.ratios - measure.CHAIN_OFFSET, words)
         print(f"sequence_latency = {reached.latency}")
         print(f"sequence_checked = {reached.overlap}")

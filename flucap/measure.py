@@ -446,20 +446,29 @@ def clear_edges(time, swing, fb_edges):
     return best[1]
 
 
-def sampled_words(time, bits, fb_edges, supply):
-    """A 4-bit word read halfway through each fb cycle, bits listed LSB first."""
+def sampled_words(time, bits, fb_edges, supply, reads):
+    """A 4-bit word for each fb cycle, bits listed LSB first.
+
+    Bit i of the word of cycle k (from fb[k] to fb[k + 1]) is read at
+    fb[k + shift] + offset, with (shift, offset) = reads[i], so each bit can
+    be read where the chain reads it. Cycles whose read lies outside the fb
+    record are dropped from the end.
+    """
     fb_edges = _edges(fb_edges, "fb edges")
-    if len(bits) != 4:
-        raise MeasureError(f"a word has four bits, {len(bits)} given")
-    if fb_edges.size < 2:
+    if len(bits) != 4 or len(reads) != 4:
+        raise MeasureError(f"a word has four bits and four read times, {len(bits)} and {len(reads)} given")
+    if any(shift not in (0, 1) for shift, _ in reads):
+        raise MeasureError("a bit is read at the fb edge that opens its cycle (0) or closes it (1)")
+    cycles = fb_edges.size - 1
+    if cycles < 1:
         raise MeasureError("a word needs two fb edges around it")
-    middle = (fb_edges[:-1] + fb_edges[1:]) / 2
-    word = np.zeros(middle.size, dtype=int)
-    for index, values in enumerate(bits):
+    word = np.zeros(cycles, dtype=int)
+    for index, (values, (shift, offset)) in enumerate(zip(bits, reads)):
         time_checked, values = _trace(time, values)
-        if middle[0] < time_checked[0] or middle[-1] > time_checked[-1]:
-            raise MeasureError("fb cycles lie outside the bit record")
-        word |= (np.interp(middle, time_checked, values) > supply / 2).astype(int) << index
+        moments = fb_edges[shift:shift + cycles] + offset
+        if moments[0] < time_checked[0] or moments[-1] > time_checked[-1]:
+            raise MeasureError("bit reads lie outside the bit record")
+        word |= (np.interp(moments, time_checked, values) > supply / 2).astype(int) << index
     return word
 
 

@@ -386,32 +386,51 @@ def test_clear_edges_keeps_rising_when_fb_is_between():
     assert np.sin(2 * np.pi * 4e9 * edges[0] + 0.01) > 0
 
 
-def test_sampled_words_known_bits():
-    time = np.linspace(0, 40e-9, 4001)
-    fb = np.array([0.0, 10e-9, 20e-9, 30e-9, 40e-9]) + 1e-9
-    fb = fb[fb < 40e-9]
-    words = [3, 12, 5]
+MIDDLE = [(0, 5e-9)] * 4
+
+
+def word_bits(time, fb, words):
     bits = []
     for bit in range(4):
         level = np.zeros_like(time)
         for cycle, word in enumerate(words):
             level[(time >= fb[cycle]) & (time < fb[cycle + 1])] = 1.8 * ((word >> bit) & 1)
         bits.append(level)
-    assert list(measure.sampled_words(time, bits, fb, 1.8)) == words
+    return bits
+
+
+def test_sampled_words_known_bits():
+    time = np.linspace(0, 40e-9, 4001)
+    fb = np.array([1e-9, 11e-9, 21e-9, 31e-9])
+    words = [3, 12, 5]
+    bits = word_bits(time, fb, words)
+    assert list(measure.sampled_words(time, bits, fb, 1.8, MIDDLE)) == words
     # bits given MSB first read as another word
-    assert list(measure.sampled_words(time, bits[::-1], fb, 1.8)) != words
+    assert list(measure.sampled_words(time, bits[::-1], fb, 1.8, MIDDLE)) != words
+
+
+def test_sampled_words_read_at_closing_edge():
+    # bit 0 of each word shows one cycle late, so it is read after the closing edge
+    time = np.linspace(0, 50e-9, 5001)
+    fb = np.array([1e-9, 11e-9, 21e-9, 31e-9, 41e-9])
+    words = [3, 12, 5, 10]
+    bits = word_bits(time, fb, words)
+    late = word_bits(time, fb, [0] + words[:-1])[0]
+    reads = [(1, 2e-9)] + [(0, 5e-9)] * 3
+    got = measure.sampled_words(time, [late] + bits[1:], fb, 1.8, reads)
+    assert list(got[:3]) == words[:3]
 
 
 def test_sampled_words_needs_four_bits():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError):
-        measure.sampled_words(time, [time] * 3, [0.1e-9, 0.5e-9], 1.8)
+        measure.sampled_words(time, [time] * 3, [0.1e-9, 0.5e-9], 1.8, MIDDLE[:3])
 
 
 def test_sampled_words_outside_record():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError):
-        measure.sampled_words(time, [time] * 4, [0.5e-9, 3e-9], 1.8)
+        measure.sampled_words(time, [time] * 4, [0.5e-9, 3e-9], 1.8, MIDDLE)
 
 
 # --------------------------------------------------------------------------

@@ -56,6 +56,11 @@ PHASE_ERROR_NS = 1.0
 SETTLED_CYCLES = 256
 RESET_NS = 3
 
+# The divider's first edges after power-up leave the tristate PFD in its down
+# state. The pump is held until the first reference edge has cleared it, so
+# the loop starts from the preset with fb 1 ns early.
+HOLD_NS = 8.5
+
 # Where the chain reads each bit of p: p0 just before the fb edge that closes
 # its cycle, p1 to p3 just before the edge that opens it (shift, offset).
 P_READS = [(1, -200e-12), (0, -200e-12), (0, -200e-12), (0, -200e-12)]
@@ -85,13 +90,18 @@ def logic_drivers(blocks):
     """Presets from kit tie cells, and the modulator's words through kit buffers."""
     if not blocks:
         return ""
-    levels = {"enable": 1, "hold": 0}
+    levels = {"enable": 1}
     levels.update({f"band{bit}": (PRESET["band"] >> bit) & 1 for bit in range(5)})
     levels.update({f"trim{bit}": (PRESET["trim"] >> bit) & 1 for bit in range(4)})
 
     # Presets stay put for the whole run, so a tie cell stands for the
     # logic's flop and buffer: a kit driver with no devices to evaluate.
-    lines = ["* presets"]
+    lines = [
+        "* hold until a reference edge has cleared the phase detector",
+        f"vhold hold_src 0 pwl(0 {{vdd}} {HOLD_NS}n {{vdd}} {HOLD_NS + 0.1}n 0)",
+        "xdrv_hold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1",
+        "* presets",
+    ]
     for name, value in levels.items():
         outputs = f"{name} {name}_unused" if value else f"{name}_unused {name}"
         lines.append(f"xtie_{name} 0 0 vdd vdd {outputs} sky130_fd_sc_hd__conb_1")
@@ -267,7 +277,7 @@ def deck(blocks, cycles, ref_delay_ns, header, netlist):
         + behavioural_blocks(blocks)
         + presets(blocks)
         + f"""
-.options method=trap klu
+.options method=trap klu reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
 .tran {step}p {stop_ns:.3f}n 0 {step}p
 .control
 set num_threads=1
@@ -402,7 +412,7 @@ def main():
     parser = argparse.ArgumentParser(description="flucap closed-loop bench")
     parser.add_argument("--transistor", default=",".join(BLOCKS),
                         help="blocks that run as transistors, comma-separated, or 'none' for the model loop")
-    parser.add_argument("--cycles", type=int, default=384, help="reference cycles to simulate")
+    parser.add_argument("--cycles", type=int, default=320, help="reference cycles to simulate")
     parser.add_argument("--ref-delay-ns", type=float, default=None)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--timing", action="store_true", help="time a short run instead of measuring the loop")

@@ -179,3 +179,34 @@ They were taken into the plan as below.
        registers until an apply write, and the range check is made on the
        complete N.
      - The register block: not built yet.
+
+3 Later changes
+===============
+
+The divider was rebuilt after its first bench runs, and one change departs
+from the plan, so it is recorded here with its own case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The rebuilt div23tspc reads p in the precharged stage just after the
+       clk_fast edge that launches fb, one clock after its mod_out, so with
+       the planned select p1 to p3 would be read before the select moves and
+       each word would be split across two cycles.
+     - serious
+     - retime passes p0 as planned (ratio_a while clk_mod is low) and hands
+       p1 to p3 the word that is selected next. Every bit of a word then
+       counts in the same cycle. The modulator's words must settle before the
+       earliest read, p3 at about 1.45 ns before the next fb edge at 4.0 GHz,
+       which replaces the plan's constraint of settling after fb.
+     - The chain bench at 4.0, 4.55 and 5.0 GHz with the ratio changing every
+       cycle, and the loop bench's check that the words read where the chain
+       reads them equal the modulator's log in order. The flow constraint is
+       not built yet.

@@ -56,6 +56,21 @@ cut to the devices it needs (parallel fingers as one instance, trim applied
 in reference legs, tie cells for the presets), KLU is used, and `xtrtol`
 keeps the analog truncation tolerance.
 
+**The first transistor loop stopped on a cosh overflow.** ngspice ended at
+58 ns with "out of range for cosh" in the oscillator. The bank's plate
+resistors were res_xhigh_po, whose model varies with voltage through a
+function that overflows when a Newton step overshoots a plate node. They are
+res_high_po now, a plain resistor model, and the loop runs clean.
+
+**The phase detector paired fb with the wrong reference edge.** The
+divider's first edges after power-up come at irregular times, before any
+reference edge, and leave the tristate PFD in its down state. A reference
+edge placed 1 ns ahead of an fb edge then cleared that state, and the next
+fb edge was paired with the following reference edge, so the loop saw fb
+5.4 ns early and drove ctrl down. The reference is now placed 1 ns after an
+fb edge, so the loop starts with fb 1 ns early and the pairing is the one the
+measurement assumes.
+
 ## 4 Capacitance multiplier and bias
 
 **Leakage too high.** Plain cascodes left goA at 160 nS. The output NMOS
@@ -162,7 +177,15 @@ period after fb.
 **Glitching select.** A NAND-NAND select without the consensus term glitched p
 for 90 ps at each switch. The select uses pass gates.
 
-**p1 rises late at 5.0 GHz.** After a select change that raises p1, the bit
-reaches the first TSPC cell about 22 ps after it is read, and the count comes
-out 2 short. It is listed in `signoff/pending` until the chain counts every
-ratio change at 5.0 GHz.
+**p1 rose late at 5.0 GHz.** After a select change that raised p1, the bit
+reached the first TSPC cell about 22 ps after it was read, and the count came
+out 2 short. In the first transistor loop the same cells miscounted at
+4 GHz, so fb ran early and the loop drove ctrl to 0.26 V. The TSPC cell was
+rebuilt as two flops sharing one input stage, which read p in a precharged
+stage just after the clock edge, and retime now hands p1 to p3 the word that
+is selected next. The chain then counted every ratio change with no error at
+4.0, 4.55 and 5.0 GHz.
+
+**Resistor tails stopped div23cml.** With 2.2 kohm tails each latch carried
+about 206 uA and the swing fell to 0.31 V, so the warm-up gave no fb edge.
+1.4 kohm tails restore the 0.53 V swing.

@@ -56,10 +56,10 @@ PHASE_ERROR_NS = 1.0
 SETTLED_CYCLES = 256
 RESET_NS = 3
 
-# The divider's first edges after power-up leave the tristate PFD in its down
-# state. The pump is held until the first reference edge has cleared it, so
-# the loop starts from the preset with fb 1 ns early.
-HOLD_NS = 8.5
+# The divider's first edges after power-up come before any reference edge
+# and leave the tristate PFD in its down state, so a reference edge ahead of
+# an fb edge would be paired with the fb edge before it. The reference is
+# placed 1 ns after an fb edge instead, and the loop starts with fb 1 ns early.
 
 # Where the chain reads each bit of p: p0 just before the fb edge that closes
 # its cycle, p1 to p3 just before the edge that opens it (shift, offset).
@@ -90,18 +90,13 @@ def logic_drivers(blocks):
     """Presets from kit tie cells, and the modulator's words through kit buffers."""
     if not blocks:
         return ""
-    levels = {"enable": 1}
+    levels = {"enable": 1, "hold": 0}
     levels.update({f"band{bit}": (PRESET["band"] >> bit) & 1 for bit in range(5)})
     levels.update({f"trim{bit}": (PRESET["trim"] >> bit) & 1 for bit in range(4)})
 
     # Presets stay put for the whole run, so a tie cell stands for the
     # logic's flop and buffer: a kit driver with no devices to evaluate.
-    lines = [
-        "* hold until a reference edge has cleared the phase detector",
-        f"vhold hold_src 0 pwl(0 {{vdd}} {HOLD_NS}n {{vdd}} {HOLD_NS + 0.1}n 0)",
-        "xdrv_hold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1",
-        "* presets",
-    ]
+    lines = ["* presets"]
     for name, value in levels.items():
         outputs = f"{name} {name}_unused" if value else f"{name}_unused {name}"
         lines.append(f"xtie_{name} 0 0 vdd vdd {outputs} sky130_fd_sc_hd__conb_1")

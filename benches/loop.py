@@ -272,7 +272,7 @@ def deck(blocks, cycles, ref_delay_ns, header, netlist):
         + behavioural_blocks(blocks)
         + presets(blocks)
         + f"""
-.options method=trap klu reltol=3e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15
+.options method=trap klu
 .tran {step}p {stop_ns:.3f}n 0 {step}p
 .control
 set num_threads=1

@@ -43,7 +43,7 @@ MODEL = {
     "r_real":    600.0,
     "c_eff":     160e-12,
     "reset_ps":  200,
-    "ref_ns":    4.5,
+    "ref_ns":    5.05,
 }
 
 BLOCKS = ("pfd", "pump", "filter", "vco", "divider")

@@ -7,9 +7,9 @@
 flucap is a 3.90 to 4.10 GHz fractional-N charge-pump PLL on SKY130 at 1.8 V,
 the transmit clock of an 8 Gb/s half-rate serial link, for -40 to 125 °C. A
 156.25 MHz reference is multiplied by N = 24.96 to 26.24 through a MASH 1-1-1
-modulator and a 2/3-cell divider chain. The loop filter takes its 160 pF zero
-capacitor from a current-mode capacitance multiplier: a 10 pF MIM capacitor
-scaled by a cascode mirror of gain 15.
+modulator and a chain of four 2/3 cells. The loop filter takes its 160 pF
+zero capacitor from a current-mode capacitance multiplier: a 10 pF MIM
+capacitor scaled by a cascode mirror of gain 15.
 
 ## 1 Block diagram
 
@@ -29,7 +29,20 @@ scaled by a cascode mirror of gain 15.
 
 ## 2 Results
 
+The table below gives the figures measured so far. Every figure is from the
+schematic (no layout is drawn yet) at the typical corner (tt, 1.80 V, 27 °C)
+unless the row names other corners, and each names the run that made it.
+`signoff run` is the `signoff run signoff/flucap.toml` of `make check`;
+`make bench` and `make loop` go through `signoff sim` at tt.
+
 RESULTS_TABLE
+
+Every other row of the specification is open and listed with its reason in
+`signoff/pending`.
+
+![Lock transient](doc/lock_transient.png)
+
+![Tuning curves](doc/tuning_curves.png)
 
 ## 3 Use
 
@@ -38,13 +51,14 @@ Each installs the Python packages of `requirements.txt` first.
 
 | command | what it does |
 |---|---|
-| `make loop` | the whole transistor loop at the typical corner (the main job) |
+| `make loop` | the whole transistor loop at the typical corner, the main job |
 | `make check` | the tests: pytest, then `signoff run signoff/flucap.toml`, printing `signoff/pending` |
 
 `make check` is the test command that CI runs. `make bench BLOCK=capmult
-CORNER=tt` runs one block bench through `signoff sim`. The targets `fit`,
-`budget`, `layout`, `extract` and `datasheet` are not built yet and exit with
-a message.
+CORNER=tt` runs one block bench (capmult, pump, chain or vco) through
+`signoff sim`, and `make timing` times a 20-cycle run of the whole loop. The
+targets `fit`, `budget`, `layout`, `extract` and `datasheet` are not built yet
+and exit with a message, as `make loop` does at a corner other than tt.
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation
 library, Icarus Verilog, Python 3 and the SKY130 PDK under `$PDK_ROOT`. It
@@ -53,16 +67,61 @@ also needs `signoff`, the sign-off command of this design flow. Only a
 verdict is `SIGNOFF OPEN`, and every item that fails stands in
 `signoff/pending` with its reason.
 
-## 4 Files
+## 4 Loop bench
+
+The loop bench (`benches/loop.py`) runs every analog block as transistors,
+with the modulator's RTL in Icarus through d_cosim. The modulator's words
+reach the retime cell through kit `sky130_fd_sc_hd__buf_1` cells, the presets
+(band 15, trim 8, hold low, enable high) come from kit tie cells, and the
+reference enters through 50 ohm with 50 ps edges. The run starts from the
+preset control voltage, 0.965 V, and the reference is placed 1 ns after an fb
+edge. The divider's first edges after power-up come before any reference
+edge and leave the tristate PFD in its down state, so a reference edge ahead
+of fb would be paired with the fb edge before it.
+
+The phase error is the reference-to-fb edge difference less T_vco times the
+running sum of (ratio - N), with the ratios counted in oscillator cycles
+between fb edges, from the cycle that carries the modulator's first sample.
+The figures are the magnitude of its mean over the final 64 reference cycles
+and its largest magnitude over the final 256. The bench also checks that the
+words read at p where the chain reads them equal the modulator's own log, in
+order. Power is the mean supply power over the final 256 cycles, the kit
+cells of the bench included.
+
+The loop was first closed on behavioural blocks (XSPICE PFD, a B-source
+pump, an ideal filter with the multiplier as 600 ohm and 160 pF, a d_osc
+oscillator and the divider model `rtl/flucap_divmodel.sv`), which is the
+start of the model, and then each block was swapped for its transistors. The
+table below gives each step of that record, run with `benches/loop.py
+--transistor BLOCKS` at tt with a header that loads the kit's tt models.
+
+| transistor blocks | cycles | phase error | peak error | run |
+|---|---|---|---|---|
+| none (behavioural loop) | 320 | 4.2 ps | 178 ps | `--transistor none` |
+| pfd | 384 | 6.5 ps | 272 ps | `--transistor pfd` |
+| pfd, chargepump | 384 | 7.3 ps | 282 ps | `--transistor pfd,pump` |
+| pfd, chargepump, filter, capmult, bias | 384 | 9.4 ps | 274 ps | `--transistor pfd,pump,filter` |
+| and the oscillator, divider model | 320 | stopped at 18 ns | | `--transistor pfd,pump,filter,vco` |
+| every block | 320 | LOOP_ERR ps | LOOP_PEAK ps | the loop bench |
+
+The step with the transistor oscillator and the divider model stopped at
+18 ns, when a Newton iterate overflowed the cosh of the kit's varactor model
+(see `doc/failures.md`), so the whole transistor loop followed directly.
+
+The run length was sized from a 20-cycle run (`make timing`), which took
+TIMING_STEP ms a time step at 50 steps an oscillator cycle. The run is
+320 reference cycles, about an hour, which keeps CI near its 60 minutes.
+
+## 5 Files
 
 The table below lists where each part of the design is kept.
 
 | folder | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a leaf cell, plus `divider.spice` above the chain cells |
-| `rtl/` | the modulator and the behavioural divider of the model loop |
+| `cells/` | one SPICE subcircuit a leaf cell, plus `divider.spice` and `flucap.spice` above them |
+| `rtl/` | the modulator, its co-simulation wrapper and the divider model of the behavioural loop |
 | `benches/` | ngspice benches and the scripts that run them |
 | `flucap/` | measurement and fitting code |
 | `tests/` | pytest cases |
 | `signoff/` | sign-off configuration, the copy of the specification table, open items |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, figures and their generator (`doc/plots.py`) |

@@ -71,6 +71,22 @@ fb edge was paired with the following reference edge, so the loop saw fb
 fb edge, so the loop starts with fb 1 ns early and the pairing is the one the
 measurement assumes.
 
+**Looser Newton tolerances let a varactor overflow.** With reltol 3e-3,
+abstol 1e-10 and vntol 1e-5 the loop took 18% less time, but a run with the
+transistor oscillator stopped at 644 ns with "out of range for cosh" in a
+varactor directly on the tank. The same happened with xtrtol 7, which keeps
+the analog truncation tolerance that XSPICE devices otherwise force to 1. The
+kit's varactor model aborts the run on a wild Newton iterate instead of
+cutting the step. The loop bench keeps ngspice's default tolerances.
+
+**Holding the pump through start-up made the loop drift.** Holding the pump
+until the first reference edge had cleared the PFD avoided a 7.7 ns down pulse
+at power-up, but after hold fell the pump delivered net up current for over
+50 ns although the PFD gave down pulses, because its reference leg restarts
+slowly. The bench starts with hold low and accepts the start-up pulse, whose
+charge (1.5 pC) moves the loop by about 170 ps. The slow restart after hold
+is still open for the sequencer's loop close.
+
 ## 4 Capacitance multiplier and bias
 
 **Leakage too high.** Plain cascodes left goA at 160 nS. The output NMOS
@@ -100,6 +116,12 @@ its node at 0.40 V, below the reference. The reference was moved to vdd/8.
 PMOS devices turned on, and the core took 1.3 us after a fast supply ramp. A
 low-threshold PMOS diode that conducts only while the core is off replaced
 it (0.45 us).
+
+**Offset current over budget.** A 16-seed mismatch run of the capmult alone
+(a scratch deck, not a committed bench) gave 3.6 uA at 3 sigma against the
+2 uA budget, mostly from M1. Meeting 2 uA at gm1 = 100 uS needs about five
+times the gate area, which puts wc3 near 35 MHz, below its 50 MHz budget.
+The static phase error rows stay open until the offset bench is built.
 
 **Clipping kick on ibias.** Clipping drove the cascode node below ground and
 kicked ibias by 70 mV, so recovery took 237 ns. A 1 pF MIM on ibias brings it

@@ -35,7 +35,28 @@ unless the row names other corners, and each names the run that made it.
 `signoff run` is the `signoff run signoff/flucap.toml` of `make check`;
 `make bench` and `make loop` go through `signoff sim` at tt.
 
-RESULTS_TABLE
+| figure | value | limit | run |
+|---|---|---|---|
+| loop phase error, final 64 cycles | LOOP_ERR ps | at most 100 ps | loop bench, `signoff run` |
+| loop peak phase error, final 256 cycles | LOOP_PEAK ps | at most 1600 ps | loop bench, `signoff run` |
+| supply power in lock | LOOP_POWER mW | at most 50 mW | loop bench, `signoff run` |
+| lowest frequency, all bands (tt / ss / ff) | 3.504 / 3.367 / 3.627 GHz | at most 3.90 GHz | vco bench, `signoff run` |
+| highest frequency, all bands (tt / ss / ff) | 4.609 / 4.589 / 4.626 GHz | at least 4.10 GHz | vco bench, `signoff run` |
+| smallest band overlap (tt / ss / ff) | 197 / 120 / 246 % | at least 30 % | vco bench, `signoff run` |
+| smallest reach from vmid, serving bands (tt / ss / ff) | 50.3 / 56.3 / 44.9 MHz | at least 40 MHz | vco bench, `signoff run` |
+| Kvco at 4.000 GHz (tt / ss / ff) | 138 / 168 / 116 MHz/V | 100 to 170 MHz/V (plan) | vco bench, `signoff run` |
+| vco and cmlbuf current | 3.99 and 5.87 mA | 4 and 6 mA (plan) | vco bench, `signoff run` |
+| cmlbuf duty, no mismatch | 49.95 % | 48 to 52 % | vco bench, `signoff run` |
+| multiplier capacitance | 160.0 pF | (1+M)Ci = 160 pF | `make bench BLOCK=capmult` |
+| multiplier real part at 0.7 MHz | 713 ohm | counted in R1 | `make bench BLOCK=capmult` |
+| mirror pole, wc3, goA | 8.73 MHz, 140 MHz, 21 nS | above 8 MHz, above 50 MHz, below 40 nS (plan) | `make bench BLOCK=capmult` |
+| recovery from clipping | 160 ns, no latch | recovers (plan) | `make bench BLOCK=capmult` |
+| R1 | 3.29 kohm | R1 plus real part = 4.0 kohm | `make bench BLOCK=capmult` |
+| pump current at code 8 (up / down) | 200.2 / 201.1 uA | 200 uA (plan) | `make bench BLOCK=pump` |
+| pump up/down match, 0.5 to 1.3 V | 0.91 % | at most 2 % (plan) | `make bench BLOCK=pump` |
+| PFD reset pulse, output skew | 193 ps, 17.7 ps | 150 to 250 ps, 20 ps (plan) | `make bench BLOCK=pump` |
+| chain count errors, every ratio 16 to 31 changing each cycle at 5.0 GHz | 0 of 46 cycles | 0 | `make bench BLOCK=chain` |
+| time a step of the whole loop, 20 cycles | 7.1 ms | | `make timing` |
 
 Every other row of the specification is open and listed with its reason in
 `signoff/pending`.
@@ -109,7 +130,7 @@ The step with the transistor oscillator and the divider model stopped at
 (see `doc/failures.md`), so the whole transistor loop followed directly.
 
 The run length was sized from a 20-cycle run (`make timing`), which took
-TIMING_STEP ms a time step at 50 steps an oscillator cycle. The run is
+7.1 ms a time step at 50 steps an oscillator cycle. The run is
 320 reference cycles, about an hour, which keeps CI near its 60 minutes.
 
 ## 5 Files

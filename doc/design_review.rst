@@ -116,7 +116,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        time step to finish in 25 minutes.
      - moderate
      - Size the loop run from a timed 20-cycle run and start it first.
-     - The 20-cycle timing run recorded in the README.
+     - The 20-cycle timing run (``make timing``, 7.1 ms a step) recorded in
+       the README, which set the loop run to 320 reference cycles.
    * - 11
      - Unit and wording errors: loop gain in mA MHz/V, the purpose of the
        goA bound, and the halved-mirror fault aimed at the bandwidth row.

@@ -50,11 +50,11 @@ nanosecond after clk_mod. Every d_cosim card now sets `delay` on purpose.
 ## 3 Simulation time of the transistor loop
 
 **The first transistor loop took 20 ms a time step.** With about 520
-MOSFETs at 5 ps steps, the 384-cycle run would have taken over two hours. The
-XSPICE devices also forced trtol to 1 on the whole circuit. Every cell was
-cut to the devices it needs (parallel fingers as one instance, trim applied
-in reference legs, tie cells for the presets), KLU is used, and `xtrtol`
-keeps the analog truncation tolerance.
+MOSFETs at 5 ps steps, a 384-cycle run would have taken over two hours. Every
+cell was cut to the devices it needs (parallel fingers as one instance, trim
+applied in reference legs, one bank switch a bit, tie cells for the presets),
+and KLU is used. The loop now holds about 290 MOSFETs and takes 7.1 ms a
+step, and the run was shortened to 320 reference cycles.
 
 **The first transistor loop stopped on a cosh overflow.** ngspice ended at
 58 ns with "out of range for cosh" in the oscillator. The bank's plate

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from flucap.measure import MeasureError, counted_ratios, crossings  # noqa: E402
+from flucap.measure import MeasureError, counted_ratios, crossings, read_wrdata  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CHAIN_CELLS = ["div23cml", "cml2cmos", "div23tspc", "retime"]
@@ -222,13 +222,8 @@ def simulate(folder, name, text, out):
 
 def read_columns(path):
     """Time and the named columns of a wrdata file written by deck()."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"can't read {path}: {error}") from error
-    if data.shape[1] != 2 * len(COLUMNS) or len(data) < 2:
-        raise MeasureError(f"{path} has shape {data.shape}, expected {2 * len(COLUMNS)} columns")
-    return data[:, 0], {column: data[:, 2 * k + 1] for k, column in enumerate(COLUMNS)}
+    data = read_wrdata(path, COLUMNS)
+    return data["time"], {column: data[column] for column in COLUMNS}
 
 
 def constant_words(ratio, vdd):

@@ -4,7 +4,6 @@ pump testbench: pfd and chargepump at one corner
 * ==========================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
 .csparam vdd_cs={vdd}
 

@@ -4,7 +4,6 @@ flucap vco testbench
 * ==========================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
 .param vdd=1.8
 
 .include ../cells/coil.spice

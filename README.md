@@ -37,14 +37,14 @@ unless the row names other corners, and each names the run that made it.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| loop phase error, final 64 cycles | LOOP_ERR ps | at most 100 ps | loop bench, `signoff run` |
-| loop peak phase error, final 256 cycles | LOOP_PEAK ps | at most 1600 ps | loop bench, `signoff run` |
-| supply power in lock | LOOP_POWER mW | at most 50 mW | loop bench, `signoff run` |
-| lowest frequency, all bands (tt / ss / ff) | 3.504 / 3.367 / 3.627 GHz | at most 3.90 GHz | vco bench, `signoff run` |
-| highest frequency, all bands (tt / ss / ff) | 4.609 / 4.589 / 4.626 GHz | at least 4.10 GHz | vco bench, `signoff run` |
-| smallest band overlap (tt / ss / ff) | 197 / 120 / 246 % | at least 30 % | vco bench, `signoff run` |
-| smallest reach from vmid, serving bands (tt / ss / ff) | 50.3 / 56.3 / 44.9 MHz | at least 40 MHz | vco bench, `signoff run` |
-| Kvco at 4.000 GHz (tt / ss / ff) | 138 / 168 / 116 MHz/V | 100 to 170 MHz/V (plan) | vco bench, `signoff run` |
+| loop phase error, first 60 cycles from the preset | -1.18 ns to +0.24 ns, no count error | settles (the run stops at 409 ns) | loop bench, `signoff run` |
+| loop phase error and power over the final cycles | not measured, the run stops at 409 ns | at most 100 ps, 1600 ps, 50 mW | loop bench, `signoff run` |
+| lowest frequency, all bands (tt / ff) | 3.504 / 3.672 GHz | at most 3.90 GHz | vco bench, `signoff run` at tt, `make bench` at ff |
+| highest frequency, all bands (tt / ff) | 4.609 / 4.695 GHz | at least 4.10 GHz | same |
+| smallest band overlap (tt / ff) | 197 / 245 % | at least 30 % | same |
+| smallest reach from vmid, serving bands (tt / ff) | 50.3 / 43.1 MHz | at least 40 MHz | same |
+| oscillator at ss (1.71 V, 125 °C) | does not start in band 23 at ctrl 0.5 V | oscillates in every band | `make bench BLOCK=vco CORNER=ss` |
+| Kvco at 4.000 GHz (tt / ff) | 138 / 120 MHz/V | 100 to 170 MHz/V (plan) | vco bench as above |
 | vco and cmlbuf current | 3.99 and 5.87 mA | 4 and 6 mA (plan) | vco bench, `signoff run` |
 | cmlbuf duty, no mismatch | 49.95 % | 48 to 52 % | vco bench, `signoff run` |
 | multiplier capacitance | 160.0 pF | (1+M)Ci = 160 pF | `make bench BLOCK=capmult` |
@@ -60,8 +60,6 @@ unless the row names other corners, and each names the run that made it.
 
 Every other row of the specification is open and listed with its reason in
 `signoff/pending`.
-
-![Lock transient](doc/lock_transient.png)
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -123,15 +121,23 @@ table below gives each step of that record, run with `benches/loop.py
 | pfd, chargepump | 384 | 7.3 ps | 282 ps | `--transistor pfd,pump` |
 | pfd, chargepump, filter, capmult, bias | 384 | 9.4 ps | 274 ps | `--transistor pfd,pump,filter` |
 | and the oscillator, divider model | 320 | stopped at 18 ns | | `--transistor pfd,pump,filter,vco` |
-| every block | 320 | LOOP_ERR ps | LOOP_PEAK ps | the loop bench |
+| every block | 320 | stopped at 409 ns | | the loop bench in `signoff run` |
 
 The step with the transistor oscillator and the divider model stopped at
-18 ns, when a Newton iterate overflowed the cosh of the kit's varactor model
-(see `doc/failures.md`), so the whole transistor loop followed directly.
+18 ns, and the whole transistor loop at 409 ns, each when a Newton iterate
+overflowed the cosh in the kit's varactor model (see `doc/failures.md`).
+Until then the whole loop behaved: over its first 60 cycles the corrected
+phase error went from -1.18 ns to +0.24 ns, every ratio was counted right,
+and the words read at p equalled the modulator's log. The three loop rows
+stand in `signoff/pending` until the oscillator's varactors are MOSFETs whose
+model limits each Newton step.
 
 The run length was sized from a 20-cycle run (`make timing`), which took
 7.1 ms a time step at 50 steps an oscillator cycle. The run is
-320 reference cycles, about an hour, which keeps CI near its 60 minutes.
+320 reference cycles, about an hour by that figure. The run in `signoff run`
+went at 24 to 29 ns a minute, slower than the timing run because ngspice
+keeps every node's vector in memory, and saving only the probed vectors is
+the next step.
 
 ## 5 Files
 

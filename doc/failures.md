@@ -71,6 +71,22 @@ fb edge was paired with the following reference edge, so the loop saw fb
 fb edge, so the loop starts with fb 1 ns early and the pairing is the one the
 measurement assumes.
 
+**The whole transistor loop stops on the varactor model.** Run through
+`signoff run` at tt with KLU, trap integration and ngspice's default
+tolerances, the loop stopped at 409 ns with "out of range for cosh" in a
+varactor of the coupled group (XVap). Up to then it behaved: the corrected
+phase error went from -1.18 ns to +0.24 ns over 60 cycles with every ratio
+counted right and the words at p equal to the modulator's log. The kit's
+cap_var_lvt model puts a nonlinear charge and a nonlinear resistor around an
+internal node with no capacitance to ground, and a Newton iterate can throw
+that node hundreds of volts, where the cosh overflows and ngspice stops the
+run instead of cutting the step. Runs that stopped this way (at 18, 22, 58,
+409 and 644 ns) used KLU or the sparse solver, xtrtol 1 or 7, and default or
+looser tolerances, so no solver setting was found that avoids it. The fix
+left is an oscillator whose varactors are MOSFETs of the kit (gate against
+joined source, drain and body), whose model limits each Newton step. Until
+then the three loop rows stand in `signoff/pending`.
+
 **Looser Newton tolerances let a varactor overflow.** With reltol 3e-3,
 abstol 1e-10 and vntol 1e-5 the loop took 18% less time, but a run with the
 transistor oscillator stopped at 644 ns with "out of range for cosh" in a
@@ -172,6 +188,16 @@ Groups offset through MIM coupling and a poly divider give 123 to 138 MHz/V.
 
 **CML input headroom.** The tank's 0.8 V common mode left the buffer's tail
 no headroom. The buffer inputs are AC-coupled and re-biased at 1.39 V.
+
+**The benches set their own temperature.** The vco and pump decks held
+`.temp 27`, so the sign-off run refused their ss and ff runs. The line is
+gone, and the corner sets the temperature.
+
+**The oscillator does not start at ss.** At 1.71 V and 125 °C the vco bench
+stops with no oscillation in band 23 at ctrl 0.5 V. The cause has not been
+analysed yet. The PMOS tail's headroom at the low supply is the first thing
+to check, because pfet_01v8 needs about 1.4 V of source-gate voltage at its
+current density. The four oscillator rows stand in `signoff/pending`.
 
 **A dying ring read as oscillation.** With the tail dead, the fading ring of
 the kick still crossed zero. The bench now requires 0.2 V of differential

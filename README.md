@@ -63,6 +63,12 @@ Every other row of the specification is open and listed with its reason in
 
 ![Tuning curves](doc/tuning_curves.png)
 
+![Behavioural loop lock transient](doc/lock_transient_model.png)
+
+The tuning curves come from the vco bench in `signoff run` at tt (schematic).
+The lock transient is the behavioural loop, `benches/loop.py --transistor
+none` at tt (model), and both are drawn by `doc/plots.py`.
+
 ## 3 Use
 
 Two commands set up and run everything on a machine with the tools below.

@@ -194,8 +194,9 @@ no headroom. The buffer inputs are AC-coupled and re-biased at 1.39 V.
 gone, and the corner sets the temperature.
 
 **The oscillator does not start at ss.** At 1.71 V and 125 °C the vco bench
-stops with no oscillation in band 23 at ctrl 0.5 V. The cause has not been
-analysed yet. The PMOS tail's headroom at the low supply is the first thing
+ran bands 0 to 22 and then stopped with no oscillation in band 23 at ctrl
+0.5 V within its counting window. The cause has not been analysed yet, and a
+start-up slower than the bench's ten settling cycles is not ruled out. The PMOS tail's headroom at the low supply is the first thing
 to check, because pfet_01v8 needs about 1.4 V of source-gate voltage at its
 current density. The four oscillator rows stand in `signoff/pending`.
 

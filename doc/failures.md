@@ -195,10 +195,13 @@ gone, and the corner sets the temperature.
 
 **The oscillator does not start at ss.** At 1.71 V and 125 °C the vco bench
 ran bands 0 to 22 and then stopped with no oscillation in band 23 at ctrl
-0.5 V within its counting window. The cause has not been analysed yet, and a
-start-up slower than the bench's ten settling cycles is not ruled out. The PMOS tail's headroom at the low supply is the first thing
-to check, because pfet_01v8 needs about 1.4 V of source-gate voltage at its
-current density. The four oscillator rows stand in `signoff/pending`.
+0.5 V. A 40 ns run of that band from the bench's kick (a scratch deck on the
+bench's ss header) shows the swing dying away, 186 mV at 5 ns, 53 mV at
+15 ns and 12 mV at 30 ns, so the core's negative conductance does not cover
+the tank's loss there. The PMOS tail's headroom at the low supply is the
+first thing to check, because pfet_01v8 needs about 1.4 V of source-gate
+voltage at its current density. The four oscillator rows stand in
+`signoff/pending`.
 
 **A dying ring read as oscillation.** With the tail dead, the fading ring of
 the kick still crossed zero. The bench now requires 0.2 V of differential

@@ -43,7 +43,7 @@ unless the row names other corners, and each names the run that made it.
 | highest frequency, all bands (tt / ff) | 4.609 / 4.695 GHz | at least 4.10 GHz | same |
 | smallest band overlap (tt / ff) | 197 / 245 % | at least 30 % | same |
 | smallest reach from vmid, serving bands (tt / ff) | 50.3 / 43.1 MHz | at least 40 MHz | same |
-| oscillator at ss (1.71 V, 125 °C) | does not start in band 23 at ctrl 0.5 V | oscillates in every band | `make bench BLOCK=vco CORNER=ss` |
+| oscillator at ss (1.71 V, 125 °C) | dies away in band 23 at ctrl 0.5 V, bands 0 to 22 run | oscillates in every band | `make bench BLOCK=vco CORNER=ss` |
 | Kvco at 4.000 GHz (tt / ff) | 138 / 120 MHz/V | 100 to 170 MHz/V (plan) | vco bench as above |
 | vco and cmlbuf current | 3.99 and 5.87 mA | 4 and 6 mA (plan) | vco bench, `signoff run` |
 | cmlbuf duty, no mismatch | 49.95 % | 48 to 52 % | vco bench, `signoff run` |

@@ -119,9 +119,9 @@ def logic_drivers(blocks):
 
 
 def bridges():
-    # The modulator leaves reset once the oscillator and chain run cleanly.
-    # The bridges stand for the logic's own flops: 50 ps clock-to-output and
-    # 30 ps edges, so the kit buffers behind them see realistic slopes.
+    # The logic's clock-to-output is the d_cosim delay. The bridges add 10 ps
+    # on the way in and give 30 ps edges on the way out, so the kit buffers
+    # behind them see realistic slopes.
     return f"""
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=30p t_fall=30p input_load=1f

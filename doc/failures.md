@@ -83,9 +83,16 @@ that node hundreds of volts, where the cosh overflows and ngspice stops the
 run instead of cutting the step. Runs that stopped this way (at 18, 22, 58,
 409 and 644 ns) used KLU or the sparse solver, xtrtol 1 or 7, and default or
 looser tolerances, so no solver setting was found that avoids it. The fix
-left is an oscillator whose varactors are MOSFETs of the kit (gate against
-joined source, drain and body), whose model limits each Newton step. Until
-then the three loop rows stand in `signoff/pending`.
+left is an oscillator whose varactors are MOSFETs of the kit, whose model
+limits each Newton step. A scratch version with every cap_var_lvt replaced
+by pfet_01v8 W=5 L=0.5 (gate on the tank or coupled node, source, drain and
+n-well on ctrl; m = 11, 10 and 13 for the three groups, fixed capacitor
+14.55 um square) kept band 15 at 4.000 GHz (ctrl 0.906 V, Kvco 136 MHz/V)
+and 3.53 to 4.60 GHz over the bands at tt. With the behavioural divider and
+the transistor pfd, pump, filter and multiplier around it, that version ran
+600 ns with no error where the kit varactors stopped at 18 ns. It is not in
+the cell yet, because the loop run that would confirm it takes over an hour.
+Until then the three loop rows stand in `signoff/pending`.
 
 **Looser Newton tolerances let a varactor overflow.** With reltol 3e-3,
 abstol 1e-10 and vntol 1e-5 the loop took 18% less time, but a run with the

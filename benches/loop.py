@@ -328,10 +328,14 @@ class Record:
     error: measure.PhaseError
 
 
+def read_vectors(folder):
+    """The run's vectors, named as top-level nets whether or not the top cell holds them."""
+    return {name.replace("xpll.", ""): values for name, values in rawfile.read(folder / "loop.raw").items()}
+
+
 def read_record(folder):
     """Edges, delivered ratios and phase error of a finished loop run."""
-    found = rawfile.read(folder / "loop.raw")
-    vectors = {name.replace("xpll.", ""): values for name, values in found.items()}
+    vectors = read_vectors(folder)
     time = vectors["time"]
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     ref = measure.crossings(time, vectors["v(ref)"], supply / 2, "rising")
@@ -392,14 +396,14 @@ def timing(folder, cycles):
         found[key] = float(match[1])
     per_step = found["seconds"] / found["points"]
     steps_per_cycle = found["points"] / cycles
-    vectors = {name.replace("xpll.", ""): values for name, values in rawfile.read(folder / "loop.raw").items()}
+    vectors = read_vectors(folder)
     fb = measure.crossings(vectors["time"], vectors["v(fb)"], float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2, "rising")
     for index, edge in enumerate(fb[:6]):
         print(f"fb_edge{index}_ns = {edge * 1e9:.3f}")
     print(f"timing_cycles = {cycles}")
     print(f"timing_steps = {found['points']:.0f}")
     print(f"step_ms = {per_step * 1e3:.3f}")
-    for total in (384, 512, 640):
+    for total in (320, 384, 512):
         print(f"run_{total}_cycles_min = {per_step * steps_per_cycle * total / 60:.1f}")
 
 

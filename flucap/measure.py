@@ -451,8 +451,7 @@ def sampled_words(time, bits, fb_edges, supply, reads):
 
     Bit i of the word of cycle k (from fb[k] to fb[k + 1]) is read at
     fb[k + shift] + offset, with (shift, offset) = reads[i], so each bit can
-    be read where the chain reads it. Cycles whose read lies outside the fb
-    record are dropped from the end.
+    be read where the chain reads it. A read outside the bit record raises.
     """
     fb_edges = _edges(fb_edges, "fb edges")
     if len(bits) != 4 or len(reads) != 4:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# capmult.py  multiplier admittance fit, leakage and clipping recovery
+# capmult.py  multiplier admittance fit, noise, leakage and recovery
 # ==========================================================================
 
 import os
@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from flucap import admittance  # noqa: E402
+from flucap import admittance, noise  # noqa: E402
 
 # --------------------------------------------------------------------------
 # Settings
@@ -219,7 +219,10 @@ def recovery(vectors):
             fail("recovery transient is too short")
         quiet = np.mean(node[before])
         slope = np.gradient(source, t) * 1e6      # mV/us
-        bad = after & ((np.abs(node - quiet) > SETTLE_MV * 1e-3) | (np.abs(slope) > DRIFT_MV_PER_US))
+        # Under mismatch the offset current slews the input before the pulse
+        # as well, so the slope is judged against its own value then.
+        drift = np.mean(slope[before])
+        bad = after & ((np.abs(node - quiet) > SETTLE_MV * 1e-3) | (np.abs(slope - drift) > DRIFT_MV_PER_US))
         window = after & (t < start + 2900)
         if bad[window][-20:].any():
             fail(f"no recovery within 2.9 us of the pulse at {start} ns")
@@ -261,8 +264,12 @@ def main():
     measured_real = float(np.real(1 / np.interp(F_REAL, sweep["frequency"], sweep["y"])))
     high_error = np.abs(model.admittance(F_STOP) / sweep["y"][-1]) - 1
 
-    noise = table(folder / "noise.txt", ("frequency", "onoise_spectrum"))
-    density = [np.interp(f, noise["frequency"], noise["onoise_spectrum"]) for f in NOISE_AT]
+    spectrum = table(folder / "noise.txt", ("frequency", "onoise_spectrum"))
+    density = [np.interp(f, spectrum["frequency"], spectrum["onoise_spectrum"]) for f in NOISE_AT]
+    try:
+        in_band = noise.fit_current_noise(spectrum["frequency"], spectrum["onoise_spectrum"], model.fc2)
+    except noise.NoiseError as error:
+        fail(str(error))
 
     offset, leak = leakage(table(folder / "leak.txt", ("v-sweep", "current")))
     transient = table(folder / "recovery.txt", ("time", "v(in)", "v(xcap.a)", "i(vhs)"))
@@ -289,9 +296,9 @@ def main():
         "ci_pf":                model.ci * 1e12,
         "cp1_pf":               model.cp1 * 1e12,
         "cp2_pf":               model.cp2 * 1e12,
-        "fc1_hz":               model.fc1,
-        "fc2_mhz":              model.fc2 / 1e6,
-        "fc3_mhz":              model.fc3 / 1e6,
+        "wc1_hz":               model.fc1,
+        "wc2_mhz":              model.fc2 / 1e6,
+        "wc3_mhz":              model.fc3 / 1e6,
         "goa_ns":               model.goa * 1e9,
         "fit_rms_pct":          result.rms * 100,
         "fit_error_100mhz_pct": high_error * 100,
@@ -300,8 +307,10 @@ def main():
         "ibias_ua":             op["i(vbias)"] * 1e6,
         "vmid_v":               op["v(vmid)"],
         "node_a_v":             op["v(xcap.a)"],
-        "noise_pa_100khz":      density[0] * 1e12,
-        "noise_pa_1mhz":        density[1] * 1e12,
+        "noise_in_pa_rthz_100khz": density[0] * 1e12,
+        "noise_in_pa_rthz_1mhz":   density[1] * 1e12,
+        "noise_white_pa_rthz":  np.sqrt(in_band.white) * 1e12,
+        "noise_corner_khz":     in_band.corner / 1e3,
         "settle_ns":            settle,
         "hold_peak_ua":         hold_peak * 1e6,
         "clip_node_a_v":        node_low,

@@ -17,13 +17,19 @@ sys.path.insert(0, str(ROOT))
 from flucap.measure import MeasureError, counted_ratios, crossings, read_wrdata  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CHAIN_CELLS = ["div23cml", "cml2cmos", "div23tspc", "retime"]
+KIT_CELL_NAMES = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__conb_1"]
+CHAIN_CELLS = ["div23cml", "cml2cmos", "div23tspc", "retime", "bias"]
 
 # --------------------------------------------------------------------------
 # Run settings
 # --------------------------------------------------------------------------
 
-COUNT_FREQUENCY = {"tt": 5.0e9}         # highest oscillator frequency of the corner plus 10%
+# Highest oscillator frequency of each corner (vco bench, signoff sim, schematic). The chain
+# runs 10% above it and 2% further, so the figure may rise a little without a rerun.
+OSCILLATOR_TOP  = {"tt": 4.595e9, "ss": 4.487e9, "ff": 4.693e9}
+PASSIVES        = {"tt": "typ", "ss": "high", "ff": "low"}
+TOP_MARGIN      = 1.10 * 1.02
+
 LOOKAHEAD_BITS  = (1, 2, 3)             # p bits that carry the word of the next cycle
 F_POWER         = 4.0e9                 # centre of the output range
 STEPS           = 50                    # time steps an input period
@@ -34,9 +40,19 @@ WARMUP_TIME     = 30e-9
 POWER_RATIO     = 25
 POWER_TIME      = 40e-9
 SELECT_WINDOW   = 1e-9                  # p changes later than this after fb are not select changes
+CLOCK_AMPLITUDE = 0.4                   # each side, 0.8 V differential peak
+CLOCK_SOURCE    = 100                   # ohm each side, the tank near resonance
 
 # Each ratio once, each followed by 21, then 21 in the other slot.
 SEQUENCE = [r for ratio in range(16, 32) for r in (ratio, 21)] + [30, 25, 21, 29, 21, 30]
+
+# Slowest lock case, N = 24.96. The slow corner's logic may take 2.3 ns from a clk_mod edge to
+# its word, so the words change that late here. Every ratio 21 follows a change of the other word
+# that flips each bit, both ways and in both slots.
+F_LOW_N         = 24.96 * 156.25e6
+LATE_WORD_DELAY = 2.3e-9
+LATE_SEQUENCE   = [26, 21, 21, 21, 26, 21, 30, 21, 21, 21, 30, 21, 21,
+                   26, 21, 21, 21, 26, 21, 30, 21, 21, 21, 30, 21]
 
 # --------------------------------------------------------------------------
 # Measurement
@@ -139,6 +155,55 @@ def pwl(levels, vdd, edge):
     return " ".join(f"{time:.6e} {bit * vdd:.4g}" for time, bit in points)
 
 
+def count_frequency(process, passives):
+    """Input frequency of the count run: the corner's highest oscillator frequency with the
+    margins, or at a crossing the higher of its process's figure and the figure of the corner
+    whose passives it shares, because the bank's MIM corner moves the band top most."""
+    if process not in OSCILLATOR_TOP:
+        raise MeasureError(f"no oscillator figure for process {process!r}")
+    tops = [OSCILLATOR_TOP[process]]
+    tops += [OSCILLATOR_TOP[corner] for corner, corner_passives in PASSIVES.items() if corner_passives == passives]
+    return max(tops) * TOP_MARGIN
+
+
+def sequence_errors(counts, ratios):
+    """Intervals whose count differs from the ratio they were given, with every interval
+    missing from the record counted as wrong."""
+    counts = np.asarray(counts)
+    if len(ratios) == 0:
+        raise MeasureError("no ratios were given")
+    shown = counts[:len(ratios)]
+    return int(np.sum(shown != np.asarray(ratios[:len(shown)]))) + len(ratios) - len(shown)
+
+
+def duty_cycle(rises, falls):
+    """Mean high time over whole periods, from the first rise to the last."""
+    rises, falls = np.asarray(rises, float), np.asarray(falls, float)
+    if len(rises) < 2:
+        raise MeasureError("a duty cycle needs two rising edges")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if len(falls) != len(rises) - 1 or np.any(falls > rises[1:]) or np.any(falls < rises[:-1]):
+        raise MeasureError("rising and falling edges do not alternate")
+    return np.sum(falls - rises[:-1]) / (rises[-1] - rises[0])
+
+
+def lookahead_flips(ratios, start_selects_b, short):
+    """(slot, bit, direction) of every change of the word not selected during an interval of
+    ratio short, with the schedule of word_schedule."""
+    flips = set()
+    selects_b = start_selects_b
+    for k in range(1, len(ratios) - 1):
+        selects_b = not selects_b
+        if ratios[k] != short:
+            continue
+        slot = "a" if selects_b else "b"
+        old, new = ratios[k - 1] - 16, ratios[k + 1] - 16
+        for bit in range(4):
+            if (old >> bit) & 1 != (new >> bit) & 1:
+                flips.add((slot, bit, "rise" if (new >> bit) & 1 else "fall"))
+    return flips
+
+
 # --------------------------------------------------------------------------
 # Decks
 # --------------------------------------------------------------------------
@@ -149,10 +214,12 @@ def header_lines():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
         lines = [f".include {header}", f".include {netlist}"]
-        if "sky130_fd_sc_hd__buf_2" not in Path(netlist).read_text():
+        text = Path(netlist).read_text()
+        if not all(cell in text for cell in KIT_CELL_NAMES):
             lines.append(f".include {KIT_CELLS}")
     else:
-        lines = [".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt", ".temp 27", ".param vdd=1.8",
+        library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        lines = [f".lib {library} tt", ".temp 27", ".param vdd=1.8",
                  *(f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CHAIN_CELLS),
                  f".include {KIT_CELLS}"]
     return lines + [f".include {ROOT / 'cells' / 'divider.spice'}"]
@@ -160,6 +227,7 @@ def header_lines():
 
 def deck(name, frequency, stop, words, vdd, out):
     step = 1.0 / frequency / STEPS
+    common_mode = vdd * 0.8 / 1.8
     lines = [f"* flucap divider chain, {name}", *header_lines(), ""]
     lines += [
         "vdd      vdd      0        {vdd}",
@@ -168,13 +236,17 @@ def deck(name, frequency, stop, words, vdd, out):
         "vret     vdd      vdd_ret  0",
         "vlogic   vdd      vdd_log  0",
         "",
-        f"vin_p    src_p    0        sin(0.8 0.4 {frequency:.6g} 0 0 0)",
-        f"vin_n    src_n    0        sin(0.8 0.4 {frequency:.6g} 0 0 180)",
-        "rin_p    src_p    in_p     100",
-        "rin_n    src_n    in_n     100",
+        "* oscillator tank, near its own common mode",
+        f"vin_p    src_p    0        sin({common_mode:.4g} {CLOCK_AMPLITUDE} {frequency:.6g} 0 0 0)",
+        f"vin_n    src_n    0        sin({common_mode:.4g} {CLOCK_AMPLITUDE} {frequency:.6g} 0 0 180)",
+        f"rin_p    src_p    in_p     {CLOCK_SOURCE}",
+        f"rin_n    src_n    in_n     {CLOCK_SOURCE}",
+        "Cwin_p   in_p     0        8f",
+        "Cwin_n   in_n     0        8f",
         "",
-        "iref     vdd      ibias    100u",
-        "XMref    ibias    ibias    0        0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "* bias cell, enabled by a kit tie cell",
+        "Xtie     0 0 vdd_log vdd_log enable tie_low sky130_fd_sc_hd__conb_1",
+        "Xbias    enable iref ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias",
         "",
     ]
     for slot in "ab":
@@ -183,12 +255,12 @@ def deck(name, frequency, stop, words, vdd, out):
             lines.append(f"Xbuf{slot}{bit}   w{slot}{bit} 0 0 vdd_log vdd_log ratio_{slot}{bit} sky130_fd_sc_hd__buf_2")
     lines += [
         "",
-        "Xdiv     in_p in_n clk_fast fb_raw p0 p1 p2 p3 ibias vdd_cml vdd_tspc 0 divider",
+        "Xdiv     in_p in_n clk_fast fb_raw p0 p1 p2 p3 ibias_cml vdd_cml vdd_tspc 0 divider",
         "Xret     fb_raw clk_fast fb clk_mod ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3"
         " p0 p1 p2 p3 vdd_ret 0 retime",
         "",
         "Cpfd     fb       0        5f",
-        "Cwfb     fb       0        5f",
+        "Cwfb     fb       0        15f",
         "Xload    clk_mod 0 0 vdd_log vdd_log clk_mod_load sky130_fd_sc_hd__buf_2",
         "Cwmod    clk_mod  0        10f",
         "",
@@ -197,7 +269,8 @@ def deck(name, frequency, stop, words, vdd, out):
         "set num_threads=1",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         f"wrdata {out} v(in_p)-v(in_n) v(clk_fast) v(fb_raw) v(fb) v(clk_mod) v(p0) v(p1) v(p2) v(p3)"
-        " i(vcml) i(vtspc) i(vret) v(xdiv.div2) v(xdiv.div3) v(xdiv.mod3) v(xdiv.mod4)",
+        " i(vcml) i(vtspc) i(vret) v(xdiv.div2) v(xdiv.div3) v(xdiv.mod3) v(xdiv.mod4)"
+        " v(ratio_a0) v(ratio_a1) v(ratio_a2) v(ratio_a3) v(ratio_b0) v(ratio_b1) v(ratio_b2) v(ratio_b3)",
         ".endc",
         ".end",
     ]
@@ -206,7 +279,7 @@ def deck(name, frequency, stop, words, vdd, out):
 
 FAILURE = re.compile(r"(?im)^\s*error\b|interrupted due to error|timestep too small|no such vector")
 COLUMNS = ["input", "clk_fast", "fb_raw", "fb", "clk_mod", "p0", "p1", "p2", "p3", "i_cml", "i_tspc", "i_ret",
-           "div2", "div3", "mod3", "mod4"]
+           "div2", "div3", "mod3", "mod4", *(f"ratio_{slot}{bit}" for slot in "ab" for bit in range(4))]
 
 
 def simulate(folder, name, text, out):
@@ -240,58 +313,55 @@ def scheduled_words(changes, vdd):
     return {slot: {bit: pwl(steps[slot, bit], vdd, WORD_EDGE) for bit in range(4)} for slot in "ab"}
 
 
+def both_edges(t, trace, vdd):
+    return np.sort(np.concatenate([crossings(t, trace, vdd / 2, direction) for direction in ("rising", "falling")]))
+
+
 # --------------------------------------------------------------------------
 # Passes
 # --------------------------------------------------------------------------
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "divider" / "chain"))
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if corner not in COUNT_FREQUENCY:
-        raise MeasureError(f"no count frequency for corner {corner}, add it from the vco bench")
-    frequency = float(sys.argv[1]) * 1e9 if len(sys.argv) > 1 else COUNT_FREQUENCY[corner]
-    period = 1.0 / frequency
-
-    # warm-up at a fixed ratio, to find the fb edge the sequence starts from
-    t, v = simulate(folder, "warmup", deck("warm-up", frequency, WARMUP_TIME, constant_words(WARMUP_RATIO, vdd), vdd,
-                                           "warmup.dat"), "warmup.dat")
+def warm_up(folder, name, frequency, vdd):
+    """The fb edge a sequence starts from, whether clk_mod selects ratio_b after it, and the
+    delay from fb to clk_mod."""
+    t, v = simulate(folder, name, deck(f"warm-up at {frequency / 1e9:.3f} GHz", frequency, WARMUP_TIME,
+                                       constant_words(WARMUP_RATIO, vdd), vdd, f"{name}.dat"), f"{name}.dat")
     fb_edges = crossings(t, v["fb"], vdd / 2, "rising")
     if len(fb_edges) < 4:
-        raise RuntimeError(f"warm-up gave {len(fb_edges)} fb edges")
+        raise RuntimeError(f"{name} gave {len(fb_edges)} fb edges")
     start = fb_edges[-2]
     start_selects_b = bool(np.interp(start + 1e-9, t, v["clk_mod"]) > vdd / 2)
+    clk_mod_delay = np.mean(edge_slack(both_edges(t, v["clk_mod"], vdd), fb_edges[1:-1]))
+    return start, start_selects_b, clk_mod_delay
 
-    # ratio sequence with words changing as the modulator changes them
-    ratios = [WARMUP_RATIO] + SEQUENCE
-    changes, predicted = word_schedule(start, start_selects_b, ratios, period, LOGIC_DELAY)
+
+def run_sequence(folder, name, frequency, sequence, delay, vdd):
+    """Run sequence after the warm-up ratio, each word changing delay after the fb edge that
+    starts the interval in which it is not selected."""
+    period = 1.0 / frequency
+    start, start_selects_b, clk_mod_delay = warm_up(folder, f"{name}_warmup", frequency, vdd)
+    ratios = [WARMUP_RATIO] + sequence
+    changes, predicted = word_schedule(start, start_selects_b, ratios, period, delay + clk_mod_delay)
     stop = predicted[-1] + ratios[-1] * period + 2e-9
-    text = deck(f"count at {frequency / 1e9:.2f} GHz", frequency, stop, scheduled_words(changes, vdd), vdd, "count.dat")
-    t, v = simulate(folder, "count", text, "count.dat")
-    input_edges = crossings(t, v["input"], 0.0, "rising")
-    fast_edges = crossings(t, v["clk_fast"], vdd / 2, "rising")
+    text = deck(f"{name} at {frequency / 1e9:.3f} GHz", frequency, stop, scheduled_words(changes, vdd), vdd,
+                f"{name}.dat")
+    t, v = simulate(folder, name, text, f"{name}.dat")
     fb_edges = crossings(t, v["fb"], vdd / 2, "rising")
     fb_edges = fb_edges[fb_edges > 3e-9]
-    counts = counted_ratios(input_edges, fb_edges)[1:]
+    counts = counted_ratios(crossings(t, v["input"], 0.0, "rising"), fb_edges)[1:]
     delivered = 16 + delivered_words(t, [v[f"p{bit}"] for bit in range(4)], fb_edges, vdd)
-    errors = count_errors(counts, delivered)
     first = int(np.searchsorted(fb_edges, start - period / 2)) - 1
-    shown = delivered[first:first + len(ratios)]
-    sequence_errors = count_errors(shown, ratios[:len(shown)]) + len(ratios) - len(shown)
+    if first < 0:
+        raise MeasureError(f"{name}: the sequence starts before the first fb edge")
+    return t, v, fb_edges, ratios, counts, delivered, first
 
+
+def bit_reads(t, v, fb_edges, vdd):
+    """Read windows of each p bit, (start, end) pairs after the first fb edge."""
+    settled = fb_edges[0] + 2e-9
     raw_rise = crossings(t, v["fb_raw"], vdd / 2, "rising")
     raw_fall = crossings(t, v["fb_raw"], vdd / 2, "falling")
-    raw = np.sort(np.concatenate([raw_rise, raw_fall]))
-    raw = raw[(raw > fast_edges[0]) & (raw < fast_edges[-1])]
-    fb_delay = edge_delays(fast_edges, fb_edges)
-    raw_delay = edge_delays(fast_edges, raw)
-    setup = edge_slack(fast_edges, raw)
-
-    # when each bit is read, against the next fb edge, which ends the cycle p0 counts and starts
-    # the cycle the look-ahead bits count
-    settled = fb_edges[0] + 2e-9
     rise = raw_rise[raw_rise > settled]
     fall = raw_fall[raw_fall > rise[0]]
     count = min(len(rise), len(fall))
@@ -300,23 +370,50 @@ def main():
         falls = crossings(t, v[mod], vdd / 2, "falling")
         edges = read_times(crossings(t, v[clock], vdd / 2, "rising"), falls[falls > settled])
         reads[bit] = [(edge, edge) for edge in edges]
-    offsets, setups, holds = {}, [], []
     for bit, windows in reads.items():
-        windows = [window for window in windows if window[0] < fb_edges[-1]]
-        if not windows:
+        reads[bit] = [window for window in windows if window[0] < fb_edges[-1]]
+        if not reads[bit]:
             raise MeasureError(f"p{bit} is never read")
-        starts = np.array([start for start, _ in windows])
-        offsets[bit] = starts - fb_edges[np.searchsorted(fb_edges, starts)]
-        changes = np.concatenate([crossings(t, v[f"p{bit}"], vdd / 2, direction) for direction in ("rising", "falling")])
-        bit_setup, bit_hold = read_margins(windows, changes)
+    return reads
+
+
+def read_timing(t, v, reads, vdd):
+    """Least setup and hold of p around its reads."""
+    setups, holds = [], []
+    for bit, windows in reads.items():
+        bit_setup, bit_hold = read_margins(windows, both_edges(t, v[f"p{bit}"], vdd))
         setups.append(bit_setup)
         holds.append(bit_hold)
     setups, holds = np.concatenate(setups), np.concatenate(holds)
     if len(setups) == 0 or len(holds) == 0:
         raise MeasureError("p never changed around a read")
+    return np.min(setups), np.min(holds)
+
+
+def count_pass(folder, frequency, vdd):
+    t, v, fb_edges, ratios, counts, delivered, first = run_sequence(folder, "count", frequency, SEQUENCE,
+                                                                    LOGIC_DELAY, vdd)
+    figures = {"sequence_errors": count_errors(delivered[first:first + len(ratios)], ratios[:len(delivered) - first])
+               + max(0, len(ratios) - (len(delivered) - first))}
+
+    # retiming flop on clk_fast
+    fast_edges = crossings(t, v["clk_fast"], vdd / 2, "rising")
+    raw = both_edges(t, v["fb_raw"], vdd)
+    raw = raw[(raw > fast_edges[0]) & (raw < fast_edges[-1])]
+    raw_delay = edge_delays(fast_edges, raw)
+    figures["fb_delay_ps"] = np.mean(edge_delays(fast_edges, fb_edges)) * 1e12
+    figures["fb_raw_delay_ps"] = np.max(raw_delay) * 1e12
+    figures["setup_margin_ps"] = np.min(edge_slack(fast_edges, raw)) * 1e12
+    figures["hold_margin_ps"] = np.min(raw_delay) * 1e12
+    figures["clk_fast_duty_pct"] = duty_cycle(fast_edges, crossings(t, v["clk_fast"], vdd / 2, "falling")) * 100
+
+    # reads of each bit against the next fb edge, which ends the cycle p0 counts and starts the
+    # cycle the look-ahead bits count
+    reads = bit_reads(t, v, fb_edges, vdd)
+    p_setup, p_hold = read_timing(t, v, reads, vdd)
 
     # the select delay is seen on p0, the one bit that follows the select
-    p_changes = np.sort(np.concatenate([crossings(t, v["p0"], vdd / 2, direction) for direction in ("rising", "falling")]))
+    p_changes = both_edges(t, v["p0"], vdd)
     p_changes = p_changes[p_changes > fb_edges[0]]
     if len(p_changes) == 0:
         raise MeasureError("p0 never changed")
@@ -324,8 +421,47 @@ def main():
     prompt = select_delay < SELECT_WINDOW
     if not np.any(prompt):
         raise MeasureError("no change of p0 followed an fb edge")
+    figures["select_delay_ps"] = np.max(select_delay[prompt]) * 1e12
+    for bit, windows in reads.items():
+        starts = np.array([start for start, _ in windows])
+        offsets = starts - fb_edges[np.searchsorted(fb_edges, starts)]
+        figures[f"p{bit}_read_min_ps"] = np.min(offsets) * 1e12
+        figures[f"p{bit}_read_max_ps"] = np.max(offsets) * 1e12
+    figures["p_setup_ps"] = p_setup * 1e12
+    figures["p_hold_ps"] = p_hold * 1e12
+    return counts, delivered, figures
 
-    # supply current at the centre frequency, averaged over whole fb periods
+
+def late_word_pass(folder, vdd):
+    """Ratio 21 at N = 24.96, each word reaching retime as late as the slow logic allows. The
+    counts are held to the sequence itself, because a word this late changes after the middle of
+    a ratio-21 cycle, where delivered_words would read it."""
+    t, v, fb_edges, ratios, counts, delivered, first = run_sequence(folder, "late", F_LOW_N, LATE_SEQUENCE,
+                                                                    LATE_WORD_DELAY, vdd)
+    clk_mod_edges = both_edges(t, v["clk_mod"], vdd)
+    word_changes = np.sort(np.concatenate([both_edges(t, v[f"ratio_{slot}{bit}"], vdd)
+                                           for slot in "ab" for bit in range(4)]))
+    word_changes = word_changes[word_changes > clk_mod_edges[0]]
+    if len(word_changes) == 0:
+        raise MeasureError("no ratio word changed")
+    reads = bit_reads(t, v, fb_edges, vdd)
+    starts = np.concatenate([[start for start, _ in reads[bit]] for bit in LOOKAHEAD_BITS])
+    p_setup, p_hold = read_timing(t, v, reads, vdd)
+    figures = {
+        "count_errors_n2496": sequence_errors(counts[first:], ratios),
+        "cycles_n2496": len(ratios),
+        "word_delay_n2496_ps": np.max(edge_delays(clk_mod_edges, word_changes)) * 1e12,
+        "word_deadline_n2496_ps": np.min(edge_delays(clk_mod_edges, starts)) * 1e12,
+        "p_setup_n2496_ps": p_setup * 1e12,
+        "p_hold_n2496_ps": p_hold * 1e12,
+    }
+    for k, (count, ratio) in enumerate(zip(counts[first:], ratios)):
+        print(f"late cycle {k:3d}  ratio {ratio:2d}  count {count:2d}" + ("" if count == ratio else "  WRONG"))
+    return figures
+
+
+def power_pass(folder, vdd):
+    """Supply currents at the centre frequency over whole fb periods, and its counts."""
     t, v = simulate(folder, "power", deck("power at 4.0 GHz", F_POWER, POWER_TIME, constant_words(POWER_RATIO, vdd),
                                           vdd, "power.dat"), "power.dat")
     fb_edges = crossings(t, v["fb"], vdd / 2, "rising")
@@ -336,32 +472,36 @@ def main():
     def average(current):
         return np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
 
-    power_fb = fb_edges[fb_edges > 3e-9]
-    power_counts = counted_ratios(crossings(t, v["input"], 0.0, "rising"), power_fb)[1:]
-    power_delivered = 16 + delivered_words(t, [v[f"p{bit}"] for bit in range(4)], power_fb, vdd)
-    errors += count_errors(power_counts, power_delivered)
+    fb_edges = fb_edges[fb_edges > 3e-9]
+    counts = counted_ratios(crossings(t, v["input"], 0.0, "rising"), fb_edges)[1:]
+    delivered = 16 + delivered_words(t, [v[f"p{bit}"] for bit in range(4)], fb_edges, vdd)
+    figures = {"idd_cml_ma": average(v["i_cml"]) * 1e3,
+               "idd_tspc_ma": (average(v["i_tspc"]) + average(v["i_ret"])) * 1e3}
+    return counts, delivered, figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "divider" / "chain"))
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    passives = os.environ.get("SIGNOFF_CAP", PASSIVES.get(process, "typ"))
+    frequency = float(sys.argv[1]) * 1e9 if len(sys.argv) > 1 else count_frequency(process, passives)
+
+    counts, delivered, figures = count_pass(folder, frequency, vdd)
+    power_counts, power_delivered, power_figures = power_pass(folder, vdd)
+    late_figures = late_word_pass(folder, vdd)
     counts = np.concatenate([counts, power_counts])
     delivered = np.concatenate([delivered, power_delivered])
 
     for k, (count, ratio) in enumerate(zip(counts, delivered)):
         print(f"cycle {k:3d}  ratio {ratio:2d}  count {count:2d}" + ("" if count == ratio else "  WRONG"))
-    print(f"count_errors = {errors}")
-    print(f"cycles_checked = {len(counts)}")
+    print(f"f_count_ghz = {frequency / 1e9:.4f}")
+    print(f"count_errors = {count_errors(counts, delivered) + late_figures['count_errors_n2496']}")
+    print(f"cycles_checked = {len(counts) + late_figures['cycles_n2496']}")
     print(f"ratios_checked = {len(set(delivered.tolist()))}")
-    print(f"sequence_errors = {sequence_errors}")
-    print(f"fb_delay_ps = {np.mean(fb_delay) * 1e12:.1f}")
-    print(f"fb_raw_delay_ps = {np.max(raw_delay) * 1e12:.1f}")
-    print(f"setup_margin_ps = {np.min(setup) * 1e12:.1f}")
-    print(f"hold_margin_ps = {np.min(raw_delay) * 1e12:.1f}")
-    print(f"select_delay_ps = {np.max(select_delay[prompt]) * 1e12:.1f}")
-    for bit in range(4):
-        print(f"p{bit}_read_min_ps = {np.min(offsets[bit]) * 1e12:.1f}")
-        print(f"p{bit}_read_max_ps = {np.max(offsets[bit]) * 1e12:.1f}")
-    print(f"p_setup_ps = {np.min(setups) * 1e12:.1f}")
-    print(f"p_hold_ps = {np.min(holds) * 1e12:.1f}")
-
-    print(f"idd_cml_ma = {average(v['i_cml']) * 1e3:.3f}")
-    print(f"idd_tspc_ma = {(average(v['i_tspc']) + average(v['i_ret'])) * 1e3:.3f}")
+    for name, value in (figures | late_figures | power_figures).items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -27,9 +27,9 @@ RATIO = 25.6
 BASE, FRAC = 25, 629146
 
 PRESET = {
-    "band":      15,        # band that holds 4.000 GHz nearest vmid
+    "band":      10,        # band that holds 4.000 GHz nearest vmid
     "trim":      8,         # 200 uA
-    "ctrl":      0.9076,    # 4.000 GHz in that band, vco bench at tt (signoff sim)
+    "ctrl":      0.9181,    # 4.000 GHz in that band, vco bench at tt (signoff sim)
     "vmid":      0.90,
     "ref_ns":    8.0,       # first reference edge, 1 ns after an fb edge
 }

@@ -1,24 +1,25 @@
 flucap vco testbench
 * ==========================================================================
-* vco.sp  oscillator bands, gain, tank and buffer figures
+* vco.sp  oscillator bands, start-up gain, tank and buffer figures
 * ==========================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
 
 .include ../cells/coil.spice
 .include ../cells/vco.spice
+.include ../cells/bias.spice
 .include ../cells/cmlbuf.spice
 .include ../cells/div23cml.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* The supply comes from the corner's vdd parameter. A .param vdd line here
+* would override the corner's value, because the last definition wins.
 .param code=16
-.param ctrl=0.9
 
 .options method=trap noinit
 
 * --------------------------------------------------------------------------
-* Supplies and bias references
+* Supplies
 * --------------------------------------------------------------------------
 
 * Each block has its own source so its current can be read.
@@ -27,16 +28,21 @@ vddvco   vdd_vco   0  {vdd}
 vddbuf   vdd_buf   0  {vdd}
 vdddiv   vdd_div   0  {vdd}
 
-* The bias cell is not in this deck, so its reference devices stand in,
-* each fed by a bench current source.
-iitail   itail     0      100u
-XMitail  itail     itail  vdd  vdd  sky130_fd_pr__pfet_01v8  W=8 L=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-iibuf    vdd       ibias_buf  100u
-XMibuf   ibias_buf ibias_buf  0  0  sky130_fd_pr__nfet_01v8  W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iicml    vdd       ibias_cml  100u
-XMicml   ibias_cml ibias_cml  0  0  sky130_fd_pr__nfet_01v8  W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* --------------------------------------------------------------------------
+* Bias cell
+* --------------------------------------------------------------------------
 
-vctrl    ctrl      0  {ctrl}
+* vmid, the tail line and both CML lines come from the bias cell, so they
+* follow the supply and the resistor corner.
+ven      enable_in 0  {vdd}
+Xbufen   enable_in 0 0 vdd vdd  enable  sky130_fd_sc_hd__buf_2
+Xbias    enable iref ibias_cml ibias_cap ibias_buf itail vmid vdd 0  bias
+
+* stand-in loads of the pump and multiplier lines
+XMiref   iref      iref      0  0  sky130_fd_pr__nfet_01v8  W=16 L=2   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMicap   ibias_cap ibias_cap 0  0  sky130_fd_pr__nfet_01v8  W=20 L=0.5 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58
+
+vctrl    ctrl      0  0.9
 
 * --------------------------------------------------------------------------
 * Band code through kit buffers
@@ -66,9 +72,13 @@ Cout_n   out_n  0  150f
 * The first divider cell runs at a fixed ratio of 2, with nothing on its outputs.
 Xdiv     tank_p tank_n div_p div_n 0 div_mod 0 ibias_cml vdd_div 0  div23cml
 
+* Differential test current for the small-signal tank admittance. It is
+* zero in every transient.
+itest    tank_n tank_p  dc 0 ac 1
+
 * The offset puts about 30 mA in the coil at time zero, close to its
 * running amplitude, so the oscillation settles within a few cycles.
-.ic v(tank_p)=0.84 v(tank_n)=0.76
+.ic v(tank_p)=0.74 v(tank_n)=0.66
 
 .control
 set num_threads=1
@@ -91,20 +101,23 @@ let tstop       = (last + 2)*period_max
 let settle_long = 80
 let last_long   = settle_long + count
 let tstop_long  = (last_long + 2)*period_max
-let vmid        = 0.9
 let reach_v     = 0.4
 let target      = 4000
 let serve_low   = 3900
 let serve_high  = 4100
 let swing_min   = 0.2
+let delta       = 0.05
+let gain_min    = 2
 
-* Every vector that outlives a transient is made here, in the constant
-* plot, because vectors made later vanish with the plot of their run.
+* Every vector that outlives an analysis is made here, in the constant
+* plot, because vectors made later vanish with the plot of their run. Each
+* run's plot is destroyed once it is measured, which keeps the memory flat.
 let bands         = 32
 let band          = 0
 let side          = 0
 let vc            = 0
 let f             = 0
+let v_mid         = 0
 let supply        = @vdd[dc]
 let bit           = 0
 let rest          = 0
@@ -112,6 +125,8 @@ let bit_v         = 0
 let f_low_ctl     = vector(32)
 let f_mid_ctl     = vector(32)
 let f_high_ctl    = vector(32)
+let amp_band      = vector(32)
+let gain_band     = vector(32)
 let preset_band   = -1
 let preset_ctrl   = 0
 let preset_gain   = 0
@@ -120,16 +135,51 @@ let ctrl_previous = 0
 let f_previous    = 0
 let f_preset      = 0
 let step          = 0
-let delta         = 0.05
 let f_side        = vector(2)
 let swing         = 0
+let g_core        = 0
+let g_tank        = 0
+let f_resonance   = 0
+let g_core_at     = 0
+let g_tank_at     = 0
+let gain          = 0
+let start_gain    = 1e9
+let gain_band_at  = -1
+let gain_ctrl_at  = 0
+let tail_vsd      = 0
+let tail_vdsat    = 0
+let tail_margin   = 1e9
+let targets       = vector(3)
+let target_index  = 0
+let serve_band    = 0
+let ctrl_target   = 0
+let kvco_target   = 0
+let f_t           = 0
+let f_name        = 0
+
+* --------------------------------------------------------------------------
+* Bias point
+* --------------------------------------------------------------------------
+
+* The matched control range is the bias cell's vmid +- reach_v.
+op
+let v_mid = v(vmid)
+if v_mid < 0.3*supply or v_mid > 0.7*supply
+  echo error: vmid of the bias cell out of range
+  quit 1
+end
+echo vmid_v = $&v_mid
 
 * --------------------------------------------------------------------------
 * Band sweep
 * --------------------------------------------------------------------------
 
-* The code and ctrl sources are altered between runs, so the deck is never
-* reparsed, and every run starts again from the same initial condition.
+* At each control end the core's negative conductance is read from the
+* cross-coupled devices at the operating point, and the tank's loss is the
+* real part of the differential admittance at resonance plus that
+* conductance. Their ratio is the small-signal loop gain. The code and
+* ctrl sources are altered between runs, so the deck is never reparsed,
+* and every transient starts again from the same initial condition.
 let band = 0
 while band < bands
   let bit = 0
@@ -140,10 +190,54 @@ while band < bands
     let rest = floor(rest/2)
     let bit = bit + 1
   end
+  let amp_band[band] = 1e9
+  let gain_band[band] = 1e9
   let side = -1
   while side <= 1
-    let vc = vmid + side*reach_v
+    let vc = v_mid + side*reach_v
     alter vctrl dc = $&vc
+
+    * small-signal loop gain at the control ends
+    if side ne 0
+      op
+      let g_core = (@m.xvco.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm] - @m.xvco.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] - @m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt[gds])/2
+      let tail_vsd = v(vdd_vco) - v(xvco.source_p)
+      let tail_vdsat = @m.xvco.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
+      if tail_vsd - tail_vdsat < tail_margin
+        let tail_margin = tail_vsd - tail_vdsat
+      end
+      ac lin 701 2.5g 6g
+      let y_tank = 1/(v(tank_p) - v(tank_n))
+      let b_tank = imag(y_tank)
+      let g_real = real(y_tank)
+      let f_zero = -1
+      let g_zero = 0
+      meas ac f_zero when b_tank=0 cross=1
+      if f_zero <= 0
+        echo error: no tank resonance in band $&band at ctrl $&vc
+        quit 1
+      end
+      meas ac g_zero find g_real at=$&f_zero
+      let g_tank = g_zero + g_core
+      if g_core <= 0 or g_tank <= 0
+        echo error: core or tank conductance not positive in band $&band at ctrl $&vc
+        quit 1
+      end
+      let gain = g_core/g_tank
+      if gain < gain_band[band]
+        let gain_band[band] = gain
+      end
+      if gain < start_gain
+        let start_gain = gain
+        let gain_band_at = band
+        let gain_ctrl_at = vc
+        let g_core_at = g_core
+        let g_tank_at = g_tank
+        let f_resonance = f_zero
+      end
+    end
+
+    * large-signal frequency and amplitude
     tran 5p $&tstop 0 5p
     let vd = v(tank_p) - v(tank_n)
     let t_first = -1
@@ -156,6 +250,9 @@ while band < bands
       echo error: no oscillation in band $&band at ctrl $&vc
       quit 1
     end
+    if swing < amp_band[band]
+      let amp_band[band] = swing
+    end
     let f = count/(t_last - t_first)/1e6
     if side < 0
       let f_low_ctl[band] = f
@@ -166,26 +263,60 @@ while band < bands
     if side > 0
       let f_high_ctl[band] = f
     end
+    destroy all
     let side = side + 1
   end
   let band = band + 1
 end
 
 * --------------------------------------------------------------------------
-* Bands, gain and reach
+* Bands, gain, amplitude and reach
 * --------------------------------------------------------------------------
 
+* Band figures carry two-digit numbers.
 let band = 0
 while band < bands
   let f_a = f_low_ctl[band]
   let f_b = f_mid_ctl[band]
   let f_c = f_high_ctl[band]
   let kvco = (f_c - f_a)/(2*reach_v)
-  echo f_low_band$&band = $&f_a
-  echo f_mid_band$&band = $&f_b
-  echo f_high_band$&band = $&f_c
-  echo kvco_band$&band = $&kvco
+  let amp = amp_band[band]
+  let gain = gain_band[band]
+  if band < 10
+    echo f_low_band_0$&band = $&f_a
+    echo f_mid_band_0$&band = $&f_b
+    echo f_high_band_0$&band = $&f_c
+    echo kvco_band_0$&band = $&kvco
+    echo amp_band_0$&band = $&amp
+    echo gain_band_0$&band = $&gain
+  else
+    echo f_low_band_$&band = $&f_a
+    echo f_mid_band_$&band = $&f_b
+    echo f_high_band_$&band = $&f_c
+    echo kvco_band_$&band = $&kvco
+    echo amp_band_$&band = $&amp
+    echo gain_band_$&band = $&gain
+  end
   let band = band + 1
+end
+
+let amp_min = vecmin(amp_band)
+echo amp_min_v = $&amp_min
+echo start_gain = $&start_gain
+echo start_gain_band = $&gain_band_at
+echo start_gain_ctrl_v = $&gain_ctrl_at
+let g_core_ms = 1000*g_core_at
+let g_tank_ms = 1000*g_tank_at
+let f_resonance_ghz = f_resonance/1e9
+echo start_core_ms = $&g_core_ms
+echo start_tank_ms = $&g_tank_ms
+echo start_resonance_ghz = $&f_resonance_ghz
+echo tail_margin_v = $&tail_margin
+if start_gain < gain_min
+  echo warning: small-signal loop gain under $&gain_min
+end
+if tail_margin <= 0
+  echo warning: tail pfet out of saturation at the operating point
 end
 
 let f_low  = vecmin(f_low_ctl)/1000
@@ -252,6 +383,67 @@ echo serve_last_band = $&serve_last
 echo reach_mhz = $&reach_min
 
 * --------------------------------------------------------------------------
+* Kvco at 3.90, 4.00 and 4.10 GHz
+* --------------------------------------------------------------------------
+
+* Each target is served by the band nearest it at vmid. Its control voltage
+* comes from that band's sweep segment, and Kvco is the secant over
+* +- delta about it.
+let targets[0] = serve_low
+let targets[1] = target
+let targets[2] = serve_high
+let target_index = 0
+while target_index < 3
+  let f_t = targets[target_index]
+  let serve_band = 0
+  let band = 0
+  while band < bands
+    if abs(f_mid_ctl[band] - f_t) < abs(f_mid_ctl[serve_band] - f_t)
+      let serve_band = band
+    end
+    let band = band + 1
+  end
+  let ctrl_target = v_mid + reach_v*(f_t - f_mid_ctl[serve_band])/(f_high_ctl[serve_band] - f_mid_ctl[serve_band])
+  if f_t < f_mid_ctl[serve_band]
+    let ctrl_target = v_mid + reach_v*(f_t - f_mid_ctl[serve_band])/(f_mid_ctl[serve_band] - f_low_ctl[serve_band])
+  end
+  let bit = 0
+  let rest = serve_band
+  while bit < 5
+    let bit_v = supply*(rest - 2*floor(rest/2))
+    alter vcode$&bit dc = $&bit_v
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  let side = 0
+  while side < 2
+    let vc = ctrl_target + (2*side - 1)*delta
+    alter vctrl dc = $&vc
+    tran 5p $&tstop 0 5p
+    let vd = v(tank_p) - v(tank_n)
+    let t_first = -1
+    let t_last  = -1
+    meas tran t_first when vd=0 rise=$&settle
+    meas tran t_last  when vd=0 rise=$&last
+    let swing = 0
+    meas tran swing max vd from=$&t_first to=$&t_last
+    if t_first < 0 or t_last <= t_first or swing < swing_min
+      echo error: no oscillation beside $&f_t MHz
+      quit 1
+    end
+    let f_side[side] = count/(t_last - t_first)/1e6
+    destroy all
+    let side = side + 1
+  end
+  let kvco_target = (f_side[1] - f_side[0])/(2*delta)
+  let f_name = f_t
+  echo kvco_$&f_name = $&kvco_target
+  echo serve_band_$&f_name = $&serve_band
+  echo serve_ctrl_$&f_name = $&ctrl_target
+  let target_index = target_index + 1
+end
+
+* --------------------------------------------------------------------------
 * Preset for 4.000 GHz
 * --------------------------------------------------------------------------
 
@@ -261,14 +453,14 @@ let band = 0
 while band < bands
   let gain_low  = (f_mid_ctl[band] - f_low_ctl[band])/reach_v
   let gain_high = (f_high_ctl[band] - f_mid_ctl[band])/reach_v
-  let estimate = vmid + (target - f_mid_ctl[band])/gain_high
+  let estimate = v_mid + (target - f_mid_ctl[band])/gain_high
   let gain = gain_high
   if target < f_mid_ctl[band]
-    let estimate = vmid + (target - f_mid_ctl[band])/gain_low
+    let estimate = v_mid + (target - f_mid_ctl[band])/gain_low
     let gain = gain_low
   end
-  if abs(estimate - vmid) < best
-    let best = abs(estimate - vmid)
+  if abs(estimate - v_mid) < best
+    let best = abs(estimate - v_mid)
     let preset_band = band
     let preset_ctrl = estimate
     let preset_gain = gain
@@ -378,30 +570,16 @@ echo cmlbuf_swing_diff_vpp = $&out_pp
 echo cmlbuf_duty_pct = $&duty
 
 * --------------------------------------------------------------------------
-* Gain at the preset
+* Control port at the preset
 * --------------------------------------------------------------------------
 
-let side = 0
-while side < 2
-  let vc = preset_ctrl + (2*side - 1)*delta
-  alter vctrl dc = $&vc
-  tran 5p $&tstop 0 5p
-  let vd = v(tank_p) - v(tank_n)
-  let t_first = -1
-  let t_last  = -1
-  meas tran t_first when vd=0 rise=$&settle
-  meas tran t_last  when vd=0 rise=$&last
-  let swing = 0
-  meas tran swing max vd from=$&t_first to=$&t_last
-  if t_first < 0 or t_last <= t_first or swing < swing_min
-    echo error: no oscillation beside the preset
-    quit 1
-  end
-  let f_side[side] = count/(t_last - t_first)/1e6
-  let side = side + 1
-end
-let kvco_preset = (f_side[1] - f_side[0])/(2*delta)
-echo kvco_preset_mhz_per_v = $&kvco_preset
+* The varactors' control-port capacitance loads the loop filter's last
+* pole. It is read at 10 MHz from the operating point.
+alter itest ac = 0
+alter vctrl ac = 1
+ac lin 1 10meg 10meg
+let c_ctrl = abs(imag(i(vctrl)))/(2*pi*10e6)*1e12
+echo ctrl_cap_pf = $&c_ctrl
 .endc
 
 .end

@@ -17,7 +17,9 @@ XNx      x          state      vss        vss   sky130_fd_pr__nfet_01v8      W=2
 * --------------------------------------------------------------------------
 
 * The swallow term is evaluated after the clock edge, while mod_out is still high, so p
-* needs almost no setup time. mod_out falls slowly to leave the branch time to discharge.
+* needs almost no setup time. mod_out falls slowly to leave the branch time to discharge,
+* but it must fall within one clock high phase. It discharges only while clk is high, and a
+* fall that ran into the next high phase at ss made div23cml swallow twice a cycle.
 XPs      ys         clk        vdd        vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ precharge, small node
 XNs1     ys         x          ns         vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ toggle branch
 XNs2     ys         mod_out    nw         vss   sky130_fd_pr__nfet_01v8      W=3     L=0.15  nf=1 ad=0.87   as=0.87   pd=6.58   ps=6.58   $ swallow branch, wide for the race with mod_out
@@ -36,8 +38,8 @@ XNm1     ym         x          nm1        vss   sky130_fd_pr__nfet_01v8      W=2
 XNm2     nm1        mod_in     nm2        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ three in series
 XNm3     nm2        clk        vss        vss   sky130_fd_pr__nfet_01v8      W=2     L=0.15  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ three in series
 XPmo     mod_out    ym         vdd        vdd   sky130_fd_pr__pfet_01v8      W=4     L=0.15  nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ fast rise closes the modulus loop
-XNmo1    mod_out    clk        nmo        vss   sky130_fd_pr__nfet_01v8      W=0.6   L=0.15  nf=1 ad=0.174  as=0.174  pd=1.78   ps=1.78   $ slow fall, see the swallow branch
-XNmo2    nmo        ym         vss        vss   sky130_fd_pr__nfet_01v8      W=0.6   L=0.15  nf=1 ad=0.174  as=0.174  pd=1.78   ps=1.78   $ slow fall, see the swallow branch
+XNmo1    mod_out    clk        nmo        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ slow fall, see the swallow branch
+XNmo2    nmo        ym         vss        vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ slow fall, see the swallow branch
 
 * --------------------------------------------------------------------------
 * Output buffer

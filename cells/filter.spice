@@ -8,9 +8,10 @@
 * Zero
 * --------------------------------------------------------------------------
 
-* R1 is lowered by the multiplier's fitted real part at 0.7 MHz, so the two in
-* series give 4.0 kohm. It matches the width of the bias cell's RP and RGM.
-XR1      pump     zero     vss      sky130_fd_pr__res_high_po W=1 L=8.96  $ 3.29 kohm
+* R1 is lowered by the multiplier's fitted real part at 0.7 MHz (1.43 kohm at
+* tt), so the two in series give 4.0 kohm. It matches the width of the bias
+* cell's RP and RGM.
+XR1      pump     zero     vss      sky130_fd_pr__res_high_po W=1 L=6.76  $ 2.57 kohm
 
 * --------------------------------------------------------------------------
 * Poles

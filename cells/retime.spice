@@ -53,9 +53,14 @@ XPb1     p1         clk_mod    ratio_b1   vdd   sky130_fd_pr__pfet_01v8      W=1
 XNa1     p1         clk_mod    ratio_a1   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the first TSPC cell
 XPa1     p1         half_b     ratio_a1   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the first TSPC cell
 
-* p2 and p3 drive one NMOS gate each and settle a whole cycle early, so a threshold drop is kept.
-XNb2     p2         half_b     ratio_b2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ NMOS only, high level near 1.2 V
-XNa2     p2         clk_mod    ratio_a2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ NMOS only, high level near 1.2 V
-XNb3     p3         half_b     ratio_b3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ NMOS only, high level near 1.2 V
-XNa3     p3         clk_mod    ratio_a3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ NMOS only, high level near 1.2 V
+* p2 and p3 need full swing too. Through NMOS alone their high level is about 0.95 V at ss,
+* 1.71 V and 125 C, where the swallow branches of the last two cells lose the race with mod_out.
+XNb2     p2         half_b     ratio_b2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the swallow branch
+XPb2     p2         clk_mod    ratio_b2   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the swallow branch
+XNa2     p2         clk_mod    ratio_a2   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the swallow branch
+XPa2     p2         half_b     ratio_a2   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the swallow branch
+XNb3     p3         half_b     ratio_b3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the swallow branch
+XPb3     p3         clk_mod    ratio_b3   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the swallow branch
+XNa3     p3         clk_mod    ratio_a3   vss   sky130_fd_pr__nfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the swallow branch
+XPa3     p3         half_b     ratio_a3   vdd   sky130_fd_pr__pfet_01v8      W=1     L=0.15  nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ full swing for the swallow branch
 .ends retime

@@ -44,8 +44,10 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        4.0 kohm. The multiplier is biased from a constant-gm source set by a
        resistor of R1's type.
      - The capmult bench fit to equation 7 of the multiplier paper and
-       ``tests/test_admittance.py`` (781 ohm case). The model bandwidth rows
-       at three frequencies are not built yet.
+       ``tests/test_admittance.py`` (781 ohm case), and the model bench's
+       bandwidth at 3.90, 4.00 and 4.10 GHz at tt, ss and ff, whose loop
+       carries the fitted admittance (``tests/test_loopmodel.py`` holds the
+       781 ohm case as a known answer).
    * - 3
      - A 1 uA offset budget forces large mirror devices whose gate
        capacitance puts the mirror pole near 1.5 MHz, adding 0.7 to 1.8 kohm
@@ -55,8 +57,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        together, mirror pole above 8 MHz with gate capacitance counted,
        branch bias sized for about 50 uA, clipping accepted if recovery is
        shown.
-     - The capmult bench (admittance, mirror pole, recovery). The 16-seed
-       offset run and the static phase error rows are not built yet.
+     - The capmult bench (admittance, mirror pole, recovery, 16-seed input
+       offset) and the offset bench's static phase error rows.
    * - 4
      - A trim table indexed by band is off by 7 to 14% at the process
        corners, because Kvco at a fixed frequency does not depend on the
@@ -64,8 +66,10 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - serious
      - Trim indexed by the requested ratio, with the untrimmed terms
        budgeted to 19% against a window of -22% to +23%.
-     - Model bandwidth and phase margin at three frequencies and every
-       corner: not built yet.
+     - The model bench: bandwidth and phase margin at 3.90, 4.00 and
+       4.10 GHz at tt, ss and ff, each with the trim that the controller's
+       table gives (codes 9, 8 and 7), and the trim table's generator
+       ``flucap/trim.py`` with ``tests/test_trim.py``.
    * - 5
      - Both ratio words were registered on the rising edge of clk_mod and
        ratio_b was selected from that edge, so it reached p too late at ss,
@@ -74,9 +78,11 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - ratio_a is registered on the rising edge and passed while clk_mod is
        low, ratio_b on the falling edge and passed while clk_mod is high.
      - ``flucap_mash`` RTL against the bit-true model in
-       ``tests/test_mash.py``, the chain bench at tt, and the loop bench's
-       comparison of the sequence that reached p with the modulator's log.
-       The ss chain run and agree.count_errors are not built yet.
+       ``tests/test_mash.py``, the logic bench's sequence checks through a
+       behavioural select, the chain bench at tt, ss and ff with ratio 21
+       right after a word change at N = 24.96, the loop bench's comparison
+       of the sequence that reached p with the modulator's log, and the
+       agree bench's count_errors.
    * - 6
      - A count one off can end the band search two bands from the target,
        48 MHz away, and at 1.71 V a band reaches only 28 MHz downward.
@@ -84,7 +90,12 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - Keep the nearest band over all counts and count the unvisited
        neighbour, matched control range vmid +/- 0.4 V at every supply, and
        the band_reach row.
-     - Band search logic and the band_reach row: not built yet.
+     - The logic bench's sweep of 3.90 to 4.10 GHz in 1 MHz steps on three
+       bank scalings with the count phase forced both ways (nearest-count
+       band kept and lock in every start on the typical and 6 % fast banks;
+       the 6 % slow bank misses above 4.00 GHz, see ``signoff/pending``),
+       the model bench's cold start, and the band_reach row at every
+       corner.
    * - 7
      - A calibration that cannot lock restarts forever with locked and
        cal_fail both low, and a counter cleared in its own stopped clock
@@ -93,7 +104,10 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - Acquisition timeout after 1024 cycles, three retries stepping the
        band, then cal_fail with its cause. Counts are snapshot differences
        of a free-running Gray counter.
-     - Sequencer and logic bench: not built yet.
+     - The logic bench's cases with the oscillator 15 % slow, the divided
+       clock stopped and a Kvco of 40 MHz/V, each ending with cal_fail and
+       its cause within a stated count with locked never high, and the
+       Icarus reset test.
    * - 8
      - retime took clk_fast at CML levels, where the TSPC clock device
        never turns off, and the modulus loop back into div23cml was not
@@ -101,16 +115,18 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - moderate
      - retime is clocked from cml2cmos, the level shifts at div23cml's
        mod_in and p are named, and the loop is budgeted.
-     - The chain bench at the highest oscillator frequency plus 10% for
-       every ratio from 16 to 31, at tt. Other corners are not run yet.
+     - The chain bench at the highest oscillator frequency of its corner
+       plus 12 % for every ratio from 16 to 31, at tt, ss and ff and at the
+       four crossings (``doc/crossings.md``).
    * - 9
      - Below wc2 the node-A device noise reaches the filter multiplied by M,
        about 0.58 ps thermal plus 0.7 to 1.35 ps flicker at ss.
      - moderate
      - Budget the multiplier as in-band current noise scaled by M squared,
        gm2 low, M1 and M2 long, real part absorbed by lowering R1.
-     - .noise on the capmult bench feeding the jitter estimate: not built
-       yet.
+     - .noise of the multiplier's input current in the capmult bench, and
+       the budget bench, whose .noise on the pump, filter and multiplier at
+       ss counts the multiplier in band (0.87 ps of the 1.57 ps estimate).
    * - 10
      - The CI time was understated: the 640-cycle loop run needs 1.8 ms a
        time step to finish in 25 minutes.
@@ -150,8 +166,10 @@ measured figures. Four findings were taken into the plan as below.
      - Multiplier at about half its gm1 with the same gate area and bias
        current, R1 lowered to keep 4.0 kohm, the lower mirror pole counted
        in the fit, PFD skew sized out, systematic terms added directly.
-     - The offset bench (16 seeds at tt, every corner without mismatch):
-       not built yet. The multiplier still runs at its first gm1.
+     - The capmult bench (16-seed offset, 3 sigma 1.9 uA; mirror pole
+       4.3 MHz at tt), the pump bench's skew and coincident-edge charge at
+       every corner, and the offset bench (16 seeds at tt, every corner
+       without mismatch).
    * - 13
      - A loop railed 14 MHz off slips 0.9 cycle in 256, so an edge-count
        lock detector declares lock, drops it, and the restart finds the same
@@ -161,7 +179,10 @@ measured figures. Four findings were taken into the plan as below.
        delayed reference edge, both under about 1.5 ns for 256 cycles), and
        a loss within 1024 cycles of qualification counts as a failed
        attempt.
-     - The lock detector and its logic-bench cases: not built yet.
+     - The logic bench's Kvco of 40 MHz/V case and the case of a loop
+       railed 14 MHz off, both ending with cal_fail and locked never high.
+       With the lock detector's phase window removed from a copy of the RTL,
+       both cases fail.
    * - 14
      - The loop run sets CI's wall time, its time-out was set from a partial
        run, and the first sign-off run needed 11 Newton iterations an
@@ -171,14 +192,18 @@ measured figures. Four findings were taken into the plan as below.
        above a timed full run, and commit the tt presets with the run that
        gave them.
      - The loop bench saves only its probes, and its timed full run at tt is
-       recorded in the README with its time a step and iterations a point.
-       .ci/run prints its own wall time.
+       recorded in the README with its time a step and iterations a point
+       (59.5 minutes, 8.5 ms a step, 3.41 iterations a point with the
+       reworked blocks), with the time-out a third above it. .ci/run prints
+       its own wall time. CI exceeds its 60-minute aim and is listed in
+       ``signoff/pending``.
    * - 15
      - The vco bench held vmid at 0.9 V and fed the tail from an ideal
        100 uA at every corner, more than the bias cell gives at 1.71 V.
      - moderate
      - The vco bench includes the bias cell.
-     - Not built yet. The vco bench still uses bench current sources.
+     - The vco bench, which includes the bias cell at tt, ss and ff (vmid
+       and every bias line from the cell).
 
 3 Later reading
 ===============

@@ -30,14 +30,19 @@ def tuning(log, output):
     text = Path(log).read_text(errors="replace")
     curves = {}
     for name, column in (("f_low", 0), ("f_mid", 1), ("f_high", 2)):
-        for band, value in re.findall(rf"(?m)^{name}_band(\d+) = (\S+)", text):
+        for band, value in re.findall(rf"(?m)^{name}_band_?(\d+) = (\S+)", text):
             curves.setdefault(int(band), [None] * 3)[column] = float(value)
     if len(curves) != 32 or any(None in values for values in curves.values()):
         raise SystemExit(f"{log}: expected f_low, f_mid and f_high for 32 bands")
 
+    # The bench tunes over vmid +- 0.4 V, with vmid from the bias cell
+    found = re.search(r"(?m)^vmid_v = (\S+)", text)
+    vmid = float(found.group(1)) if found else CONTROL_V[1]
+    control = np.array(CONTROL_V) - CONTROL_V[1] + vmid
+
     figure, axis = plt.subplots(figsize=(5.5, 4.0), dpi=110)
     for band, values in sorted(curves.items()):
-        axis.plot(CONTROL_V, np.array(values) / 1e3, color="C0" if band % 2 else "C1", linewidth=0.9)
+        axis.plot(control, np.array(values) / 1e3, color="C0" if band % 2 else "C1", linewidth=0.9)
     axis.axhspan(3.90, 4.10, color="0.85", zorder=0)
     axis.set_xlabel("ctrl (V)")
     axis.set_ylabel("frequency (GHz)")

@@ -111,3 +111,15 @@ def test_fit_rejects_garbled_sweeps(case):
         gain[3] = 0
     with pytest.raises(AdmittanceError):
         admittance.fit(freq, y, gain)
+
+
+def test_half_gm1_design_point():
+    # gm1 halved at the same Cp1: the mirror pole falls to 4.3 MHz and the
+    # real part at 0.7 MHz to about 1.43 kohm, which R1 gives up
+    half = Multiplier(goa=20e-9, cp2=0.0, ci=10e-12, cp1=1.9e-12, gm1=51.5e-6)
+    assert half.mirror_pole == pytest.approx(4.31e6, rel=0.01)
+    assert half.fc3 == pytest.approx(69.0e6, rel=0.01)
+    assert half.series_real(0.7e6) == pytest.approx(1430, rel=0.02)
+    fitted = admittance.fit(FREQ, noisy(half.admittance(FREQ), 5), noisy(half.node_gain(FREQ), 6)).multiplier
+    assert fitted.mirror_pole == pytest.approx(4.31e6, rel=0.03)
+    assert fitted.series_real(0.7e6) == pytest.approx(half.series_real(0.7e6), rel=0.01)

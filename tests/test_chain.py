@@ -136,3 +136,53 @@ def test_lookahead_bits_come_from_the_cycle_before():
     words = chain.delivered_words(t, [low, np.array([0.0, 0.0, 0.0, 0.0, VDD, VDD]), low, low],
                                   np.array([0.0, 10.0, 20.0, 30.0]), VDD)
     assert words.tolist() == [0, 0]
+
+
+# --------------------------------------------------------------------------
+# Corners and the late-word case
+# --------------------------------------------------------------------------
+
+def test_count_frequency_follows_process_and_passives():
+    assert chain.count_frequency("tt", "typ") == pytest.approx(4.595e9 * 1.122)
+    assert chain.count_frequency("ss", "high") == pytest.approx(4.487e9 * 1.122)
+    assert chain.count_frequency("ff", "low") == pytest.approx(4.693e9 * 1.122)
+    # tt transistors with low passives take the fast corner's band top, high ones their own
+    assert chain.count_frequency("tt", "low") == pytest.approx(4.693e9 * 1.122)
+    assert chain.count_frequency("tt", "high") == pytest.approx(4.595e9 * 1.122)
+    with pytest.raises(MeasureError):
+        chain.count_frequency("sf", "typ")
+
+
+def test_sequence_errors_count_wrong_and_missing_cycles():
+    assert chain.sequence_errors([24, 21, 30], [24, 21, 30]) == 0
+    assert chain.sequence_errors([24, 22, 30], [24, 21, 30]) == 1
+    assert chain.sequence_errors([24, 21], [24, 21, 30]) == 1
+    assert chain.sequence_errors([24, 21, 30, 25], [24, 21, 30]) == 0
+    with pytest.raises(MeasureError):
+        chain.sequence_errors([24], [])
+
+
+def test_lookahead_flips_see_the_unselected_word():
+    # interval 1 selects b, so a moves from the warm-up word 24 to 26 during it
+    assert chain.lookahead_flips([24, 21, 26, 21], False, 21) == {("a", 1, "rise")}
+    assert chain.lookahead_flips([24, 21, 26, 21], True, 21) == {("b", 1, "rise")}
+    # interval 2 selects a, so b moves from 26 to 21, every bit flipping
+    assert chain.lookahead_flips([24, 26, 21, 21], False, 21) == {
+        ("b", 0, "rise"), ("b", 1, "fall"), ("b", 2, "rise"), ("b", 3, "fall")}
+    assert chain.lookahead_flips([24, 25, 26, 21], False, 21) == set()
+
+
+@pytest.mark.parametrize("start_selects_b", [False, True])
+def test_late_sequence_flips_every_bit_both_ways_in_both_slots(start_selects_b):
+    flips = chain.lookahead_flips([chain.WARMUP_RATIO] + chain.LATE_SEQUENCE, start_selects_b, 21)
+    assert flips == {(slot, bit, way) for slot in "ab" for bit in range(4) for way in ("rise", "fall")}
+
+
+def test_duty_cycle_of_a_known_clock():
+    rises = np.arange(5) * 1.0
+    assert chain.duty_cycle(rises, rises[:-1] + 0.45) == pytest.approx(0.45)
+    assert chain.duty_cycle(rises, rises[:-1] + 0.55) == pytest.approx(0.55)
+    with pytest.raises(MeasureError):
+        chain.duty_cycle(rises, rises[:-2] + 0.5)
+    with pytest.raises(MeasureError):
+        chain.duty_cycle([0.0], [0.5])

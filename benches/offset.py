@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# offset.py  static phase offset of pfd, pump, filter and multiplier
+# ==========================================================================
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from flucap import measure, offset, rawfile  # noqa: E402
+
+# --------------------------------------------------------------------------
+# Settings
+# --------------------------------------------------------------------------
+
+PERIOD_NS = 6.4
+EDGE_PS = 50
+SOURCE_OHM = 50
+HOLD_NS = 2.0                   # hold falls, the loop nodes start at vmid
+FIRST_EDGE_NS = 10.0
+START_CYCLES = 40               # the pump's start after hold and node A settle
+SETTLE_CYCLES = 16              # after each change of offset
+MEASURE_CYCLES = 24
+OFFSETS_PS = (-20, 40, 100)     # fb edge after the ref edge, one segment each
+STEP_PS = 10
+LEAD_NS = 1.0                   # cycles start this long before each ref edge
+VCO_PORT_PF = 1.2               # oscillator control port at mid range
+
+PROBES = ("i(vprobe)", "v(zero)", "v(ctrl)", "v(ref)", "v(fb)", "v(vmid)")
+
+DECK = """\
+static phase offset, pfd, chargepump, filter and capmult in lock
+.include "{header}"
+.include "{netlist}"
+
+vdd      vdd      0        {{vdd}}
+
+* controls through kit buffers: enable high, trim code 8, hold falls at {hold}ns
+xtie     0        0        vdd      vdd      high     low      sky130_fd_sc_hd__conb_1
+xdrv_en  high     0        0        vdd      vdd      enable   sky130_fd_sc_hd__buf_1
+xdrv_t0  low      0        0        vdd      vdd      trim0    sky130_fd_sc_hd__buf_1
+xdrv_t1  low      0        0        vdd      vdd      trim1    sky130_fd_sc_hd__buf_1
+xdrv_t2  low      0        0        vdd      vdd      trim2    sky130_fd_sc_hd__buf_1
+xdrv_t3  high     0        0        vdd      vdd      trim3    sky130_fd_sc_hd__buf_1
+vhold    hold_in  0        pwl(0 {{vdd}} {hold}n {{vdd}} {hold_end}n 0)
+xdrv_h   hold_in  0        0        vdd      vdd      hold     sky130_fd_sc_hd__buf_1
+
+* reference and feedback edges
+vref     ref_src  0        pulse(0 {{vdd}} {first}n {edge}p {edge}p {width}n {period}n)
+rref     ref_src  ref      {source}
+vfb      fb_src   0        pwl(
++ {fb_points})
+rfb      fb_src   fb       {source}
+
+* blocks
+xbias    enable   iref     ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias
+xpfd     ref      fb       up       up_b     down     down_b   vdd      0        pfd
+xcp      up       up_b     down     down_b   pump_cp  vmid     hold     trim0 trim1 trim2 trim3 iref vdd 0 chargepump
+vprobe   pump_cp  pump     0
+xfilter  pump     zero     ctrl     0        filter
+xcapmult zero     vmid     hold     ibias_cap vdd     0        capmult
+
+* The control port of the oscillator loads ctrl. It only shapes the ripple,
+* and a running oscillator would cost 50 steps every 250 ps.
+cvco     ctrl     0        {port}p
+
+.control
+set num_threads=1
+set filetype=binary
+save {probes}
+tran {step}p {stop}n 0 {step}p
+write offset.raw {probes}
+.endc
+.end
+"""
+
+def fail(message):
+    print(f"offset: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"{', '.join(missing)} not set")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            fail(f"{path}: no such file")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return header.resolve(), netlist.resolve(), folder, float(os.environ["SIGNOFF_VDD"])
+
+
+def segments():
+    """First ref edge of each measured window, and the offset of every cycle."""
+    offsets, windows = [], []
+    for index, tau in enumerate(OFFSETS_PS):
+        settle = START_CYCLES if index == 0 else SETTLE_CYCLES
+        offsets += [tau] * (settle + MEASURE_CYCLES)
+        windows.append(len(offsets) - MEASURE_CYCLES)
+    return offsets + [OFFSETS_PS[-1]], windows
+
+
+def fb_points(supply):
+    """fb edges that follow each ref edge by the offset of their cycle."""
+    offsets, _ = segments()
+    points = ["0 0"]
+    for cycle, tau in enumerate(offsets):
+        rise = FIRST_EDGE_NS + cycle * PERIOD_NS + tau / 1000
+        fall = rise + PERIOD_NS / 2 - EDGE_PS / 1000
+        for t, level in ((rise, 0), (rise + EDGE_PS / 1000, supply), (fall, supply), (fall + EDGE_PS / 1000, 0)):
+            points.append(f"{t:.4f}n {level:g}")
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "\n+ ".join(lines)
+
+
+def deck(header, netlist, supply):
+    offsets, _ = segments()
+    stop = FIRST_EDGE_NS + len(offsets) * PERIOD_NS
+    return DECK.format(
+        header=header, netlist=netlist, hold=HOLD_NS, hold_end=HOLD_NS + 0.05, first=FIRST_EDGE_NS,
+        edge=EDGE_PS, width=f"{PERIOD_NS / 2 - EDGE_PS / 1000:.3f}", period=PERIOD_NS,
+        source=SOURCE_OHM, port=VCO_PORT_PF, probes=" ".join(PROBES), fb_points=fb_points(supply),
+        step=STEP_PS, stop=f"{stop:.1f}")
+
+
+def simulate(folder, text):
+    (folder / "offset.sp").write_text(text)
+    with open(folder / "offset.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / "offset.log").read_text(errors="replace")
+    problems = re.findall(r"(?m)^.*(?:Error|error:|aborted|Timestep too small|Unable to open).*$", output)
+    if done.returncode or problems:
+        fail(f"ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; see {folder / 'offset.log'}")
+
+
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
+
+def measure_runs(folder, supply):
+    try:
+        vectors = rawfile.read(folder / "offset.raw", ["time", *PROBES])
+    except rawfile.RawFileError as error:
+        fail(str(error))
+    t = vectors["time"]
+    offsets, windows = segments()
+    runs = []
+    try:
+        ref = measure.crossings(t, vectors["v(ref)"], supply / 2, "rising")
+        fb = measure.crossings(t, vectors["v(fb)"], supply / 2, "rising")
+        if ref.size < len(offsets):
+            fail(f"{ref.size} ref edges, {len(offsets)} expected")
+        for first in windows:
+            runs.append(offset.measure_run(t, vectors["i(vprobe)"], vectors["v(zero)"], ref, fb, first,
+                                           MEASURE_CYCLES, LEAD_NS * 1e-9, PERIOD_NS * 1e-9))
+    except (measure.MeasureError, offset.OffsetError) as error:
+        fail(str(error))
+    return runs, vectors
+
+
+def main():
+    header, netlist, folder, supply = environment()
+    began = time.monotonic()
+    simulate(folder, deck(header, netlist, supply))
+    seconds = time.monotonic() - began
+
+    runs, vectors = measure_runs(folder, supply)
+    try:
+        result = offset.static_offset(runs)
+    except offset.OffsetError as error:
+        fail(str(error))
+
+    window = vectors["time"] > vectors["time"][-1] - MEASURE_CYCLES * PERIOD_NS * 1e-9
+    figures = {
+        "phase_error_ps":       abs(result.offset) * 1e12,
+        "phase_offset_ps":      result.offset * 1e12,
+        "pump_current_ua":      result.pump_current * 1e6,
+        "dc_charge_fc":         result.dc_charge * 1e15,
+        "dc_current_ua":        result.dc_charge / (PERIOD_NS * 1e-9) * 1e6,
+        "filter_pf":            result.capacitance * 1e12,
+        "ctrl_v":               float(vectors["v(ctrl)"][window].mean()),
+        "vmid_v":               float(vectors["v(vmid)"][window].mean()),
+        "sim_s":                seconds,
+    }
+    for index, (run, net) in enumerate(zip(runs, result.net_charges)):
+        figures[f"net_charge_fc_{index}"] = net * 1e15
+        figures[f"run_offset_ps_{index}"] = run.offset * 1e12
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

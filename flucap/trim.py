@@ -1,0 +1,201 @@
+# ==========================================================================
+# trim.py  pump trim table against the requested ratio
+# ==========================================================================
+
+"""Pump trim that holds the loop gain Icp Kvco / N over the output range.
+
+Run as ``python3 -m flucap.trim rtl/flucap_trim_table.svh`` to write the
+table that rtl/flucap_trim.sv includes.
+"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+REFERENCE_MHZ = 156.25
+RATIO_MIN = 24.96
+RATIO_MAX = 26.24
+FRACTION_BITS = 20
+INDEX_BITS = 4
+BASES = (24, 25, 26)
+
+ICP_ZERO_UA = 100.0
+ICP_STEP_UA = 12.5
+TRIM_CODES = 16
+TRIM_NOMINAL = 8
+NOMINAL_MHZ = 4000.0
+
+# --------------------------------------------------------------------------
+# Oscillator gain, vco bench at tt (1.80 V, 27 C), schematic
+# --------------------------------------------------------------------------
+
+# Band, frequency at vmid (MHz) and Kvco (MHz/V), the slope between
+# vmid - 0.4 V and vmid + 0.4 V, as the vco bench prints them
+# (f_mid_band_NN, kvco_band_NN) in signoff sim at tt. The local gain at the
+# 4.000 GHz preset (band 10, 0.917 V) is 134.7 MHz/V against the slope of
+# the band, and only the ratio to the value at 4.000 GHz is used, so the
+# curvature cancels to first order.
+VCO_TT = (
+    ( 0, 4223.97, 161.02),
+    ( 1, 4199.49, 158.49),
+    ( 2, 4175.27, 156.04),
+    ( 3, 4151.53, 153.63),
+    ( 4, 4128.07, 151.27),
+    ( 5, 4105.07, 148.94),
+    ( 6, 4082.33, 146.74),
+    ( 7, 4060.07, 144.54),
+    ( 8, 4037.95, 142.50),
+    ( 9, 4016.33, 140.38),
+    (10, 3994.97, 138.36),
+    (11, 3973.97, 136.44),
+    (12, 3953.16, 134.51),
+    (13, 3932.77, 132.70),
+    (14, 3912.60, 130.86),
+    (15, 3892.76, 129.07),
+    (16, 3873.02, 127.30),
+    (17, 3853.73, 125.62),
+    (18, 3834.67, 123.93),
+    (19, 3815.93, 122.32),
+    (20, 3797.32, 120.71),
+    (21, 3779.07, 119.18),
+    (22, 3761.01, 117.65),
+    (23, 3743.24, 116.16),
+    (24, 3725.53, 114.71),
+    (25, 3708.23, 113.28),
+    (26, 3691.09, 111.87),
+    (27, 3674.21, 110.51),
+    (28, 3657.45, 109.15),
+    (29, 3641.00, 107.85),
+    (30, 3624.71, 106.57),
+    (31, 3608.67, 105.30),
+)
+SOURCE = "vco bench, signoff sim at tt (1.80 V, 27 C), schematic"
+
+
+class TrimError(ValueError):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Gain data
+# --------------------------------------------------------------------------
+
+def check_bands(bands):
+    """Rows (band, f_mid MHz, Kvco MHz/V), every band once, frequency falling."""
+    rows = sorted(tuple(row) for row in bands)
+    if len(rows) < 2:
+        raise TrimError("at least two bands are needed")
+    for band, frequency, gain in rows:
+        if not all(math.isfinite(value) for value in (frequency, gain)):
+            raise TrimError(f"band {band}: value is not a number")
+        if frequency <= 0 or gain <= 0:
+            raise TrimError(f"band {band}: frequency and gain must be positive")
+    codes = [row[0] for row in rows]
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise TrimError("band codes must be consecutive and unique")
+    if any(later[1] >= earlier[1] for earlier, later in zip(rows, rows[1:])):
+        raise TrimError("frequency must fall as the band code rises")
+    return rows
+
+
+def read_vco_log(path):
+    """Band rows from a vco bench log (f_mid_bandN and kvco_bandN lines)."""
+    text = Path(path).read_text()
+    found = {}
+    for name, band, value in re.findall(r"^(f_mid|kvco)_band_?(\d+)\s*=\s*(\S+)", text, re.M):
+        found.setdefault(int(band), {})[name] = float(value)
+    rows = []
+    for band, values in sorted(found.items()):
+        if set(values) != {"f_mid", "kvco"}:
+            raise TrimError(f"{path}: band {band} lacks f_mid or kvco")
+        rows.append((band, values["f_mid"], values["kvco"]))
+    return check_bands(rows)
+
+
+def kvco_at(frequency_mhz, bands=VCO_TT):
+    """Kvco (MHz/V) at a frequency, linear between the bands' values at vmid."""
+    rows = sorted(check_bands(bands), key=lambda row: row[1])
+    frequencies = [row[1] for row in rows]
+    if not frequencies[0] <= frequency_mhz <= frequencies[-1]:
+        raise TrimError(f"{frequency_mhz} MHz lies outside the bands")
+    for (_, f_low, k_low), (_, f_high, k_high) in zip(rows, rows[1:]):
+        if f_low <= frequency_mhz <= f_high:
+            return k_low + (k_high - k_low) * (frequency_mhz - f_low) / (f_high - f_low)
+    raise TrimError(f"{frequency_mhz} MHz not bracketed")
+
+
+# --------------------------------------------------------------------------
+# Trim
+# --------------------------------------------------------------------------
+
+def pump_current(ratio, bands=VCO_TT):
+    """Icp (uA) that keeps Icp Kvco / N at its value at 4.000 GHz and code 8."""
+    if not RATIO_MIN - 0.1 <= ratio <= RATIO_MAX + 0.1:
+        raise TrimError(f"N = {ratio} lies outside the output range")
+    nominal_ratio = NOMINAL_MHZ / REFERENCE_MHZ
+    nominal = (ICP_ZERO_UA + ICP_STEP_UA * TRIM_NOMINAL) * kvco_at(NOMINAL_MHZ, bands) / nominal_ratio
+    return nominal * ratio / kvco_at(ratio * REFERENCE_MHZ, bands)
+
+
+def trim_code(ratio, bands=VCO_TT):
+    """Nearest trim code for a ratio, within 0 to 15."""
+    code = round((pump_current(ratio, bands) - ICP_ZERO_UA) / ICP_STEP_UA)
+    return min(max(code, 0), TRIM_CODES - 1)
+
+
+def table(bands=VCO_TT):
+    """Entries (base, fraction top bits) -> (centre N, code) over the range.
+
+    Each entry covers 1/16 of a unit of N and is evaluated at its centre,
+    clipped to the range.
+    """
+    step = 1 / (1 << INDEX_BITS)
+    entries = {}
+    for base in BASES:
+        for index in range(1 << INDEX_BITS):
+            low, high = base + index * step, base + (index + 1) * step
+            if high <= RATIO_MIN or low > RATIO_MAX:
+                continue
+            centre = min(max((low + high) / 2, RATIO_MIN), RATIO_MAX)
+            entries[(base, index)] = (centre, trim_code(centre, bands))
+    return entries
+
+
+def render(bands=VCO_TT, source=SOURCE):
+    lines = [
+        "// Generated by flucap/trim.py (python3 -m flucap.trim); do not edit.",
+        "// ==========================================================================",
+        "// flucap_trim_table.svh  pump trim against the requested ratio",
+        "// ==========================================================================",
+        "",
+        f"// Kvco from the {source}.",
+        "// Codes hold Icp Kvco / N at its value at 4.000 GHz with code 8.",
+        "",
+        "function automatic logic [3:0] trim_for(input logic [1:0] base, input logic [3:0] fraction);",
+        "    case ({base, fraction})",
+    ]
+    for (base, index), (centre, code) in sorted(table(bands).items()):
+        frequency = centre * REFERENCE_MHZ
+        lines.append(f"        6'h{(base - 24) << INDEX_BITS | index:02x}: trim_for = 4'd{code};"
+                     f"  // N {centre:7.4f}  {frequency:6.1f} MHz  Kvco {kvco_at(frequency, bands):5.1f} MHz/V"
+                     f"  Icp wanted {pump_current(centre, bands):5.1f} uA")
+    lines += [
+        f"        default: trim_for = 4'd{TRIM_NOMINAL};",
+        "    endcase",
+        "endfunction",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m flucap.trim OUTPUT.svh", file=sys.stderr)
+        return 2
+    Path(argv[1]).write_text(render())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

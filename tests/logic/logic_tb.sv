@@ -1,0 +1,630 @@
+// ==========================================================================
+// logic_tb.sv  self-checking testbench of the controller
+// ==========================================================================
+
+`timescale 1ps/1fs
+
+module logic_tb;
+
+    localparam real REF_PS   = 6400.0;
+    localparam real REF_MHZ  = 156.25;
+    localparam int  FRACTION = 1 << 20;
+
+    localparam logic [3:0] CONTROL  = 4'h0;
+    localparam logic [3:0] RATIO    = 4'h1;
+    localparam logic [3:0] OVERRIDE = 4'h2;
+    localparam logic [3:0] STATUS   = 4'h3;
+
+    localparam int OFF = 0, SETTLE = 1, SEARCH = 2, CLOSE = 3, ACQUIRE = 4, LOCKED = 5, FAIL = 6;
+    localparam int CAUSE_RANGE = 1, CAUSE_DEAD = 2, CAUSE_LOCK = 3;
+
+    localparam real VMID        = 0.9;
+    localparam real REACH_V     = 0.4;
+    localparam real COUNT_MHZ   = 24.0 * REF_MHZ / 256.0;
+    localparam int  RAILED_BAND = 17;
+    localparam real RAILED_MHZ  = 14.0;
+
+    // Kvco 40 MHz/V case, written by benches/logic.py from the tuning curves
+`include "case_table.svh"
+
+    // ----------------------------------------------------------------------
+    // Controller and loop
+    // ----------------------------------------------------------------------
+
+    logic        clk_ref = 1'b0, rst_n = 1'b0, write = 1'b0;
+    logic [3:0]  address = '0;
+    logic [31:0] write_data = '0, read_data;
+    logic        clk_ref_late, clk_mod, fb, up, down;
+    logic [4:0]  band;
+    logic [3:0]  trim, ratio_a, ratio_b;
+    logic        hold, enable, locked, cal_fail;
+
+    flucap_ctrl dut (.*);
+
+    pll_model model (
+        .clk_ref      (clk_ref),
+        .band         (band),
+        .trim         (trim),
+        .hold         (hold),
+        .ratio_a      (ratio_a),
+        .ratio_b      (ratio_b),
+        .clk_mod      (clk_mod),
+        .clk_ref_late (clk_ref_late),
+        .fb           (fb),
+        .up           (up),
+        .down         (down)
+    );
+
+    always #(REF_PS / 2.0) clk_ref = !clk_ref;
+
+    longint cycle = 0, hold_fell = 0;
+    always @(posedge clk_ref)
+        cycle <= cycle + 1;
+
+    always @(negedge hold)
+        hold_fell = cycle;
+
+    // ----------------------------------------------------------------------
+    // Checks
+    // ----------------------------------------------------------------------
+
+    int failures = 0;
+
+    task automatic check(input string name, input bit pass, input string detail);
+        if (!pass)
+            failures++;
+        $display("%s %s  %s", pass ? "PASS" : "FAIL", name, detail);
+    endtask
+
+    // ----------------------------------------------------------------------
+    // Register port
+    // ----------------------------------------------------------------------
+
+    task automatic write_register(input logic [3:0] where, input logic [31:0] value);
+        @(negedge clk_ref);
+        address    = where;
+        write_data = value;
+        write      = 1'b1;
+        @(negedge clk_ref);
+        write      = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] where, output logic [31:0] value);
+        @(negedge clk_ref);
+        address = where;
+        @(negedge clk_ref);
+        value = read_data;
+    endtask
+
+    function automatic int ratio_word(input real frequency_mhz);
+        return $rtoi(frequency_mhz / REF_MHZ * FRACTION + 0.5);
+    endfunction
+
+    function automatic real word_mhz(input int word);
+        return REF_MHZ * word / FRACTION;
+    endfunction
+
+    task automatic wait_cycles(input int count);
+        repeat (count) @(posedge clk_ref);
+    endtask
+
+    // Waits until locked or cal_fail, at most limit cycles; returns the cycles
+    task automatic wait_outcome(input int limit, output int taken);
+        longint start;
+        start = cycle;
+        while (!locked && !cal_fail && cycle - start < limit)
+            @(posedge clk_ref);
+        taken = int'(cycle - start);
+    endtask
+
+    task automatic power_up(input int word);
+        model.scale      = 1.0;
+        model.kvco_fixed = 0.0;
+        model.offset_mhz = 0.0;
+        model.dead       = 1'b0;
+        rst_n = 1'b0;
+        wait_cycles(4);
+        @(negedge clk_ref) rst_n = 1'b1;
+        wait_cycles(3);
+        write_register(RATIO, word);
+        write_register(CONTROL, 32'd1);
+    endtask
+
+    // Band whose frequency at vmid lies nearest, and its distance
+    task automatic nearest(input real target, output int best, output real distance);
+        real error;
+        best     = 0;
+        distance = 1.0e9;
+        for (int code = 0; code < 32; code++) begin
+            error = model.frequency_mhz(code, 0.9) - target;
+            if (error < 0.0)
+                error = -error;
+            if (error < distance) begin
+                distance = error;
+                best     = code;
+            end
+        end
+    endtask
+
+    // Distance from the target to the nearest band's reach, 0 when one reaches it
+    function automatic real shortfall(input real target);
+        real low, high, gap, least;
+        least = 1.0e9;
+        for (int code = 0; code < 32; code++) begin
+            low  = model.frequency_mhz(code, VMID - REACH_V);
+            high = model.frequency_mhz(code, VMID + REACH_V);
+            gap  = (target < low) ? low - target : (target > high) ? target - high : 0.0;
+            if (gap < least)
+                least = gap;
+        end
+        return least;
+    endfunction
+
+    // Sweep steps as runs of targets, "4014 to 4100, 4102"
+    localparam int STEPS = 201;
+
+    function automatic string runs(input bit [STEPS-1:0] steps);
+        string text;
+        int    first;
+        text  = "";
+        first = 0;
+        for (int i = 0; i < STEPS; i++) begin
+            if (steps[i] && (i == 0 || !steps[i - 1]))
+                first = i;
+            if (steps[i] && (i == STEPS - 1 || !steps[i + 1])) begin
+                if (text != "")
+                    text = {text, ", "};
+                text = (first == i) ? $sformatf("%s%0d", text, 3900 + first)
+                                    : $sformatf("%s%0d to %0d", text, 3900 + first, 3900 + i);
+            end
+        end
+        return text;
+    endfunction
+
+    function automatic real band_distance(input int code, input real target);
+        real error;
+        error = model.frequency_mhz(code, 0.9) - target;
+        return error < 0.0 ? -error : error;
+    endfunction
+
+    // ----------------------------------------------------------------------
+    // Count phase
+    // ----------------------------------------------------------------------
+
+    // The search snapshots an edge count that left the Gray counters three
+    // reference edges earlier. While forced, fb is moved at every edge of
+    // the settle time up to that sample, just after it (the count rounds
+    // up) or just before the next one would fall (it rounds down).
+    localparam real NUDGE_PS = 20.0;
+    int  force_phase = 0;
+    int  count_misses = 0;
+    real fb_period;
+
+    always @(posedge clk_ref) begin
+        fb_period = 24.0e6 / model.frequency_mhz(band, 0.9);
+        if (force_phase != 0 && dut.search.busy && !dut.search.counting && dut.search.timer <= 12)
+            model.rephase($realtime + (force_phase > 0 ? NUDGE_PS : fb_period - NUDGE_PS));
+        if (force_phase != 0 && dut.search.busy && dut.search.counting && dut.search.timer == 255)
+            if (dut.search.count != $rtoi((256.0 * REF_PS - (force_phase > 0 ? NUDGE_PS : fb_period - NUDGE_PS)) / fb_period) + 1)
+                count_misses++;
+    end
+
+    // ----------------------------------------------------------------------
+    // Counts of each search
+    // ----------------------------------------------------------------------
+
+    // The counts are read from the search as it takes them. The band kept
+    // must be the one whose error 3 count 2^15 - N is smallest over all six.
+    // The search replaces its best only on a strictly smaller error, so of
+    // two equal errors the band counted first is kept.
+    int counted_band[8], counted_value[8];
+    int counted = 0, searches_started = 0, searches_done = 0;
+    int kept_band = -1, count_nearest_band = -1;
+    bit search_failed = 1'b0, count_tie = 1'b0;
+
+    function automatic int nearest_by_count(input longint word);
+        longint magnitude, smallest;
+        int     chosen;
+        chosen   = -1;
+        smallest = 64'h7fff_ffff_ffff_ffff;
+        for (int i = 0; i < counted; i++) begin
+            magnitude = 3 * 32768 * longint'(counted_value[i]) - word;
+            if (magnitude < 0)
+                magnitude = -magnitude;
+            if (magnitude < smallest) begin
+                smallest  = magnitude;
+                chosen    = counted_band[i];
+                count_tie = 1'b0;
+            end else if (magnitude == smallest && counted_band[i] != chosen)
+                count_tie = 1'b1;
+        end
+        return chosen;
+    endfunction
+
+    always @(posedge clk_ref) begin
+        if (dut.search.start) begin
+            counted = 0;
+            searches_started++;
+        end else if (dut.search.busy && !dut.search.abort && dut.search.counting
+                     && dut.search.timer == 255 && counted < 8) begin
+            counted_band[counted]  = dut.search.band;
+            counted_value[counted] = dut.search.count;
+            counted++;
+        end
+        if (dut.search.done) begin
+            kept_band          = dut.search.band;
+            search_failed      = dut.search.dead || dut.search.out_of_range;
+            count_nearest_band = (counted == 6) ? nearest_by_count(longint'(dut.search.ratio)) : -1;
+            searches_done++;
+        end
+    end
+
+    // ----------------------------------------------------------------------
+    // Ratio words during the search
+    // ----------------------------------------------------------------------
+
+    int search_words = 0, search_word_errors = 0;
+
+    always @(posedge fb) begin
+        #2;
+        if (dut.seq.state == SEARCH && dut.search.busy) begin
+            search_words++;
+            if ((clk_mod ? ratio_b : ratio_a) != 4'd8)
+                search_word_errors++;
+        end
+    end
+
+    // Modulator releases for the sequence log
+    always @(posedge dut.mash_rst_n)
+        if (model.log_file != 0)
+            $fdisplay(model.log_file, "release %0d %0d", 24 + dut.base_mod, dut.frac_mod);
+
+    always @(negedge dut.mash_rst_n)
+        if (model.log_file != 0)
+            $fdisplay(model.log_file, "hold");
+
+    // ----------------------------------------------------------------------
+    // Cases
+    // ----------------------------------------------------------------------
+
+    int          taken, code, best, lost_at;
+    real         distance, target, reach, spacing;
+    logic [31:0] value, status;
+    string       log_name, detail, group;
+    bit          pass, was_locked;
+
+    // Cold start to a target, then lock held for 2048 cycles
+    task automatic cold_start(input string name, input real target_mhz);
+        int  word, taken_lock, lost, searches_before;
+        longint release_cycle;
+        word = ratio_word(target_mhz);
+        searches_before = searches_done;
+        model.scale = 1.0;
+        power_up(word);
+        release_cycle = cycle - 5;
+        wait_outcome(8000, taken_lock);
+        taken_lock = int'(cycle - release_cycle);
+        nearest(word_mhz(word), best, distance);
+        lost = 0;
+        for (int i = 0; i < 2048; i++) begin
+            @(posedge clk_ref);
+            if (!locked)
+                lost++;
+        end
+        $sformat(detail, "lock %0d cycles (%.2f us) after reset release, %0d after hold fell, band %0d (kept %0d, nearest count %0d, nearest at vmid %0d), trim %0d, %0d searches, lost %0d of 2048 after",
+                 taken_lock, taken_lock * REF_PS * 1.0e-6, int'(release_cycle + taken_lock - hold_fell),
+                 band, kept_band, count_nearest_band, best, trim, searches_done - searches_before, lost);
+        check(name, !cal_fail && lost == 0 && taken_lock <= 3125 && searches_done == searches_before + 1
+                    && !search_failed && kept_band == count_nearest_band && band == kept_band, detail);
+    endtask
+
+    // Every start over 3.90 to 4.10 GHz in 1 MHz steps with the count phase
+    // forced. Each start is a RATIO write in lock. The search must keep the
+    // band nearest by count, and the loop must then lock on that band within
+    // the cold-start budget less the bias settle, plus 8 cycles for the
+    // write to reach the sequencer.
+    localparam int LOCK_LIMIT   = 8 + 1632 + 16 + 640 + 256;
+    localparam int MISSES_SHOWN = 5;
+
+    task automatic sweep(input string name, input real scale, input int phase);
+        int             word, started, finished, total, count_right, lock_right, frequency_right, ties;
+        int             misses_before, slowest, frequency_total;
+        bit [STEPS-1:0] searches_outside, starts_outside;
+        real            wanted, off, residual;
+        longint         written;
+        bit             right;
+        string          bank_edge;
+        int             outside_band;
+        model.scale = 1.0;
+        power_up(ratio_word(4000.0));
+        model.scale      = scale;
+        force_phase      = phase;
+        wait_outcome(8000, taken);
+        misses_before    = count_misses;
+        total            = 0;
+        count_right      = 0;
+        lock_right       = 0;
+        frequency_right  = 0;
+        frequency_total  = 0;
+        searches_outside = '0;
+        starts_outside   = '0;
+        outside_band     = 0;
+        ties             = 0;
+        slowest          = 0;
+        residual         = 0.0;
+
+        for (int step = 0; step < STEPS; step++) begin
+            target = 3900.0 + step;
+            word   = ratio_word(target);
+            wanted = word_mhz(word);
+            total++;
+
+            // Search
+            started = searches_started;
+            write_register(RATIO, word);
+            written = cycle;
+            while (searches_started == started && cycle - written < 16)
+                @(posedge clk_ref);
+            finished = searches_done;
+            while (searches_done == finished && cycle - written < 2 * LOCK_LIMIT)
+                @(posedge clk_ref);
+            right = searches_started == started + 1 && searches_done == finished + 1
+                    && !search_failed && count_nearest_band >= 0 && kept_band == count_nearest_band;
+            if (right)
+                count_right++;
+            else if (total - count_right <= MISSES_SHOWN)
+                $display("  miss %s at %.0f MHz: kept band %0d, nearest count band %0d, search failed %0d",
+                         name, target, kept_band, count_nearest_band, search_failed);
+            if (!right && dut.search.out_of_range && !dut.search.dead) begin
+                searches_outside[step] = 1'b1;
+                outside_band           = kept_band;
+            end
+            if (count_tie)
+                ties++;
+
+            // Nearest band by frequency at vmid, recorded only for searches that kept a band
+            if (!search_failed) begin
+                nearest(wanted, best, distance);
+                off = band_distance(kept_band, wanted);
+                if (off > residual)
+                    residual = off;
+                if (kept_band == best)
+                    frequency_right++;
+                frequency_total++;
+            end
+
+            // Lock on the kept band
+            while (!locked && !cal_fail && cycle - written < LOCK_LIMIT + 1000)
+                @(posedge clk_ref);
+            right = locked && !cal_fail && band == kept_band && cycle - written <= LOCK_LIMIT;
+            if (locked && cycle - written > slowest)
+                slowest = int'(cycle - written);
+            if (right)
+                lock_right++;
+            else if (total - lock_right <= MISSES_SHOWN)
+                $display("  miss %s at %.0f MHz: locked %0d after %0d cycles, cal_fail %0d, band %0d, kept %0d",
+                         name, target, locked, int'(cycle - written), cal_fail, band, kept_band);
+            if (!right && cal_fail && dut.cause == CAUSE_RANGE)
+                starts_outside[step] = 1'b1;
+        end
+        force_phase = 0;
+
+        // Starts the search put outside the bank, named with the bank's edge
+        bank_edge = $sformatf("band %0d, the %s of this bank, is %.1f MHz at mid control and its count lay more than two edges (%.1f MHz) %s the target",
+                              outside_band, outside_band == 0 ? "fastest" : "slowest", model.frequency_mhz(outside_band, VMID),
+                              2.0 * COUNT_MHZ, outside_band == 0 ? "below" : "above");
+
+        $sformat(detail, "%0d of %0d starts kept the band nearest by count (%0d ties, first counted kept), %0d forced counts misread",
+                 count_right, total, ties, count_misses - misses_before);
+        if ($countones(searches_outside) > 0)
+            detail = $sformatf("%s. %0d searches failed, at %s MHz, and ended with cause 1 (target outside the bank) because %s",
+                               detail, $countones(searches_outside), runs(searches_outside), bank_edge);
+        if (total - count_right > $countones(searches_outside))
+            detail = $sformatf("%s. %0d other starts missed", detail, total - count_right - $countones(searches_outside));
+        check({name, "_nearest_count"}, total == STEPS && count_right == total && count_misses == misses_before, detail);
+
+        $sformat(detail, "%0d of %0d starts locked on the kept band within %0d cycles of the RATIO write, slowest %0d",
+                 lock_right, total, LOCK_LIMIT, slowest);
+        if ($countones(starts_outside) > 0)
+            detail = $sformatf("%s. %0d starts failed, at %s MHz, with cal_fail cause 1 (target outside the bank) because %s",
+                               detail, $countones(starts_outside), runs(starts_outside), bank_edge);
+        if (total - lock_right > $countones(starts_outside))
+            detail = $sformatf("%s. %0d other starts missed", detail, total - lock_right - $countones(starts_outside));
+        check({name, "_locks"}, total == STEPS && lock_right == total, detail);
+        $display("sweep_info %s %0d %0d %.3f", name, frequency_right, frequency_total, residual);
+    endtask
+
+    // Calibration that must end with cal_fail
+    task automatic expect_failure(input string name, input int cause, input int limit, input int word,
+                                  input string setting = "", input bit ready = 1'b1);
+        int taken_fail, locked_cycles;
+        longint start;
+        write_register(RATIO, word);
+        start = cycle;
+        locked_cycles = 0;
+        while (!cal_fail && cycle - start < limit + 2000) begin
+            @(posedge clk_ref);
+            if (locked)
+                locked_cycles++;
+        end
+        taken_fail = int'(cycle - start);
+        $sformat(detail, "cal_fail after %0d cycles (limit %0d), cause %0d (want %0d), locked for %0d cycles",
+                 taken_fail, limit, dut.cause, cause, locked_cycles);
+        if (setting != "")
+            detail = {detail, ". ", setting};
+        check(name, ready && cal_fail && dut.cause == cause && taken_fail <= limit && locked_cycles == 0 && !locked,
+              detail);
+    endtask
+
+    initial begin
+        if (!$value$plusargs("group=%s", group))
+            group = "all";
+        if (!$value$plusargs("words=%s", log_name))
+            log_name = "logic_words.log";
+
+        // ------------------------------------------------------------------
+        // Cold starts
+        // ------------------------------------------------------------------
+
+        if (group == "all" || group == "cold") begin
+            cold_start("cold_start_3900", 3900.0);
+            cold_start("cold_start_4000", 4000.0);
+            cold_start("cold_start_4100", 4100.0);
+            check("search_ratio_24", search_words > 1000 && search_word_errors == 0,
+                  $sformatf("%0d words during search, %0d not 8", search_words, search_word_errors));
+        end
+
+        // ------------------------------------------------------------------
+        // Search sweeps
+        // ------------------------------------------------------------------
+
+        if (group == "all" || group == "sweep_typical") begin
+            sweep("sweep_typical_up",   1.00,  1);
+            sweep("sweep_typical_down", 1.00, -1);
+        end
+        if (group == "all" || group == "sweep_slow6") begin
+            sweep("sweep_slow6_up",     0.94,  1);
+            sweep("sweep_slow6_down",   0.94, -1);
+        end
+        if (group == "all" || group == "sweep_fast6") begin
+            sweep("sweep_fast6_up",     1.06,  1);
+            sweep("sweep_fast6_down",   1.06, -1);
+        end
+
+        // ------------------------------------------------------------------
+        // Calibration that cannot succeed
+        // ------------------------------------------------------------------
+
+        if (group == "all" || group == "failure") begin
+            power_up(ratio_word(4000.0));
+            model.scale = 0.85;
+            expect_failure("fail_slow15_range", CAUSE_RANGE, 160 + 1632 + 8, ratio_word(4000.0));
+
+            power_up(ratio_word(4000.0));
+            model.dead = 1'b1;
+            expect_failure("fail_dead_clock", CAUSE_DEAD, 160 + 272 + 8, ratio_word(4000.0));
+            model.dead = 1'b0;
+
+            // Kvco 40 MHz/V reaches 16 MHz from vmid. The bank scaling and a
+            // target that no band reaches come from the tuning curves. Beyond
+            // an end band the count phase is forced toward the target, so the
+            // search takes it as inside the bank.
+            power_up(ratio_word(4000.0));
+            model.scale      = KVCO40_SCALE;
+            model.kvco_fixed = 40.0;
+            force_phase      = KVCO40_PHASE;
+            target           = word_mhz(ratio_word(KVCO40_TARGET));
+            distance         = shortfall(target);
+            $sformat(detail, "Bank x %.2f, target %.2f MHz, %.1f MHz beyond the nearest reach, %s",
+                     KVCO40_SCALE, target, distance, KVCO40_WHERE);
+            if (!KVCO40_FOUND)
+                detail = "No target beyond every band's reach at Kvco 40 MHz/V in the tuning curves";
+            expect_failure("fail_kvco40_lock", CAUSE_LOCK, 160 + 3 * (1632 + 16 + 1024 + 1024), ratio_word(target),
+                           detail, KVCO40_FOUND && distance > 0.0);
+            force_phase = 0;
+
+            // The override holds a band whose reach ends 14 MHz short
+            power_up(ratio_word(4000.0));
+            write_register(OVERRIDE, 32'h0000_0100 | RAILED_BAND);
+            target = model.frequency_mhz(RAILED_BAND, VMID + REACH_V) + RAILED_MHZ;
+            $sformat(detail, "Band %0d reaches %.2f MHz, target %.2f MHz", RAILED_BAND, target - RAILED_MHZ, target);
+            expect_failure("railed_14mhz_never_locked", CAUSE_LOCK, 160 + 3 * (16 + 1024) + 2 * 16 + 8,
+                           ratio_word(target), detail);
+            write_register(OVERRIDE, 32'h0000_0010);
+        end
+
+        // ------------------------------------------------------------------
+        // Loss of lock, restart and reset
+        // ------------------------------------------------------------------
+
+        if (group == "all" || group == "recovery") begin
+            power_up(ratio_word(4000.0));
+            wait_outcome(8000, taken);
+            wait_cycles(1100);
+            code = band;
+
+            // A bank step of the band's reach and two band spacings
+            reach   = REACH_V * model.k_band[code];
+            spacing = (model.f_mid[code == 0 ? 0 : code - 1] - model.f_mid[code == 31 ? 31 : code + 1])
+                      / ((code == 0 || code == 31) ? 1.0 : 2.0);
+            model.offset_mhz = reach + 2.0 * spacing;
+            lost_at = 0;
+            while (locked && lost_at < 4000) begin
+                @(posedge clk_ref);
+                lost_at++;
+            end
+            wait_outcome(8000, taken);
+            $sformat(detail, "lock lost %0d cycles after a %.1f MHz step (reach %.1f MHz and two spacings of %.1f MHz), locked again %0d cycles later in band %0d (was %0d)",
+                     lost_at, model.offset_mhz, reach, spacing, taken, band, code);
+            check("loss_and_relock", lost_at < 4000 && locked && !cal_fail && band != code, detail);
+            model.offset_mhz = 0.0;
+
+            power_up(ratio_word(4000.0));
+            wait_outcome(8000, taken);
+            wait_cycles(200);
+            write_register(CONTROL, 32'd3);
+            wait_cycles(3);
+            was_locked = locked;
+            code = dut.seq.state;
+            wait_outcome(8000, taken);
+            $sformat(detail, "locked %0d and state %0d after the write, locked again in %0d cycles", was_locked, code, taken);
+            check("restart_while_locked", !was_locked && code == SEARCH && locked && taken < 2600, detail);
+
+            power_up(ratio_word(4000.0));
+            wait (dut.seq.state == SEARCH);
+            wait_cycles(700);
+            @(negedge clk_ref) rst_n = 1'b0;
+            #1000;
+            pass = !locked && !cal_fail && hold && !enable && dut.seq.state == OFF;
+            wait_cycles(3);
+            @(negedge clk_ref) rst_n = 1'b1;
+            wait_cycles(3);
+            write_register(CONTROL, 32'd1);
+            wait_outcome(8000, taken);
+            $sformat(detail, "outputs reset %0d, locked again %0d cycles after enable", pass, taken);
+            check("reset_during_search", pass && locked && !cal_fail, detail);
+        end
+
+        // ------------------------------------------------------------------
+        // Registers and the delivered sequence
+        // ------------------------------------------------------------------
+
+        if (group == "all" || group == "registers") begin
+            model.log_file = $fopen(log_name, "w");
+            power_up(ratio_word(4000.0));
+            wait_outcome(8000, taken);
+            wait_cycles(400);
+
+            read_register(RATIO, value);
+            write_register(RATIO, 24 * FRACTION + $rtoi(0.95 * FRACTION + 0.5));
+            wait_cycles(2);
+            read_register(STATUS, status);
+            read_register(RATIO, write_data);
+            check("refused_24_95", status[21] && write_data == value && locked,
+                  $sformatf("refused bit %0d, ratio %0d kept %0d, locked %0d", status[21], write_data, value, locked));
+
+            write_register(RATIO, 26 * FRACTION + $rtoi(0.25 * FRACTION + 0.5));
+            wait_cycles(2);
+            read_register(STATUS, status);
+            read_register(RATIO, write_data);
+            check("refused_26_25", status[21] && write_data == value && locked,
+                  $sformatf("refused bit %0d, ratio %0d kept %0d, locked %0d", status[21], write_data, value, locked));
+
+            write_register(RATIO, 26 * FRACTION + 251658);
+            wait_cycles(4);
+            wait_outcome(8000, taken);
+            wait_cycles(400);
+            read_register(STATUS, status);
+            check("applied_together", !status[21] && locked && dut.base_mod == 2 && dut.frac_mod == 251658,
+                  $sformatf("refused bit %0d, locked %0d, modulator base %0d fraction %0d",
+                            status[21], locked, 24 + dut.base_mod, dut.frac_mod));
+            $fclose(model.log_file);
+            model.log_file = 0;
+        end
+
+        $display("bench_failures = %0d", failures);
+        $display("bench done");
+        $finish;
+    end
+
+endmodule

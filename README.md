@@ -22,98 +22,241 @@ capacitor scaled by a cascode mirror of gain 15.
    └───┤ retime │◄───────┤ divider: div23cml, cml2cmos, 3 x div23tspc   │◄───┘
        └───┬────┘clk_fast└──────────────────────────────────────────────┘
            │ clk_mod = fb/2, ratio_a/ratio_b
-       ┌───┴─────────────────────────┐
-       │ flucap_mash (SystemVerilog) │
-       └─────────────────────────────┘
+       ┌───┴───────────────────────────────────────────────┐
+       │ flucap_ctrl (SystemVerilog): modulator, sequencer,│── band[4:0], trim[3:0], hold
+       │ band search, trim, lock detector, registers       │── locked, cal_fail
+       └───────────────────────────────────────────────────┘
 ```
 
 ## 2 Results
 
-The table below gives the figures measured so far. Every figure is from the
-schematic (no layout is drawn yet) at the typical corner (tt, 1.80 V, 27 °C)
-unless the row names other corners, and each names the run that made it.
-`signoff run` is the `signoff run signoff/flucap.toml` of `make check`;
-`make bench` and `make loop` go through `signoff sim` at tt.
+The first table gives every row of the specification at each corner it names,
+with the run that made the figure and whether it comes from the model (the
+behavioural loop fitted at that corner) or the schematic. No layout is drawn
+yet, so no figure comes from an extracted layout. Corners are tt (1.80 V,
+27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, -40 °C, passives
+low). A row that is not met, or whose bench is not built, stands in
+`signoff/pending` with its reason.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| loop phase error, mean over the final 64 of 320 cycles | 52.0 ps | at most 100 ps | loop bench, `make loop` (`signoff sim`) |
-| loop peak phase error, final 256 cycles | 382 ps | at most 1600 ps | same |
-| power in lock, final 256 cycles | 23.7 mW | at most 50 mW | same |
-| ratio count errors, words at p against the modulator's log | 0 of 317 cycles, 316 words in order | 0 | same |
-| lowest frequency, all bands (tt / ss / ff) | 3.530 / 3.360 / 3.697 GHz | at most 3.90 GHz | vco bench, `signoff sim` at each corner |
-| highest frequency, all bands (tt / ss / ff) | 4.595 / 4.487 / 4.693 GHz | at least 4.10 GHz | same |
-| smallest band overlap (tt / ss / ff) | 223.5 / 221.4 / 219.8 % | at least 30 % | same |
-| smallest reach from vmid, serving bands (tt / ss / ff) | 48.7 / 54.3 / 40.9 MHz | at least 40 MHz | same |
-| smallest tank swing over bands and ctrl ends (ss / ff) | 0.22 / 1.01 V differential peak | 0.2 V, the bench's start test | same |
-| Kvco at 4.000 GHz (tt / ff) | 149 / 129 MHz/V | 100 to 170 MHz/V (plan) | same |
-| Kvco over the 32 bands at tt | 168 (band 0) to 106 MHz/V (band 31) | | vco bench, `signoff sim` at tt |
-| vco and cmlbuf current | 4.03 and 5.89 mA | 4 and 6 mA (plan) | vco bench, `signoff sim` at tt |
-| cmlbuf duty, no mismatch | 49.96 % | 48 to 52 % | same |
-| multiplier capacitance | 160.0 pF | (1+M)Ci = 160 pF | `make bench BLOCK=capmult` |
-| multiplier real part at 0.7 MHz | 713 ohm | counted in R1 | `make bench BLOCK=capmult` |
-| mirror pole, wc3, goA | 8.73 MHz, 140 MHz, 21 nS | above 8 MHz, above 50 MHz, below 40 nS (plan) | `make bench BLOCK=capmult` |
-| recovery from clipping | 160 ns, no latch | recovers (plan) | `make bench BLOCK=capmult` |
-| R1 | 3.29 kohm | R1 plus real part = 4.0 kohm | `make bench BLOCK=capmult` |
-| pump current at code 8 (up / down) | 200.2 / 201.1 uA | 200 uA (plan) | `make bench BLOCK=pump` |
-| pump up/down match, 0.5 to 1.3 V | 0.91 % | at most 2 % (plan) | `make bench BLOCK=pump` |
-| PFD reset pulse, output skew | 193 ps, 17.7 ps | 150 to 250 ps, 20 ps (plan) | `make bench BLOCK=pump` |
-| chain count errors, every ratio 16 to 31 changing each cycle at 5.0 GHz | 0 of 46 cycles | 0 | `make bench BLOCK=chain` |
-| time a step of the whole loop, 20 cycles | 7.5 ms, 3.3 iterations a point | | `make timing` |
-| whole loop run, 320 cycles | 39.2 min, 5.7 ms a step, 3.34 iterations a point, 0.3 % of points rejected | CI within about 60 min | loop bench, `make loop` |
+| row | tt | ss | ff | limit | run, source |
+|---|---|---|---|---|---|
+| range_low | 3.564 GHz | 3.479 GHz | 3.600 GHz | at most 3.90 GHz | vco bench, schematic |
+| range_high | 4.286 GHz | 4.274 GHz | 4.212 GHz | at least 4.10 GHz | vco bench, schematic |
+| band_overlap | 419.0 % | 352.2 % | 438.8 % | at least 30 % | vco bench, schematic |
+| band_reach | 49.2 MHz | 49.2 MHz | 45.9 MHz | at least 40 MHz | vco bench, schematic |
+| bandwidth, worst of 3.90 / 4.00 / 4.10 GHz | 0.985 to 0.998 MHz | 1.029 to 1.098 MHz | 1.077 to 1.117 MHz | 0.8 to 1.2 MHz | model bench, model |
+| phase_margin, worst | 56.7 deg | 59.5 deg | 54.1 deg | at least 50 deg | model bench, model |
+| jitter (random jitter estimate) | 1.45 ps | 1.57 ps | | at most 2.0 ps at ss | model bench at ss and budget bench at tt, from simulated sensitivities and device noise |
+| cold_start | 13.32 us | 14.54 us | 14.21 us | at most 20 us | model bench, model with the controller's RTL |
+| settle_error, worse sign | 30.0 ps | 48.4 ps | 12.4 ps | at most 100 ps | model bench, model |
+| settle_peak, worse sign | 289 ps | 248 ps | 310 ps | at most 1600 ps | model bench, model |
+| ref_spur | -94.9 dBc | -98.8 dBc | -90.7 dBc | at most -40 dBc (stretch -45) | spur bench, schematic |
+| static_phase_error, 16 seeds at tt | 72.2 ps worst | | | at most 100 ps | offset bench, schematic |
+| static_phase_error_corners | 3.8 ps | 2.4 ps | 1.3 ps | at most 100 ps | offset bench, schematic |
+| duty_cycle, 10 seeds | 49.63 to 50.24 % | 49.52 to 50.26 % | 49.70 to 50.21 % | 48 to 52 % | buffer bench, schematic |
+| power | 26.1 mW | | | at most 50 mW at tt | loop bench, schematic |
+| lock_transistors | 24.5 ps | | | at most 100 ps at tt | loop bench, schematic |
+| lock_transistors_peak | 990 ps | | | at most 1600 ps at tt | loop bench, schematic |
+| cycles_count | 0 | 0 | 0 | 0 | agree bench, schematic |
+| cycles_sign | 0 | 0 | 0 | 0 | agree bench, schematic |
+| model_vctrl | 12.1 % | 16.0 % | 6.4 % | at most 20 % | agree bench, model against schematic |
+| model_phase | 11.1 % | 10.0 % | 3.7 % | at most 20 % | agree bench, model against schematic |
+| logic_bench | 4 of 28 checks fail | | | 0 | logic bench, Verilator around the behavioural loop |
+| logic_reset | 0 unknown outputs | | | 0 | logic bench, Icarus reset test |
+| logic_setup, logic_hold, logic_route | not built | | | | OpenROAD flow |
 
-Every other row of the specification is open and listed with its reason in
-`signoff/pending`.
+The four failing logic checks are the band-search sweeps on a bank scaled
+6 % slow. With the present oscillator's curves at tt, that bank's band 0
+sits at 3970.5 MHz at mid control, so starts above 4.00 to 4.014 GHz end
+with cal_fail and cause 1 (target outside the bank), as the controller
+should. Band 0 must move near 4.35 GHz at tt. The random jitter estimate comes from simulated
+sensitivities and device noise. The model bench runs the noise budget at
+ss, where the row is judged, and the budget bench's tt figure is given for
+comparison.
+
+The block figures behind these rows are listed below. Every one is from the
+schematic and names its bench, run through `signoff sim` at each corner.
+
+| figure | tt | ss | ff | plan | bench |
+|---|---|---|---|---|---|
+| small-signal start gain, smallest over bands and ctrl ends | 3.66 | 2.44 | 4.91 | at least 2 | vco |
+| start gain at the crossings (ss -40 °C / ff 1.71 V 125 °C) | | 3.80 | 3.18 | at least 2 | vco, `--at` |
+| smallest tank swing | 1.08 V | 0.85 V | 1.22 V | | vco |
+| Kvco at 3.90 / 4.00 / 4.10 GHz (MHz/V) | 123.0 / 134.7 / 153.7 | 142.5 / 154.5 / 164.6 | 131.0 / 140.5 / 149.5 | 100 to 170 | vco |
+| Kvco, band 0 to band 31 (MHz/V) | 161.0 to 105.3 | 163.2 to 102.5 | 137.4 to 95.3 | | vco |
+| band and ctrl for 4.000 GHz | 10, 0.918 V | 8, 0.822 V | 8, 0.922 V | | vco |
+| vco current (tt also cmlbuf) | 4.84 mA, cmlbuf 5.93 mA | 3.93 mA | 5.96 mA | 4 mA, cmlbuf 6 mA | vco |
+| pump current at code 8, up / down | 198.8 / 198.8 uA | 158.9 / 159.3 uA | 253.2 / 252.4 uA | 200 uA at tt | pump |
+| pump current at trim 0 / 8 / 15 | 93.4 / 198.8 / 275.3 uA | 75.0 / 159.1 / 220.7 uA | 118.8 / 252.8 / 347.9 uA | 100 + 12.5 code | pump |
+| pump up/down match over vmid ± 0.4 V | 0.21 % | 0.23 % | 0.39 % | at most 2 % | pump |
+| PFD reset pulse | 200.8 ps | 249.3 ps | 151.7 ps | 150 to 250 ps | pump |
+| PFD skew, lines of the same role | 3.8 ps | 9.6 ps | 10.4 ps | 10 ps | pump |
+| net charge at coincident edges | -1.40 fC | -1.32 fC | -0.70 fC | | pump |
+| charge in the 200 ns after hold falls | -0.91 fC | -1.11 fC | -0.89 fC | | pump |
+| multiplier capacitance | 159.7 pF | 178.8 pF | 141.5 pF | 160 pF | capmult |
+| multiplier real part at 0.7 MHz, R1 | 1430, 2570 ohm | 1664, 3054 ohm | 1227, 2170 ohm | sum 4.0 kohm at tt | capmult, model fit |
+| gm1, mirror pole | 51.5 uS, 4.31 MHz | 43.2 uS, 3.83 MHz | 61.8 uS, 4.89 MHz | counted in the fit | capmult |
+| Cp1, upper corner wc3 | 1.90 pF, 69.0 MHz | 1.79 pF, 61.3 MHz | 2.01 pF, 78.2 MHz | above 50 MHz | capmult |
+| goA, leakage over vmid ± 0.4 V | 20.5 nS, 15.7 nA | 22.6 nS, 50.4 nA | 21.5 nS, 12.8 nA | 40 nS, 20 nA | capmult |
+| multiplier offset, 16 seeds | 3 sigma 1.9 uA | | | 2 uA | capmult, `--samples 16` |
+| recovery from clipping | 366 ns | 215 ns | 331 ns | no latch | capmult |
+| chain count errors, every ratio at the band top plus 12 % | 0 of 72 | 0 of 72 | 0 of 72 | 0 | chain |
+| chain count errors at N = 24.96, words 2.5 ns after clk_mod | 0 of 26 | 0 of 26 | 0 of 26 | 0 | chain |
+| retiming setup / hold margin | 290.5 / 90.4 ps | 261.6 / 110.8 ps | 303.9 / 65.8 ps | | chain |
+| clk_fast duty | 47.5 % | 49.8 % | 47.1 % | 45 to 55 % | chain |
+| free-running phase noise at 1 MHz (estimate) | -101.2 dBc/Hz | -101.6 dBc/Hz | | -112 dBc/Hz | budget |
+| jitter estimate by source at ss: oscillator, multiplier, pump, bias, R1 and R3, reference, MASH | | 0.86, 0.87, 0.61, 0.75, 0.13, 0.12, 0.10 ps | | | budget |
 
 ![Tuning curves](doc/tuning_curves.png)
 
 ![Transistor loop lock transient](doc/lock_transient.png)
 
-![Behavioural loop lock transient](doc/lock_transient_model.png)
+![Phase noise estimate by source](doc/phase_noise.png)
 
-The tuning curves come from the vco bench, `signoff sim` at tt (schematic).
-The first lock transient is the whole transistor loop, `make loop` at tt
-(schematic); the second is the behavioural loop, `benches/loop.py
---transistor none` at tt (model). All three are drawn by `doc/plots.py`.
+The tuning curves come from the vco bench at tt (schematic). The lock
+transient is the whole transistor loop, `make loop` at tt (schematic). The
+phase noise by source is the budget bench at ss, an estimate from simulated
+sensitivities and device noise. The first two are drawn by `doc/plots.py`
+and the third by `doc/phase_noise.py`.
 
 ## 3 Use
 
-Two commands set up and run everything on a machine with the tools below.
-Each installs the Python packages of `requirements.txt` first.
+Every target installs the Python packages of `requirements.txt` first.
 
 | command | what it does |
 |---|---|
-| `make loop` | the whole transistor loop at the typical corner, the main job |
+| `make loop` | the whole transistor loop at tt, the main job |
+| `make loop CORNER=ss` | at ss or ff, the settling run of the model fitted there and ten cycles of the transistor loop started in lock |
+| `make fit CORNER=tt` | block benches at the corner and the fit of the behavioural loop |
+| `make budget` | noise budget and random jitter estimate, at ss unless a corner is given |
+| `make bench BLOCK=capmult CORNER=ss` | one bench: vco, buffer, capmult, pump, chain, offset, spur, fit, model, agree, budget or logic |
+| `make timing` | a 20-cycle run of the whole loop that sizes the full one |
+| `make crossings` | the block benches at the specification's crossings, outside CI |
 | `make check` | the tests: pytest, then `signoff run signoff/flucap.toml`, printing `signoff/pending` |
 
-`make check` is the test command that CI runs. `make bench BLOCK=capmult
-CORNER=tt` runs one block bench (capmult, pump, chain or vco) through
-`signoff sim`, and `make timing` times a 20-cycle run of the whole loop. The
-targets `fit`, `budget`, `layout`, `extract` and `datasheet` are not built yet
-and exit with a message, as `make loop` does at a corner other than tt.
+`make check` is the test command that CI runs. A corner or bench that the
+configuration does not know is refused with a message and a non-zero exit.
+The targets `layout`, `extract` and `datasheet` are not built yet and exit
+with a message.
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation
-library, Icarus Verilog, Python 3 and the SKY130 PDK under `$PDK_ROOT`. It
-also needs `signoff`, the sign-off command of this design flow. Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then the
-verdict is `SIGNOFF OPEN`, and every item that fails stands in
-`signoff/pending` with its reason.
+library, Icarus Verilog, Verilator, OpenVAF, Yosys, Python 3 and the SKY130
+PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this
+design flow. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+off. Until then the verdict is `SIGNOFF OPEN`, and every item that fails
+stands in `signoff/pending` with its reason.
 
-## 4 Loop bench
+## 4 Controller
+
+The controller (`rtl/flucap_ctrl.sv` and one file a submodule) runs on
+clk_ref and holds the modulator, the start-up sequencer, the band search,
+the pump trim, the lock detector and the register block. Its ports are those
+of the plan plus `clk_ref_late`, the reference delayed by about 1.5 ns
+through kit buffers outside the logic, on which up and down are sampled.
+
+The sequence is shown below. Hold is high through bias settle and band
+search, which opens the pump and ties the filter to vmid.
+
+| state | reference cycles | hold | modulator | next |
+|---|---|---|---|---|
+| bias settle | 160 | high | held | band search |
+| band search | 6 × (16 + 256) | high | ratio 24 | loop close, or fail (range, dead clock) |
+| loop close | 16 | low | running | acquisition |
+| acquisition | at most 1024 | low | running | locked, or a retry with the band one step toward the edge drift, or fail on the third time-out |
+| locked | | low | running | a slip of two edges restarts the search; a loss within 1024 cycles of lock counts as a failed attempt |
+| fail | | high | held | restart, a new ratio, or enable low |
+
+The search counts both edges of clk_mod over 256 reference cycles with the
+chain at 24, so one count is 14.65 MHz and the target is 32N/3. Counts are
+differences of snapshots of two free-running Gray counters in the divided
+domain, so a stopped divided clock reads zero. Five successive-approximation
+steps are followed by a count of the unvisited neighbour, and the band with
+the smallest count error over the six counts is kept (of two equal errors,
+the one counted first). Band 0 is the fastest band. Lock is declared when
+the edge difference has stayed within one and neither up (at the rising
+edge of clk_ref_late) nor down (at its falling edge, 1.7 ns before the next
+reference edge) was wide for 256 consecutive cycles.
+
+The pump trim comes from `rtl/flucap_trim_table.svh`, which `flucap/trim.py`
+generates from the vco bench's Kvco against frequency at tt. It holds
+Icp·Kvco/N at its value at 4.000 GHz with code 8, and gives code 9 at
+3.90 GHz, 8 in the middle and 7 at 4.10 GHz.
+
+The registers are written on clk_ref, and a read returns its word one cycle
+after the address.
+
+| address | name | bits | reset | function |
+|---|---|---|---|---|
+| 0x0 | CONTROL | [0] enable, [1] restart | 0 | a write with restart set starts a new calibration from the band search |
+| 0x1 | RATIO | [24:20] integer N, [19:0] fraction | N = 25.6 | integer base and fraction in one word, applied together; an accepted write restarts calibration; a word outside 24.96 to 26.24 (24 + 1006633/2^20 to 26 + 251658/2^20) is refused and the previous N is kept |
+| 0x2 | OVERRIDE | [4:0] band, [8] band override, [19:16] trim, [24] trim override | off | replace the search or the table from the next calibration on |
+| 0x3 | STATUS | [2:0] state, [8:4] band, [15:12] trim, [16] hold, [17] locked, [18] cal_fail, [20:19] cause, [21] refused, [23:22] failed attempts | 0 | read only |
+
+State codes are 0 off, 1 bias settle, 2 band search, 3 loop close,
+4 acquisition, 5 locked, 6 fail and 7 recentre. Cause codes are 1 target
+outside the bank, 2 dead divided clock and 3 no lock in three attempts.
+
+The logic bench (`benches/logic.py`) builds the controller with Verilator
+inside a behavioural loop whose oscillator follows the vco bench's tt curves,
+and runs 28 named checks: cold starts to 3.90, 4.00 and 4.10 GHz (13.3 to
+14.2 us), the search swept over 3.90 to 4.10 GHz in 1 MHz steps on three bank
+scalings with the count phase forced both ways, three calibrations that
+cannot succeed (each ends with cal_fail and its cause within a stated count,
+locked never high), a loop railed 14 MHz off, loss of lock and relock,
+restart and reset during the search, refused ratios and the order of the
+delivered words. Its Icarus reset test drives reset with every input unknown
+and then random, and counts unknown outputs after reset.
+
+## 5 Model and agreement
+
+The model bench (`benches/model.py`) measures the blocks at its corner, fits
+them, and runs the behavioural loop: the oscillator in Verilog-A built with
+OpenVAF (its phase integrated as a state), the divider model and the
+controller's RTL in Icarus through d_cosim, and the transistor pfd,
+chargepump, filter, capmult and bias. The open loop is
+G(s) = Icp·Kvco·Z(s)·(α + (1 - α)/(1 + sτ))·e^(-sTd)/(N·s), where Z is the
+control voltage over pump current of C2, R1 into the multiplier's fitted
+admittance (mirror pole included), R3 and the oscillator's control port, α
+and τ the fitted tuning lag, and Td half a reference period plus the chain's
+delay. `bw_mhz` is the highest frequency where |G/(1+G)| is at least
+1/√2 and `pm_deg` is 180° plus the phase of G at unity gain, each at 3.90,
+4.00 and 4.10 GHz with the trim that the controller's table gives.
+
+The settling run starts from the corner's preset band, trim and control
+voltage with fb 1 ns early, then 1 ns late, and reports the loop bench's two
+figures for each sign. The cold start runs the controller from reset,
+band search included, at 3.90 and 4.10 GHz.
+
+The agree bench starts the whole transistor loop and the model in lock from
+the same band, trim and control voltage (from the corner's fit) and applies
+the same 1 ns step (fb early) on the same sample of the modulator's sequence.
+Over the ten reference cycles after the step:
+
+- `vctrl_error_pct` is the largest difference of the two control voltages
+  (each averaged over 0.5 ns, on a common time axis from the step), as a
+  percentage of the transistors' largest excursion from their value at the
+  step;
+- `phase_error_pct` is the largest difference of the two phase errors (edge
+  difference less the modulator's accumulated quantization), as a
+  percentage of the step;
+- `count_errors` counts cycles whose oscillator count differs from 16 + p;
+- `wrong_sign` counts cycles whose net pump charge has the opposite sign to
+  their raw edge difference, where that exceeds 20 ps.
+
+## 6 Loop bench
 
 The loop bench (`benches/loop.py`) runs every analog block as transistors,
 with the modulator's RTL in Icarus through d_cosim. The modulator's words
 reach the retime cell through kit `sky130_fd_sc_hd__buf_1` cells, the presets
-(band 15, trim 8, hold low, enable high) come from kit tie cells, and the
+(band 10, trim 8, hold low, enable high) come from kit tie cells, and the
 reference enters through 50 ohm with 50 ps edges. The modulator's word
 changes leave the co-simulation 502.5 ps after clk_mod, which with the 10 ps
 input bridge puts them half a step off the run's 5 ps grid (a change on a
 grid point stopped ngspice, see `doc/failures.md`). The run starts from the
-preset control voltage, 0.908 V (4.000 GHz in band 15 in the vco bench at
-tt), and the reference is placed 1 ns after an fb
-edge. The divider's first edges after power-up come before any reference
-edge and leave the tristate PFD in its down state, so a reference edge ahead
-of fb would be paired with the fb edge before it.
+preset control voltage, 0.918 V (4.000 GHz in band 10 in the vco bench at
+tt), with the first reference edge at 8 ns. The divider's first edges after
+power-up come before any reference edge and leave the tristate PFD in its
+down state.
 
 The phase error is the reference-to-fb edge difference less T_vco times the
 running sum of (ratio - N), with the ratios counted in oscillator cycles
@@ -139,52 +282,53 @@ table below gives each step of that record, run with `benches/loop.py
 | pfd, chargepump, filter, capmult, bias | 384 | 9.4 ps | 274 ps | `--transistor pfd,pump,filter` |
 | and the oscillator, divider model | 320 | stopped at 18 ns | | `--transistor pfd,pump,filter,vco` |
 | every block, kit varactor | 320 | stopped at 409 ns | | the loop bench in `signoff run` |
-| every block, MOSFET varactors | 320 | 52.0 ps | 382 ps | `make loop` |
+| every block, MOSFET varactors | 320 | 52.0 ps | 382 ps | `make loop`, first blocks |
+| every block, reworked pump, oscillator, bias, multiplier and divider | 320 | 24.5 ps | 990 ps | `make loop` |
 
 The step with the transistor oscillator and the divider model stopped at
 18 ns, and the whole loop with the kit's cap_var_lvt at 409 ns, each when a
 Newton iterate overflowed the cosh in the kit's varactor model (see
 `doc/failures.md`). The oscillator now tunes with inversion-mode PMOS
 varactors (kit pfet_01v8, gate on the tank, source, drain and body on the
-control line or its offset nodes). Their control port is 1.23 pF at 0.9 V,
-more than the 1.0 pF planned for C3, so C3 is left out and R3 is 3.9 kohm,
-which keeps the pole near 32 MHz.
+control line or its offset nodes). Their control port is 1.35 pF at the
+preset, more than the 1.0 pF planned for C3, so C3 is left out and R3 is
+3.9 kohm, which puts the pole near 30 MHz.
 
 With every block on transistors the loop locks at tt. The first reference
-edge pairs with an fb edge 1.18 ns early; the down pulses pull ctrl from
-0.908 V to 0.72 V at 30 ns, as the proportional path of a 1 ns error predicts
-(31 uA mean into about 4 kohm), and fb crosses zero error near cycle 40.
-The error then overshoots to +380 ps near cycle 100 and decays on the slow
-tail of the filter zero (R1 C1 is 640 ns, 100 cycles), reaching about
-+40 ps at cycle 317. The final 256 cycles therefore still hold the end of
-that tail: the peak of 382 ps is its start, and the 52 ps mean over the
-final 64 cycles includes the tail and the static offset of pump and
-multiplier together. The behavioural loop shows the same shape with half the
-overshoot. ctrl averages 0.927 V over the final 64 cycles, 19 mV above the
-vco bench's figure for 4.000 GHz. Every one of the 317 ratios counted between
-fb edges from the modulator's first sample on matched its sequence, and the 316 words read at p equalled its log in order
-at a latency of 5 words.
+edge pairs with an fb edge 2.70 ns early, because the reworked divider's
+first edges after power-up come later than the first divider's, and the
+tank's starting condition pulls ctrl to 0.86 V before the first edge. The
+down pulses carry ctrl to 0.65 V by cycle 12, fb crosses zero error near
+cycle 45, and the error overshoots to about +1.0 ns near cycle 100 and
+decays on the slow tail of the filter zero. The peak of 990 ps over the
+final 256 cycles is the start of that tail, and the mean over the final 64
+cycles is 24.5 ps. ctrl ends at 1.009 V, 90 mV above the vco bench's figure
+for 4.000 GHz in band 10; that difference is listed in `signoff/pending`.
+Every one of the 319 ratios counted between fb edges matched its sequence,
+and the 318 words read at p equalled the modulator's log in order at a
+latency of 2 words. Power over the final 256 cycles is 26.1 mW.
 
-The run length was sized from a 20-cycle run (`make timing`): 7.5 ms a time
-step at 50 steps an oscillator cycle, 3.3 Newton iterations a point. The
-full run of 320 reference cycles (`make loop`, 2 048 ns) took 39.2 minutes
-of wall time: 416 000 time points at 5.7 ms each, 3.34 iterations a point,
-0.3 % of points rejected, with only the probed vectors saved. The loop
-bench's time-out in `signoff/flucap.toml` is 53 minutes, a third above that
-run. In `.ci/run` on a clean clone the same run gave the same figures in
-36.6 minutes, and the whole CI took 36 minutes 49 seconds, ending
-`SIGNOFF OPEN` with every failing row in `signoff/pending`.
+The run length was sized from a 20-cycle run (`make timing`): 8.7 ms a time
+step at 50 steps an oscillator cycle, which put the full run near 62
+minutes. The full run of 320 reference cycles (`make loop`, 2 048 ns) took
+59.5 minutes of wall time: 416 683 time points at 8.5 ms each, 3.41 Newton
+iterations a point, 0.42 % of points rejected, with only the probed vectors
+saved. The first loop of these blocks took 5.7 ms a step, and the reworked
+pump, oscillator, bias cell and divider add devices and nodes. The loop
+bench's time-out in `signoff/flucap.toml` is 80 minutes, a third above the
+full run, and the loop sets the wall time of CI.
 
-## 5 Files
+## 7 Files
 
 The table below lists where each part of the design is kept.
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a leaf cell, plus `divider.spice` and `flucap.spice` above them |
-| `rtl/` | the modulator, its co-simulation wrapper and the divider model of the behavioural loop |
+| `rtl/` | the controller and its submodules, the modulator, the co-simulation wrappers, the generated trim table and the divider model of the behavioural loop |
+| `veriloga/` | the fitted oscillator of the model |
 | `benches/` | ngspice benches and the scripts that run them |
-| `flucap/` | measurement and fitting code |
-| `tests/` | pytest cases |
+| `flucap/` | measurement, fitting, loop and noise code |
+| `tests/` | pytest cases, the logic testbenches (`tests/logic/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the copy of the specification table, open items |
-| `doc/` | design review, design failures, figures and their generator (`doc/plots.py`) |
+| `doc/` | design review, design failures, crossings, figures and their generators (`doc/plots.py`, `doc/phase_noise.py`) |

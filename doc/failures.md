@@ -5,7 +5,7 @@
 # flucap design failures
 
 Each entry names what failed, its cause and its fix. Figures are from
-schematic runs at the typical corner.
+schematic runs at the typical corner unless the entry names another.
 
 ## 1 Behavioural loop
 
@@ -171,6 +171,21 @@ The static phase error rows stay open until the offset bench is built.
 kicked ibias by 70 mV, so recovery took 237 ns. A 1 pF MIM on ibias brings it
 to 160 ns.
 
+**Reference noise through the oscillator's common mode set the jitter.** The
+budget bench estimated 2.97 ps at ss and 3.12 ps at tt against 2.0 ps, 2.66 ps
+of it from the oscillator (-92 dBc/Hz at 1 MHz). Every reference current is
+vdd/8 over a resistor, so the relative noise of the ladder and of the
+regulating amplifier reappears in the oscillator tail, and the tank turns
+common current into frequency at about -62 kHz/uA. The amplifier ran at
+10 uA, mostly thermal noise from its load mirror, and larger devices at the
+same current gained little. The amplifier now runs as 12 parallel units with
+its load mirror at L = 4, the ladder as 8 parallel strings, and the tail line
+at 200 uA mirrored 25:1. The tank's common noise fell from 680 to
+200 pA/rtHz at 300 kHz and the estimate to 1.57 ps at ss, for 0.25 mA more
+bias current. A low-pass on the tail gate was rejected, because a pole low
+enough to help cannot settle within the 1 us bias settle and its resistor's
+noise lands on the tail gate.
+
 ## 5 Phase detector and charge pump
 
 **Replica loop oscillated.** A shunt capacitor on the amplifier output left
@@ -198,6 +213,41 @@ sized against the pump's switch thresholds, giving -0.3 fC.
 
 **Model bin missing.** pfet_01v8_lvt has no model below L = 0.35 um ("could
 not find a valid modelname"). Every low-threshold PMOS is 0.35 um or longer.
+
+**The pump released hold with a charge burst.** Hold opened the reference
+leg, which stopped every source, the replica amplifier and the dummy buffer.
+After hold fell the leg restarted slowly, and the pump delivered 36 fC of net
+up charge in the 200 ns after release with up and down idle. Hold now opens
+only a switch in series with each output pair, and park devices carry both
+currents into the dummy node, so the reference leg, the replica loop and the
+dummy buffer keep running. The same 200 ns now hold -0.9 to -1.1 fC at tt,
+ss and ff.
+
+**The hold switches broke the match at ss.** The replica's resistors stood
+in for the switch drops, and the series hold switches left 2.8 % between up
+and down at vmid + 0.4 V at ss. The replica now carries one-finger copies of
+the output and hold switches, which track over voltage and corner (0.23 % at
+ss).
+
+**The PFD's skew had been balancing the pump.** With both PFD sides made
+equal and equally loaded, the net charge at coincident edges was -14.9 fC at
+tt. While a switch pair changes over, the sink drain sags, and the pump node
+refilled it during the pulse, which the old 18 ps of skew had partly hidden.
+A 1.3 pF MIM on the sink drain now holds that node (-1.4 fC at tt). Larger
+capacitors, low-threshold sink switches and other switch widths gained
+nothing.
+
+**The reset pulse barely fits its window.** The reset delay is 1.64 times
+longer at ss than at ff, against the 1.67 ratio of the 150 to 250 ps window,
+which leaves under 2 ps at either end. A poly resistor in the reset path
+widened the spread to 1.69, because res_high_po is at its high corner at ss.
+
+**Pump switches outside their model bin.** A deck run without signoff's
+`.spiceinit` stopped at ss with "Pclm is not positive" on the sink dummy
+switch (W = 4, nf = 8, L = 0.15). ngspice picks the bin by total width and
+evaluates it at the 0.5 um finger width. Under signoff the model check is
+off and the run goes on. The switches are still drawn with nf and stand as
+an open item.
 
 ## 6 Oscillator and output buffer
 
@@ -228,12 +278,41 @@ bench's ss header) shows the swing dying away, 186 mV at 5 ns, 53 mV at
 15 ns and 12 mV at 30 ns, so the core's negative conductance does not cover
 the tank's loss there. The PMOS tail's headroom at the low supply is the
 first thing to check, because pfet_01v8 needs about 1.4 V of source-gate
-voltage at its current density. The four oscillator rows stand in
-`signoff/pending`.
+voltage at its current density. The entry below gives the cause found and
+the redesign.
 
 **A dying ring read as oscillation.** With the tail dead, the fading ring of
 the kick still crossed zero. The bench now requires 0.2 V of differential
 swing in its counting window.
+
+**The oscillator did not start at ss.** Rerun with the bias cell at ss,
+1.71 V and 125 °C, band 31 at vmid - 0.4 V, the tail sat in triode (0.24 V
+across it against 0.40 V of saturation voltage) and carried 2.7 mA, and the
+core's 7.9 mS of negative conductance did not cover the tank's 8.5 mS of
+loss. The tail now has its own low-density line, the pairs are wide
+low-threshold devices that hold the tank common mode near 0.7 V, and the
+bank switches are wider. The small-signal start gain is 3.66 at tt, 2.44 at
+ss and 4.91 at ff, and 3.80 and 3.18 at the two crossings.
+
+**The benches ran every corner at 1.80 V.** A `.param vdd=1.8` line in the
+vco and pump decks came after signoff's corner line, and ngspice keeps the
+last definition. The decks now leave the supply to the corner.
+
+**The lower common mode took the Kvco.** The 0.58 V oscillating common mode
+moved the C-V step of the varactor group tied to the tank, and Kvco fell to
+about 110 MHz/V with 36 MHz of reach. Every group is now coupled through MIM
+and biased from the divider (0.78, 1.30 and 1.65 V), and Kvco at 4.000 GHz is
+135 MHz/V at tt.
+
+**The buffer bench probed only band 0.** `vector(32)` holds 0 to 31, not
+zeros, so the band flags were set from the start. They are now
+`0*vector(32)`.
+
+**The bank no longer covers a 6 % slow drift.** With the wide pairs and the
+fixed capacitor removed, band 0 sits at 4.224 GHz at vmid at tt, against
+4.55 GHz in the plan. A bank scaled 6 % slow tops out near 4.02 GHz, so the
+logic bench's slow-bank sweep ends with cal_fail (target outside the bank)
+above 4.00 to 4.014 GHz. Band 0 must move near 4.35 GHz at tt. This is open.
 
 ## 7 Divider
 
@@ -269,3 +348,72 @@ is selected next. The chain then counted every ratio change with no error at
 **Resistor tails stopped div23cml.** With 2.2 kohm tails each latch carried
 about 206 uA and the swing fell to 0.31 V, so the warm-up gave no fb edge.
 1.4 kohm tails restore the 0.53 V swing.
+
+**No clk_fast at ss.** The converter's low-threshold PMOS loads needed 1.07 V
+of source-gate voltage, so the amplifier output sat at 0.64 V with the input
+pair in triode, and the next inverter switched 65 mV off the amplifier's
+midpoint, which div23cml's 0.25 V swing at ss never crossed. The loads are
+wider and the amplifier is AC-coupled into a self-biased inverter, with the
+inputs swapped to keep the polarity.
+
+**div23cml swallowed twice a cycle at ss.** The first TSPC cell's mod_out
+falls through a weak pull-down that conducts only while clk is high, and at
+ss the fall ran into the next high phase. Its pull-down devices are wider.
+
+**The last two cells missed swallows at ss.** p2 and p3 passed through NMOS
+only, so their high level was about 0.95 V. They now pass through CMOS pass
+gates, like p0 and p1.
+
+## 8 Controller logic
+
+**The lock detector missed down pulses.** Sampling down 1.5 ns after the
+reference edge never sees it, because a down pulse ends at the reference
+edge. The first bench run declared lock with fb about 3 ns early. Down is now
+sampled on the falling edge of the delayed reference, about 1.7 ns before the
+next reference edge.
+
+**Adding the two Gray counters directly miscounted.** The 10-bit sum jumps by
+512 when only one counter wraps. The steps of each counter are added on
+clk_ref instead.
+
+**The sweep judged the band by frequency.** The first sweep check accepted
+the band nearest by frequency at vmid, or its neighbour within two counts,
+because a 14.65 MHz count cannot always tell two bands apart. It never
+checked the design's own rule. The testbench now reads the six counts from
+the search and requires the band with the smallest count error, then lock on
+it. How often that band is also the nearest by frequency is printed for
+information (915 of 1206 starts on the first oscillator's curves).
+
+**Cases built on one oscillator's numbers.** The Kvco of 40 MHz/V case, the
+railed case and the loss-of-lock step had their targets typed in from the
+first oscillator's curves and stopped testing their names when the bank
+changed. Each is now computed from the curves the bench runs on.
+
+**Icarus was too slow for the sweep.** 1206 searches are about two million
+reference cycles. The testbench runs in Verilator, and the reset test stays
+in Icarus for its handling of unknowns.
+
+## 9 Model and agreement
+
+**The model's control voltage ran 35 % off the transistors' at ff.** The
+PFD's flops are dynamic, and in the model run ref and fb were both low at the
+operating point, so their storage nodes rested near 1.1 V and nothing set
+them before the first fb edge. With up_b and down_b at 1.1 V the pump's
+dummy switches were half on and the sink leg starved, so the first down
+pulse delivered 0.97 pC instead of 0.25 pC and ctrl dropped 55 mV below the
+transistors'. The agreement's model decks now start both storage nodes at
+the supply, the PFD's clear state, and the agree bench gives 6.4 % at ff.
+The settling runs and the cold start still start them undefined (listed in
+`signoff/pending`).
+
+**Bandwidth fell below its window after an oscillator change.** With the
+trim table still generated from an older oscillator, the model gave 0.72 to
+0.85 MHz at tt. The table is regenerated by `flucap/trim.py` whenever the
+oscillator changes, and the model then gives 0.985 to 0.998 MHz.
+
+**The loop's tank start disturbs ctrl.** The loop bench starts the tank at
+0.885 and 0.805 V, about 0.26 V above the present tank common mode, and at
+release the step couples through the varactors into ctrl. The agree bench
+starts the tank at its fitted common mode with an 80 mV kick. The loop bench
+still starts from its old values and pulls ctrl to 0.86 V before the first
+reference edge, which its settling absorbs.

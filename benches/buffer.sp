@@ -78,7 +78,9 @@ let settle_search = 10
 let count_search  = 12
 let last_search   = settle_search + count_search
 let period_max    = 1/3.2e9
-let tstop_search  = (last_search + 2)*period_max
+* Stop times sit on the 5 ps grid. A stop just off the grid left a last
+* step of 1e-23 s at ff, and ngspice aborted the run.
+let tstop_search  = 5e-12*(floor((last_search + 2)*period_max/5e-12) + 1)
 let settle        = 80
 let count         = 40
 let last          = settle + count
@@ -186,7 +188,7 @@ while bit < 5
   let rest = floor(rest/2)
   let bit = bit + 1
 end
-let tstop = (last + 4)/(0.97*f_serving*1e6)
+let tstop = 5e-12*(floor((last + 4)/(0.97*f_serving*1e6)/5e-12) + 1)
 tran 5p $&tstop 0 5p
 let vo = v(out_p) - v(out_n)
 let t_out_rise = -1

@@ -31,8 +31,15 @@ capacitor scaled by a cascode mirror of gain 15.
 ## 2 Results
 
 The first table gives every row of the specification at each corner it names,
-with the run that made the figure and whether it comes from the model (the
-behavioural loop fitted at that corner) or the schematic. No layout is drawn
+with the bench that made the figure in the `signoff run` of `.ci/run` on a
+clean clone of the commit that added the controller and the model, and
+whether it comes from the model (the behavioural loop fitted at that corner)
+or the schematic. That run took 73 minutes 45 seconds and ended `SIGNOFF
+FAIL`, because ngspice aborted one buffer sample at ff on a last time step of
+1e-23 s. The buffer deck now puts its stop times on the 5 ps grid, and its
+duty figures below are from `signoff sim` of the mended deck with 10 samples
+at each corner. Every other failing row of that run stands in
+`signoff/pending`. No layout is drawn
 yet, so no figure comes from an extracted layout. Corners are tt (1.80 V,
 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, -40 °C, passives
 low). A row that is not met, or whose bench is not built, stands in
@@ -40,10 +47,10 @@ low). A row that is not met, or whose bench is not built, stands in
 
 | row | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
-| range_low | 3.564 GHz | 3.479 GHz | 3.600 GHz | at most 3.90 GHz | vco bench, schematic |
-| range_high | 4.286 GHz | 4.274 GHz | 4.212 GHz | at least 4.10 GHz | vco bench, schematic |
-| band_overlap | 419.0 % | 352.2 % | 438.8 % | at least 30 % | vco bench, schematic |
-| band_reach | 49.2 MHz | 49.2 MHz | 45.9 MHz | at least 40 MHz | vco bench, schematic |
+| range_low | 3.566 GHz | 3.480 GHz | 3.601 GHz | at most 3.90 GHz | vco bench, schematic |
+| range_high | 4.287 GHz | 4.275 GHz | 4.212 GHz | at least 4.10 GHz | vco bench, schematic |
+| band_overlap | 419.4 % | 352.1 % | 438.9 % | at least 30 % | vco bench, schematic |
+| band_reach | 49.1 MHz | 49.1 MHz | 45.7 MHz | at least 40 MHz | vco bench, schematic |
 | bandwidth, worst of 3.90 / 4.00 / 4.10 GHz | 0.985 to 0.998 MHz | 1.029 to 1.098 MHz | 1.077 to 1.117 MHz | 0.8 to 1.2 MHz | model bench, model |
 | phase_margin, worst | 56.7 deg | 59.5 deg | 54.1 deg | at least 50 deg | model bench, model |
 | jitter (random jitter estimate) | 1.45 ps | 1.57 ps | | at most 2.0 ps at ss | model bench at ss and budget bench at tt, from simulated sensitivities and device noise |
@@ -53,7 +60,7 @@ low). A row that is not met, or whose bench is not built, stands in
 | ref_spur | -94.9 dBc | -98.8 dBc | -90.7 dBc | at most -40 dBc (stretch -45) | spur bench, schematic |
 | static_phase_error, 16 seeds at tt | 72.2 ps worst | | | at most 100 ps | offset bench, schematic |
 | static_phase_error_corners | 3.8 ps | 2.4 ps | 1.3 ps | at most 100 ps | offset bench, schematic |
-| duty_cycle, 10 seeds | 49.63 to 50.24 % | 49.52 to 50.26 % | 49.70 to 50.21 % | 48 to 52 % | buffer bench, schematic |
+| duty_cycle, 10 seeds | 49.63 to 50.24 % | 49.52 to 50.26 % | 49.70 to 50.21 % | 48 to 52 % | buffer bench, `signoff sim --samples 10`, schematic |
 | power | 26.1 mW | | | at most 50 mW at tt | loop bench, schematic |
 | lock_transistors | 24.5 ps | | | at most 100 ps at tt | loop bench, schematic |
 | lock_transistors_peak | 990 ps | | | at most 1600 ps at tt | loop bench, schematic |
@@ -84,7 +91,7 @@ schematic and names its bench, run through `signoff sim` at each corner.
 | smallest tank swing | 1.08 V | 0.85 V | 1.22 V | | vco |
 | Kvco at 3.90 / 4.00 / 4.10 GHz (MHz/V) | 123.0 / 134.7 / 153.7 | 142.5 / 154.5 / 164.6 | 131.0 / 140.5 / 149.5 | 100 to 170 | vco |
 | Kvco, band 0 to band 31 (MHz/V) | 161.0 to 105.3 | 163.2 to 102.5 | 137.4 to 95.3 | | vco |
-| band and ctrl for 4.000 GHz | 10, 0.918 V | 8, 0.822 V | 8, 0.922 V | | vco |
+| band and ctrl for 4.000 GHz | 10, 0.918 V | 8, 0.821 V | 8, 0.926 V | | vco |
 | vco current (tt also cmlbuf) | 4.84 mA, cmlbuf 5.93 mA | 3.93 mA | 5.96 mA | 4 mA, cmlbuf 6 mA | vco |
 | pump current at code 8, up / down | 198.8 / 198.8 uA | 158.9 / 159.3 uA | 253.2 / 252.4 uA | 200 uA at tt | pump |
 | pump current at trim 0 / 8 / 15 | 93.4 / 198.8 / 275.3 uA | 75.0 / 159.1 / 220.7 uA | 118.8 / 252.8 / 347.9 uA | 100 + 12.5 code | pump |
@@ -316,7 +323,10 @@ iterations a point, 0.42 % of points rejected, with only the probed vectors
 saved. The first loop of these blocks took 5.7 ms a step, and the reworked
 pump, oscillator, bias cell and divider add devices and nodes. The loop
 bench's time-out in `signoff/flucap.toml` is 80 minutes, a third above the
-full run, and the loop sets the wall time of CI.
+full run, and the loop sets the wall time of CI. In `.ci/run` on a clean
+clone the same run gave the same figures, and it started about 20 minutes
+into the sign-off run, after the benches of the rows above it, so CI took
+73 minutes 45 seconds.
 
 ## 7 Files
 

@@ -281,6 +281,13 @@ first thing to check, because pfet_01v8 needs about 1.4 V of source-gate
 voltage at its current density. The entry below gives the cause found and
 the redesign.
 
+**A buffer sample stopped on its last step.** In the sign-off run one
+mismatch sample of the buffer bench at ff stopped with "Timestep too small"
+at 31.93 ns, a step of 1e-23 s short of its stop time, which the deck had
+computed off the 5 ps grid. The sample's duty was printed, but ngspice's
+error voids the run. Both stop times of the deck now sit on the 5 ps grid,
+and the ten samples at tt, ss and ff run clean.
+
 **A dying ring read as oscillation.** With the tail dead, the fading ring of
 the kick still crossed zero. The bench now requires 0.2 V of differential
 swing in its counting window.

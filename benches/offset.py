@@ -35,7 +35,7 @@ VCO_PORT_PF = 1.2               # oscillator control port at mid range
 PROBES = ("i(vprobe)", "v(zero)", "v(ctrl)", "v(ref)", "v(fb)", "v(vmid)")
 
 DECK = """\
-static phase offset, pfd, chargepump, filter and capmult in lock
+{title}
 .include "{header}"
 .include "{netlist}"
 
@@ -75,7 +75,7 @@ set num_threads=1
 set filetype=binary
 save {probes}
 tran {step}p {stop}n 0 {step}p
-write offset.raw {probes}
+write {name}.raw {probes}
 .endc
 .end
 """
@@ -126,6 +126,7 @@ def deck(header, netlist, supply):
     offsets, _ = segments()
     stop = FIRST_EDGE_NS + len(offsets) * PERIOD_NS
     return DECK.format(
+        title="static phase offset, pfd, chargepump, filter and capmult in lock", name="offset",
         header=header, netlist=netlist, hold=HOLD_NS, hold_end=HOLD_NS + 0.05, first=FIRST_EDGE_NS,
         edge=EDGE_PS, width=f"{PERIOD_NS / 2 - EDGE_PS / 1000:.3f}", period=PERIOD_NS,
         source=SOURCE_OHM, port=VCO_PORT_PF, probes=" ".join(PROBES), fb_points=fb_points(supply),

@@ -17,6 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 from flucap import mash, measure, offset, rawfile, spur  # noqa: E402
 
+import offset as offset_bench  # noqa: E402  (benches/offset.py, beside this script)
+
 # --------------------------------------------------------------------------
 # Settings
 # --------------------------------------------------------------------------
@@ -54,51 +56,8 @@ CTRL_SPAN = 0.1                 # either side of vdd/2 for the gain
 LOCK_PROBES = ("i(vprobe)", "v(zero)", "v(ctrl)", "v(ref)", "v(fb)")
 VCO_PROBES = ("v(tank_p)", "v(tank_n)")
 
-LOCK = """\
-reference spur, pfd, chargepump, filter and capmult in lock
-.include "{header}"
-.include "{netlist}"
-
-vdd      vdd      0        {{vdd}}
-
-* controls through kit buffers: enable high, trim code 8, hold falls at {hold}ns
-xtie     0        0        vdd      vdd      high     low      sky130_fd_sc_hd__conb_1
-xdrv_en  high     0        0        vdd      vdd      enable   sky130_fd_sc_hd__buf_1
-xdrv_t0  low      0        0        vdd      vdd      trim0    sky130_fd_sc_hd__buf_1
-xdrv_t1  low      0        0        vdd      vdd      trim1    sky130_fd_sc_hd__buf_1
-xdrv_t2  low      0        0        vdd      vdd      trim2    sky130_fd_sc_hd__buf_1
-xdrv_t3  high     0        0        vdd      vdd      trim3    sky130_fd_sc_hd__buf_1
-vhold    hold_in  0        pwl(0 {{vdd}} {hold}n {{vdd}} {hold_end}n 0)
-xdrv_h   hold_in  0        0        vdd      vdd      hold     sky130_fd_sc_hd__buf_1
-
-* reference and feedback edges
-vref     ref_src  0        pulse(0 {{vdd}} {first}n {edge}p {edge}p {width}n {period}n)
-rref     ref_src  ref      {source}
-vfb      fb_src   0        pwl(
-+ {fb_points})
-rfb      fb_src   fb       {source}
-
-* blocks
-xbias    enable   iref     ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias
-xpfd     ref      fb       up       up_b     down     down_b   vdd      0        pfd
-xcp      up       up_b     down     down_b   pump_cp  vmid     hold     trim0 trim1 trim2 trim3 iref vdd 0 chargepump
-vprobe   pump_cp  pump     0
-xfilter  pump     zero     ctrl     0        filter
-xcapmult zero     vmid     hold     ibias_cap vdd     0        capmult
-
-* The oscillator's control port loads ctrl. A running oscillator would cost
-* 50 steps every 250 ps, so its port stands here as a capacitor.
-cvco     ctrl     0        {port}p
-
-.control
-set num_threads=1
-set filetype=binary
-save {probes}
-tran {step}p {stop}n 0 {step}p
-write {name}.raw {probes}
-.endc
-.end
-"""
+# The offset bench's deck, which holds the same blocks in lock
+LOCK = offset_bench.DECK
 
 VCO = """\
 reference spur, oscillator gain in one band
@@ -263,6 +222,7 @@ def fb_points(offsets_ns, supply):
 def lock(folder, header, netlist, supply, name, offsets_ns):
     stop = FIRST_EDGE_NS + len(offsets_ns) * PERIOD_NS
     simulate(folder, name, LOCK.format(
+        title="reference spur, pfd, chargepump, filter and capmult in lock",
         header=header, netlist=netlist, hold=HOLD_NS, hold_end=HOLD_NS + 0.05, first=FIRST_EDGE_NS,
         edge=EDGE_PS, width=f"{PERIOD_NS / 2 - EDGE_PS / 1000:.3f}", period=PERIOD_NS, source=SOURCE_OHM,
         fb_points=fb_points(offsets_ns, supply), port=VCO_PORT_PF, step=STEP_PS, stop=f"{stop:.1f}",

@@ -14,6 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+KIT_CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELL = "sky130_fd_sc_hd__buf_1"
 
 from flucap import admittance, noise  # noqa: E402
 
@@ -48,11 +51,14 @@ SMALL_SIGNAL = """\
 capmult admittance
 .include "{header}"
 .include "{netlist}"
+{kit}
 .options method=trap
 
 vdd      vdd      0        {{vdd}}
-ven      enable   0        {{vdd}}
-vhold    hold     0        0
+ven      en_src   0        {{vdd}}
+vhold    hold_src 0        0
+xdrv_en  en_src   0        0        vdd      vdd      enable   sky130_fd_sc_hd__buf_1
+xdrv_h   hold_src 0        0        vdd      vdd      hold     sky130_fd_sc_hd__buf_1
 xbias    enable   iref     ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias
 xref     iref     iref     0        0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vbias    ibias_cap ibias   0
@@ -84,11 +90,14 @@ RECOVERY = """\
 capmult clipping and recovery
 .include "{header}"
 .include "{netlist}"
+{kit}
 .options method=trap
 
 vdd      vdd      0        {{vdd}}
-ven      enable   0        pwl(0 0 {enable}n 0 {enable_end}n {{vdd}})
-vhold    hold     0        pwl(0 {{vdd}} {hold}n {{vdd}} {hold_end}n 0)
+ven      en_src   0        pwl(0 0 {enable}n 0 {enable_end}n {{vdd}})
+vhold    hold_src 0        pwl(0 {{vdd}} {hold}n {{vdd}} {hold_end}n 0)
+xdrv_en  en_src   0        0        vdd      vdd      enable   sky130_fd_sc_hd__buf_1
+xdrv_h   hold_src 0        0        vdd      vdd      hold     sky130_fd_sc_hd__buf_1
 xbias    enable   iref     ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias
 xref     iref     iref     0        0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vhs      vmid     vmidcap  0
@@ -233,7 +242,9 @@ def recovery(vectors):
 
 def main():
     header, netlist, folder = environment()
-    fill = {"header": header, "netlist": netlist}
+    # A plain run of the cells has no kit buffer, so its library is read here.
+    kit = "" if KIT_CELL in netlist.read_text() else f'.include "{KIT_CELLS}"'
+    fill = {"header": header, "netlist": netlist, "kit": kit}
     decks = {
         "small_signal": SMALL_SIGNAL.format(
             swing=LEAK_SWING, points=POINTS_PER_DECADE, start=F_START, stop=F_STOP,

@@ -87,7 +87,9 @@ def figures_of(folder):
 
 def run(config, bench, crossing, out):
     folder = out / bench / crossing.name
-    command = ["signoff", "sim", "-j", "1", "--out", str(folder), str(config), bench, "--corner", crossing.corner]
+    # One run without mismatch; a bench with a samples row would otherwise run every seed
+    command = ["signoff", "sim", "-j", "1", "--samples", "0", "--out", str(folder), str(config), bench,
+               "--corner", crossing.corner]
     for name, value in crossing.at.items():
         command += ["--at", f"{name}={value}"]
     start = time.monotonic()

@@ -51,6 +51,23 @@ def write_vco_table(folder):
     (folder / "vco_table.svh").write_text(f"        // {trim.SOURCE}\n" + "\n".join(lines) + "\n")
 
 
+def widest_inner_gap(rows):
+    """Widest gap between two adjacent bands' reaches whose centre a RATIO write accepts.
+
+    Taken over every scaling, negative for an overlap, None when no pair
+    is writable.
+    """
+    reach = KVCO_LOW * REACH_V
+    widest = None
+    for scale in SCALINGS:
+        for (fast, f_fast, _), (slow, f_slow, _) in zip(rows, rows[1:]):
+            low, high = scale * f_slow + reach, scale * f_fast - reach
+            if writable((low + high) / 2) and (widest is None or high - low > widest["gap"]):
+                widest = dict(scale=scale, target=(low + high) / 2, gap=high - low, phase=0,
+                              fast=fast, slow=slow)
+    return widest
+
+
 def unreachable_target(bands=trim.VCO_TT):
     """Bank scaling, target and count phase that no band reaches at Kvco 40 MHz/V.
 
@@ -65,15 +82,10 @@ def unreachable_target(bands=trim.VCO_TT):
     """
     rows = trim.check_bands(bands)
     reach = KVCO_LOW * REACH_V
-    inner = None
-    for scale in SCALINGS:
-        for (fast, f_fast, _), (slow, f_slow, _) in zip(rows, rows[1:]):
-            low, high = scale * f_slow + reach, scale * f_fast - reach
-            if writable((low + high) / 2) and (inner is None or high - low > inner["gap"]):
-                inner = dict(scale=scale, target=(low + high) / 2, gap=high - low, phase=0,
-                             where=f"between the reaches of bands {fast} and {slow}")
+    inner = widest_inner_gap(rows)
     inner_gap = None if inner is None else inner["gap"]
     if inner is not None and inner["gap"] > 0:
+        inner["where"] = f"between the reaches of bands {inner['fast']} and {inner['slow']}"
         return inner, inner_gap
 
     # Beyond the end bands
@@ -91,6 +103,21 @@ def unreachable_target(bands=trim.VCO_TT):
     return edge, inner_gap
 
 
+def least_margin_target(bands=trim.VCO_TT):
+    """Writable target with the least reach margin at Kvco 40 MHz/V.
+
+    It is the centre of the smallest overlap of two adjacent bands' reaches
+    over every scaling, where either band reaches the target by half the
+    overlap. Returns the case with its overlap (negative for a gap), or
+    None when no pair is writable.
+    """
+    inner = widest_inner_gap(trim.check_bands(bands))
+    if inner is None:
+        return None
+    return dict(scale=inner["scale"], target=inner["target"], overlap=-inner["gap"],
+                where=f"where the reaches of bands {inner['fast']} and {inner['slow']} meet")
+
+
 def writable(frequency_mhz):
     return (trim.RATIO_MIN * trim.REFERENCE_MHZ + 1 <= frequency_mhz
             <= trim.RATIO_MAX * trim.REFERENCE_MHZ - 1)
@@ -104,13 +131,22 @@ def write_case_table(folder, bands=trim.VCO_TT):
     where = f"{case['where']} (gap {case['gap']:.1f} MHz)"
     if case["phase"] != 0 and inner_gap is not None:
         where += f". Adjacent bands leave no gap, their reaches overlap by {-inner_gap:.1f} MHz or more"
+    least = least_margin_target(bands)
+    least_found = least is not None
+    if not least_found:
+        least = dict(scale=1.0, target=4000.0, overlap=0.0, where="nowhere")
     lines = [
-        f"    // Kvco {KVCO_LOW:.0f} MHz/V case from the {trim.SOURCE}",
-        f"    localparam bit  KVCO40_FOUND  = {int(found)};",
-        f"    localparam real KVCO40_SCALE  = {case['scale']};",
-        f"    localparam real KVCO40_TARGET = {case['target']:.3f};",
-        f"    localparam int  KVCO40_PHASE  = {case['phase']};",
-        f"    localparam      KVCO40_WHERE  = \"{where}\";",
+        f"    // Kvco {KVCO_LOW:.0f} MHz/V cases from the {trim.SOURCE}",
+        f"    localparam bit  KVCO40_FOUND         = {int(found)};",
+        f"    localparam real KVCO40_SCALE         = {case['scale']};",
+        f"    localparam real KVCO40_TARGET        = {case['target']:.3f};",
+        f"    localparam int  KVCO40_PHASE         = {case['phase']};",
+        f"    localparam      KVCO40_WHERE         = \"{where}\";",
+        f"    localparam bit  KVCO40_LEAST_FOUND   = {int(least_found)};",
+        f"    localparam real KVCO40_LEAST_SCALE   = {least['scale']};",
+        f"    localparam real KVCO40_LEAST_TARGET  = {least['target']:.3f};",
+        f"    localparam real KVCO40_LEAST_OVERLAP = {least['overlap']:.3f};",
+        f"    localparam      KVCO40_LEAST_WHERE   = \"{least['where']}\";",
     ]
     (folder / "case_table.svh").write_text("\n".join(lines) + "\n")
 

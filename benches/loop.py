@@ -27,11 +27,11 @@ RATIO = 25.6
 BASE, FRAC = 25, 629146
 
 PRESET = {
-    "band":      10,        # band that holds 4.000 GHz nearest vmid
-    "trim":      8,         # 200 uA
-    "ctrl":      0.9181,    # 4.000 GHz in that band, vco bench at tt (signoff sim)
+    "band":      15,        # band that holds 4.000 GHz nearest vmid
+    "trim":      7,         # the logic's code at N = 25.6, 187.5 uA
+    "ctrl":      0.9674,    # 4.000 GHz in that band, vco bench at tt (signoff sim)
     "vmid":      0.90,
-    "ref_ns":    8.0,       # first reference edge, 1 ns after an fb edge
+    "ref_ns":    6.3,       # first reference edge, 1 ns after the fb edge of the modulator's first sample
 }
 
 # Behavioural values, used only where a block runs as its model
@@ -47,6 +47,11 @@ MODEL = {
 }
 
 BLOCKS = ("pfd", "pump", "filter", "vco", "divider")
+
+# The running tank's common mode at tt, mean of the tank nodes over reference
+# cycles 10 to 20 of this bench. It follows the oscillator, as PRESET does.
+TANK_CM = 0.560
+TANK_KICK = 0.08
 
 STEP_PS = 5             # 50 steps an oscillator cycle at 4 GHz
 MODEL_STEP_PS = 20      # with the oscillator behavioural, the analog nodes move slowly
@@ -247,9 +252,12 @@ def presets(blocks):
     if "filter" not in blocks:
         lines.append(f".ic v(zero_c)={ctrl}")
     if "vco" in blocks:
-        # A kick near the running amplitude starts the tank at once. A larger
-        # one drives tens of mA through the coil, which is a DC short.
-        lines.append(f".ic v({inner(blocks, 'tank_p')})=0.885 v({inner(blocks, 'tank_n')})=0.805")
+        # The tank starts at its running common mode with a small kick. A start
+        # above it pulls the coupled varactor gates down, which drags ctrl and
+        # settles over about 20 ns. A larger kick drives tens of mA through
+        # the coil, which is a DC short.
+        high, low = TANK_CM + TANK_KICK / 2, TANK_CM - TANK_KICK / 2
+        lines.append(f".ic v({inner(blocks, 'tank_p')})={high:.4f} v({inner(blocks, 'tank_n')})={low:.4f}")
     return "\n".join(lines) + "\n"
 
 

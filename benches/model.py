@@ -566,14 +566,13 @@ TRIM_TABLE = ROOT / "rtl" / "flucap_trim_table.svh"
 def trim_code(osc, ratio):
     """The logic's code for a ratio: its generated table, or the table's rule.
 
-    The rule holds Icp * Kvco / N at its value at 4.00 GHz with code 8, and
-    takes the shape of Kvco against frequency from this corner's fit.
+    The rule holds Icp * Kvco / N at the planned 200 uA x 133 MHz/V over
+    25.6, with Kvco from this corner's fit.
     """
     if TRIM_TABLE.is_file():
         return loopmodel.read_trim_table(TRIM_TABLE).trim(ratio)
-    reference = osc.kvco(*osc.band_for(4.0e9))
     band, ctrl = osc.band_for(ratio * F_REF)
-    return loopmodel.trim_for(ratio, float(osc.kvco(band, ctrl)), 4.0e9 / F_REF, float(reference))
+    return loopmodel.trim_for(ratio, float(osc.kvco(band, ctrl)), 25.6, 133e6)
 
 
 def trims_by_target(fitted):
@@ -737,7 +736,8 @@ write {setup['name']}.raw v(ref) v(fb) v(osc) v(ctrl) i(vsense)
 def first_fb_edge(runner, fitted, setup, step_ps):
     """The first fb edge, and the edge that clears the PFD ahead of it, from a run with no reference."""
     probe = dict(setup, name=setup["name"] + "_probe")
-    runner.run(probe["name"], behavioural_deck(runner, fitted, probe, [], PROBE_NS * 1e-9, step_ps))
+    deck = behavioural_deck(runner, fitted, probe, [], PROBE_NS * 1e-9, step_ps)
+    runner.run(probe["name"], cleared_pfd(runner, deck))
     vectors = rawfile.read(runner.folder / f"{probe['name']}.raw", ["time", "v(fb)", "i(vsense)"])
     fb = measure.crossings(vectors["time"], vectors["v(fb)"], supply() / 2, "rising")
     if fb.size == 0:
@@ -774,7 +774,8 @@ def settle(runner, fitted, sign):
     edge, clearing = first_fb_edge(runner, fitted, setup, SETTLE_STEP_PS)
     edges = clearing + step_edges([], edge, SIGNS[sign], SETTLE_CYCLES)
     stop = edges[-1] + 0.5 * T_REF
-    runner.run(setup["name"], behavioural_deck(runner, fitted, setup, edges, stop, SETTLE_STEP_PS))
+    deck = behavioural_deck(runner, fitted, setup, edges, stop, SETTLE_STEP_PS)
+    runner.run(setup["name"], cleared_pfd(runner, deck))
     vectors, ref, fb, ratios = loop_record(runner.folder, setup["name"])
 
     expected = mash.ratio_sequence(setup["base"], setup["frac"], len(ratios))
@@ -904,14 +905,14 @@ vref ref_src 0 pulse(0 {vdd:g} 5n {REF_EDGE_PS}p {REF_EDGE_PS}p {T_REF * 1e9 / 2
 vrst rst_src 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.05}n {vdd:g})
 abr_in [ref_src rst_src] [ref_d rst_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p
-* pfd, reset pulse as fitted
+* pfd, reset pulse as fitted, both flops start clear
 ahigh one high_model
 .model high_model d_pullup load=0
 alow low low_model
 .model low_model d_pulldown load=0
 aup one ref_d low reset_d up_d up_b_d ff_model
 adown one fb_d low reset_d down_d down_b_d ff_model
-.model ff_model d_dff clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p
+.model ff_model d_dff clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p ic=0
 areset [up_d down_d] reset_d reset_model
 .model reset_model d_and rise_delay={max(fitted.reset * 1e12 - 40, 10):.0f}p fall_delay=10p
 * controller and chain model

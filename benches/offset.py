@@ -22,12 +22,14 @@ from flucap import measure, offset, rawfile  # noqa: E402
 PERIOD_NS = 6.4
 EDGE_PS = 50
 SOURCE_OHM = 50
-HOLD_NS = 2.0                   # hold falls, the loop nodes start at vmid
 FIRST_EDGE_NS = 10.0
-START_CYCLES = 40               # the pump's start after hold and node A settle
-SETTLE_CYCLES = 16              # after each change of offset
-MEASURE_CYCLES = 24
-OFFSETS_PS = (-20, 40, 100)     # fb edge after the ref edge, one segment each
+START_CYCLES = 10               # the pump's start
+SETTLE_CYCLES = 6               # after the change of offset
+MEASURE_CYCLES = 10             # a window, at least one time constant of the filter's settling
+# The detector's gain bends at zero offset, where the longer pulse changes
+# from down to up, so one segment sits there and one on either side.
+OFFSETS_PS = (-60, 0, 60)       # fb edge after the ref edge, one segment each
+FIT_RMS_PS = 0.5                # the settling fit's residual, as offset
 STEP_PS = 10
 LEAD_NS = 1.0                   # cycles start this long before each ref edge
 VCO_PORT_PF = 1.2               # oscillator control port at mid range
@@ -41,15 +43,14 @@ DECK = """\
 
 vdd      vdd      0        {{vdd}}
 
-* controls through kit buffers: enable high, trim code 8, hold falls at {hold}ns
+* controls through kit buffers: enable high, trim code 8, hold low
 xtie     0        0        vdd      vdd      high     low      sky130_fd_sc_hd__conb_1
 xdrv_en  high     0        0        vdd      vdd      enable   sky130_fd_sc_hd__buf_1
 xdrv_t0  low      0        0        vdd      vdd      trim0    sky130_fd_sc_hd__buf_1
 xdrv_t1  low      0        0        vdd      vdd      trim1    sky130_fd_sc_hd__buf_1
 xdrv_t2  low      0        0        vdd      vdd      trim2    sky130_fd_sc_hd__buf_1
 xdrv_t3  high     0        0        vdd      vdd      trim3    sky130_fd_sc_hd__buf_1
-vhold    hold_in  0        pwl(0 {{vdd}} {hold}n {{vdd}} {hold_end}n 0)
-xdrv_h   hold_in  0        0        vdd      vdd      hold     sky130_fd_sc_hd__buf_1
+xdrv_h   low      0        0        vdd      vdd      hold     sky130_fd_sc_hd__buf_1
 
 * reference and feedback edges
 vref     ref_src  0        pulse(0 {{vdd}} {first}n {edge}p {edge}p {width}n {period}n)
@@ -69,6 +70,15 @@ xcapmult zero     vmid     hold     ibias_cap vdd     0        capmult
 * The control port of the oscillator loads ctrl. It only shapes the ripple,
 * and a running oscillator would cost 50 steps every 250 ps.
 cvco     ctrl     0        {port}p
+
+* The PFD's dynamic storage nodes have no DC value with ref and fb low, so
+* they start at the supply, the PFD's clear state.
+.ic v(xpfd.ref_q_b)={{vdd}} v(xpfd.fb_q_b)={{vdd}}
+
+* The loop nodes start at mid supply with hold already low. A release of
+* hold inside the run switches the multiplier's bias filter, whose settling
+* outlasts the measured windows at the fast corner.
+.ic v(pump)={{vdd/2}} v(zero)={{vdd/2}} v(ctrl)={{vdd/2}}
 
 .control
 set num_threads=1
@@ -123,11 +133,14 @@ def fb_points(supply):
 
 
 def deck(header, netlist, supply):
+    text = netlist.read_text(errors="replace")
+    if not all(re.search(rf"\b{node}\b", text) for node in ("ref_q_b", "fb_q_b")):
+        fail("the PFD's storage nodes ref_q_b and fb_q_b are not in the netlist")
     offsets, _ = segments()
     stop = FIRST_EDGE_NS + len(offsets) * PERIOD_NS
     return DECK.format(
         title="static phase offset, pfd, chargepump, filter and capmult in lock", name="offset",
-        header=header, netlist=netlist, hold=HOLD_NS, hold_end=HOLD_NS + 0.05, first=FIRST_EDGE_NS,
+        header=header, netlist=netlist, first=FIRST_EDGE_NS,
         edge=EDGE_PS, width=f"{PERIOD_NS / 2 - EDGE_PS / 1000:.3f}", period=PERIOD_NS,
         source=SOURCE_OHM, port=VCO_PORT_PF, probes=" ".join(PROBES), fb_points=fb_points(supply),
         step=STEP_PS, stop=f"{stop:.1f}")
@@ -154,18 +167,16 @@ def measure_runs(folder, supply):
         fail(str(error))
     t = vectors["time"]
     offsets, windows = segments()
-    runs = []
     try:
         ref = measure.crossings(t, vectors["v(ref)"], supply / 2, "rising")
         fb = measure.crossings(t, vectors["v(fb)"], supply / 2, "rising")
         if ref.size < len(offsets):
             fail(f"{ref.size} ref edges, {len(offsets)} expected")
-        for first in windows:
-            runs.append(offset.measure_run(t, vectors["i(vprobe)"], vectors["v(zero)"], ref, fb, first,
-                                           MEASURE_CYCLES, LEAD_NS * 1e-9, PERIOD_NS * 1e-9))
+        runs, settling = offset.measure_settled(t, vectors["i(vprobe)"], vectors["v(zero)"], ref, fb, windows,
+                                                MEASURE_CYCLES, LEAD_NS * 1e-9, PERIOD_NS * 1e-9)
     except (measure.MeasureError, offset.OffsetError) as error:
         fail(str(error))
-    return runs, vectors
+    return runs, settling, vectors
 
 
 def main():
@@ -174,11 +185,14 @@ def main():
     simulate(folder, deck(header, netlist, supply))
     seconds = time.monotonic() - began
 
-    runs, vectors = measure_runs(folder, supply)
+    runs, settling, vectors = measure_runs(folder, supply)
     try:
         result = offset.static_offset(runs)
     except offset.OffsetError as error:
         fail(str(error))
+    fit_rms = settling.rms * result.capacitance / result.pump_current
+    if not fit_rms * 1e12 <= FIT_RMS_PS:
+        fail(f"the settling fit leaves {fit_rms * 1e12:.3g} ps rms, more than {FIT_RMS_PS} ps")
 
     window = vectors["time"] > vectors["time"][-1] - MEASURE_CYCLES * PERIOD_NS * 1e-9
     figures = {
@@ -190,6 +204,8 @@ def main():
         "filter_pf":            result.capacitance * 1e12,
         "ctrl_v":               float(vectors["v(ctrl)"][window].mean()),
         "vmid_v":               float(vectors["v(vmid)"][window].mean()),
+        "settle_ratio":         settling.ratio,
+        "fit_rms_ps":           fit_rms * 1e12,
         "sim_s":                seconds,
     }
     for index, (run, net) in enumerate(zip(runs, result.net_charges)):

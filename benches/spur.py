@@ -27,13 +27,12 @@ PERIOD_NS = 6.4
 F_REF = 1e9 / PERIOD_NS
 EDGE_PS = 50
 SOURCE_OHM = 50
-HOLD_NS = 2.0
 FIRST_EDGE_NS = 10.0
 STEP_PS = 20                    # coarser than the offset bench, the ripple allows it
 LEAD_NS = 1.0
 VCO_PORT_PF = 1.2               # oscillator control port at mid range
 
-START_CYCLES = 40               # the pump's start after hold and node A settle
+START_CYCLES = 40               # the pump's start
 SETTLE_CYCLES = 16              # after each change of fb timing
 SEARCH_CYCLES = 24              # a window of the offset search
 STATIC_CYCLES = 24              # the spur window at the static offset
@@ -223,7 +222,7 @@ def lock(folder, header, netlist, supply, name, offsets_ns):
     stop = FIRST_EDGE_NS + len(offsets_ns) * PERIOD_NS
     simulate(folder, name, LOCK.format(
         title="reference spur, pfd, chargepump, filter and capmult in lock",
-        header=header, netlist=netlist, hold=HOLD_NS, hold_end=HOLD_NS + 0.05, first=FIRST_EDGE_NS,
+        header=header, netlist=netlist, first=FIRST_EDGE_NS,
         edge=EDGE_PS, width=f"{PERIOD_NS / 2 - EDGE_PS / 1000:.3f}", period=PERIOD_NS, source=SOURCE_OHM,
         fb_points=fb_points(offsets_ns, supply), port=VCO_PORT_PF, step=STEP_PS, stop=f"{stop:.1f}",
         name=name, probes=" ".join(LOCK_PROBES)))

@@ -77,8 +77,14 @@ Xdiv     tank_p tank_n div_p div_n 0 div_mod 0 ibias_cml vdd_div 0  div23cml
 itest    tank_n tank_p  dc 0 ac 1
 
 * The offset puts about 30 mA in the coil at time zero, close to its
-* running amplitude, so the oscillation settles within a few cycles.
-.ic v(tank_p)=0.74 v(tank_n)=0.66
+* running amplitude, so the oscillation settles within a few cycles. The
+* common mode is set before each band to the running common mode of the
+* band before, because the coupled varactor gates follow a common-mode
+* step and take over 100 ns to return through their bias resistors. From
+* the operating point's 0.70 V the tank fell about 0.12 V as it started,
+* and band 10 near vmid counted about 8 MHz above its settled frequency.
+.param start_cm = 0.70
+.ic v(tank_p)={start_cm + 0.04} v(tank_n)={start_cm - 0.04}
 
 .control
 set num_threads=1
@@ -156,6 +162,9 @@ let ctrl_target   = 0
 let kvco_target   = 0
 let f_t           = 0
 let f_name        = 0
+let cm_band       = vector(32)
+let cm_start      = 0
+let cm_run        = 0
 
 * --------------------------------------------------------------------------
 * Bias point
@@ -171,6 +180,32 @@ end
 echo vmid_v = $&v_mid
 
 * --------------------------------------------------------------------------
+* Start common mode
+* --------------------------------------------------------------------------
+
+* One run of band 0 at vmid gives the common mode that band 0 starts from.
+let bit = 0
+while bit < 5
+  alter vcode$&bit dc = 0
+  let bit = bit + 1
+end
+alter vctrl dc = $&v_mid
+tran 5p $&tstop 0 5p
+let vd = v(tank_p) - v(tank_n)
+let vcm = (v(tank_p) + v(tank_n))/2
+let t_first = -1
+let t_last  = -1
+meas tran t_first when vd=0 rise=$&settle
+meas tran t_last  when vd=0 rise=$&last
+if t_first < 0 or t_last <= t_first
+  echo error: no oscillation in the common-mode run
+  quit 1
+end
+meas tran cm_run avg vcm from=$&t_first to=$&t_last
+let cm_start = cm_run
+destroy all
+
+* --------------------------------------------------------------------------
 * Band sweep
 * --------------------------------------------------------------------------
 
@@ -178,10 +213,12 @@ echo vmid_v = $&v_mid
 * cross-coupled devices at the operating point, and the tank's loss is the
 * real part of the differential admittance at resonance plus that
 * conductance. Their ratio is the small-signal loop gain. The code and
-* ctrl sources are altered between runs, so the deck is never reparsed,
-* and every transient starts again from the same initial condition.
+* ctrl sources are altered between runs, and the deck is reparsed once a
+* band for its start common mode.
 let band = 0
 while band < bands
+  alterparam start_cm = $&cm_start
+  reset
   let bit = 0
   let rest = band
   while bit < 5
@@ -259,6 +296,10 @@ while band < bands
     end
     if side eq 0
       let f_mid_ctl[band] = f
+      let vcm = (v(tank_p) + v(tank_n))/2
+      meas tran cm_run avg vcm from=$&t_first to=$&t_last
+      let cm_band[band] = cm_run
+      let cm_start = cm_run
     end
     if side > 0
       let f_high_ctl[band] = f
@@ -407,6 +448,9 @@ while target_index < 3
   if f_t < f_mid_ctl[serve_band]
     let ctrl_target = v_mid + reach_v*(f_t - f_mid_ctl[serve_band])/(f_mid_ctl[serve_band] - f_low_ctl[serve_band])
   end
+  let cm_start = cm_band[serve_band]
+  alterparam start_cm = $&cm_start
+  reset
   let bit = 0
   let rest = serve_band
   while bit < 5
@@ -471,6 +515,9 @@ end
 * Two secant steps refine the control voltage on the chosen band. These
 * runs settle longer, and the last one also gives the tank and buffer
 * figures.
+let cm_start = cm_band[preset_band]
+alterparam start_cm = $&cm_start
+reset
 let bit = 0
 let rest = preset_band
 while bit < 5

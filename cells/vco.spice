@@ -15,13 +15,15 @@ XMtail   source_p  itail     vdd       vdd       sky130_fd_pr__pfet_01v8       W
 * cross-coupled pairs
 * Both pairs are low-threshold and wide, which keeps the tank common mode
 * near 0.7 V and leaves the tail its headroom at the cold slow crossing.
-* The negative conductance is sized for a small-signal loop gain of 2
-* against the tank's loss in band 31 at ss, where the coil alone takes
-* 5.6 mS at 3.4 GHz.
-XMp1     tank_p    tank_n    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=80   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 400 um, 6 uA/um
-XMp2     tank_n    tank_p    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=80   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ matches its partner
-XMn1     tank_p    tank_n    vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=5    L=0.15 m=28   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 140 um, most of the gm for its capacitance
-XMn2     tank_n    tank_p    vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=5    L=0.15 m=28   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ matches its partner
+* The PMOS gate at L = 0.35 is the largest fixed load on the tank, so the
+* PMOS pair is kept as narrow as the tail headroom allows and the NMOS pair
+* carries most of the gm. The negative conductance is sized for a
+* small-signal loop gain of 2 against the tank's loss in band 31 at ss,
+* where the coil alone takes 5.6 mS at 3.4 GHz.
+XMp1     tank_p    tank_n    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=56   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 280 um, 9 uA/um, narrower takes the cold tail out of saturation
+XMp2     tank_n    tank_p    source_p  source_p  sky130_fd_pr__pfet_01v8_lvt   W=5    L=0.35 m=56   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ matches its partner
+XMn1     tank_p    tank_n    vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=5    L=0.15 m=40   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ 200 um, most of the gm for its capacitance
+XMn2     tank_n    tank_p    vss       vss       sky130_fd_pr__nfet_01v8_lvt   W=5    L=0.15 m=40   ad=1.45 as=1.45 pd=10.6 ps=10.6  $ matches its partner
 
 * --------------------------------------------------------------------------
 * Varactors
@@ -84,37 +86,37 @@ XCdk     bias_bank vss                           sky130_fd_pr__cap_mim_m3_1    W
 * the lvt switches make up.
 
 * bit 0
-XC0p     tank_p    plate0_p                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=1  $ 54 fF unit, about 22 MHz a step at 4 GHz
-XC0n     tank_n    plate0_n                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=1  $ matches its partner
-XS0      plate0_p  band0     plate0_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=10   L=0.15 m=3    ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 30 um a unit, bank loss under 1 mS in band 31 at ss
+XC0p     tank_p    plate0_p                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=1  $ 60 fF unit, about 25 MHz a step at 4 GHz
+XC0n     tank_n    plate0_n                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=1  $ matches its partner
+XS0      plate0_p  band0     plate0_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=7    L=0.15 m=3    ad=2.03 as=2.03 pd=14.6 ps=14.6  $ 21 um a unit, off capacitance traded against start gain at ss
 XR0p     plate0_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
 XR0n     plate0_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 
 * bit 1
-XC1p     tank_p    plate1_p                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=2  $ 2 units, binary weight
-XC1n     tank_n    plate1_n                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=2  $ matches its partner
-XS1      plate1_p  band1     plate1_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=10   L=0.15 m=6    ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 2 switch units, same Q as bit 0
+XC1p     tank_p    plate1_p                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=2  $ 2 units, binary weight
+XC1n     tank_n    plate1_n                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=2  $ matches its partner
+XS1      plate1_p  band1     plate1_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=7    L=0.15 m=6    ad=2.03 as=2.03 pd=14.6 ps=14.6  $ 2 switch units, same Q as bit 0
 XR1p     plate1_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
 XR1n     plate1_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 
 * bit 2
-XC2p     tank_p    plate2_p                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=4  $ 4 units, binary weight
-XC2n     tank_n    plate2_n                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=4  $ matches its partner
-XS2      plate2_p  band2     plate2_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=10   L=0.15 m=12   ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 4 switch units, same Q as bit 0
+XC2p     tank_p    plate2_p                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=4  $ 4 units, binary weight
+XC2n     tank_n    plate2_n                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=4  $ matches its partner
+XS2      plate2_p  band2     plate2_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=7    L=0.15 m=12   ad=2.03 as=2.03 pd=14.6 ps=14.6  $ 4 switch units, same Q as bit 0
 XR2p     plate2_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
 XR2n     plate2_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 
 * bit 3
-XC3p     tank_p    plate3_p                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=8  $ 8 units, binary weight
-XC3n     tank_n    plate3_n                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=8  $ matches its partner
-XS3      plate3_p  band3     plate3_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=10   L=0.15 m=24   ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 8 switch units, same Q as bit 0
+XC3p     tank_p    plate3_p                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=8  $ 8 units, binary weight
+XC3n     tank_n    plate3_n                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=8  $ matches its partner
+XS3      plate3_p  band3     plate3_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=7    L=0.15 m=24   ad=2.03 as=2.03 pd=14.6 ps=14.6  $ 8 switch units, same Q as bit 0
 XR3p     plate3_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
 XR3n     plate3_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 
 * bit 4
-XC4p     tank_p    plate4_p                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=16  $ 16 units, binary weight
-XC4n     tank_n    plate4_n                      sky130_fd_pr__cap_mim_m3_1    W=5.0  L=5.0  m=16  $ matches its partner
-XS4      plate4_p  band4     plate4_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=10   L=0.15 m=48   ad=2.9 as=2.9 pd=20.6 ps=20.6  $ 16 switch units, same Q as bit 0
+XC4p     tank_p    plate4_p                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=16  $ 16 units, binary weight
+XC4n     tank_n    plate4_n                      sky130_fd_pr__cap_mim_m3_1    W=5.25 L=5.25 m=16  $ matches its partner
+XS4      plate4_p  band4     plate4_n  vss       sky130_fd_pr__nfet_01v8_lvt   W=7    L=0.15 m=48   ad=2.03 as=2.03 pd=14.6 ps=14.6  $ 16 switch units, same Q as bit 0
 XR4p     plate4_p  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ 63 k, light load on an off plate
 XR4n     plate4_n  bias_bank vss                 sky130_fd_pr__res_high_po     W=0.35 L=60  $ matches its partner
 

@@ -179,10 +179,12 @@ measured figures. Four findings were taken into the plan as below.
        delayed reference edge, both under about 1.5 ns for 256 cycles), and
        a loss within 1024 cycles of qualification counts as a failed
        attempt.
-     - The logic bench's Kvco of 40 MHz/V case and the case of a loop
-       railed 14 MHz off, both ending with cal_fail and locked never high.
-       With the lock detector's phase window removed from a copy of the RTL,
-       both cases fail.
+     - The logic bench's case of a loop railed 14 MHz off, ending with
+       cal_fail and locked never high. With the lock detector's phase window
+       removed from a copy of the RTL, it fails. The Kvco of 40 MHz/V case
+       has no target out of reach on the raised bank, and at the least reach
+       margin (0.8 MHz) lock is still reported while railed, so the finding
+       is open for small offsets (``logic_bench`` in ``signoff/pending``).
    * - 14
      - The loop run sets CI's wall time, its time-out was set from a partial
        run, and the first sign-off run needed 11 Newton iterations an
@@ -227,7 +229,9 @@ They were taken into the plan as below.
      - serious
      - Budget the drift of a fixed band into the reach, and bench one band
        code across temperature with a row of its own.
-     - Not built yet (listed in ``signoff/pending``).
+     - The drift bench and the project's row ``drift_fixed_band``
+       (margin at least 0 MHz at tt, ss and ff). The row is open: -7.5 MHz
+       at tt, 12.1 MHz at ss, 2.6 MHz at ff (listed in ``signoff/pending``).
    * - 17
      - clk_mod is shorter than 12.8 ns when two small ratios meet (12.0 ns
        at N = 25.01) and during the search at a fast corner (11.4 ns), so

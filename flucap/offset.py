@@ -2,9 +2,10 @@
 # offset.py  static phase offset from net charge per reference cycle
 # ==========================================================================
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 
 class OffsetError(ValueError):
@@ -96,6 +97,74 @@ def measure_run(time, current, voltage, ref_edges, fb_edges, first, cycles, lead
     drift = np.polyfit(np.arange(samples.size), samples, 1)[0]
     offsets = paired_offsets(ref_edges[first:first + cycles], fb_edges, period)
     return Run(float(np.mean(offsets)), float(np.mean(charges)), float(drift), cycles)
+
+
+# --------------------------------------------------------------------------
+# Drift less the filter's own settling
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Settling:
+    drifts: tuple               # V a cycle, one for each window
+    ratio: float                # decay of the transient over one cycle
+    rms: float                  # V, residual of the fit
+
+
+def _projected_fit(windows, ratio):
+    residual, drifts = 0.0, []
+    for samples in windows:
+        k = np.arange(samples.size, dtype=float)
+        basis = np.column_stack([np.ones_like(k), k, ratio ** k])
+        coefficients = np.linalg.lstsq(basis, samples - samples[0], rcond=None)[0]
+        residual += float(np.sum((basis @ coefficients - samples + samples[0]) ** 2))
+        drifts.append(float(coefficients[1]))
+    return residual, drifts
+
+
+def settled_drifts(windows, slowest=0.98):
+    """Drift a cycle of each window of filter samples, one sample a cycle.
+
+    After each change of fb timing, charge moves from the pump node into the
+    multiplier through R1 for several cycles, and a straight line through the
+    samples reads part of that move as drift. Each window is fitted with a
+    line plus one exponential, whose decay a cycle is shared by all windows,
+    because it belongs to the filter and not to the offset. The window must
+    span at least one time constant of the fitted decay."""
+    windows = [np.asarray(window, dtype=float) for window in windows]
+    if not windows:
+        raise OffsetError("no filter windows")
+    for window in windows:
+        if window.ndim != 1 or window.size < 5:
+            raise OffsetError("a filter window needs at least five samples")
+        if not np.all(np.isfinite(window)):
+            raise OffsetError("a filter window holds NaN or infinite values")
+
+    grid = np.linspace(0.02, slowest, 97)
+    residuals = [_projected_fit(windows, ratio)[0] for ratio in grid]
+    best = int(np.argmin(residuals))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    found = minimize_scalar(lambda ratio: _projected_fit(windows, ratio)[0], bounds=(low, high),
+                            method="bounded", options={"xatol": 1e-6})
+    ratio = float(found.x) if found.fun <= residuals[best] else float(grid[best])
+    residual, drifts = _projected_fit(windows, ratio)
+
+    shortest = min(window.size for window in windows) - 1
+    if ratio ** shortest > np.exp(-1):
+        raise OffsetError(f"the filter transient decays by {ratio:.3f} a cycle, so {shortest} cycles"
+                          " do not span one time constant")
+    rms = float(np.sqrt(residual / sum(window.size for window in windows)))
+    return Settling(tuple(drifts), ratio, rms)
+
+
+def measure_settled(time, current, voltage, ref_edges, fb_edges, firsts, cycles, lead, period):
+    """Runs at several offsets from one record, their drifts less the filter's settling."""
+    runs = [measure_run(time, current, voltage, ref_edges, fb_edges, first, cycles, lead, period)
+            for first in firsts]
+    time, voltage = _trace(time, voltage, "voltage")
+    ref_edges = _edges(ref_edges, "ref edges")
+    windows = [np.interp(ref_edges[first:first + cycles + 1] - lead, time, voltage) for first in firsts]
+    settling = settled_drifts(windows)
+    return [replace(run, drift=drift) for run, drift in zip(runs, settling.drifts)], settling
 
 
 # --------------------------------------------------------------------------

@@ -26,49 +26,53 @@ TRIM_CODES = 16
 TRIM_NOMINAL = 8
 NOMINAL_MHZ = 4000.0
 
+# Planned loop gain at N = 25.6 (200 uA x 133 MHz/V), the centre of the
+# 0.8 to 1.2 MHz bandwidth window
+LOOP_GAIN_UA_MHZ_PER_V = 200.0 * 133.0
+NOMINAL_RATIO = 25.6
+
 # --------------------------------------------------------------------------
 # Oscillator gain, vco bench at tt (1.80 V, 27 C), schematic
 # --------------------------------------------------------------------------
 
 # Band, frequency at vmid (MHz) and Kvco (MHz/V), the slope between
 # vmid - 0.4 V and vmid + 0.4 V, as the vco bench prints them
-# (f_mid_band_NN, kvco_band_NN) in signoff sim at tt. The local gain at the
-# 4.000 GHz preset (band 10, 0.917 V) is 134.7 MHz/V against the slope of
-# the band, and only the ratio to the value at 4.000 GHz is used, so the
-# curvature cancels to first order.
+# (f_mid_band_NN, kvco_band_NN) in signoff sim at tt. The local gain at
+# 4.000 GHz (band 15, 0.965 V) is 151.5 MHz/V against 146.8 MHz/V read
+# from the slopes, so the loop gain at the codes runs about 3 % above plan.
 VCO_TT = (
-    ( 0, 4223.97, 161.02),
-    ( 1, 4199.49, 158.49),
-    ( 2, 4175.27, 156.04),
-    ( 3, 4151.53, 153.63),
-    ( 4, 4128.07, 151.27),
-    ( 5, 4105.07, 148.94),
-    ( 6, 4082.33, 146.74),
-    ( 7, 4060.07, 144.54),
-    ( 8, 4037.95, 142.50),
-    ( 9, 4016.33, 140.38),
-    (10, 3994.97, 138.36),
-    (11, 3973.97, 136.44),
-    (12, 3953.16, 134.51),
-    (13, 3932.77, 132.70),
-    (14, 3912.60, 130.86),
-    (15, 3892.76, 129.07),
-    (16, 3873.02, 127.30),
-    (17, 3853.73, 125.62),
-    (18, 3834.67, 123.93),
-    (19, 3815.93, 122.32),
-    (20, 3797.32, 120.71),
-    (21, 3779.07, 119.18),
-    (22, 3761.01, 117.65),
-    (23, 3743.24, 116.16),
-    (24, 3725.53, 114.71),
-    (25, 3708.23, 113.28),
-    (26, 3691.09, 111.87),
-    (27, 3674.21, 110.51),
-    (28, 3657.45, 109.15),
-    (29, 3641.00, 107.85),
-    (30, 3624.71, 106.57),
-    (31, 3608.67, 105.30),
+    ( 0, 4435.94, 190.05),
+    ( 1, 4402.33, 186.64),
+    ( 2, 4369.28, 183.26),
+    ( 3, 4336.95, 179.97),
+    ( 4, 4304.98, 176.73),
+    ( 5, 4273.84, 173.59),
+    ( 6, 4243.18, 170.48),
+    ( 7, 4213.12, 167.50),
+    ( 8, 4183.31, 164.51),
+    ( 9, 4154.36, 161.63),
+    (10, 4125.85, 158.86),
+    (11, 4097.92, 156.13),
+    (12, 4070.25, 153.48),
+    (13, 4043.31, 150.91),
+    (14, 4016.70, 148.39),
+    (15, 3990.68, 145.93),
+    (16, 3964.60, 143.59),
+    (17, 3939.44, 141.25),
+    (18, 3914.57, 138.98),
+    (19, 3890.24, 136.76),
+    (20, 3866.07, 134.60),
+    (21, 3842.53, 132.50),
+    (22, 3819.26, 130.43),
+    (23, 3796.48, 128.41),
+    (24, 3773.69, 126.49),
+    (25, 3751.61, 124.60),
+    (26, 3729.77, 122.74),
+    (27, 3708.37, 120.93),
+    (28, 3687.08, 119.17),
+    (29, 3666.33, 117.44),
+    (30, 3645.78, 115.77),
+    (31, 3625.65, 114.12),
 )
 SOURCE = "vco bench, signoff sim at tt (1.80 V, 27 C), schematic"
 
@@ -130,12 +134,10 @@ def kvco_at(frequency_mhz, bands=VCO_TT):
 # --------------------------------------------------------------------------
 
 def pump_current(ratio, bands=VCO_TT):
-    """Icp (uA) that keeps Icp Kvco / N at its value at 4.000 GHz and code 8."""
+    """Icp (uA) that holds Icp Kvco / N at the planned loop gain over 25.6."""
     if not RATIO_MIN - 0.1 <= ratio <= RATIO_MAX + 0.1:
         raise TrimError(f"N = {ratio} lies outside the output range")
-    nominal_ratio = NOMINAL_MHZ / REFERENCE_MHZ
-    nominal = (ICP_ZERO_UA + ICP_STEP_UA * TRIM_NOMINAL) * kvco_at(NOMINAL_MHZ, bands) / nominal_ratio
-    return nominal * ratio / kvco_at(ratio * REFERENCE_MHZ, bands)
+    return LOOP_GAIN_UA_MHZ_PER_V / NOMINAL_RATIO * ratio / kvco_at(ratio * REFERENCE_MHZ, bands)
 
 
 def trim_code(ratio, bands=VCO_TT):
@@ -170,7 +172,7 @@ def render(bands=VCO_TT, source=SOURCE):
         "// ==========================================================================",
         "",
         f"// Kvco from the {source}.",
-        "// Codes hold Icp Kvco / N at its value at 4.000 GHz with code 8.",
+        "// Codes hold Icp Kvco / N at 200 uA x 133 MHz/V over 25.6.",
         "",
         "function automatic logic [3:0] trim_for(input logic [1:0] base, input logic [3:0] fraction);",
         "    case ({base, fraction})",

@@ -4,31 +4,31 @@
 // ==========================================================================
 
 // Kvco from the vco bench, signoff sim at tt (1.80 V, 27 C), schematic.
-// Codes hold Icp Kvco / N at its value at 4.000 GHz with code 8.
+// Codes hold Icp Kvco / N at 200 uA x 133 MHz/V over 25.6.
 
 function automatic logic [3:0] trim_for(input logic [1:0] base, input logic [3:0] fraction);
     case ({base, fraction})
-        6'h0f: trim_for = 4'd9;  // N 24.9688  3901.4 MHz  Kvco 129.8 MHz/V  Icp wanted 208.6 uA
-        6'h10: trim_for = 4'd9;  // N 25.0312  3911.1 MHz  Kvco 130.7 MHz/V  Icp wanted 207.7 uA
-        6'h11: trim_for = 4'd9;  // N 25.0938  3920.9 MHz  Kvco 131.6 MHz/V  Icp wanted 206.8 uA
-        6'h12: trim_for = 4'd8;  // N 25.1562  3930.7 MHz  Kvco 132.5 MHz/V  Icp wanted 205.9 uA
-        6'h13: trim_for = 4'd8;  // N 25.2188  3940.4 MHz  Kvco 133.4 MHz/V  Icp wanted 205.1 uA
-        6'h14: trim_for = 4'd8;  // N 25.2812  3950.2 MHz  Kvco 134.2 MHz/V  Icp wanted 204.3 uA
-        6'h15: trim_for = 4'd8;  // N 25.3438  3960.0 MHz  Kvco 135.1 MHz/V  Icp wanted 203.4 uA
-        6'h16: trim_for = 4'd8;  // N 25.4062  3969.7 MHz  Kvco 136.0 MHz/V  Icp wanted 202.6 uA
-        6'h17: trim_for = 4'd8;  // N 25.4688  3979.5 MHz  Kvco 136.9 MHz/V  Icp wanted 201.7 uA
-        6'h18: trim_for = 4'd8;  // N 25.5312  3989.3 MHz  Kvco 137.8 MHz/V  Icp wanted 200.9 uA
-        6'h19: trim_for = 4'd8;  // N 25.5938  3999.0 MHz  Kvco 138.7 MHz/V  Icp wanted 200.1 uA
-        6'h1a: trim_for = 4'd8;  // N 25.6562  4008.8 MHz  Kvco 139.7 MHz/V  Icp wanted 199.2 uA
-        6'h1b: trim_for = 4'd8;  // N 25.7188  4018.6 MHz  Kvco 140.6 MHz/V  Icp wanted 198.4 uA
-        6'h1c: trim_for = 4'd8;  // N 25.7812  4028.3 MHz  Kvco 141.6 MHz/V  Icp wanted 197.5 uA
-        6'h1d: trim_for = 4'd8;  // N 25.8438  4038.1 MHz  Kvco 142.5 MHz/V  Icp wanted 196.7 uA
-        6'h1e: trim_for = 4'd8;  // N 25.9062  4047.9 MHz  Kvco 143.4 MHz/V  Icp wanted 195.9 uA
-        6'h1f: trim_for = 4'd8;  // N 25.9688  4057.6 MHz  Kvco 144.3 MHz/V  Icp wanted 195.2 uA
-        6'h20: trim_for = 4'd8;  // N 26.0312  4067.4 MHz  Kvco 145.3 MHz/V  Icp wanted 194.4 uA
-        6'h21: trim_for = 4'd7;  // N 26.0938  4077.1 MHz  Kvco 146.2 MHz/V  Icp wanted 193.6 uA
-        6'h22: trim_for = 4'd7;  // N 26.1562  4086.9 MHz  Kvco 147.2 MHz/V  Icp wanted 192.8 uA
-        6'h23: trim_for = 4'd7;  // N 26.2188  4096.7 MHz  Kvco 148.1 MHz/V  Icp wanted 192.0 uA
+        6'h0f: trim_for = 4'd7;  // N 24.9688  3901.4 MHz  Kvco 137.8 MHz/V  Icp wanted 188.3 uA
+        6'h10: trim_for = 4'd7;  // N 25.0312  3911.1 MHz  Kvco 138.7 MHz/V  Icp wanted 187.6 uA
+        6'h11: trim_for = 4'd7;  // N 25.0938  3920.9 MHz  Kvco 139.6 MHz/V  Icp wanted 186.8 uA
+        6'h12: trim_for = 4'd7;  // N 25.1562  3930.7 MHz  Kvco 140.4 MHz/V  Icp wanted 186.1 uA
+        6'h13: trim_for = 4'd7;  // N 25.2188  3940.4 MHz  Kvco 141.3 MHz/V  Icp wanted 185.4 uA
+        6'h14: trim_for = 4'd7;  // N 25.2812  3950.2 MHz  Kvco 142.3 MHz/V  Icp wanted 184.7 uA
+        6'h15: trim_for = 4'd7;  // N 25.3438  3960.0 MHz  Kvco 143.2 MHz/V  Icp wanted 183.9 uA
+        6'h16: trim_for = 4'd7;  // N 25.4062  3969.7 MHz  Kvco 144.0 MHz/V  Icp wanted 183.3 uA
+        6'h17: trim_for = 4'd7;  // N 25.4688  3979.5 MHz  Kvco 144.9 MHz/V  Icp wanted 182.6 uA
+        6'h18: trim_for = 4'd7;  // N 25.5312  3989.3 MHz  Kvco 145.8 MHz/V  Icp wanted 181.9 uA
+        6'h19: trim_for = 4'd7;  // N 25.5938  3999.0 MHz  Kvco 146.7 MHz/V  Icp wanted 181.3 uA
+        6'h1a: trim_for = 4'd6;  // N 25.6562  4008.8 MHz  Kvco 147.6 MHz/V  Icp wanted 180.6 uA
+        6'h1b: trim_for = 4'd6;  // N 25.7188  4018.6 MHz  Kvco 148.6 MHz/V  Icp wanted 179.9 uA
+        6'h1c: trim_for = 4'd6;  // N 25.7812  4028.3 MHz  Kvco 149.5 MHz/V  Icp wanted 179.2 uA
+        6'h1d: trim_for = 4'd6;  // N 25.8438  4038.1 MHz  Kvco 150.4 MHz/V  Icp wanted 178.5 uA
+        6'h1e: trim_for = 4'd6;  // N 25.9062  4047.9 MHz  Kvco 151.3 MHz/V  Icp wanted 177.9 uA
+        6'h1f: trim_for = 4'd6;  // N 25.9688  4057.6 MHz  Kvco 152.3 MHz/V  Icp wanted 177.2 uA
+        6'h20: trim_for = 4'd6;  // N 26.0312  4067.4 MHz  Kvco 153.2 MHz/V  Icp wanted 176.5 uA
+        6'h21: trim_for = 4'd6;  // N 26.0938  4077.1 MHz  Kvco 154.1 MHz/V  Icp wanted 175.9 uA
+        6'h22: trim_for = 4'd6;  // N 26.1562  4086.9 MHz  Kvco 155.1 MHz/V  Icp wanted 175.3 uA
+        6'h23: trim_for = 4'd6;  // N 26.2188  4096.7 MHz  Kvco 156.0 MHz/V  Icp wanted 174.6 uA
         default: trim_for = 4'd8;
     endcase
 endfunction

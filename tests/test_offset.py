@@ -156,3 +156,79 @@ def test_garbled_waveforms_fail(case):
         fb = np.array([])
     with pytest.raises(OffsetError):
         offset.measure_run(time, current, voltage, ref, fb, 1, 8, 0.5e-9, PERIOD)
+
+
+# --------------------------------------------------------------------------
+# Drift less the filter's settling
+# --------------------------------------------------------------------------
+
+def settling_windows(drifts, amplitudes, ratio=0.83, samples=11):
+    k = np.arange(samples)
+    return [0.9 + drift * k + amplitude * ratio ** k for drift, amplitude in zip(drifts, amplitudes)]
+
+
+def two_node_train(taus, cycles, pulse=200e-12, step=2e-12, c2=8e-12, cm=160e-12, r1=4e3):
+    """Pump pulses into C2, which feeds the multiplier's capacitance through R1;
+    the multiplier draws DC_CHARGE a cycle. Each tau holds for its count of cycles."""
+    offsets = np.repeat(taus, cycles)
+    time = np.arange(0, offsets.size * PERIOD, step)
+    cycle = np.minimum((time // PERIOD).astype(int), offsets.size - 1)
+    phase = time - cycle * PERIOD
+    start = 1e-9
+    current = np.where((phase >= start) & (phase < start + pulse + offsets[cycle]), ICP, 0.0)
+    pump, zero = 0.9, 0.9
+    voltage = np.empty_like(time)
+    for index, value in enumerate(current):
+        voltage[index] = zero
+        flow = (pump - zero) / r1
+        pump += (value - flow) * step / c2
+        zero += (flow - DC_CHARGE / PERIOD) * step / cm
+    ref = np.arange(offsets.size) * PERIOD + start
+    return time, current, voltage, ref, ref + offsets
+
+
+def test_settled_drifts_known_answer():
+    settling = offset.settled_drifts(settling_windows([-30e-6, 42e-6], [150e-6, -400e-6]))
+    assert settling.drifts == pytest.approx((-30e-6, 42e-6), rel=1e-6)
+    assert settling.ratio == pytest.approx(0.83, abs=1e-4)
+    assert settling.rms < 1e-10
+
+
+def test_settled_drifts_keep_window_order():
+    forward = offset.settled_drifts(settling_windows([5e-6, 80e-6], [-200e-6, 300e-6]))
+    backward = offset.settled_drifts(settling_windows([80e-6, 5e-6], [300e-6, -200e-6]))
+    assert forward.drifts == pytest.approx((5e-6, 80e-6), rel=1e-6)
+    assert backward.drifts == pytest.approx((80e-6, 5e-6), rel=1e-6)
+
+
+def test_slow_transient_fails():
+    windows = settling_windows([10e-6, 50e-6], [200e-6, -300e-6], ratio=0.95, samples=9)
+    with pytest.raises(OffsetError):
+        offset.settled_drifts(windows)
+
+
+@pytest.mark.parametrize("case", ["none", "short", "nan"])
+def test_garbled_windows_fail(case):
+    windows = settling_windows([10e-6, 50e-6], [200e-6, -300e-6])
+    if case == "none":
+        windows = []
+    elif case == "short":
+        windows[1] = windows[1][:4]
+    elif case == "nan":
+        windows[0][3] = np.nan
+    with pytest.raises(OffsetError):
+        offset.settled_drifts(windows)
+
+
+def test_settled_runs_find_the_lock_through_the_transient():
+    # The filter holds still with 37 ps less pulse than 200 ps, at -163 ps
+    taus, start, settle, cycles = (-200e-12, -120e-12), 8, 4, 12
+    time, current, voltage, ref, fb = two_node_train(taus, (start + cycles, settle + cycles))
+    firsts = (start, start + cycles + settle)
+    runs, settling = offset.measure_settled(time, current, voltage, ref, fb, firsts, cycles - 1, 0.5e-9, PERIOD)
+    assert offset.static_offset(runs).offset == pytest.approx(-163e-12, abs=0.5e-12)
+    assert settling.ratio == pytest.approx(np.exp(-PERIOD * (8 + 160) / (4e3 * 8 * 160e-12)), abs=0.01)
+
+    straight = [offset.measure_run(time, current, voltage, ref, fb, first, cycles - 1, 0.5e-9, PERIOD)
+                for first in firsts]
+    assert abs(offset.static_offset(straight).offset + 163e-12) > 5e-12

@@ -22,20 +22,28 @@ def linear_bands(slope_mhz_per_v_per_mhz):
 
 
 def test_flat_gain_follows_ratio():
-    # Icp must grow with N alone: 26.24 / 25.6 x 200 uA = 205 uA, code 8.4 -> 8
+    # 200 uA x 133 / 130 = 204.6 uA at 25.6, growing with N alone
     bands = linear_bands(0.0)
-    assert trim.pump_current(26.24, bands) == pytest.approx(205.0, rel=1e-9)
-    assert trim.pump_current(25.6, bands) == pytest.approx(200.0, rel=1e-9)
+    assert trim.pump_current(25.6, bands) == pytest.approx(204.6154, rel=1e-6)
+    assert trim.pump_current(26.24, bands) == pytest.approx(209.7308, rel=1e-6)
+    assert trim.trim_code(25.6, bands) == 8
+
+
+def test_planned_gain_sets_the_nominal_code():
+    # Kvco 152 MHz/V everywhere: 200 x 133 / 152 = 175 uA, code 6
+    bands = [(band, frequency, 152.0) for band, frequency, _ in linear_bands(0.0)]
+    assert trim.pump_current(25.6, bands) == pytest.approx(175.0, rel=1e-9)
+    assert trim.trim_code(25.6, bands) == 6
 
 
 def test_gain_falling_with_frequency_raises_current():
     # Kvco 65 MHz/V at 4100 MHz is half of 130, so Icp doubles and more
     bands = linear_bands(0.65)
     ratio = 4100.0 / trim.REFERENCE_MHZ
-    expected = 200.0 * 130.0 / (130.0 + 0.65 * 100.0) * ratio / 25.6
+    expected = 200.0 * 133.0 / (130.0 + 0.65 * 100.0) * ratio / 25.6
     assert trim.pump_current(ratio, bands) == pytest.approx(expected, rel=1e-9)
     bands = linear_bands(-0.65)
-    expected = 200.0 * 130.0 / 65.0 * ratio / 25.6
+    expected = 200.0 * 133.0 / 65.0 * ratio / 25.6
     assert trim.pump_current(ratio, bands) == pytest.approx(expected, rel=1e-9)
     assert trim.trim_code(ratio, bands) == 15
     assert trim.trim_code(trim.RATIO_MIN, linear_bands(-0.65)) < 8
@@ -47,7 +55,7 @@ def test_code_rounds_to_nearest():
     codes = set()
     for step in range(33):
         ratio = trim.RATIO_MIN + step * 0.04
-        current = 200.0 * 130.0 / (130.0 - 0.3 * (ratio * trim.REFERENCE_MHZ - 4000.0)) * ratio / 25.6
+        current = 200.0 * 133.0 / (130.0 - 0.3 * (ratio * trim.REFERENCE_MHZ - 4000.0)) * ratio / 25.6
         expected = min(15, max(0, math.floor((current - 100.0) / 12.5 + 0.5)))
         assert trim.trim_code(ratio, bands) == expected
         codes.add(expected)

@@ -193,8 +193,14 @@ module logic_tb;
 
     // The search snapshots an edge count that left the Gray counters three
     // reference edges earlier. While forced, fb is moved at every edge of
-    // the settle time up to that sample, just after it (the count rounds
-    // up) or just before the next one would fall (it rounds down).
+    // the settle time up to that sample. At the sample it is moved to just
+    // after the edge (the count rounds up) or just before the next one would
+    // fall (it rounds down).
+    //
+    // Before the sample fb is moved to just after the edge in both phases.
+    // Moved a period less 20 ps ahead, an fb period above 6420 ps would pass
+    // every reference edge and stop fb for the whole settle time, and the
+    // modulator's last words would then reach the count instead of 24.
     localparam real NUDGE_PS = 20.0;
     int  force_phase = 0;
     int  count_misses = 0;
@@ -203,7 +209,7 @@ module logic_tb;
     always @(posedge clk_ref) begin
         fb_period = 24.0e6 / model.frequency_mhz(band, 0.9);
         if (force_phase != 0 && dut.search.busy && !dut.search.counting && dut.search.timer <= 12)
-            model.rephase($realtime + (force_phase > 0 ? NUDGE_PS : fb_period - NUDGE_PS));
+            model.rephase($realtime + ((force_phase > 0 || dut.search.timer < 12) ? NUDGE_PS : fb_period - NUDGE_PS));
         if (force_phase != 0 && dut.search.busy && dut.search.counting && dut.search.timer == 255)
             if (dut.search.count != $rtoi((256.0 * REF_PS - (force_phase > 0 ? NUDGE_PS : fb_period - NUDGE_PS)) / fb_period) + 1)
                 count_misses++;
@@ -263,7 +269,7 @@ module logic_tb;
     // Ratio words during the search
     // ----------------------------------------------------------------------
 
-    int search_words = 0, search_word_errors = 0;
+    int search_words = 0, search_word_errors = 0, window_word_errors = 0;
 
     always @(posedge fb) begin
         #2;
@@ -271,6 +277,8 @@ module logic_tb;
             search_words++;
             if ((clk_mod ? ratio_b : ratio_a) != 4'd8)
                 search_word_errors++;
+            if ((clk_mod ? ratio_b : ratio_a) != 4'd8 && dut.search.counting)
+                window_word_errors++;
         end
     end
 
@@ -318,6 +326,88 @@ module logic_tb;
                     && !search_failed && kept_band == count_nearest_band && band == kept_band, detail);
     endtask
 
+    // Cold start at Kvco 40 MHz/V to the writable target of least reach
+    // margin, once with the count rounded up and once rounded down, so that
+    // each band beside the target can be kept. Lock must come after one
+    // search within the sequencer's three tries, on a band whose reach holds
+    // the target, and hold for 2048 cycles.
+    //
+    // The loop counts as off target while the zero capacitor, which carries
+    // the settled control voltage without the pump's ripple, lies beyond
+    // the band's reach. There the oscillator sits at the end of its reach
+    // and cannot follow the loop.
+    localparam int LEAST_LIMIT = 8 + 160 + 1632 + 3 * (16 + 1024) + 2 * 16;
+
+    task automatic least_margin_lock(input string name);
+        int     phases[2] = '{1, -1};
+        int     taken_lock, lost, off_cycles, tries, searches_before;
+        real    wanted, error, worst, low, high;
+        longint start;
+        string  rounding, outcome, run_detail;
+        bit     right;
+        wanted = word_mhz(ratio_word(KVCO40_LEAST_TARGET));
+        right  = KVCO40_LEAST_FOUND && KVCO40_LEAST_OVERLAP > 0.0;
+        $sformat(detail, "Bank x %.2f, target %.3f MHz %s (overlap %.2f MHz)",
+                 KVCO40_LEAST_SCALE, wanted, KVCO40_LEAST_WHERE, KVCO40_LEAST_OVERLAP);
+        if (!KVCO40_LEAST_FOUND)
+            detail = "No writable target between two adjacent bands at Kvco 40 MHz/V in the tuning curves";
+
+        foreach (phases[i]) begin
+            searches_before = searches_done;
+            power_up(ratio_word(wanted));
+            model.scale      = KVCO40_LEAST_SCALE;
+            model.kvco_fixed = 40.0;
+            force_phase      = phases[i];
+            start            = cycle;
+            while (!locked && !cal_fail && cycle - start < LEAST_LIMIT + 2000)
+                @(posedge clk_ref);
+            taken_lock  = int'(cycle - start);
+            tries       = dut.seq.attempts + 1;
+            force_phase = 0;
+
+            // Lock held, and on target while asserted
+            lost       = 0;
+            off_cycles = 0;
+            worst      = 0.0;
+            for (int cycles = 0; cycles < 2048; cycles++) begin
+                @(posedge clk_ref);
+                if (!locked)
+                    lost++;
+                else begin
+                    error = model.frequency_mhz(band, model.v_zero) - wanted;
+                    error = error < 0.0 ? -error : error;
+                    if (error > worst)
+                        worst = error;
+                    if (model.v_zero < VMID - REACH_V || model.v_zero > VMID + REACH_V)
+                        off_cycles++;
+                end
+            end
+
+            low  = model.frequency_mhz(band, VMID - REACH_V);
+            high = model.frequency_mhz(band, VMID + REACH_V);
+
+            // A choice between two string literals comes out padded to the
+            // longer one in Verilator, so each is assigned on its own.
+            if (phases[i] > 0)
+                rounding = "up";
+            else
+                rounding = "down";
+            if (cal_fail)
+                outcome = "cal_fail";
+            else if (locked)
+                outcome = "lock";
+            else
+                outcome = "no outcome";
+            $sformat(run_detail, "Count rounded %s: %0d searches kept band %0d, %s after %0d cycles (limit %0d) on try %0d in band %0d reaching %.2f to %.2f MHz, lost %0d of 2048 after, railed for %0d locked cycles, worst settled error %.2f MHz while locked",
+                     rounding, searches_done - searches_before, kept_band, outcome, taken_lock, LEAST_LIMIT, tries,
+                     band, low, high, lost, off_cycles, worst);
+            detail = {detail, ". ", run_detail};
+            right &= locked && !cal_fail && taken_lock <= LEAST_LIMIT && searches_done == searches_before + 1
+                     && low <= wanted && wanted <= high && lost == 0 && off_cycles == 0;
+        end
+        check(name, right, detail);
+    endtask
+
     // Every start over 3.90 to 4.10 GHz in 1 MHz steps with the count phase
     // forced. Each start is a RATIO write in lock. The search must keep the
     // band nearest by count, and the loop must then lock on that band within
@@ -328,7 +418,7 @@ module logic_tb;
 
     task automatic sweep(input string name, input real scale, input int phase);
         int             word, started, finished, total, count_right, lock_right, frequency_right, ties;
-        int             misses_before, slowest, frequency_total;
+        int             misses_before, slowest, frequency_total, words_before;
         bit [STEPS-1:0] searches_outside, starts_outside;
         real            wanted, off, residual;
         longint         written;
@@ -341,6 +431,7 @@ module logic_tb;
         force_phase      = phase;
         wait_outcome(8000, taken);
         misses_before    = count_misses;
+        words_before     = window_word_errors;
         total            = 0;
         count_right      = 0;
         lock_right       = 0;
@@ -414,14 +505,15 @@ module logic_tb;
                               outside_band, outside_band == 0 ? "fastest" : "slowest", model.frequency_mhz(outside_band, VMID),
                               2.0 * COUNT_MHZ, outside_band == 0 ? "below" : "above");
 
-        $sformat(detail, "%0d of %0d starts kept the band nearest by count (%0d ties, first counted kept), %0d forced counts misread",
-                 count_right, total, ties, count_misses - misses_before);
+        $sformat(detail, "%0d of %0d starts kept the band nearest by count (%0d ties, first counted kept), %0d forced counts misread, %0d words not 8 in the count windows",
+                 count_right, total, ties, count_misses - misses_before, window_word_errors - words_before);
         if ($countones(searches_outside) > 0)
             detail = $sformatf("%s. %0d searches failed, at %s MHz, and ended with cause 1 (target outside the bank) because %s",
                                detail, $countones(searches_outside), runs(searches_outside), bank_edge);
         if (total - count_right > $countones(searches_outside))
             detail = $sformatf("%s. %0d other starts missed", detail, total - count_right - $countones(searches_outside));
-        check({name, "_nearest_count"}, total == STEPS && count_right == total && count_misses == misses_before, detail);
+        check({name, "_nearest_count"}, total == STEPS && count_right == total && count_misses == misses_before
+                                        && window_word_errors == words_before, detail);
 
         $sformat(detail, "%0d of %0d starts locked on the kept band within %0d cycles of the RATIO write, slowest %0d",
                  lock_right, total, LOCK_LIMIT, slowest);
@@ -492,7 +584,7 @@ module logic_tb;
         end
 
         // ------------------------------------------------------------------
-        // Calibration that cannot succeed
+        // Calibration at the limits of the bank
         // ------------------------------------------------------------------
 
         if (group == "all" || group == "failure") begin
@@ -522,6 +614,10 @@ module logic_tb;
             expect_failure("fail_kvco40_lock", CAUSE_LOCK, 160 + 3 * (1632 + 16 + 1024 + 1024), ratio_word(target),
                            detail, KVCO40_FOUND && distance > 0.0);
             force_phase = 0;
+
+            // Reaches overlap at Kvco 40 MHz/V, so calibration must succeed
+            // where they overlap least
+            least_margin_lock("kvco40_least_margin_lock");
 
             // The override holds a band whose reach ends 14 MHz short
             power_up(ratio_word(4000.0));

@@ -136,7 +136,7 @@ Every target installs the Python packages of `requirements.txt` first.
 | `make loop CORNER=ss` | at ss or ff, the settling run of the model fitted there and ten cycles of the transistor loop started in lock |
 | `make fit CORNER=tt` | block benches at the corner and the fit of the behavioural loop |
 | `make budget` | noise budget and random jitter estimate, at ss unless a corner is given |
-| `make bench BLOCK=capmult CORNER=ss` | one bench: vco, buffer, capmult, pump, chain, offset, spur, fit, model, agree, budget or logic |
+| `make bench BLOCK=capmult CORNER=ss` | one bench: vco, buffer, capmult, pump, chain, offset, spur, drift, fit, model, agree, budget or logic |
 | `make timing` | a 20-cycle run of the whole loop that sizes the full one |
 | `make crossings` | the block benches at the specification's crossings, outside CI |
 | `make check` | the tests: pytest, then `signoff run signoff/flucap.toml`, printing `signoff/pending` |

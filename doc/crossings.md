@@ -33,7 +33,7 @@ corner. No header is written by hand.
 ## 2 Use
 
 The script takes a list of benches and runs each at every crossing, one
-`signoff sim -j 1` at a time.
+`signoff sim -j 1` at a time, without mismatch (`--samples 0`).
 
 ```
 python3 benches/crossings.py chain vco capmult pump buffer
@@ -115,38 +115,108 @@ by under 0.2 %.
 | ss, ff | `signoff sim signoff/flucap.toml chain --corner ss` and `--corner ff` |
 | crossings | `python3 benches/crossings.py --config signoff/flucap.toml --crossing NAME chain` |
 
-## 4 Misses and open runs
+The chain bench's count frequency comes from the band tops of the oscillator
+before its bank was raised. The present band tops (4.515, 4.546 and 4.414 GHz
+at tt, ss and ff, and 4.583 GHz at ss_cold) stay below the count frequencies
+above by 9.8 % or more, and the chain was not run again.
 
-The clk_fast duty at ss_cold is 43.5%, below the 45 to 55% planned for
-cml2cmos, while the chain counts every cycle there. The converter's
-self-biased inverter centres its own threshold, so the asymmetry arises in
-the amplifier ahead of it or in the output inverters; which one has not been
-isolated. The case stands as a listed miss until the converter is mended.
+## 4 Oscillator
 
 The vco bench ran at the two crossings of supply and temperature
-(`signoff sim signoff/flucap.toml vco --corner ss --at temp=-40 --at vdd=1.71`
-and `--corner ff --at temp=125 --at vdd=1.71`, schematic). The oscillator
-starts in every band at both, and the one miss is the reach of band 12 at
-ff_hot_low, 39.2 MHz against the 40 MHz of band_reach, which is a row at
-tt, ss and ff only. These runs used the bias cell before its noise rework,
-whose currents differ from the present cell's by under 0.2 %.
+(`python3 benches/crossings.py --crossing ss_cold --crossing ff_hot_low vco`,
+schematic, raised bank). The oscillator starts in every band at both, and
+every figure of the four oscillator rows holds there. The vco bench has not
+run at the two passive crossings.
 
 | figure | ss_cold | ff_hot_low | limit |
 |---|---|---|---|
-| lowest and highest frequency (GHz) | 3.547, 4.393 | 3.563, 4.159 | at most 3.90, at least 4.10 |
-| smallest overlap | 386.4 % | 425.8 % | at least 30 % |
-| smallest reach | 53.9 MHz | 39.2 MHz | at least 40 MHz |
-| small-signal start gain, smallest | 3.80 | 3.18 | at least 2 (plan) |
-| tail margin above saturation | 44 mV | 478 mV | above 0 |
-| Kvco at 3.90 / 4.00 / 4.10 GHz (MHz/V) | 149.7 / 157.9 / 167.7 | 125.2 / 135.4 / 144.7 | 100 to 170 (plan) |
+| lowest and highest frequency (GHz) | 3.527, 4.583 | 3.632, 4.447 | at most 3.90, at least 4.10 |
+| band 0 and band 31 at vmid (MHz) | 4491.3, 3569.4 | 4379.4, 3679.5 | |
+| smallest overlap | 306.8 % | 395.9 % | at least 30 % |
+| smallest reach | 51.9 MHz | 50.0 MHz | at least 40 MHz |
+| small-signal start gain, smallest | 3.69 | 3.23 | at least 2 (plan) |
+| tail margin above saturation | 22 mV | 439 mV | above 0 |
+| band and ctrl for 4.000 GHz | 14, 0.775 V | 15, 0.881 V | |
 
-The shortest benches of the other blocks have not been run at the crossings
-yet, nor the vco bench at the two passive crossings:
+## 5 Multiplier
 
-- capmult (multiplier and bias cell)
-- pump (pfd and chargepump)
-- buffer (cmlbuf)
-- offset (pfd, pump, filter and multiplier in lock)
+The capmult bench (multiplier, bias cell and kit buffers on enable and hold)
+ran at the three corners and the four crossings with the figures below, all
+from the schematic.
 
-The filter has no bench of its own. Its kit resistors and MIM capacitors
-enter the loop and the model's fit, which are not crossing runs.
+| figure | tt | ss | ff | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low |
+|---|---|---|---|---|---|---|---|
+| effective capacitance (pF) | 159.8 | 179.0 | 141.6 | 178.9 | 141.6 | 178.9 | 141.6 |
+| real part at 0.7 MHz (ohm) | 1426 | 1658 | 1223 | 1516 | 1389 | 1558 | 1278 |
+| mirror pole (MHz) | 4.25 | 3.76 | 4.85 | 3.95 | 4.43 | 3.93 | 4.73 |
+| upper corner wc3 (MHz) | 68.1 | 60.1 | 77.6 | 63.2 | 70.9 | 62.9 | 75.7 |
+| bias current (uA) | 4.88 | 5.05 | 4.98 | 3.33 | 7.61 | 4.02 | 6.28 |
+| leakage over vmid ± 0.4 V (nA) | 8.2 | 16.8 | 7.5 | 6.5 | 61.9 | 6.6 | 11.2 |
+| input noise at 100 kHz / 1 MHz (pA/√Hz) | 35.8 / 28.7 | 36.5 / 27.0 | 36.6 / 30.0 | 29.8 / 20.5 | 42.9 / 36.0 | 33.1 / 24.7 | 40.0 / 33.8 |
+| settle after enable (ns) | 508 | 695 | 423 | 556 | 518 | 573 | 445 |
+| recovery from clipping (ns) | 156 | 178 | 136 | 175 | 141 | 172 | 139 |
+
+The corners are `signoff sim signoff/flucap.toml capmult --corner C` and the
+crossings `python3 benches/crossings.py capmult`.
+
+## 6 Phase detector and pump
+
+The pump bench ran at the three corners and the four crossings with the
+figures below, all from the schematic.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low |
+|---|---|---|---|---|---|---|---|
+| pump current at code 8, up / down (uA) | 198.7 / 198.7 | 158.7 / 158.6 | 253.3 / 253.3 | 157.3 / 157.3 | 213.6 / 213.4 | 178.7 / 178.7 | 225.3 / 225.3 |
+| pump current at trim 0 / 15 (uA) | 93.3 / 282.5 | 74.7 / 225.6 | 119.0 / 357.5 | 73.0 / 216.6 | 102.7 / 295.9 | 84.0 / 257.2 | 106.0 / 312.6 |
+| up/down match over vmid ± 0.4 V (%) | 0.21 | 0.33 | 0.15 | 0.34 | 1.38 | 0.16 | 0.28 |
+| reset pulse (ps) | 195.8 | 246.7 | 153.7 | 249.1 | 192.3 | 195.8 | 195.9 |
+| skew, lines of the same role (ps) | 3.47 | 3.74 | 3.38 | 10.99 | 8.14 | 3.49 | 3.45 |
+| net charge at coincident edges (fC) | 0.94 | 1.12 | -0.54 | 2.55 | 0.44 | 1.37 | 0.07 |
+| charge in the 200 ns after hold falls (fC) | -0.91 | -1.11 | -0.89 | -0.06 | -1.44 | -0.96 | -0.84 |
+| hold switch current, filter at a rail (uA) | 18.2 | 10.0 | 31.8 | 4191 | 13.7 | 18.2 | 18.1 |
+
+## 7 Output buffer
+
+The buffer bench ran with 10 mismatch seeds at each crossing (`signoff sim
+-j 1 --samples 10`, with the crossing's corner and `--at` settings). Every
+crossing meets the 48 to 52 % of duty_cycle.
+
+| figure | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | limit |
+|---|---|---|---|---|---|
+| duty, least to greatest (%) | 49.64 to 50.21 | 49.56 to 50.31 | 49.56 to 50.25 | 49.66 to 50.24 | 48 to 52 |
+| differential output swing (V p-p) | 0.66 to 0.75 | 0.55 to 0.60 | 0.65 to 0.72 | 0.66 to 0.72 | |
+
+These runs used the oscillator before its bank was raised. The buffer's
+load and the 4.0 GHz band it probes are the same in kind, so they were not
+repeated.
+
+## 8 Static phase offset
+
+The offset bench (pfd, pump, filter and multiplier in lock, no mismatch) ran
+at the three corners and the four crossings. Every figure is far inside the
+100 ps of the static phase error rows.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low |
+|---|---|---|---|---|---|---|---|
+| static phase offset, fb after ref (ps) | -6.92 | -10.16 | -0.44 | -11.63 | -4.16 | -10.59 | -2.17 |
+| pump charge slope at the lock (uA) | 177.3 | 150.3 | 232.3 | 134.5 | 204.4 | 157.0 | 205.0 |
+| settling decay a cycle | 0.835 | 0.868 | 0.792 | 0.858 | 0.808 | 0.863 | 0.796 |
+| ctrl in the last window (V) | 0.906 | 0.861 | 0.951 | 0.861 | 0.861 | 0.906 | 0.906 |
+
+## 9 Misses
+
+The table below lists what misses at a crossing. Each stands in
+`signoff/pending` under the name given.
+
+| crossing | miss | open item |
+|---|---|---|
+| ss_cold | clk_fast duty 43.5 %, below the 45 to 55 % planned for cml2cmos | `cml2cmos_duty_cold` |
+| ss_cold | PFD skew 11.0 ps against the 10 ps budget | `pfd_skew_crossings` |
+| ss_cold | pump hold path 4191 uA with the filter at a rail | `pump_hold_cold` |
+| ff_hot_low | multiplier leakage 61.9 nA against 20 nA | `capmult_leak_crossing` |
+
+The duty at ss_cold follows the converter's inverters. Their trip point sits
+97 mV below vdd/2 at -40 °C, and the 4/2 output inverter's edges are too slow
+for the 400 ps period there (doc/failures.md, section 7). The filter has no
+bench of its own. Its kit resistors and MIM capacitors enter the loop and the
+model's fit, which are not crossing runs.

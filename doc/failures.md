@@ -131,6 +131,30 @@ slowly. The bench starts with hold low and accepts the start-up pulse, whose
 charge (1.5 pC) moves the loop by about 170 ps. The slow restart after hold
 is still open for the sequencer's loop close.
 
+**The loop started with ctrl 0.15 V low.** The tank's initial condition
+(0.885 and 0.805 V) sat 0.26 V above its running common mode. At release the
+common mode fell and pulled the coupled varactor gates and ctrl down, and a
+20-cycle run rejected 553 points. The tank now starts at its running common
+mode with an 80 mV kick, ctrl holds its preset, and 77 points are rejected.
+
+**The first reference edge left fb 2.7 ns early.** The reference edge at
+8.0 ns paired with the modulator's first fb edge at 5.3 ns. It now comes at
+6.3 ns, 1.0 ns after that edge, as the bench intends.
+
+**Device bypass changed the loop.** `.options bypass=1` took 25 % off the
+time a step, but from one pinned operating point the per-cycle phase error
+drifted 119 ps apart in 19 cycles. Looser reltol, abstol and vntol saved
+11 % of the iterations and drifted 16.7 ps apart. The bench keeps bypass off
+and the default tolerances. KLU and the sparse solver took the same time.
+
+**The loop's time a step follows the machine.** The committed loop_timing
+deck ran 8.7 ms a step on one day and 11.9 ms a step on another with the
+machine nearly idle, and from 9 to 15 ms a step under load. Time points and
+iterations a point are the exact figures (26017 points in 20 cycles, 3.4
+iterations a point, 325 MOSFETs). The cost follows the MOSFET count, and
+the divider with retime and the kit buffers it needs is 57 % of it. The
+loop's time-out is set from the slower day.
+
 ## 4 Capacitance multiplier and bias
 
 **Leakage too high.** Plain cascodes left goA at 160 nS. The output NMOS
@@ -185,6 +209,31 @@ at 200 uA mirrored 25:1. The tank's common noise fell from 680 to
 bias current. A low-pass on the tail gate was rejected, because a pole low
 enough to help cannot settle within the 1 us bias settle and its resistor's
 noise lands on the tail gate.
+
+**The multiplier settled after the bias settle.** Node A settled 1.35, 1.74
+and 1.04 us after enable at tt, ss and ff, against the sequencer's 160-cycle
+(1.0 us) bias settle. The pb gate line, about 22 large PMOS units, was pulled
+down only by the 10 uA diode branch after ibias had charged its 1 pF from
+5 uA, and node A then settled with a 110 to 150 ns time constant through the
+hold switch and the vmid buffer, which the 3-unit aid could not shorten. A
+detector on pb now gates NMOS pulls on pb and cp until a unit carries half
+of Ib, a second diode pair stiffens pb under hold only, the aid has 9 units
+and a W = 8 switch, and the 1 pF on ibias is gone. Node A settles in 508,
+695 and 423 ns (capmult bench). A permanently stiffer diode was rejected,
+because it raised the input noise at 1 MHz by up to 15 %.
+
+**Leakage of 50 nA at ss.** With 0.45 V for XMPO and XMPOC in series at ss,
+XMPOC sat 15 mV above its saturation voltage, and moving XRCP only traded one
+device against the other. The PMOS unit grew from 16 to 24 um (0.17 V of
+overdrive at ss) and XMPOC from 240 to 480 um, with XRCP retuned to 0.21 V.
+The input current now changes by 8.2, 16.8 and 7.5 nA over vmid +- 0.4 V.
+At ff, 125 C and 1.71 V it is still 61.9 nA, because the bias cell gives
+7.6 uA there (open, `capmult_leak_crossing`).
+
+**The recorded multiplier offset was a favourable draw.** 16 seeds gave
+1.9 uA at 3 sigma for the previous cell, but 160 operating-point seeds give
+2.29 uA for it and 2.2 to 2.6 uA for the present one, against the 2 uA of
+the offset budget (open, `capmult_offset`).
 
 ## 5 Phase detector and charge pump
 
@@ -246,8 +295,21 @@ widened the spread to 1.69, because res_high_po is at its high corner at ss.
 `.spiceinit` stopped at ss with "Pclm is not positive" on the sink dummy
 switch (W = 4, nf = 8, L = 0.15). ngspice picks the bin by total width and
 evaluates it at the 0.5 um finger width. Under signoff the model check is
-off and the run goes on. The switches are still drawn with nf and stand as
-an open item.
+off and the run goes on. Every pump transistor is now drawn as m units of
+one finger, and a plain run at ss completes with the figures that signoff
+gives. The reference and trim mirror became one array of 2 um units. Its
+units had been 2, 4 and 8 um wide, in three model bins, and the step from
+code 7 to code 8 was 22.4 uA at tt. The steps are now 12.0 to 13.3 uA.
+
+**PFD skew moved with temperature.** The skew between lines of the same role
+was 3.8 ps at tt but 9.6 ps at ss and 10.4 ps at ff. q_b rose slowly, and the
+pass gate followed the ramp while the inverter switched on it with a delay
+that grows with temperature. Two Xset units sharpen the rise, and the
+inverter's NMOS at L = 0.2 tracks the pass gate, which gives 3.5, 3.7 and
+3.4 ps. More Xset units cut the skew further but moved the charge at
+coincident edges to +2.6 to +3.5 fC, and keepers between up and up_b doubled
+the skew. At the crossings the skew is still 11.0 ps at ss, -40 C, 1.71 V
+(open, `pfd_skew_crossings`).
 
 ## 6 Oscillator and output buffer
 
@@ -319,7 +381,44 @@ zeros, so the band flags were set from the start. They are now
 fixed capacitor removed, band 0 sits at 4.224 GHz at vmid at tt, against
 4.55 GHz in the plan. A bank scaled 6 % slow tops out near 4.02 GHz, so the
 logic bench's slow-bank sweep ends with cal_fail (target outside the bank)
-above 4.00 to 4.014 GHz. Band 0 must move near 4.35 GHz at tt. This is open.
+above 4.00 to 4.014 GHz. Band 0 must move near 4.35 GHz at tt. The PMOS
+pair's gate at L = 0.35 was the largest fixed load on the tank, and the bank
+switches carried junctions drawn for 10 um fingers. The PMOS pair is now
+280 um and the NMOS pair 200 um, the switches are 21 um a unit with
+junctions drawn for their 7 um fingers, and the unit capacitor is 5.25 um
+square. Band 0 sits at 4.436 GHz and band 31 at 3.626 GHz at vmid at tt (vco
+bench), and the start gain at ss is 2.28. A narrower PMOS pair takes the
+tail out of saturation at ss, -40 C, 1.71 V, where 22 mV of margin is left.
+
+**The vco bench counted before the varactor gates settled.** Every transient
+started from the operating point's tank common mode of 0.70 V, while the
+oscillating tank runs near 0.58 V at tt. The coupled varactor gates followed
+the step and took over 100 ns to return through their bias resistors and the
+divider, but the bench counted from 2.4 to 5.4 ns. A 150 ns run of band 10
+at 0.918 V settled near 3990.5 MHz where the bench had counted 3995 to
+3998.5 MHz, so f_mid and the preset read 5 to 8 MHz high. Each band now
+starts from the running common mode of the band before, which leaves about
+2 MHz (0.01 V) at the preset.
+
+**Kvco read low, and the trim followed it.** With the gates settled, Kvco at
+4.000 GHz is 151.5 MHz/V at tt against the 134.7 MHz/V read before and the
+133 MHz/V of the plan. The trim table had held Icp Kvco / N at its value at
+4.000 GHz with code 8, so the loop gain rose with the measured Kvco. The
+table now holds the planned 200 uA x 133 MHz/V over 25.6, which gives codes
+7 and 6 over the range. A 12 % smaller varactor bank gave about 140 MHz/V
+but left band_reach at 38.6 MHz at ff, so the groups are unchanged.
+
+**A band calibrated at the corner cannot hold its target over temperature
+and supply.** With band and ctrl held from calibration, the frequency moves
+55, 50 and 46 MHz at tt, ss and ff over -40 to 125 C and 1.71 to 1.89 V
+(drift bench). At tt, 3.90 GHz leaves band 19's vmid +- 0.4 V range by
+7.5 MHz at 125 C and 1.89 V. The largest moves come from the supply and
+follow the tank amplitude, 0.45 to 0.7 MHz a mV of differential swing. A
+smaller part comes from the varactor group biases, which are divided from
+vdd and move 78 to 165 mV against a fixed ctrl. The amplitude must be held
+against supply, the group biases referred to a fixed voltage, or about
+55 MHz of drift budgeted into the reach. This is open
+(`drift_fixed_band`).
 
 ## 7 Divider
 
@@ -371,6 +470,25 @@ ss the fall ran into the next high phase. Its pull-down devices are wider.
 only, so their high level was about 0.95 V. They now pass through CMOS pass
 gates, like p0 and p1.
 
+**clk_fast duty at the slow-cold crossing.** clk_fast duty is 43.5 % at ss,
+-40 C, 1.71 V. cml2cmos's 4/2 output inverter has edges too slow for the
+400 ps period there, so the duty at vdd/2 follows the inverters' trip point,
+97 mV below vdd/2 at -40 C (-3.0 points), and the P to N strength (-1.8
+points from the middle inverter, whose input peaks at 1.51 V, and -1.0 from
+the output stage). A 2/1, 3/1.5, 8/4 taper centred the duty (47.6 to
+53.0 %), but it moved fb_raw 10 to 18 ps earlier and div23cml then swallowed
+two extra input periods in each cycle with p0 set at ss, 125 C. An 8/4
+output stage alone kept the swallow timing and gave 49.0 to 53.0 % in the
+count passes, but lowered the retiming hold margin at ff to 21.7 ps. Both
+were withdrawn, and the row stays open (`cml2cmos_duty_cold`,
+`divider_swallow_window`).
+
+**The swallow window at ss is narrow.** At ss the first clk_fast period
+after each fb edge is 2.20 input periods instead of 2, a partial extra
+swallow that the count still reads right. The p hold figure (163.5 ps) does
+not show it, because it is taken at fb_raw's vdd/2 crossing and not at the
+level shift's window into div23cml. This is open.
+
 ## 8 Controller logic
 
 **The lock detector missed down pulses.** Sampling down 1.5 ns after the
@@ -400,6 +518,33 @@ changed. Each is now computed from the curves the bench runs on.
 reference cycles. The testbench runs in Verilator, and the reset test stays
 in Icarus for its handling of unknowns.
 
+**The forced count phase stopped the divider.** To make a count round down,
+the sweep moved fb to a period less 20 ps after every settle edge. Above an
+fb period of 6420 ps (band 16 on the 6 % slow bank, 6440 ps) each forced edge
+fell past the next reference edge and was pushed out again, so fb stopped
+for the whole settle time. The modulator's last words were still in the
+select when the count began, and 8 of 201 counts read one edge low. Before
+the sample edge fb is now moved to just after the reference edge in both
+phases, and every word inside a count window must be 8.
+
+**The Kvco 40 MHz/V case lost its target.** With the raised bank, adjacent
+reaches at 40 MHz/V overlap everywhere between 3.90 and 4.10 GHz (least
+1.6 MHz) and no end band's reach edge is writable, so no target of the
+failing case exists. Its check stays, failing, as a listed miss. A second
+case cold-starts to the centre of the smallest overlap, where calibration
+must succeed.
+
+**Lock at the least reach margin.** At the centre of the smallest overlap
+each band reaches the target by only 0.8 MHz. The loop closes at an
+arbitrary phase and slews with several nanoseconds of phase error, and pump
+pulses that wide hold ctrl past the end of the reach, so the phase is repaid
+at about 1.26 ps a cycle. With the count rounded up, three 1024-cycle tries
+ran out and calibration ended in cal_fail. With it rounded down, the phase
+drifted only 320 ps in the 256-cycle qualification, so lock was declared
+while the loop was railed and held off target for 1550 cycles. Qualifying
+lock on ctrl inside its matched range, aligning the divider when hold falls,
+or a longer qualification are the choices. This is open.
+
 ## 9 Model and agreement
 
 **The model's control voltage ran 35 % off the transistors' at ff.** The
@@ -410,17 +555,32 @@ dummy switches were half on and the sink leg starved, so the first down
 pulse delivered 0.97 pC instead of 0.25 pC and ctrl dropped 55 mV below the
 transistors'. The agreement's model decks now start both storage nodes at
 the supply, the PFD's clear state, and the agree bench gives 6.4 % at ff.
-The settling runs and the cold start still start them undefined (listed in
-`signoff/pending`).
+The settling runs and their probe runs now start the storage nodes at the
+supply as well, and the cold start's flops start clear.
 
 **Bandwidth fell below its window after an oscillator change.** With the
 trim table still generated from an older oscillator, the model gave 0.72 to
 0.85 MHz at tt. The table is regenerated by `flucap/trim.py` whenever the
 oscillator changes, and the model then gives 0.985 to 0.998 MHz.
 
+**The offset bench read the filter's settling as drift.** After each change
+of fb timing, charge moves from C2 into the multiplier through R1 for about
+five reference cycles (0.835 a cycle at tt, 0.868 at ss). The straight-line
+fit of the filter node over 24 cycles read part of that move as drift, so
+the static phase error came out 1.3 ps low at tt and 3.1 ps low at ss. Each
+window is now fitted with a line plus one exponential whose decay all
+windows share, and the bench needs 53 reference cycles in place of 145.
+
+**Releasing hold inside the offset run left the multiplier settling.** Hold
+switches the multiplier's bias filter, which then settles for hundreds of
+nanoseconds. At ff, 125 C and 1.71 V the settled fit no longer matched the
+record (0.55 ps rms), and the figure moved by 1.4 ps between 10 and 48 start
+cycles. The loop nodes now start at mid supply by an initial condition with
+hold already low, and the same crossing settles within 0.2 ps after 10
+cycles.
+
 **The loop's tank start disturbs ctrl.** The loop bench starts the tank at
 0.885 and 0.805 V, about 0.26 V above the present tank common mode, and at
 release the step couples through the varactors into ctrl. The agree bench
-starts the tank at its fitted common mode with an 80 mV kick. The loop bench
-still starts from its old values and pulls ctrl to 0.86 V before the first
-reference edge, which its settling absorbs.
+starts the tank at its fitted common mode with an 80 mV kick, and the loop
+bench now starts it at its running common mode as well (section 3).

@@ -18,7 +18,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 KIT_CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELL = "sky130_fd_sc_hd__buf_1"
 
-from flucap import admittance, noise  # noqa: E402
+from flucap import admittance, benchenv, noise  # noqa: E402
 
 # --------------------------------------------------------------------------
 # Settings
@@ -126,17 +126,10 @@ def fail(message):
 # --------------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"{', '.join(missing)} not set")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            fail(f"{path}: no such file")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    return header.resolve(), netlist.resolve(), folder
+    try:
+        return benchenv.signoff_files(())
+    except benchenv.SetupError as error:
+        fail(str(error))
 
 
 def pulse_points():

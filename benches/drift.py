@@ -3,7 +3,6 @@
 # drift.py  drift of a fixed band over temperature and supply
 # ==========================================================================
 
-import os
 import re
 import subprocess
 import sys
@@ -12,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from flucap import drift, rawfile  # noqa: E402
+from flucap import benchenv, drift, rawfile  # noqa: E402
 
 # --------------------------------------------------------------------------
 # Settings
@@ -99,18 +98,10 @@ def fail(message):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"{', '.join(missing)} not set")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            fail(f"{path}: no such file")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    supply, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    return header.resolve(), netlist.resolve(), folder, supply, temp
+    try:
+        return benchenv.signoff_files(("SIGNOFF_VDD", "SIGNOFF_TEMP"))
+    except benchenv.SetupError as error:
+        fail(str(error))
 
 
 def band_drivers(band):

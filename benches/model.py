@@ -154,27 +154,31 @@ def oscillator_deck(runner, points, port_band=None):
         "cout_n out_n 0 150f",
         # The first divider cell runs at a fixed ratio of 2 as the load.
         "xdiv tank_p tank_n div_p div_n 0 div_mod 0 ibias_cml vdd 0 div23cml",
-        ".ic v(tank_p)=0.84 v(tank_n)=0.76",
+        # Each band starts at the running common mode of the run before,
+        # because the coupled varactor gates follow a common-mode step and
+        # return over about 100 ns, which reads several MHz high.
+        ".param start_cm = 0.70",
+        ".ic v(tank_p)={start_cm + 0.04} v(tank_n)={start_cm - 0.04}",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "set filetype=binary",
+        # defined before the first analysis, so they outlive every plot
+        "let cm_start = 0.70",
+        "let cm_run = 0",
         "op",
         "let vmid_v = v(vmid)",
         "print vmid_v",
     ]
     last = OSC_SETTLE + OSC_COUNT
     stop = (last + 3) / 3.2e9
-    current = None
-    for band, ctrl in points:
-        if band != current:
-            for bit in range(5):
-                lines.append(f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}")
-            current = band
-        lines += [
+
+    def counted(band, ctrl, report=True):
+        return [
             f"alter vctrl dc = {ctrl:.5f}",
             f"tran {STEP_PS}p {stop:.4e} 0 {STEP_PS}p",
             "let vd = v(tank_p) - v(tank_n)",
+            "let vcm = (v(tank_p) + v(tank_n))/2",
             "let t_first = -1",
             "let t_last = -1",
             "let swing = 0",
@@ -182,14 +186,30 @@ def oscillator_deck(runner, points, port_band=None):
             f"meas tran t_last when vd=0 rise={last}",
             "if t_first > 0 and t_last > t_first",
             "  meas tran swing max vd from=$&t_first to=$&t_last",
+            "  meas tran cm_run avg vcm from=$&t_first to=$&t_last",
+            "  let cm_start = cm_run",
             "end",
             f"let freq = {OSC_COUNT}/(t_last - t_first)",
-            f"echo fit_osc {band} {ctrl:.5f} $&freq $&swing $&t_first $&t_last",
+            *([f"echo fit_osc {band} {ctrl:.5f} $&freq $&swing $&t_first $&t_last"] if report else []),
         ]
+
+    def select(band):
+        return ["alterparam start_cm = $&cm_start", "reset",
+                *[f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(5)]]
+
+    # a first run of the first point gives the common mode it starts from
+    band, ctrl = points[0]
+    lines += [*[f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(5)],
+              *counted(band, ctrl, report=False), "destroy all"]
+    current = None
+    for band, ctrl in points:
+        if band != current:
+            lines += select(band)
+            current = band
+        lines += counted(band, ctrl)
     if port_band is not None:
         band, ctrl = port_band
-        for bit in range(5):
-            lines.append(f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}")
+        lines += select(band)
         lines.append(f"alter vctrl dc = {ctrl:.5f}")
         for label, kick in (("base", 0.0), ("kick", PORT_KICK)):
             lines += [

@@ -3,7 +3,6 @@
 # offset.py  static phase offset of pfd, pump, filter and multiplier
 # ==========================================================================
 
-import os
 import re
 import subprocess
 import sys
@@ -13,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from flucap import measure, offset, rawfile  # noqa: E402
+from flucap import benchenv, measure, offset, rawfile  # noqa: E402
 
 # --------------------------------------------------------------------------
 # Settings
@@ -96,17 +95,10 @@ def fail(message):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"{', '.join(missing)} not set")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            fail(f"{path}: no such file")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    return header.resolve(), netlist.resolve(), folder, float(os.environ["SIGNOFF_VDD"])
+    try:
+        return benchenv.signoff_files(("SIGNOFF_VDD",))
+    except benchenv.SetupError as error:
+        fail(str(error))
 
 
 def segments():

@@ -3,7 +3,6 @@
 # spur.py  reference spur from the locked pump, filter and multiplier
 # ==========================================================================
 
-import os
 import re
 import subprocess
 import sys
@@ -15,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from flucap import mash, measure, offset, rawfile, spur  # noqa: E402
+from flucap import benchenv, mash, measure, offset, rawfile, spur  # noqa: E402
 
 import offset as offset_bench  # noqa: E402  (benches/offset.py, beside this script)
 
@@ -104,17 +103,10 @@ def fail(message):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail(f"{', '.join(missing)} not set")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            fail(f"{path}: no such file")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    return header.resolve(), netlist.resolve(), folder, float(os.environ["SIGNOFF_VDD"])
+    try:
+        return benchenv.signoff_files(("SIGNOFF_VDD",))
+    except benchenv.SetupError as error:
+        fail(str(error))
 
 
 def simulate(folder, name, text):

@@ -126,7 +126,7 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        gm2 low, M1 and M2 long, real part absorbed by lowering R1.
      - .noise of the multiplier's input current in the capmult bench, and
        the budget bench, whose .noise on the pump, filter and multiplier at
-       ss counts the multiplier in band (0.87 ps of the 1.57 ps estimate).
+       ss counts the multiplier in band (0.88 ps of the 1.46 ps estimate).
    * - 10
      - The CI time was understated: the 640-cycle loop run needs 1.8 ms a
        time step to finish in 25 minutes.
@@ -195,9 +195,10 @@ measured figures. Four findings were taken into the plan as below.
        gave them.
      - The loop bench saves only its probes, and its timed full run at tt is
        recorded in the README with its time a step and iterations a point
-       (59.5 minutes, 8.5 ms a step, 3.41 iterations a point with the
-       reworked blocks), with the time-out a third above it. .ci/run prints
-       its own wall time. CI exceeds its 60-minute aim and is listed in
+       (72.3 minutes in CI, 10.4 ms a step, 3.41 iterations a point), with
+       the time-out a third above the slower of that run and the make timing
+       projection of the same day. .ci/run prints its own wall time. CI took
+       90 minutes, over its 60-minute aim, and is listed in
        ``signoff/pending``.
    * - 15
      - The vco bench held vmid at 0.9 V and fed the tail from an ideal

@@ -31,15 +31,15 @@ capacitor scaled by a cascode mirror of gain 15.
 ## 2 Results
 
 The first table gives every row of the specification at each corner it names,
-with the bench that made the figure in the `signoff run` of `.ci/run` on a
-clean clone of the commit that added the controller and the model, and
-whether it comes from the model (the behavioural loop fitted at that corner)
-or the schematic. That run took 73 minutes 45 seconds and ended `SIGNOFF
-FAIL`, because ngspice aborted one buffer sample at ff on a last time step of
-1e-23 s. The buffer deck now puts its stop times on the 5 ps grid, and its
-duty figures below are from `signoff sim` of the mended deck with 10 samples
-at each corner. Every other failing row of that run stands in
-`signoff/pending`. No layout is drawn
+with the bench that made the figure and whether it comes from the model (the
+behavioural loop fitted at that corner) or the schematic. The model and
+agree figures are from `signoff sim` of those benches at each corner on the
+present commit, after the model's oscillator fit was corrected. Every other
+figure is from the `signoff run` of `.ci/run` on a clean clone of the commit
+before it, which differs in the model's oscillator fit, the benches' reading
+of signoff's settings and the documents. That run ended `SIGNOFF FAIL` on
+settle_error at ss (115.7 ps), the row that the corrected fit brings to
+53.2 ps. That run took 90 minutes 10 seconds. No layout is drawn
 yet, so no figure comes from an extracted layout. Corners are tt (1.80 V,
 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, -40 °C, passives
 low). A row that is not met, or whose bench is not built, stands in
@@ -47,72 +47,76 @@ low). A row that is not met, or whose bench is not built, stands in
 
 | row | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
-| range_low | 3.566 GHz | 3.480 GHz | 3.601 GHz | at most 3.90 GHz | vco bench, schematic |
-| range_high | 4.287 GHz | 4.275 GHz | 4.212 GHz | at least 4.10 GHz | vco bench, schematic |
-| band_overlap | 419.4 % | 352.1 % | 438.9 % | at least 30 % | vco bench, schematic |
-| band_reach | 49.1 MHz | 49.1 MHz | 45.7 MHz | at least 40 MHz | vco bench, schematic |
-| bandwidth, worst of 3.90 / 4.00 / 4.10 GHz | 0.985 to 0.998 MHz | 1.029 to 1.098 MHz | 1.077 to 1.117 MHz | 0.8 to 1.2 MHz | model bench, model |
-| phase_margin, worst | 56.7 deg | 59.5 deg | 54.1 deg | at least 50 deg | model bench, model |
-| jitter (random jitter estimate) | 1.45 ps | 1.57 ps | | at most 2.0 ps at ss | model bench at ss and budget bench at tt, from simulated sensitivities and device noise |
-| cold_start | 13.32 us | 14.54 us | 14.21 us | at most 20 us | model bench, model with the controller's RTL |
-| settle_error, worse sign | 30.0 ps | 48.4 ps | 12.4 ps | at most 100 ps | model bench, model |
-| settle_peak, worse sign | 289 ps | 248 ps | 310 ps | at most 1600 ps | model bench, model |
-| ref_spur | -94.9 dBc | -98.8 dBc | -90.7 dBc | at most -40 dBc (stretch -45) | spur bench, schematic |
-| static_phase_error, 16 seeds at tt | 72.2 ps worst | | | at most 100 ps | offset bench, schematic |
-| static_phase_error_corners | 3.8 ps | 2.4 ps | 1.3 ps | at most 100 ps | offset bench, schematic |
-| duty_cycle, 10 seeds | 49.63 to 50.24 % | 49.52 to 50.26 % | 49.70 to 50.21 % | 48 to 52 % | buffer bench, `signoff sim --samples 10`, schematic |
+| range_low | 3.580 GHz | 3.488 GHz | 3.623 GHz | at most 3.90 GHz | vco bench, schematic |
+| range_high | 4.515 GHz | 4.546 GHz | 4.414 GHz | at least 4.10 GHz | vco bench, schematic |
+| band_overlap | 343.6 % | 316.1 % | 352.1 % | at least 30 % | vco bench, schematic |
+| band_reach | 54.0 MHz | 61.4 MHz | 44.0 MHz | at least 40 MHz | vco bench, schematic |
+| bandwidth, 3.90 / 4.00 / 4.10 GHz | 1.045 / 1.090 / 1.063 MHz | 1.081 / 1.147 / 1.105 MHz | 1.049 / 1.122 / 1.050 MHz | 0.8 to 1.2 MHz | model bench, model |
+| phase_margin, worst | 57.6 deg | 59.5 deg | 54.0 deg | at least 50 deg | model bench, model |
+| jitter (random jitter estimate) | | 1.46 ps | | at most 2.0 ps at ss | model bench at ss, from simulated sensitivities and device noise |
+| cold_start, 3.90 / 4.10 GHz | 13.28 / 14.10 us | 14.38 / 13.45 us | 13.28 / 14.23 us | at most 20 us | model bench, model with the controller's RTL |
+| settle_error, worse sign | 49.9 ps | 53.2 ps | 22.9 ps | at most 100 ps | model bench, model |
+| settle_peak, worse sign | 254 ps | 203 ps | 285 ps | at most 1600 ps | model bench, model |
+| ref_spur | -93.9 dBc | -96.9 dBc | -90.6 dBc | at most -40 dBc (stretch -45) | spur bench, schematic |
+| static_phase_error, 16 seeds at tt | 76.8 ps worst | | | at most 100 ps | offset bench, schematic |
+| static_phase_error_corners | 6.9 ps | 10.2 ps | 0.4 ps | at most 100 ps | offset bench, schematic |
+| duty_cycle, 10 seeds | 49.62 to 50.26 % | 49.48 to 50.29 % | 49.69 to 50.21 % | 48 to 52 % | buffer bench, schematic |
 | power | 26.1 mW | | | at most 50 mW at tt | loop bench, schematic |
-| lock_transistors | 24.5 ps | | | at most 100 ps at tt | loop bench, schematic |
-| lock_transistors_peak | 990 ps | | | at most 1600 ps at tt | loop bench, schematic |
+| lock_transistors | 28.1 ps | | | at most 100 ps at tt | loop bench, schematic |
+| lock_transistors_peak | 169 ps | | | at most 1600 ps at tt | loop bench, schematic |
 | cycles_count | 0 | 0 | 0 | 0 | agree bench, schematic |
 | cycles_sign | 0 | 0 | 0 | 0 | agree bench, schematic |
-| model_vctrl | 12.1 % | 16.0 % | 6.4 % | at most 20 % | agree bench, model against schematic |
-| model_phase | 11.1 % | 10.0 % | 3.7 % | at most 20 % | agree bench, model against schematic |
-| logic_bench | 4 of 28 checks fail | | | 0 | logic bench, Verilator around the behavioural loop |
+| model_vctrl | 14.71 % | 20.50 % (not met) | 7.36 % | at most 20 % | agree bench, model against schematic |
+| model_phase | 4.75 % | 2.29 % | 20.00 % | at most 20 % | agree bench, model against schematic |
+| logic_bench | 2 of 29 checks fail | | | 0 | logic bench, Verilator around the behavioural loop |
 | logic_reset | 0 unknown outputs | | | 0 | logic bench, Icarus reset test |
 | logic_setup, logic_hold, logic_route | not built | | | | OpenROAD flow |
+| drift_fixed_band (the project's own row) | -7.5 MHz (not met) | 12.1 MHz | 2.6 MHz | at least 0 MHz | drift bench, schematic |
 
-The four failing logic checks are the band-search sweeps on a bank scaled
-6 % slow. With the present oscillator's curves at tt, that bank's band 0
-sits at 3970.5 MHz at mid control, so starts above 4.00 to 4.014 GHz end
-with cal_fail and cause 1 (target outside the bank), as the controller
-should. Band 0 must move near 4.35 GHz at tt. The random jitter estimate comes from simulated
-sensitivities and device noise. The model bench runs the noise budget at
-ss, where the row is judged, and the budget bench's tt figure is given for
-comparison.
+The two failing logic checks are cases of Kvco 40 MHz/V. With the raised
+bank, adjacent bands' reaches overlap at every writable target even at that
+gain, so the case that must end in cal_fail has no target, and at the
+centre of the smallest overlap (0.8 MHz inside two bands) calibration either
+times out or reports lock while ctrl is railed. Both stand in
+`signoff/pending`, with model_vctrl at ss and the drift of a fixed band at
+tt. The random jitter estimate comes from simulated sensitivities and device
+noise.
 
 The block figures behind these rows are listed below. Every one is from the
 schematic and names its bench, run through `signoff sim` at each corner.
 
 | figure | tt | ss | ff | plan | bench |
 |---|---|---|---|---|---|
-| small-signal start gain, smallest over bands and ctrl ends | 3.66 | 2.44 | 4.91 | at least 2 | vco |
-| start gain at the crossings (ss -40 °C / ff 1.71 V 125 °C) | | 3.80 | 3.18 | at least 2 | vco, `--at` |
-| smallest tank swing | 1.08 V | 0.85 V | 1.22 V | | vco |
-| Kvco at 3.90 / 4.00 / 4.10 GHz (MHz/V) | 123.0 / 134.7 / 153.7 | 142.5 / 154.5 / 164.6 | 131.0 / 140.5 / 149.5 | 100 to 170 | vco |
-| Kvco, band 0 to band 31 (MHz/V) | 161.0 to 105.3 | 163.2 to 102.5 | 137.4 to 95.3 | | vco |
-| band and ctrl for 4.000 GHz | 10, 0.918 V | 8, 0.821 V | 8, 0.926 V | | vco |
-| vco current (tt also cmlbuf) | 4.84 mA, cmlbuf 5.93 mA | 3.93 mA | 5.96 mA | 4 mA, cmlbuf 6 mA | vco |
-| pump current at code 8, up / down | 198.8 / 198.8 uA | 158.9 / 159.3 uA | 253.2 / 252.4 uA | 200 uA at tt | pump |
-| pump current at trim 0 / 8 / 15 | 93.4 / 198.8 / 275.3 uA | 75.0 / 159.1 / 220.7 uA | 118.8 / 252.8 / 347.9 uA | 100 + 12.5 code | pump |
-| pump up/down match over vmid ± 0.4 V | 0.21 % | 0.23 % | 0.39 % | at most 2 % | pump |
-| PFD reset pulse | 200.8 ps | 249.3 ps | 151.7 ps | 150 to 250 ps | pump |
-| PFD skew, lines of the same role | 3.8 ps | 9.6 ps | 10.4 ps | 10 ps | pump |
-| net charge at coincident edges | -1.40 fC | -1.32 fC | -0.70 fC | | pump |
+| small-signal start gain, smallest over bands and ctrl ends | 3.65 | 2.28 | 5.10 | at least 2 | vco |
+| start gain at the crossings (ss -40 °C / ff 1.71 V 125 °C) | | 3.69 | 3.23 | at least 2 | vco, `--at` |
+| smallest tank swing | 1.04 V | 0.76 V | 1.21 V | | vco |
+| band 0 and band 31 at vmid | 4.436, 3.626 GHz | 4.464, 3.537 GHz | 4.343, 3.660 GHz | | vco |
+| Kvco at 3.90 / 4.00 / 4.10 GHz (MHz/V) | 140.6 / 151.5 / 166.0 | 158.1 / 165.7 / 176.3 | 124.9 / 145.3 / 141.3 | 133 at 4.00 GHz | vco |
+| Kvco, band 0 to band 31 (MHz/V) | 190.1 to 114.1 | 210.2 to 122.2 | 159.9 to 101.1 | | vco |
+| band and ctrl for 4.000 GHz | 15, 0.967 V | 13, 0.780 V | 14, 1.009 V | | vco |
+| vco current (tt also cmlbuf) | 4.83 mA, cmlbuf 5.93 mA | 3.92 mA | 5.95 mA | 4 mA, cmlbuf 6 mA | vco |
+| pump current at code 8, up / down | 198.7 / 198.7 uA | 158.7 / 158.6 uA | 253.3 / 253.3 uA | 200 uA at tt | pump |
+| pump current at trim 0 / 8 / 15 | 93.3 / 198.7 / 282.5 uA | 74.7 / 158.7 / 225.6 uA | 119.0 / 253.3 / 357.5 uA | 100 + 12.5 code | pump |
+| pump up/down match over vmid ± 0.4 V | 0.21 % | 0.33 % | 0.15 % | at most 2 % | pump |
+| PFD reset pulse | 195.8 ps | 246.7 ps | 153.7 ps | 150 to 250 ps | pump |
+| PFD skew, lines of the same role | 3.5 ps | 3.7 ps | 3.4 ps | 10 ps | pump |
+| net charge at coincident edges | 0.94 fC | 1.12 fC | -0.54 fC | | pump |
 | charge in the 200 ns after hold falls | -0.91 fC | -1.11 fC | -0.89 fC | | pump |
-| multiplier capacitance | 159.7 pF | 178.8 pF | 141.5 pF | 160 pF | capmult |
-| multiplier real part at 0.7 MHz, R1 | 1430, 2570 ohm | 1664, 3054 ohm | 1227, 2170 ohm | sum 4.0 kohm at tt | capmult, model fit |
-| gm1, mirror pole | 51.5 uS, 4.31 MHz | 43.2 uS, 3.83 MHz | 61.8 uS, 4.89 MHz | counted in the fit | capmult |
-| Cp1, upper corner wc3 | 1.90 pF, 69.0 MHz | 1.79 pF, 61.3 MHz | 2.01 pF, 78.2 MHz | above 50 MHz | capmult |
-| goA, leakage over vmid ± 0.4 V | 20.5 nS, 15.7 nA | 22.6 nS, 50.4 nA | 21.5 nS, 12.8 nA | 40 nS, 20 nA | capmult |
-| multiplier offset, 16 seeds | 3 sigma 1.9 uA | | | 2 uA | capmult, `--samples 16` |
-| recovery from clipping | 366 ns | 215 ns | 331 ns | no latch | capmult |
+| multiplier capacitance | 159.8 pF | 179.0 pF | 141.6 pF | 160 pF | capmult |
+| multiplier real part at 0.7 MHz, R1 | 1426, 2570 ohm | 1658, 3054 ohm | 1223, 2170 ohm | sum 4.0 kohm at tt | capmult, model fit |
+| gm1, mirror pole | 51.8 uS, 4.25 MHz | 43.5 uS, 3.76 MHz | 62.1 uS, 4.85 MHz | counted in the fit | capmult |
+| Cp1, upper corner wc3 | 1.94 pF, 68.1 MHz | 1.84 pF, 60.1 MHz | 2.04 pF, 77.6 MHz | above 50 MHz | capmult |
+| goA, leakage over vmid ± 0.4 V | 12.5 nS, 8.2 nA | 13.1 nS, 16.8 nA | 13.6 nS, 7.5 nA | 40 nS, 20 nA | capmult |
+| multiplier offset, 16 seeds | 3 sigma 2.25 uA | | | 2 uA | capmult, `--samples 16` |
+| multiplier settle after enable | 508 ns | 695 ns | 423 ns | 1.0 us (160 reference cycles) | capmult |
+| recovery from clipping | 156 ns | 178 ns | 136 ns | no latch | capmult |
+| multiplier input noise at 100 kHz / 1 MHz | 35.8 / 28.7 pA/√Hz | 36.5 / 27.0 pA/√Hz | 36.6 / 30.0 pA/√Hz | | capmult |
 | chain count errors, every ratio at the band top plus 12 % | 0 of 72 | 0 of 72 | 0 of 72 | 0 | chain |
 | chain count errors at N = 24.96, words 2.5 ns after clk_mod | 0 of 26 | 0 of 26 | 0 of 26 | 0 | chain |
 | retiming setup / hold margin | 290.5 / 90.4 ps | 261.6 / 110.8 ps | 303.9 / 65.8 ps | | chain |
 | clk_fast duty | 47.5 % | 49.8 % | 47.1 % | 45 to 55 % | chain |
-| free-running phase noise at 1 MHz (estimate) | -101.2 dBc/Hz | -101.6 dBc/Hz | | -112 dBc/Hz | budget |
-| jitter estimate by source at ss: oscillator, multiplier, pump, bias, R1 and R3, reference, MASH | | 0.86, 0.87, 0.61, 0.75, 0.13, 0.12, 0.10 ps | | | budget |
+| free-running phase noise at 1 MHz (estimate) | | -103.8 dBc/Hz | | -112 dBc/Hz | budget |
+| jitter estimate by source at ss: oscillator, multiplier, pump, bias, R1 and R3, reference, MASH | | 0.67, 0.88, 0.59, 0.74, 0.13, 0.12, 0.10 ps | | | budget |
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -186,8 +190,8 @@ reference edge) was wide for 256 consecutive cycles.
 
 The pump trim comes from `rtl/flucap_trim_table.svh`, which `flucap/trim.py`
 generates from the vco bench's Kvco against frequency at tt. It holds
-Icp·Kvco/N at its value at 4.000 GHz with code 8, and gives code 9 at
-3.90 GHz, 8 in the middle and 7 at 4.10 GHz.
+Icp·Kvco/N at the planned 200 uA x 133 MHz/V over 25.6, and gives code 7
+from 3.90 GHz to 4.00 GHz and code 6 above.
 
 The registers are written on clk_ref, and a read returns its word one cycle
 after the address.
@@ -205,11 +209,11 @@ outside the bank, 2 dead divided clock and 3 no lock in three attempts.
 
 The logic bench (`benches/logic.py`) builds the controller with Verilator
 inside a behavioural loop whose oscillator follows the vco bench's tt curves,
-and runs 28 named checks: cold starts to 3.90, 4.00 and 4.10 GHz (13.3 to
-14.2 us), the search swept over 3.90 to 4.10 GHz in 1 MHz steps on three bank
+and runs 29 named checks: cold starts to 3.90, 4.00 and 4.10 GHz, the search swept over 3.90 to 4.10 GHz in 1 MHz steps on three bank
 scalings with the count phase forced both ways, three calibrations that
 cannot succeed (each ends with cal_fail and its cause within a stated count,
-locked never high), a loop railed 14 MHz off, loss of lock and relock,
+locked never high), a calibration at the least reach margin at Kvco 40 MHz/V
+that must lock, a loop railed 14 MHz off, loss of lock and relock,
 restart and reset during the search, refused ratios and the order of the
 delivered words. Its Icarus reset test drives reset with every input unknown
 and then random, and counts unknown outputs after reset.
@@ -255,13 +259,13 @@ Over the ten reference cycles after the step:
 The loop bench (`benches/loop.py`) runs every analog block as transistors,
 with the modulator's RTL in Icarus through d_cosim. The modulator's words
 reach the retime cell through kit `sky130_fd_sc_hd__buf_1` cells, the presets
-(band 10, trim 8, hold low, enable high) come from kit tie cells, and the
+(band 15, trim 7, hold low, enable high) come from kit tie cells, and the
 reference enters through 50 ohm with 50 ps edges. The modulator's word
 changes leave the co-simulation 502.5 ps after clk_mod, which with the 10 ps
 input bridge puts them half a step off the run's 5 ps grid (a change on a
 grid point stopped ngspice, see `doc/failures.md`). The run starts from the
-preset control voltage, 0.918 V (4.000 GHz in band 10 in the vco bench at
-tt), with the first reference edge at 8 ns. The divider's first edges after
+preset control voltage, 0.9674 V (4.000 GHz in band 15 in the vco bench at
+tt), with the first reference edge at 6.3 ns. The divider's first edges after
 power-up come before any reference edge and leave the tristate PFD in its
 down state.
 
@@ -291,6 +295,7 @@ table below gives each step of that record, run with `benches/loop.py
 | every block, kit varactor | 320 | stopped at 409 ns | | the loop bench in `signoff run` |
 | every block, MOSFET varactors | 320 | 52.0 ps | 382 ps | `make loop`, first blocks |
 | every block, reworked pump, oscillator, bias, multiplier and divider | 320 | 24.5 ps | 990 ps | `make loop` |
+| every block, raised bank, pump in finger units, settled multiplier | 320 | 28.1 ps | 169 ps | the loop bench in `signoff run` |
 
 The step with the transistor oscillator and the divider model stopped at
 18 ns, and the whole loop with the kit's cap_var_lvt at 409 ns, each when a
@@ -301,32 +306,30 @@ control line or its offset nodes). Their control port is 1.35 pF at the
 preset, more than the 1.0 pF planned for C3, so C3 is left out and R3 is
 3.9 kohm, which puts the pole near 30 MHz.
 
-With every block on transistors the loop locks at tt. The first reference
-edge pairs with an fb edge 2.70 ns early, because the reworked divider's
-first edges after power-up come later than the first divider's, and the
-tank's starting condition pulls ctrl to 0.86 V before the first edge. The
-down pulses carry ctrl to 0.65 V by cycle 12, fb crosses zero error near
-cycle 45, and the error overshoots to about +1.0 ns near cycle 100 and
-decays on the slow tail of the filter zero. The peak of 990 ps over the
-final 256 cycles is the start of that tail, and the mean over the final 64
-cycles is 24.5 ps. ctrl ends at 1.009 V, 90 mV above the vco bench's figure
-for 4.000 GHz in band 10; that difference is listed in `signoff/pending`.
-Every one of the 319 ratios counted between fb edges matched its sequence,
-and the 318 words read at p equalled the modulator's log in order at a
-latency of 2 words. Power over the final 256 cycles is 26.1 mW.
+With every block on transistors the loop locks at tt. The run starts in
+band 15 at 0.9674 V with trim 7, the tank at its running common mode
+(0.560 V) with an 80 mV kick, and the first reference edge 1.0 ns after the
+modulator's first fb edge, so the corrected phase error starts at -1026 ps.
+fb crosses zero error near cycle 70, overshoots to about +160 ps near cycle
+110 and decays on the slow tail of the filter zero. The peak over the final
+256 cycles is 169 ps, and the mean over the final 64 cycles is 28.1 ps.
+ctrl ends at 0.960 V, 7 mV below the vco bench's 0.967 V for 4.000 GHz in
+band 15 (about 1 MHz). Every one of the 320 ratios counted between fb edges
+matched its sequence, and the 319 words read at p equalled the modulator's
+log in order at a latency of 2 words. Power over the final 256 cycles is
+26.1 mW.
 
-The run length was sized from a 20-cycle run (`make timing`): 8.7 ms a time
-step at 50 steps an oscillator cycle, which put the full run near 62
-minutes. The full run of 320 reference cycles (`make loop`, 2 048 ns) took
-59.5 minutes of wall time: 416 683 time points at 8.5 ms each, 3.41 Newton
-iterations a point, 0.42 % of points rejected, with only the probed vectors
-saved. The first loop of these blocks took 5.7 ms a step, and the reworked
-pump, oscillator, bias cell and divider add devices and nodes. The loop
-bench's time-out in `signoff/flucap.toml` is 80 minutes, a third above the
-full run, and the loop sets the wall time of CI. In `.ci/run` on a clean
-clone the same run gave the same figures, and it started about 20 minutes
-into the sign-off run, after the benches of the rows above it, so CI took
-73 minutes 45 seconds.
+In `.ci/run` on a clean clone the run of 320 reference cycles (2 048 ns) took
+72.3 minutes: 416 125 time points at 10.4 ms each, 3.41 Newton iterations a
+point and 0.32 % of points rejected, with only the probed vectors saved. A
+20-cycle run (`make timing`) on the same day with the machine nearly idle
+took 12.3 ms a step, which projects 85 minutes, and the same deck of the
+previous commit ran 8.7 ms a step on an earlier day, so the time a step
+follows the machine by about 40 %. The loop bench's time-out in
+`signoff/flucap.toml` is a third above the slower figure, 114 minutes.
+signoff starts the loop after the 58 runs of the rows above it, about 18
+minutes into the run, so CI took 90 minutes 10 seconds against its 60-minute
+aim (`ci_time` in `signoff/pending`).
 
 ## 7 Files
 

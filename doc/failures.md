@@ -579,6 +579,27 @@ cycles. The loop nodes now start at mid supply by an initial condition with
 hold already low, and the same crossing settles within 0.2 ps after 10
 cycles.
 
+**The model's Kvco read 11 to 17 % low.** The fit's oscillator deck started
+every run at 0.84 and 0.76 V, about 0.25 V above the running tank common
+mode, and counted cycles 10 to 22, before the coupled varactor gates had
+returned, as the vco bench had done. At 4.000 GHz the fit gave 131, 136 and
+137 MHz/V at tt, ss and ff against the vco bench's 148, 164 and 128 MHz/V
+(slopes of the serving bands). With the trim table holding the planned loop
+gain, the model's bandwidth fell to 0.90 to 0.95 MHz at tt, and the settling
+run at ss kept a slow tail of the filter zero, -115.7 ps with fb late against
+the 100 ps of settle_error (sign-off run of the raised oscillator). Each band
+of the fit now starts from the running common mode of the run before, and
+the fit gives 153.5, 173.6 and 141.6 MHz/V. The bandwidth is 1.04 to 1.15 MHz
+over the corners, and settle_error 49.9, 53.2 and 22.9 ps (model bench).
+
+**The agreement moved with the corrected fit.** With the fitted Kvco raised
+to the vco bench's, the agree bench's ctrl deviation at ss rose from 16.4 to
+20.5 % against the 20 % of model_vctrl, and the phase deviation at ff from
+6.8 to 20.0 %. At ss the fit now serves 4.000 GHz from band 13 at 0.777 V,
+where it used band 14 at 0.948 V, and the transistors and the model part over
+the ten cycles after the step. The cause is not isolated. This is open
+(`model_vctrl`).
+
 **The loop's tank start disturbs ctrl.** The loop bench starts the tank at
 0.885 and 0.805 V, about 0.26 V above the present tank common mode, and at
 release the step couples through the varactors into ctrl. The agree bench

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from flucap import admittance, agree, fit, loopmodel, mash, measure, rawfile  # noqa: E402
+from flucap.trim import KVCO_PLAN_MHZ_PER_V, NOMINAL_RATIO  # noqa: E402
 
 import budget  # noqa: E402  (benches/budget.py, beside this script)
 
@@ -193,14 +194,15 @@ def oscillator_deck(runner, points, port_band=None):
             *([f"echo fit_osc {band} {ctrl:.5f} $&freq $&swing $&t_first $&t_last"] if report else []),
         ]
 
+    def code(band):
+        return [f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(5)]
+
     def select(band):
-        return ["alterparam start_cm = $&cm_start", "reset",
-                *[f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(5)]]
+        return ["alterparam start_cm = $&cm_start", "reset", *code(band)]
 
     # a first run of the first point gives the common mode it starts from
     band, ctrl = points[0]
-    lines += [*[f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(5)],
-              *counted(band, ctrl, report=False), "destroy all"]
+    lines += [*code(band), *counted(band, ctrl, report=False), "destroy all"]
     current = None
     for band, ctrl in points:
         if band != current:
@@ -592,7 +594,7 @@ def trim_code(osc, ratio):
     if TRIM_TABLE.is_file():
         return loopmodel.read_trim_table(TRIM_TABLE).trim(ratio)
     band, ctrl = osc.band_for(ratio * F_REF)
-    return loopmodel.trim_for(ratio, float(osc.kvco(band, ctrl)), 25.6, 133e6)
+    return loopmodel.trim_for(ratio, float(osc.kvco(band, ctrl)), NOMINAL_RATIO, KVCO_PLAN_MHZ_PER_V * 1e6)
 
 
 def trims_by_target(fitted):

@@ -24,11 +24,12 @@ ICP_ZERO_UA = 100.0
 ICP_STEP_UA = 12.5
 TRIM_CODES = 16
 TRIM_NOMINAL = 8
-NOMINAL_MHZ = 4000.0
 
 # Planned loop gain at N = 25.6 (200 uA x 133 MHz/V), the centre of the
 # 0.8 to 1.2 MHz bandwidth window
-LOOP_GAIN_UA_MHZ_PER_V = 200.0 * 133.0
+ICP_PLAN_UA = 200.0
+KVCO_PLAN_MHZ_PER_V = 133.0
+LOOP_GAIN_UA_MHZ_PER_V = ICP_PLAN_UA * KVCO_PLAN_MHZ_PER_V
 NOMINAL_RATIO = 25.6
 
 # --------------------------------------------------------------------------

@@ -11,7 +11,7 @@ STAMP   := build/.requirements
 .PHONY: help setup bench loop timing fit budget crossings layout extract datasheet check test signoff pending
 
 CORNERS := tt ss ff
-BENCHES := vco capmult pump chain offset buffer spur drift fit model agree budget logic
+BENCHES := vco capmult pump chain ctrlmon offset buffer spur drift fit model agree budget logic
 
 # A corner or bench that the configuration does not know stops the target
 # with a plain message before signoff is started.

@@ -8,7 +8,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,6 +38,8 @@ SWING_MIN = 0.2                 # V differential peak, the vco bench's start tes
 LOCK_TOLERANCE_HZ = 1e6
 GAIN_STEP_V = 0.05
 COMMON_STEP = 10e-6             # A into each tank node, checks the sensitivity's mean
+START_CM = 0.70                 # V, tank common mode at the operating point
+TANK_KICK = 0.08                # V differential at time zero
 COMMON_AGREEMENT = 0.3
 
 KICKS = 32
@@ -107,28 +108,49 @@ Cout_n   out_n    0        150f
 Xdiv     tank_p   tank_n   div_p    div_n 0 div_mod 0 ibias_cml vdd 0 div23cml
 """
 
-START = ".ic v(tank_p)=0.84 v(tank_n)=0.76\n"
+# Every run starts the tank at its running common mode with a small kick.
+# From the operating point's common mode the coupled varactor gates follow
+# the step and take about 100 ns to return, so the frequency reads high.
+START = """\
+.param start_cm = {start_cm:.5f}
+.ic v(tank_p)={{start_cm + {half_kick}}} v(tank_n)={{start_cm - {half_kick}}}
+"""
 
 SEARCH_RUN = """\
+alterparam start_cm = $&cm_start
+reset
 {alters}
 alter vctrl dc = {ctrl}
 alter icm_p dc = {common}
 alter icm_n dc = {common}
 tran {step} {stop} 0 {step}
 let vd = v(tank_p) - v(tank_n)
+let vcm = (v(tank_p) + v(tank_n))/2
 let t_first = -1
 let t_last = -1
 meas tran t_first when vd=0 rise={settle}
 meas tran t_last when vd=0 rise={last}
-let swing = 0
-meas tran swing max vd from=$&t_first to=$&t_last
 if t_first < 0 or t_last <= t_first
   echo error: no oscillation in band {band} at ctrl {ctrl}
   quit 1
 end
+let swing = 0
+let cm_run = -1
+meas tran swing max vd from=$&t_first to=$&t_last
+meas tran cm_run avg vcm from=$&t_first to=$&t_last
+let cm_start = cm_run
 let f = {count}/(t_last - t_first)
 echo freq_{run} = $&f
 echo swing_{run} = $&swing
+echo cm_{run} = $&cm_run
+"""
+
+# defined before the first analysis, so they outlive every plot
+SEARCH_CONTROL = """\
+.control
+set num_threads=1
+let cm_start = {start_cm:.5f}
+let cm_run = -1
 """
 
 KICK = "ikick    0        tank_p   pwl({kicks})\n"
@@ -330,9 +352,22 @@ def echoed(output, name, deck):
 # Oscillator: band, control voltage and gain for the target
 # --------------------------------------------------------------------------
 
-def oscillate(bench, points, name, common=0.0):
-    """Frequency and swing of each (band, ctrl) pair, one transient each,
-    with a common current into both tank nodes."""
+def start_lines(start_cm):
+    return START.format(start_cm=start_cm, half_kick=TANK_KICK / 2)
+
+
+@dataclass
+class Run:
+    freq: float
+    swing: float
+    cm: float
+
+
+def oscillate(bench, points, name, start_cm, common=0.0):
+    """Frequency, swing and running common mode of each (band, ctrl) pair,
+    one transient each, with a common current into both tank nodes. The
+    first run starts at start_cm and each later one at the common mode of
+    the run before."""
     period_max = 1 / 3.0e9
     stop = (SETTLE_CYCLES + COUNT_CYCLES + 3) * period_max
     runs = []
@@ -342,12 +377,16 @@ def oscillate(bench, points, name, common=0.0):
             settle=SETTLE_CYCLES, last=SETTLE_CYCLES + COUNT_CYCLES, count=COUNT_CYCLES,
             band=band, run=index, common=f"{common:.6g}"))
     text = (f"budget oscillator runs\n{bench.supply()}"
-            + OSCILLATOR.format(ctrl=bench.vdd / 2, codes=band_lines(0, bench.vdd)) + START
-            + ".control\nset num_threads=1\n" + "".join(runs) + ".endc\n.end\n")
+            + OSCILLATOR.format(ctrl=bench.vdd / 2, codes=band_lines(0, bench.vdd))
+            + start_lines(start_cm) + SEARCH_CONTROL.format(start_cm=start_cm)
+            + "".join(runs) + ".endc\n.end\n")
     output = bench.run(name, text)
     results = []
-    for index, (band, ctrl) in enumerate(points):
-        results.append((echoed(output, f"freq_{index}", name), echoed(output, f"swing_{index}", name)))
+    for index in range(len(points)):
+        run = Run(*(echoed(output, f"{figure}_{index}", name) for figure in ("freq", "swing", "cm")))
+        if not 0.2 < run.cm < bench.vdd - 0.2:
+            raise BudgetError(f"{name}: tank common mode {run.cm:.3f} V in run {index}")
+        results.append(run)
     return results
 
 
@@ -358,24 +397,30 @@ class Oscillator:
     freq: float
     kvco: float
     swing: float
+    tank_cm: float
 
 
 def tune(bench):
     vmid = bench.vdd / 2
-    coarse = oscillate(bench, [(band, vmid) for band in SEARCH_BANDS], "search_coarse")
-    inverse = np.array([1 / freq ** 2 for freq, _ in coarse])
+
+    # The first band runs twice, so the search starts at its running common mode.
+    first = (SEARCH_BANDS[0], vmid)
+    coarse = oscillate(bench, [first] + [(band, vmid) for band in SEARCH_BANDS], "search_coarse",
+                       START_CM)[1:]
+    inverse = np.array([1 / run.freq ** 2 for run in coarse])
     slope, intercept = np.polyfit(SEARCH_BANDS, inverse, 1)
     guess = int(np.clip(round((1 / TARGET_HZ ** 2 - intercept) / slope), 0, 31))
 
     candidates = [band for band in (guess - 1, guess, guess + 1) if 0 <= band <= 31]
-    near = oscillate(bench, [(band, vmid) for band in candidates], "search_band")
-    best = int(np.argmin([abs(freq - TARGET_HZ) for freq, _ in near]))
+    near = oscillate(bench, [(band, vmid) for band in candidates], "search_band", coarse[-1].cm)
+    best = int(np.argmin([abs(run.freq - TARGET_HZ) for run in near]))
     band = candidates[best]
 
     # secant steps on the control voltage
-    ctrl_a, freq_a = vmid, near[best][0]
+    ctrl_a, freq_a, cm = vmid, near[best].freq, near[best].cm
     ctrl_b = vmid + (0.1 if TARGET_HZ > freq_a else -0.1)
-    freq_b = oscillate(bench, [(band, ctrl_b)], "search_ctrl_0")[0][0]
+    run = oscillate(bench, [(band, ctrl_b)], "search_ctrl_0", cm)[0]
+    freq_b, cm = run.freq, run.cm
     for step in range(1, 6):
         gain = (freq_b - freq_a) / (ctrl_b - ctrl_a)
         if gain <= 0:
@@ -384,18 +429,19 @@ def tune(bench):
         ctrl_b = ctrl_b + (TARGET_HZ - freq_b) / gain
         if abs(ctrl_b - vmid) > REACH_V + 0.1:
             raise BudgetError(f"band {band}: 4.00 GHz needs ctrl {ctrl_b:.3f} V, outside the range")
-        freq_b = oscillate(bench, [(band, ctrl_b)], f"search_ctrl_{step}")[0][0]
+        run = oscillate(bench, [(band, ctrl_b)], f"search_ctrl_{step}", cm)[0]
+        freq_b, cm = run.freq, run.cm
         if abs(freq_b - TARGET_HZ) < LOCK_TOLERANCE_HZ:
             break
     else:
         raise BudgetError(f"band {band}: control voltage for 4.00 GHz not found")
 
-    sides = oscillate(bench, [(band, ctrl_b - GAIN_STEP_V), (band, ctrl_b + GAIN_STEP_V)], "gain")
-    kvco = (sides[1][0] - sides[0][0]) / (2 * GAIN_STEP_V)
-    swing = min(swing for _, swing in sides)
+    sides = oscillate(bench, [(band, ctrl_b - GAIN_STEP_V), (band, ctrl_b + GAIN_STEP_V)], "gain", cm)
+    kvco = (sides[1].freq - sides[0].freq) / (2 * GAIN_STEP_V)
+    swing = min(run.swing for run in sides)
     if swing < SWING_MIN:
         raise BudgetError(f"band {band} swings only {swing:.3f} V differential peak at 4.00 GHz")
-    return Oscillator(band, ctrl_b, freq_b, kvco, swing)
+    return Oscillator(band, ctrl_b, freq_b, kvco, swing, cm)
 
 
 # --------------------------------------------------------------------------
@@ -418,7 +464,7 @@ def kick_source(centres, period):
 
 
 def impulse_sensitivity(bench, osc):
-    """Two transients alike but for the kicks, run side by side."""
+    """Two transients alike but for the kicks, one after the other."""
     period = 1 / osc.freq
     centres = kick_times(period)
     stop = centres[-1] + (KICK_SPACING + 1) * period
@@ -426,11 +472,10 @@ def impulse_sensitivity(bench, osc):
     for name, source in (("isf_reference", ""), ("isf_kicked", KICK.format(kicks=kick_source(centres, period)))):
         decks[name] = (f"budget oscillator {name}\n{bench.supply()}"
                        + OSCILLATOR.format(ctrl=f"{osc.ctrl:.6f}", codes=band_lines(osc.band, bench.vdd))
-                       + START + source
+                       + start_lines(osc.tank_cm) + source
                        + ISF_CONTROL.format(step=f"{period / ISF_STEPS:.6e}", stop=f"{stop:.6e}", name=name))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for job in [pool.submit(bench.run, name, text) for name, text in decks.items()]:
-            job.result()
+    for name, text in decks.items():
+        bench.run(name, text)
 
     edges, waves = {}, {}
     for name in decks:
@@ -456,8 +501,8 @@ def common_mode_check(bench, osc, isf):
     """Frequency shift under a steady common current, measured and as the
     sensitivity's mean predicts. The mean carries the slow noise, so a
     disagreement voids the estimate."""
-    plus = oscillate(bench, [(osc.band, osc.ctrl)], "common_plus", COMMON_STEP)[0][0]
-    minus = oscillate(bench, [(osc.band, osc.ctrl)], "common_minus", -COMMON_STEP)[0][0]
+    plus = oscillate(bench, [(osc.band, osc.ctrl)], "common_plus", osc.tank_cm, COMMON_STEP)[0].freq
+    minus = oscillate(bench, [(osc.band, osc.ctrl)], "common_minus", osc.tank_cm, -COMMON_STEP)[0].freq
     measured = (plus - minus) / (2 * COMMON_STEP)
     predicted = float(np.mean(isf.common(np.linspace(0, 2 * np.pi, 360, endpoint=False)))) / (2 * np.pi)
     resolution = 2e4 / (2 * COMMON_STEP)
@@ -613,6 +658,8 @@ def estimate(header, netlist, folder, vdd):
     result.figures["common_khz_per_ua"] = common[0] * 1e-9
     result.figures["common_isf_khz_per_ua"] = common[1] * 1e-9
     result.figures["sim_s"] = sum(bench.seconds.values())
+    (bench.folder / "seconds.txt").write_text(
+        "".join(f"{name:16s} {seconds:8.1f}\n" for name, seconds in bench.seconds.items()))
     return result
 
 
@@ -670,6 +717,7 @@ def combine(osc, isf, phases, tank, loop_parts, pulse):
         "f_vco_ghz":            osc.freq / 1e9,
         "kvco_mhz_per_v":       osc.kvco / 1e6,
         "tank_swing_v":         osc.swing,
+        "tank_cm_v":            osc.tank_cm,
         "icp_ua":               icp * 1e6,
         "reset_pulse_ps":       pulse * 1e12,
         "wander_share_pct":     one_side * 100,

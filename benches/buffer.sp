@@ -3,14 +3,14 @@ flucap buffer testbench
 * buffer.sp  output duty cycle at 4.0 GHz
 * ==========================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .include ../cells/coil.spice
 .include ../cells/vco.spice
 .include ../cells/bias.spice
 .include ../cells/cmlbuf.spice
 .include ../cells/div23cml.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The supply comes from the corner's vdd parameter. A .param vdd line here
 * would override the corner's value, because the last definition wins.

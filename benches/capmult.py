@@ -7,14 +7,14 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+# ngspice expands $PDK_ROOT when it reads the deck
+PDK = Path("$PDK_ROOT") / "sky130A"
 KIT_CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELL = "sky130_fd_sc_hd__buf_1"
 
@@ -247,11 +247,11 @@ def main():
             source=SOURCE_OHM, pulses=pulse_points(), step=STEP_NS, stop=STOP_NS, **fill),
     }
 
-    began = time.monotonic()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for job in [pool.submit(run, folder, name, text) for name, text in decks.items()]:
-            job.result()
-    seconds = time.monotonic() - began
+    seconds = {}
+    for name, text in decks.items():
+        began = time.monotonic()
+        run(folder, name, text)
+        seconds[name] = time.monotonic() - began
 
     op = operating_point(folder / "op.txt")
     sweep = table(folder / "admittance.txt", ("frequency", "y", "gain"))
@@ -320,7 +320,9 @@ def main():
         "clip_node_a_v":        node_low,
         "recover_ns":           recovered,
         "r1_ohm":               ZERO_RESISTANCE - real,
-        "sim_s":                seconds,
+        "sim_small_signal_s":   seconds["small_signal"],
+        "sim_recovery_s":       seconds["recovery"],
+        "sim_s":                sum(seconds.values()),
     }
     for name, value in figures.items():
         if not np.isfinite(value):

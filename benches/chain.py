@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from flucap.measure import MeasureError, counted_ratios, crossings, read_wrdata  # noqa: E402
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# ngspice expands $PDK_ROOT when it reads the deck
+KIT_CELLS = Path("$PDK_ROOT") / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELL_NAMES = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__conb_1"]
 CHAIN_CELLS = ["div23cml", "cml2cmos", "div23tspc", "retime", "bias"]
 
@@ -218,7 +219,7 @@ def header_lines():
         if not all(cell in text for cell in KIT_CELL_NAMES):
             lines.append(f".include {KIT_CELLS}")
     else:
-        library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        library = Path("$PDK_ROOT") / "sky130A/libs.tech/combined/sky130.lib.spice"
         lines = [f".lib {library} tt", ".temp 27", ".param vdd=1.8",
                  *(f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CHAIN_CELLS),
                  f".include {KIT_CELLS}"]

@@ -7,8 +7,8 @@ flucap modulator co-simulation with kit clock and buffers
 *     -Pflucap_mash_cosim.FRAC=629146 rtl/flucap_mash_cosim.sv rtl/flucap_mash.sv
 * The wrapper writes its register updates to mash.log in the same folder.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .temp 27
 .param vdd=1.8
 .param tmod=12.8n

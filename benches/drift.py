@@ -3,8 +3,6 @@
 # drift.py  drift of a fixed band over temperature and supply
 # ==========================================================================
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -136,15 +134,10 @@ class Bench:
                                     name=f"{name}_{index}", probes=" ".join(PROBES)))
         deck = DECK.format(band=band, header=self.header, netlist=self.netlist, band_drivers=band_drivers(band),
                            start_cm=START_CM, probes=" ".join(PROBES), runs="".join(texts))
-        (self.folder / f"{name}.sp").write_text(deck)
-        with open(self.folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log,
-                                  stderr=subprocess.STDOUT)
-        output = (self.folder / f"{name}.log").read_text(errors="replace")
-        problems = re.findall(r"(?m)^.*(?:Error|error:|aborted|Timestep too small|Unable to open).*$", output)
-        if done.returncode or problems:
-            fail(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; "
-                 f"see {self.folder / name}.log")
+        try:
+            benchenv.ngspice(self.folder, name, deck)
+        except benchenv.SimulationError as error:
+            fail(str(error))
 
         results = []
         for index, (temp, supply, ctrl, offset) in enumerate(runs):

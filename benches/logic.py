@@ -3,13 +3,13 @@
 # logic.py  controller testbench in Verilator, reset test in Icarus
 # ==========================================================================
 
+import math
 import os
 import shutil
 import subprocess
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,16 +24,14 @@ RTL = [
 ]
 GROUPS = ["sweep_typical", "sweep_slow6", "sweep_fast6", "cold", "failure", "recovery", "registers"]
 SWEEPS = 6
-WORKERS = 4
 SEQUENCE_LATENCY = 2            # both reset words pass the select before a(0)
 SEQUENCE_MIN_WORDS = 200
 
-# Kvco 40 MHz/V case
-KVCO_LOW    = 40.0                                  # MHz/V
-REACH_V     = 0.4                                   # tuning from vmid
-SCALINGS    = (1.00, 0.94, 1.06)                    # bank scalings of the sweeps
-COUNT_MHZ   = 24 * trim.REFERENCE_MHZ / 256         # one edge of a search count
-RANGE_EDGES = 2                                     # search range test
+# Low-gain cases
+KVCO_LOW  = 40.0                                    # MHz/V, least-margin case
+GAIN_STEP = 1.0                                     # MHz/V, grid of the gap case
+REACH_V   = 0.4                                     # tuning from vmid
+SCALINGS  = (1.00, 0.94, 1.06)                      # bank scalings of the sweeps
 
 
 def fail(message):
@@ -51,56 +49,51 @@ def write_vco_table(folder):
     (folder / "vco_table.svh").write_text(f"        // {trim.SOURCE}\n" + "\n".join(lines) + "\n")
 
 
+def writable_pairs(rows):
+    """Adjacent bands whose midpoint a RATIO write accepts, at every scaling.
+
+    Yields the scaling, both band codes, their spacing and the midpoint, in MHz.
+    """
+    for scale in SCALINGS:
+        for (fast, f_fast, _), (slow, f_slow, _) in zip(rows, rows[1:]):
+            centre = scale * (f_fast + f_slow) / 2
+            if writable(centre):
+                yield scale, fast, slow, scale * (f_fast - f_slow), centre
+
+
 def widest_inner_gap(rows):
-    """Widest gap between two adjacent bands' reaches whose centre a RATIO write accepts.
+    """Widest gap at Kvco 40 MHz/V between two adjacent bands' reaches whose centre a RATIO write accepts.
 
     Taken over every scaling, negative for an overlap, None when no pair
     is writable.
     """
-    reach = KVCO_LOW * REACH_V
     widest = None
-    for scale in SCALINGS:
-        for (fast, f_fast, _), (slow, f_slow, _) in zip(rows, rows[1:]):
-            low, high = scale * f_slow + reach, scale * f_fast - reach
-            if writable((low + high) / 2) and (widest is None or high - low > widest["gap"]):
-                widest = dict(scale=scale, target=(low + high) / 2, gap=high - low, phase=0,
-                              fast=fast, slow=slow)
+    for scale, fast, slow, spacing, centre in writable_pairs(rows):
+        gap = spacing - 2 * KVCO_LOW * REACH_V
+        if widest is None or gap > widest["gap"]:
+            widest = dict(scale=scale, target=centre, gap=gap, fast=fast, slow=slow)
     return widest
 
 
-def unreachable_target(bands=trim.VCO_TT):
-    """Bank scaling, target and count phase that no band reaches at Kvco 40 MHz/V.
+def gap_target(bands=trim.VCO_TT):
+    """Oscillator gain, bank scaling and target of a calibration that cannot succeed.
 
-    The target is the centre of the widest gap between two adjacent bands'
-    reaches, over every scaling, among targets a RATIO write accepts. When
-    the reaches overlap everywhere, it is the centre of the widest gap
-    beyond an end band's reach that the search still takes as inside the
-    bank. There the count phase is forced toward the target, so that the
-    count never reads farther from it than it is. Returns the case, or None
-    when neither kind of gap exists, and the widest gap between bands
-    (negative for an overlap, None when no pair is writable).
+    The gain is the highest on a 1 MHz/V grid at which two adjacent bands'
+    reaches leave a gap whose centre a RATIO write accepts, and the target
+    is the centre of that gap, the widest one at that gain. Returns the
+    case, or None when no pair is writable.
     """
-    rows = trim.check_bands(bands)
-    reach = KVCO_LOW * REACH_V
-    inner = widest_inner_gap(rows)
-    inner_gap = None if inner is None else inner["gap"]
-    if inner is not None and inner["gap"] > 0:
-        inner["where"] = f"between the reaches of bands {inner['fast']} and {inner['slow']}"
-        return inner, inner_gap
-
-    # Beyond the end bands
-    edge = None
-    accepted = RANGE_EDGES * COUNT_MHZ
-    (first, f_first, _), (last, f_last, _) = rows[0], rows[-1]
-    for scale in SCALINGS:
-        for low, high, phase, where in (
-                (scale * f_first + reach, scale * f_first + accepted, 1,
-                 f"above band {first}, between its reach and the edge of the search's range"),
-                (scale * f_last - accepted, scale * f_last - reach, -1,
-                 f"below band {last}, between its reach and the edge of the search's range")):
-            if high > low and writable((low + high) / 2) and (edge is None or high - low > edge["gap"]):
-                edge = dict(scale=scale, target=(low + high) / 2, gap=high - low, phase=phase, where=where)
-    return edge, inner_gap
+    best = None
+    for scale, fast, slow, spacing, centre in writable_pairs(trim.check_bands(bands)):
+        # Strictly below the gain at which this gap closes
+        gain = (math.ceil(spacing / (2 * REACH_V) / GAIN_STEP) - 1) * GAIN_STEP
+        if gain <= 0:
+            continue
+        gap = spacing - 2 * gain * REACH_V
+        if best is None or (gain, gap) > (best["kvco"], best["gap"]):
+            best = dict(kvco=gain, scale=scale, target=centre, gap=gap,
+                        where=f"between the reaches of bands {fast} and {slow}")
+    return best
 
 
 def least_margin_target(bands=trim.VCO_TT):
@@ -124,24 +117,21 @@ def writable(frequency_mhz):
 
 
 def write_case_table(folder, bands=trim.VCO_TT):
-    case, inner_gap = unreachable_target(bands)
-    found = case is not None
-    if not found:
-        case = dict(scale=1.0, target=4000.0, gap=0.0, phase=0, where="nowhere")
-    where = f"{case['where']} (gap {case['gap']:.1f} MHz)"
-    if case["phase"] != 0 and inner_gap is not None:
-        where += f". Adjacent bands leave no gap, their reaches overlap by {-inner_gap:.1f} MHz or more"
+    gap = gap_target(bands)
+    gap_found = gap is not None
+    if not gap_found:
+        gap = dict(kvco=KVCO_LOW, scale=1.0, target=4000.0, gap=0.0, where="nowhere")
     least = least_margin_target(bands)
     least_found = least is not None
     if not least_found:
         least = dict(scale=1.0, target=4000.0, overlap=0.0, where="nowhere")
     lines = [
-        f"    // Kvco {KVCO_LOW:.0f} MHz/V cases from the {trim.SOURCE}",
-        f"    localparam bit  KVCO40_FOUND         = {int(found)};",
-        f"    localparam real KVCO40_SCALE         = {case['scale']};",
-        f"    localparam real KVCO40_TARGET        = {case['target']:.3f};",
-        f"    localparam int  KVCO40_PHASE         = {case['phase']};",
-        f"    localparam      KVCO40_WHERE         = \"{where}\";",
+        f"    // Low-gain cases from the {trim.SOURCE}",
+        f"    localparam bit  GAP_FOUND            = {int(gap_found)};",
+        f"    localparam real GAP_KVCO             = {gap['kvco']};",
+        f"    localparam real GAP_SCALE            = {gap['scale']};",
+        f"    localparam real GAP_TARGET           = {gap['target']:.3f};",
+        f"    localparam      GAP_WHERE            = \"{gap['where']} (gap {gap['gap']:.2f} MHz)\";",
         f"    localparam bit  KVCO40_LEAST_FOUND   = {int(least_found)};",
         f"    localparam real KVCO40_LEAST_SCALE   = {least['scale']};",
         f"    localparam real KVCO40_LEAST_TARGET  = {least['target']:.3f};",
@@ -173,7 +163,7 @@ def compile_verilator(folder):
     run = subprocess.run(
         ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
          "-I" + str(ROOT / "rtl"), "-I" + str(folder), "--top-module", "logic_tb",
-         "--Mdir", str(build), "-o", "logic_tb", "-j", "2"]
+         "--Mdir", str(build), "-o", "logic_tb", "-j", "1"]
         + [str(ROOT / "rtl" / name) for name in RTL]
         + [str(ROOT / "tests/logic/pll_model.sv"), str(ROOT / "tests/logic/logic_tb.sv")],
         capture_output=True, text=True)
@@ -283,11 +273,10 @@ def run(folder):
     bench = compile_verilator(folder)
     reset = compile_image(folder, "reset_tb", [ROOT / "tests/logic/reset_tb.sv"])
 
-    jobs = [(group, bench, [f"+group={group}", f"+words={group}_words.log"]) for group in GROUPS]
-    jobs.append(("reset", reset, []))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outputs = dict(zip([job[0] for job in jobs],
-                           pool.map(lambda job: simulate(folder, job[1], job[2], job[0]), jobs)))
+    # One simulation at a time, because signoff gives the run one core
+    outputs = {group: simulate(folder, bench, [f"+group={group}", f"+words={group}_words.log"], group)
+               for group in GROUPS}
+    outputs["reset"] = simulate(folder, reset, [], "reset")
 
     checks = []
     for group in GROUPS:

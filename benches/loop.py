@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from flucap import mash, measure, rawfile  # noqa: E402
+from flucap import benchenv, mash, measure, rawfile  # noqa: E402
 
 # --------------------------------------------------------------------------
 # Operating point at the typical corner
@@ -148,9 +148,12 @@ def whole_loop():
     return """
 * the whole transistor loop
 xpll ref enable hold trim0 trim1 trim2 trim3 band0 band1 band2 band3 band4
-+ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod out_p out_n vdd 0 flucap
++ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod ctrl_high ctrl_low out_p out_n vdd 0 flucap
 cout_p out_p 0 150f
 cout_n out_n 0 150f
+* window flags into the logic
+xrcv_ctrl_high ctrl_high 0 0 vdd vdd ctrl_high_buf sky130_fd_sc_hd__buf_1
+xrcv_ctrl_low ctrl_low 0 0 vdd vdd ctrl_low_buf sky130_fd_sc_hd__buf_1
 """
 
 
@@ -251,6 +254,12 @@ def presets(blocks):
     lines = [f".ic v({inner(blocks, 'pump')})={ctrl} v({inner(blocks, 'zero')})={ctrl} v({inner(blocks, 'ctrl')})={ctrl}"]
     if "filter" not in blocks:
         lines.append(f".ic v(zero_c)={ctrl}")
+    if "pfd" in blocks:
+        # The PFD's dynamic storage nodes have no DC value. Left to the solver
+        # they start the pump's dummy node near the supply, which then adds up
+        # charge for about 50 ns, so they start in the clear state.
+        nodes = " ".join(f"v({inner(blocks, 'xpfd.' + node)})={supply_volts():g}" for node in ("ref_q_b", "fb_q_b"))
+        lines.append(f".ic {nodes}")
     if "vco" in blocks:
         # The tank starts at its running common mode with a small kick. A start
         # above it pulls the coupled varactor gates down, which drags ctrl and
@@ -265,7 +274,8 @@ def probes(blocks):
     nets = ["fb", "ctrl"] + (["tank_p", "tank_n"] if "vco" in blocks else ["osc"])
     if "divider" in blocks:
         nets += [f"p{bit}" for bit in range(4)]
-    return ["i(vdd)", "v(ref)"] + [f"v({inner(blocks, net)})" for net in nets]
+    flags = ["v(ctrl_high)", "v(ctrl_low)"] if blocks == set(BLOCKS) else []
+    return ["i(vdd)", "v(ref)"] + [f"v({inner(blocks, net)})" for net in nets] + flags
 
 
 def deck(blocks, cycles, ref_delay_ns, header, netlist):
@@ -326,10 +336,11 @@ def simulate(folder, text):
     (folder / "loop.sp").write_text(text)
     with open(folder / "loop.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "loop.log").read_text(errors="replace")
-    problems = re.findall(r"(?m)^.*(?:Error|error:|aborted|Timestep too small|Unable to open).*$", output)
+    problems, reversals = benchenv.log_problems((folder / "loop.log").read_text(errors="replace"))
     if done.returncode or problems or not (folder / "loop.raw").is_file():
         fail(f"ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; see {folder / 'loop.log'}")
+    print(f"cosim_reversals = {len(reversals)}")
+    print(f"cosim_reversal_max_fs = {max(reversals, default=0.0) * 1e15:.1f}")
 
 
 # --------------------------------------------------------------------------
@@ -364,6 +375,7 @@ def read_record(folder):
     else:
         swing = vectors["v(osc)"] - supply / 2
     ratios = measure.counted_ratios(measure.clear_edges(time, swing, fb), fb)
+    fb = fb[:ratios.size + 1]
 
     # The record starts at the fb cycle that carries the modulator's first
     # sample, so the running sum of (ratio - N) is its own accumulated
@@ -373,6 +385,21 @@ def read_record(folder):
     start = alignment.latency
     error = measure.phase_error(ref, fb[start:], ratios[start:], RATIO, 1 / F_REF)
     return Record(vectors, ref, fb, ratios, start, alignment.mismatches, error)
+
+
+def window_figures(vectors, ref, cycles):
+    """Reference cycles, of the final ones, in which the logic reads ctrl above or below its window."""
+    if missing := [name for name in ("v(ctrl_high)", "v(ctrl_low)") if name not in vectors]:
+        fail(f"no vector {missing[0]} for the window figures")
+    if ref.size < cycles + 1:
+        fail(f"{ref.size} reference edges, {cycles + 1} needed for the window figures")
+    edges = ref[-(cycles + 1):]
+    threshold = supply_volts() / 2
+    high = measure.high_cycles(vectors["time"], vectors["v(ctrl_high)"], edges, threshold)
+    low = measure.high_cycles(vectors["time"], vectors["v(ctrl_low)"], edges, threshold)
+    print(f"window_cycles = {cycles}")
+    print(f"window_high_cycles = {int(np.sum(high))}")
+    print(f"window_low_cycles = {int(np.sum(low))}")
 
 
 def figures(folder, blocks):
@@ -394,6 +421,9 @@ def figures(folder, blocks):
     print(f"fb_cycles = {len(error.error)}")
     print(f"count_errors = {record.count_errors}")
     print(f"ctrl_final_v = {vectors['v(ctrl)'][-1]:.4f}")
+    print(f"ctrl_mean_v = {measure.cycle_means(time, vectors['v(ctrl)'], ref[-2:])[0]:.4f}")
+    if blocks == set(BLOCKS):
+        window_figures(vectors, ref, SETTLED_CYCLES)
 
     if "divider" in blocks:
         # The words that reached p, in order, against the modulator's own log
@@ -404,7 +434,7 @@ def figures(folder, blocks):
         print(f"sequence_checked = {reached.overlap}")
 
 
-def timing(folder, cycles):
+def timing(folder, cycles, blocks):
     """Time a step from ngspice's own counters, and what a full run would take."""
     log = (folder / "loop.log").read_text(errors="replace")
     found = {}
@@ -424,6 +454,9 @@ def timing(folder, cycles):
     print(f"step_ms = {per_step * 1e3:.3f}")
     for total in (320, 384, 512):
         print(f"run_{total}_cycles_min = {per_step * steps_per_cycle * total / 60:.1f}")
+    if blocks == set(BLOCKS):
+        ref = measure.crossings(vectors["time"], vectors["v(ref)"], supply_volts() / 2, "rising")
+        window_figures(vectors, ref, ref.size - 1)
 
 
 def main():
@@ -456,7 +489,7 @@ def main():
     compile_logic(folder, blocks)
     simulate(folder, deck(blocks, args.cycles, ref_delay, header, netlist))
     if args.timing:
-        timing(folder, args.cycles)
+        timing(folder, args.cycles, blocks)
     else:
         figures(folder, blocks)
 

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from flucap import admittance, agree, fit, loopmodel, mash, measure, rawfile  # noqa: E402
+from flucap import admittance, agree, benchenv, fit, loopmodel, mash, measure, rawfile  # noqa: E402
 from flucap.trim import KVCO_PLAN_MHZ_PER_V, NOMINAL_RATIO  # noqa: E402
 
 import budget  # noqa: E402  (benches/budget.py, beside this script)
@@ -40,6 +40,18 @@ PORT_KICK_NS = 10
 PORT_NS = 70
 PUMP_SWING = 0.4
 PUMP_TRIMS = (0, 4, 8, 12, 15)
+AGREE_PUMP_TRIMS = (0, 15)      # the pump's current at the run's code, for the PFD's start-up state only
+COMPLIANCE_FROM_RAIL = (0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6)   # V, pump output from either rail
+CLIP_SWING = 0.4                # V below half the supply, the matched control range
+CLIP_QUIET_NS = 100
+CLIP_FALL_NS = 200              # 2 V/us, four times what the branch current can follow through Ci
+CLIP_RECOVER_NS = 1500
+CLIP_STEP_NS = 2
+WINDOW_OFFSET = 0.42            # V from half the supply, the window's designed thresholds
+WINDOW_SPAN = 0.05              # V each way from them
+WINDOW_SLEW = 2e-3              # V/us through a threshold, so the response lags by well under 1 mV
+WINDOW_FAST_US = 2              # to and from a threshold's span
+WINDOW_STEP_NS = 100
 CHAIN_RATIO = 25
 CHAIN_NS = 24
 CAPMULT_FIT_STOP = 20e6
@@ -58,7 +70,8 @@ REF_SOURCE_OHM = 50
 RESET_NS = 3
 SIGNS = {"early": -1, "late": +1}
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# ngspice expands $PDK_ROOT when it reads the deck
+KIT_CELLS = Path("$PDK_ROOT") / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FAILURE = re.compile(r"(?im)^.*(?:\berror\b|aborted|timestep too small|unable to open|no such vector).*$")
 
 
@@ -85,6 +98,7 @@ class Runner:
         self.header = header
         self.netlist = netlist
         self.seconds = {}
+        self.reversals = []
 
     def includes(self, kit=False):
         lines = [f".include {self.header}", f".include {self.netlist}"]
@@ -101,9 +115,11 @@ class Runner:
         self.seconds[name] = time.monotonic() - began
         output = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(output)
-        problems = [line.strip() for line in FAILURE.findall(output) if "no error" not in line.lower()]
+        problems, reversals = benchenv.log_problems(output, FAILURE)
+        problems = [line for line in problems if "no error" not in line.lower()]
         if done.returncode or problems:
             raise BenchError(f"{name}: ngspice exit {done.returncode}: {'; '.join(problems[:3])}; see {name}.log")
+        self.reversals += reversals
         return output
 
 
@@ -244,7 +260,7 @@ def vmid_of(output):
     return values["vmid_v"]
 
 
-def fit_oscillator(runner):
+def fit_oscillator(runner, targets=TARGETS_GHZ):
     # bank bits at mid control, then the neighbours of the predicted serving
     # bands, then the band nearest each target across the control range
     first = runner.run("fit_vco_bits", oscillator_deck(runner, [(band, 0.9) for band in BIT_BANDS]))
@@ -258,13 +274,13 @@ def fit_oscillator(runner):
     if np.any(np.diff(predicted) >= 0):
         raise BenchError("oscillator: frequency does not fall as the band code rises")
 
-    nearest = [int(np.argmin(np.abs(predicted - target * 1e9))) for target in TARGETS_GHZ]
+    nearest = [int(np.argmin(np.abs(predicted - target * 1e9))) for target in targets]
     candidates = sorted({band + step for band in nearest for step in (-1, 0, 1)} - set(BIT_BANDS))
     candidates = [band for band in candidates if 0 <= band < fit.BANDS]
     second = runner.run("fit_vco_mid", oscillator_deck(runner, [(band, vmid) for band in candidates]))
     rows = np.vstack([rows, oscillator_points(second)])
 
-    serving = sorted({int(rows[np.argmin(np.abs(rows[:, 2] - target * 1e9)), 0]) for target in TARGETS_GHZ})
+    serving = sorted({int(rows[np.argmin(np.abs(rows[:, 2] - target * 1e9)), 0]) for target in targets})
     points = [(band, vmid + offset) for band in serving for offset in CTRL_OFFSETS if offset != 0.0]
     centre = serving[len(serving) // 2]
     third = runner.run("fit_vco_bands", oscillator_deck(runner, points, port_band=(centre, vmid)))
@@ -286,10 +302,10 @@ def fit_oscillator(runner):
 # Pump and PFD bench
 # --------------------------------------------------------------------------
 
-def pump_deck(runner):
+def pump_deck(runner, trims, compliance=False, pfd=False):
     vdd = supply()
     lines = [
-        "flucap model fit: pump currents and pfd reset pulse",
+        "flucap model fit: pump currents, compliance and pfd reset pulse as asked",
         runner.includes(kit=True),
         "vdd vdd 0 {vdd}",
         tie("enable", 1),
@@ -297,22 +313,28 @@ def pump_deck(runner):
         BIAS_LOADS["ibias_cap"],
         *[driven(name) for name in ("up", "up_b", "down", "down_b", "hold", "trim0", "trim1", "trim2", "trim3")],
         "xcp up up_b down down_b pump vmid hold trim0 trim1 trim2 trim3 iref vdd 0 chargepump",
-        "eout pump out_ref vmid 0 1",
-        "voff out_ref 0 dc 0",
-        "* pfd into a second pump, coincident edges",
-        f"vref ref_src 0 pulse(0 {{vdd}} 1n {REF_EDGE_PS}p {REF_EDGE_PS}p 3.15n 6.4n)",
-        f"vfb fb_src 0 pulse(0 {{vdd}} 1n {REF_EDGE_PS}p {REF_EDGE_PS}p 3.15n 6.4n)",
-        "rref ref_src ref 50",
-        "rfb fb_src fb 50",
-        "cwref ref 0 10f",
-        "cwfb fb 0 15f",
-        "xpfd ref fb pup pup_b pdown pdown_b vdd 0 pfd",
-        "xcp2 pup pup_b pdown pdown_b pump2 vmid hold trim0 trim1 trim2 trim3 iref2 vdd 0 chargepump",
-        "xbias2 enable iref2 ibias_cml2 ibias_cap2 ibias_buf2 itail2 vmid2 vdd 0 bias",
-        "eout2 pump2 0 vmid 0 1",
+        f"vout pump 0 dc {vdd / 2:g}",
+    ]
+    if pfd:
+        lines += [
+            "* pfd into a second pump, coincident edges",
+            f"vref ref_src 0 pulse(0 {{vdd}} 1n {REF_EDGE_PS}p {REF_EDGE_PS}p 3.15n 6.4n)",
+            f"vfb fb_src 0 pulse(0 {{vdd}} 1n {REF_EDGE_PS}p {REF_EDGE_PS}p 3.15n 6.4n)",
+            "rref ref_src ref 50",
+            "rfb fb_src fb 50",
+            "cwref ref 0 10f",
+            "cwfb fb 0 15f",
+            "xpfd ref fb pup pup_b pdown pdown_b vdd 0 pfd",
+            "xcp2 pup pup_b pdown pdown_b pump2 vmid hold trim0 trim1 trim2 trim3 iref2 vdd 0 chargepump",
+            "xbias2 enable iref2 ibias_cml2 ibias_cap2 ibias_buf2 itail2 vmid2 vdd 0 bias",
+            f"vout2 pump2 0 dc {vdd / 2:g}",
+        ]
+    lines += [
         ".options method=trap",
         ".control",
         "set num_threads=1",
+        "set wr_vecnames",
+        "set wr_singlescale",
         f"alter vup_b dc = {vdd:g}",
         f"alter vdown_b dc = {vdd:g}",
     ]
@@ -321,37 +343,54 @@ def pump_deck(runner):
         return [f"alter vup dc = {vdd * up:g}", f"alter vup_b dc = {vdd * (1 - up):g}",
                 f"alter vdown dc = {vdd * down:g}", f"alter vdown_b dc = {vdd * (1 - down):g}"]
 
-    for trim in PUMP_TRIMS:
-        lines += [f"alter vtrim{bit} dc = {vdd * ((trim >> bit) & 1):g}" for bit in range(4)]
+    def code(trim):
+        return [f"alter vtrim{bit} dc = {vdd * ((trim >> bit) & 1):g}" for bit in range(4)]
+
+    # the output is held at absolute voltages about half the supply
+    for trim in trims:
+        lines += code(trim)
         for offset in ((-PUMP_SWING, 0.0, PUMP_SWING) if trim == 8 else (0.0,)):
-            lines.append(f"alter voff dc = {offset:g}")
+            lines.append(f"alter vout dc = {vdd / 2 + offset:g}")
             # each operating point opens a plot of its own, so its value is printed at once
             for kind, (up, down) in enumerate(((1, 0), (0, 1), (0, 0))):
-                lines += state(up, down) + ["op", "let current = i(eout)",
+                lines += state(up, down) + ["op", "let current = i(vout)",
                                             f"echo fit_pump {kind} {trim} {offset:g} $&current"]
-    lines += [
-        "alter vtrim3 dc = {:g}".format(vdd),
-        *[f"alter vtrim{bit} dc = 0" for bit in range(3)],
-        "tran 2p 12n 0 2p",
-        f"let vhalf = {vdd / 2:g}",
-        "let up_rise = -1",
-        "let up_fall = -1",
-        "let down_rise = -1",
-        "let down_fall = -1",
-        "meas tran up_rise when v(pup)=$&vhalf rise=1 td=7n",
-        "meas tran up_fall when v(pup)=$&vhalf fall=1 td=7n",
-        "meas tran down_rise when v(pdown)=$&vhalf rise=1 td=7n",
-        "meas tran down_fall when v(pdown)=$&vhalf fall=1 td=7n",
-        "echo fit_pfd $&up_rise $&up_fall $&down_rise $&down_fall",
-        ".endc",
-        ".end",
-        "",
-    ]
+    if compliance:
+        # operating points rather than a DC sweep, which takes gmin stepping
+        # at nearly every point near the rails
+        lines += code(8)
+        for volts in compliance_volts(vdd):
+            lines.append(f"alter vout dc = {volts:.4f}")
+            for kind, (up, down) in enumerate(((1, 0), (0, 1))):
+                lines += state(up, down) + ["op", "let current = i(vout)",
+                                            f"echo fit_compliance {kind} {volts:.4f} $&current"]
+    if pfd:
+        lines += [
+            *code(8),
+            "tran 2p 12n 0 2p",
+            f"let vhalf = {vdd / 2:g}",
+            "let up_rise = -1",
+            "let up_fall = -1",
+            "let down_rise = -1",
+            "let down_fall = -1",
+            "meas tran up_rise when v(pup)=$&vhalf rise=1 td=7n",
+            "meas tran up_fall when v(pup)=$&vhalf fall=1 td=7n",
+            "meas tran down_rise when v(pdown)=$&vhalf rise=1 td=7n",
+            "meas tran down_fall when v(pdown)=$&vhalf fall=1 td=7n",
+            "echo fit_pfd $&up_rise $&up_fall $&down_rise $&down_fall",
+        ]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def fit_pump(runner):
-    output = runner.run("fit_pump", pump_deck(runner))
+def compliance_volts(vdd):
+    near = np.array(COMPLIANCE_FROM_RAIL)
+    return np.concatenate([near, [vdd / 2], vdd - near[::-1]])
+
+
+def fit_pump(runner, trims=PUMP_TRIMS, compliance=False, pfd=False):
+    """Pump lines by trim code, and if asked its compliance and the PFD's reset pulse."""
+    output = runner.run("fit_pump", pump_deck(runner, trims, compliance, pfd))
     points = fit.read_points(output, "fit_pump", 4)
     if points.shape[0] % 3:
         raise BenchError("pump: a state of the sweep is missing")
@@ -360,18 +399,26 @@ def fit_pump(runner):
     if not (np.all(points[0::3, 0] == 0) and np.all(points[1::3, 0] == 1) and np.all(points[2::3, 0] == 2)):
         raise BenchError("pump: states out of order")
     mid = rows[rows[:, 1] == 0]
-    trims, up, down = mid[:, 0], mid[:, 2], mid[:, 3]
-    if trims.size != len(PUMP_TRIMS):
-        raise BenchError(f"pump: {trims.size} trim codes measured, {len(PUMP_TRIMS)} expected")
+    measured, up, down = mid[:, 0], mid[:, 2], mid[:, 3]
+    if sorted(measured.tolist()) != sorted(trims):
+        raise BenchError(f"pump: {measured.size} trim codes measured, {len(trims)} expected")
     at8 = rows[rows[:, 0] == 8]
-    mismatch = np.max(200 * np.abs(at8[:, 2] - at8[:, 3]) / (at8[:, 2] + at8[:, 3]))
+    mismatch = np.max(200 * np.abs(at8[:, 2] - at8[:, 3]) / (at8[:, 2] + at8[:, 3])) if at8.size else np.nan
     leak = np.max(np.abs(rows[:, 4]))
-    pump = fit.fit_pump(trims, up, down, leak, mismatch)
+    pump = fit.fit_pump(measured, up, down, leak, mismatch)
 
-    edges = fit.read_points(output, "fit_pfd", 4)[0]
-    if np.any(edges <= 0):
-        raise BenchError("pfd: an output edge of the coincident run was not found")
-    reset = (min(edges[1], edges[3]) - max(edges[0], edges[2]))
+    if compliance:
+        points = fit.read_points(output, "fit_compliance", 3)
+        up, down = points[points[:, 0] == 0], points[points[:, 0] == 1]
+        if up.shape != down.shape or not np.array_equal(up[:, 1], down[:, 1]):
+            raise BenchError("pump: the compliance points of up and down differ")
+        pump.compliance = fit.fit_compliance(up[:, 1], up[:, 2], down[:, 2], supply())
+    reset = None
+    if pfd:
+        edges = fit.read_points(output, "fit_pfd", 4)[0]
+        if np.any(edges <= 0):
+            raise BenchError("pfd: an output edge of the coincident run was not found")
+        reset = (min(edges[1], edges[3]) - max(edges[0], edges[2]))
     return pump, reset, rows
 
 
@@ -427,7 +474,7 @@ def fit_filter(runner):
     values = fit.read_figures(output, ["r1", "r3", "c2", "ibranch"])
     if not (values["r1"] > 0 and values["r3"] > 0 and values["c2"] > 0):
         raise BenchError("filter: R1, R3 or C2 not positive")
-    sweep = read_complex(runner.folder / "admittance.txt", ("frequency", "y", "gain"))
+    sweep = read_table(runner.folder / "admittance.txt", ("frequency", "y", "gain"))
     try:
         result = admittance.fit(sweep["frequency"], sweep["y"], sweep["gain"])
     except admittance.AdmittanceError as error:
@@ -435,7 +482,109 @@ def fit_filter(runner):
     return values, result
 
 
-def read_complex(path, columns):
+def clip_deck(runner):
+    """The multiplier's input ramped down far faster than its branch current can follow, then held."""
+    vdd = supply()
+    start = vdd / 2
+    fall_end = CLIP_QUIET_NS + CLIP_FALL_NS
+    stop = fall_end + CLIP_RECOVER_NS
+    points = [(0, start), (CLIP_QUIET_NS, start), (fall_end, start - CLIP_SWING), (stop, start - CLIP_SWING)]
+    ramp = " ".join(f"{time:g}n {level:.4f}" for time, level in points)
+    return f"""flucap model fit: multiplier clipping and recovery
+{runner.includes(kit=True)}
+vdd vdd 0 {{vdd}}
+{tie('enable', 1)}
+{tie('hold', 0)}
+{BIAS}
+{BIAS_LOADS['iref']}
+xcap in vmid hold ibias_cap vdd 0 capmult
+vramp in 0 pwl({ramp})
+.options method=trap
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {CLIP_STEP_NS:g}n {stop:g}n 0 {CLIP_STEP_NS:g}n
+let current = -i(vramp)
+let node_a = v(xcap.a)
+wrdata clip.txt v(in) current node_a
+.endc
+.end
+"""
+
+
+def fit_clipping(runner, multiplier):
+    runner.run("fit_clip", clip_deck(runner))
+    vectors = read_table(runner.folder / "clip.txt", ("time", "v(in)", "current", "node_a"))
+    fall = (CLIP_QUIET_NS * 1e-9, (CLIP_QUIET_NS + CLIP_FALL_NS) * 1e-9)
+    return fit.fit_clipping(vectors["time"], vectors["v(in)"], vectors["current"], vectors["node_a"],
+                            fall, multiplier)
+
+
+def window_ramp(vdd):
+    """ctrl up through the upper threshold and back, then down through the lower one and back."""
+    points, time = [(0.0, vdd / 2)], 0.0
+    for level in (vdd / 2 + WINDOW_OFFSET, vdd / 2 - WINDOW_OFFSET):
+        for target, span in ((level - np.sign(level - vdd / 2) * WINDOW_SPAN, None),
+                             (level + np.sign(level - vdd / 2) * WINDOW_SPAN, 2 * WINDOW_SPAN),
+                             (level - np.sign(level - vdd / 2) * WINDOW_SPAN, 2 * WINDOW_SPAN),
+                             (vdd / 2, None)):
+            time += WINDOW_FAST_US if span is None else span / WINDOW_SLEW
+            points.append((time, target))
+    return points
+
+
+def ctrlmon_deck(runner):
+    """The window comparator with ctrl ramped slowly through each threshold, both ways.
+
+    A ramp rather than a DC sweep, because each DC point of this cell takes
+    gmin stepping, which loses the state that holds the hysteresis.
+    """
+    vdd = supply()
+    points = window_ramp(vdd)
+    ramp = " ".join(f"{time:g}u {level:.5f}" for time, level in points)
+    return f"""flucap model fit: control-voltage window
+{runner.includes(kit=True)}
+vdd vdd 0 {{vdd}}
+{tie('enable', 1)}
+{BIAS}
+{BIAS_LOADS['iref']}
+{BIAS_LOADS['ibias_cap']}
+vctrl ctrl 0 pwl({ramp})
+xmon ctrl vmid above below vdd 0 ctrlmon
+* a kit flop's D pin on each output
+xflop_high clk above 0 0 vdd vdd high_q sky130_fd_sc_hd__dfxtp_1
+xflop_low clk below 0 0 vdd vdd low_q sky130_fd_sc_hd__dfxtp_1
+{tie('clk', 0)}
+.options method=trap
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {WINDOW_STEP_NS:g}n {points[-1][0]:g}u 0 {WINDOW_STEP_NS:g}n
+let vmid_v = mean(v(vmid))
+print vmid_v
+wrdata window.txt v(ctrl) v(above) v(below)
+.endc
+.end
+"""
+
+
+def fit_window(runner):
+    output = runner.run("fit_window", ctrlmon_deck(runner))
+    vmid = fit.read_figures(output, ["vmid_v"])["vmid_v"]
+    table = read_table(runner.folder / "window.txt", ("time", "v(ctrl)", "v(above)", "v(below)"))
+    times = [time * 1e-6 for time, _ in window_ramp(supply())]
+    legs = {"high_rise": (1, "v(above)"), "high_fall": (2, "v(above)"),
+            "low_fall": (5, "v(below)"), "low_rise": (6, "v(below)")}
+    sweeps = {}
+    for name, (leg, signal) in legs.items():
+        inside = (table["time"] > times[leg]) & (table["time"] < times[leg + 1])
+        sweeps[name] = (table["v(ctrl)"][inside], table[signal][inside])
+    return fit.fit_window(sweeps, vmid, supply())
+
+
+def read_table(path, columns):
     if not path.is_file():
         raise BenchError(f"{path.name}: not written")
     lines = path.read_text().splitlines()
@@ -515,22 +664,40 @@ def fit_chain(runner, frequency):
 # --------------------------------------------------------------------------
 
 class Fitted:
-    pass
+    filter = multiplier = clipping = window = reset = None
 
 
-def fit_blocks(runner):
+SETTLE_GHZ = (SETTLE_RATIO * F_REF / 1e9,)
+
+
+def fit_blocks(runner, purpose):
+    """The block runs that the bench's own figures need.
+
+    fit: every target's band and the linear loop's blocks. model: the
+    settling band, and for the cold start the pump's compliance, the PFD's
+    reset pulse, the multiplier's clipping and the control-voltage window.
+    The cold start's band search reads the bank's shared law, whose varactor
+    curve then comes from the settling band alone. agree: the settling band,
+    the pump at two codes and the chain.
+    """
     fitted = Fitted()
-    fitted.oscillator, port, fitted.osc_rows, fitted.tank_cm = fit_oscillator(runner)
+    fitted.targets = TARGETS_GHZ if purpose == "fit" else SETTLE_GHZ
+    fitted.oscillator, port, fitted.osc_rows, fitted.tank_cm = fit_oscillator(runner, fitted.targets)
     fitted.cport, fitted.alpha, fitted.tau = port.capacitance, port.alpha, port.tau
-    fitted.pump, fitted.reset, fitted.pump_rows = fit_pump(runner)
-    fitted.filter, fitted.multiplier = fit_filter(runner)
-    fitted.branch_bias = fitted.filter["ibranch"]
+    cold = purpose == "model"
+    trims = AGREE_PUMP_TRIMS if purpose == "agree" else PUMP_TRIMS
+    fitted.pump, fitted.reset, fitted.pump_rows = fit_pump(runner, trims, compliance=cold, pfd=cold)
+    if purpose != "agree":
+        fitted.filter, fitted.multiplier = fit_filter(runner)
+    if cold:
+        fitted.clipping = fit_clipping(runner, fitted.multiplier.multiplier)
+        fitted.window = fit_window(runner)
     fitted.chain_delay = fit_chain(runner, 4.0e9)
     return fitted
 
 
 def print_fit(fitted):
-    osc, pump, mult = fitted.oscillator, fitted.pump, fitted.multiplier.multiplier
+    osc, pump = fitted.oscillator, fitted.pump
     figures = {
         "vco_vmid_v": osc.vmid,
         "vco_y0_ns2": osc.y0,
@@ -543,7 +710,7 @@ def print_fit(fitted):
         "vco_port_tau_ns": fitted.tau * 1e9,
         "vco_tank_cm_v": fitted.tank_cm,
     }
-    for target in TARGETS_GHZ:
+    for target in fitted.targets:
         band, ctrl = osc.band_for(target * 1e9)
         label = f"{target:.2f}".replace(".", "p")
         figures[f"band_{label}ghz"] = band
@@ -555,23 +722,46 @@ def print_fit(fitted):
         "icp_down_code0_ua": pump.down[0] * 1e6,
         "icp_down_step_ua": pump.down[1] * 1e6,
         "icp_code8_ua": pump.current(8) * 1e6,
-        "pump_mismatch_pct": pump.mismatch_pct,
         "pump_leak_na": pump.leak * 1e9,
-        "pfd_reset_ps": fitted.reset * 1e12,
-        "r1_ohm": fitted.filter["r1"],
-        "r3_ohm": fitted.filter["r3"],
-        "c2_pf": fitted.filter["c2"] * 1e12,
-        "capmult_goa_ns": mult.goa * 1e9,
-        "capmult_cp2_pf": mult.cp2 * 1e12,
-        "capmult_ci_pf": mult.ci * 1e12,
-        "capmult_cp1_pf": mult.cp1 * 1e12,
-        "capmult_gm1_us": mult.gm1 * 1e6,
-        "capmult_mirror_pole_mhz": mult.mirror_pole / 1e6,
-        "capmult_real_ohm_0p7mhz": mult.series_real(0.7e6),
-        "capmult_fit_rms_pct": fitted.multiplier.rms * 100,
-        "capmult_branch_ua": fitted.branch_bias * 1e6,
-        "chain_delay_ps": fitted.chain_delay * 1e12,
     })
+    if np.isfinite(pump.mismatch_pct):
+        figures["pump_mismatch_pct"] = pump.mismatch_pct
+    if pump.compliance is not None:
+        high, low = pump.compliance.headroom()
+        figures.update({"pump_headroom_up_mv": high * 1e3, "pump_headroom_down_mv": low * 1e3})
+    if fitted.reset is not None:
+        figures["pfd_reset_ps"] = fitted.reset * 1e12
+    if fitted.multiplier is not None:
+        mult = fitted.multiplier.multiplier
+        figures.update({
+            "r1_ohm": fitted.filter["r1"],
+            "r3_ohm": fitted.filter["r3"],
+            "c2_pf": fitted.filter["c2"] * 1e12,
+            "capmult_goa_ns": mult.goa * 1e9,
+            "capmult_cp2_pf": mult.cp2 * 1e12,
+            "capmult_ci_pf": mult.ci * 1e12,
+            "capmult_cp1_pf": mult.cp1 * 1e12,
+            "capmult_gm1_us": mult.gm1 * 1e6,
+            "capmult_mirror_pole_mhz": mult.mirror_pole / 1e6,
+            "capmult_real_ohm_0p7mhz": mult.series_real(0.7e6),
+            "capmult_fit_rms_pct": fitted.multiplier.rms * 100,
+            "capmult_branch_ua": fitted.filter["ibranch"] * 1e6,
+        })
+    if fitted.clipping is not None:
+        clip = fitted.clipping
+        figures.update({
+            "capmult_clip_ua": clip.low * 1e6,
+            "capmult_recovery_ua": clip.recovery * 1e6,
+        })
+    if fitted.window is not None:
+        window = fitted.window
+        figures.update({
+            "window_high_rise_mv": window.high_rise * 1e3,
+            "window_high_fall_mv": window.high_fall * 1e3,
+            "window_low_fall_mv": window.low_fall * 1e3,
+            "window_low_rise_mv": window.low_rise * 1e3,
+        })
+    figures["chain_delay_ps"] = fitted.chain_delay * 1e12
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"fit figure {name} is not a number")
@@ -834,7 +1024,10 @@ COLD_STOP_US = 25
 COLD_STEP_PS = 50
 RESET_RELEASE_NS = 20
 HOLD_OHM = 1e3                  # the hold switches of pump and multiplier
-RAIL_MARGIN = 0.15              # pump current falls to zero this close to a rail
+FLOP_CLK_Q_PS = 300             # kit flop's clock to output
+# The comparator's response is not fitted at each corner. It is taken as the
+# slowest that the ctrlmon bench gives, 103 ns at ss for 50 mV of overdrive.
+WINDOW_DELAY_NS = 103
 
 # The controller runs in Icarus with a chain model and a register writer
 # around it. The writer sets N and enable after reset, as the chip's host
@@ -846,11 +1039,12 @@ COLD_WRAPPER = """\
 module flucap_coldstart #(
     parameter int RATIO_WORD = 26843546
 ) (
-    input  wire [4:0]  in,      // {rst_n, down, up, clk_ref, osc}
+    input  wire [6:0]  in,      // {ctrl_low, ctrl_high, rst_n, down, up, clk_ref, osc}
     output wire [12:0] out      // {band, trim, cal_fail, locked, hold, fb}
 );
 
     wire osc = in[0], clk_ref = in[1], up = in[2], down = in[3], rst_n = in[4];
+    wire ctrl_high = in[5], ctrl_low = in[6];
     wire clk_ref_late;
     assign #1500 clk_ref_late = clk_ref;
 
@@ -867,7 +1061,8 @@ module flucap_coldstart #(
 
     flucap_ctrl ctrl (
         .clk_ref (clk_ref), .clk_ref_late (clk_ref_late), .clk_mod (clk_mod), .rst_n (rst_n),
-        .up (up), .down (down), .address (address), .write_data (write_data), .write (write),
+        .up (up), .down (down), .ctrl_high (ctrl_high), .ctrl_low (ctrl_low),
+        .address (address), .write_data (write_data), .write (write),
         .read_data (read_data), .band (band), .trim (trim), .hold (hold), .enable (enable),
         .ratio_a (ratio_a), .ratio_b (ratio_b), .locked (locked), .cal_fail (cal_fail)
     );
@@ -907,6 +1102,37 @@ endmodule
 """
 
 
+def window_lines(vmid, window, vdd):
+    """The window comparator as fitted, with its hysteresis, each output into a kit flop on the reference."""
+    thresholds = {
+        "high_set": window.high_rise,       # ctrl above it sets above
+        "high_keep": window.high_fall,      # ctrl below it clears above
+        "low_keep": window.low_fall,        # ctrl below it sets below
+        "low_clear": window.low_rise,       # ctrl above it clears below
+    }
+    lines = []
+    for name, offset in thresholds.items():
+        level = vmid + offset
+        lines += [
+            f"abr_{name} [ctrl] [{name}_d] window_{name}",
+            f".model window_{name} adc_bridge in_low={level:.5f} in_high={level:.5f} "
+            f"rise_delay={WINDOW_DELAY_NS}n fall_delay={WINDOW_DELAY_NS}n",
+        ]
+    return "\n".join(lines + [
+        "aclear_high high_keep_d high_clear_d inverter",
+        "aset_low low_keep_d low_set_d inverter",
+        ".model inverter d_inverter rise_delay=1p fall_delay=1p",
+        "alatch_high high_set_d high_clear_d one low low above_d above_b_d latch",
+        "alatch_low low_set_d low_clear_d one low low below_d below_b_d latch",
+        ".model latch d_srlatch sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p "
+        "rise_delay=1p fall_delay=1p ic=0",
+        "aflop_high above_d ref_d low low ctrl_high_d ctrl_high_b_d window_flop",
+        "aflop_low below_d ref_d low low ctrl_low_d ctrl_low_b_d window_flop",
+        f".model window_flop d_dff clk_delay={FLOP_CLK_Q_PS}p set_delay={FLOP_CLK_Q_PS}p "
+        f"reset_delay={FLOP_CLK_Q_PS}p rise_delay=10p fall_delay=10p ic=0",
+    ])
+
+
 def cold_deck(runner, fitted, ratio, name):
     vdd = supply()
     osc = fitted.oscillator
@@ -914,11 +1140,13 @@ def cold_deck(runner, fitted, ratio, name):
     values.update({"cport": fitted.cport, "alpha": fitted.alpha, "tau": fitted.tau, "swing": vdd, "vth": vdd / 2})
     model = " ".join(f"{key}={value:.10g}" for key, value in values.items())
     mult = fitted.multiplier.multiplier
+    clip = fitted.clipping
     pump = fitted.pump
     trim = "(v(trim0)+2*v(trim1)+4*v(trim2)+8*v(trim3))/{:g}".format(vdd)
     on = f"(1-v(hold)/{vdd:g})"
-    room_up = f"min(1,max(0,({vdd - RAIL_MARGIN:g}-v(pump))/0.2))"
-    room_down = f"min(1,max(0,(v(pump)-{RAIL_MARGIN:g})/0.2))"
+    room_up = f"max(0,pwl(v(pump),{pump.compliance.table('up')}))"
+    room_down = f"max(0,pwl(v(pump),{pump.compliance.table('down')}))"
+    branch = f"max(v(a)*{mult.gm1:.6g},-{{limit}})"
     digital = "[band4_d band3_d band2_d band1_d band0_d trim3_d trim2_d trim1_d trim0_d fail_d locked_d hold_d fb_d]"
     analog = "[band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 fail locked hold fb]"
     return f"""flucap cold start: controller RTL, fitted blocks
@@ -937,25 +1165,27 @@ adown one fb_d low reset_d down_d down_b_d ff_model
 .model ff_model d_dff clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p ic=0
 areset [up_d down_d] reset_d reset_model
 .model reset_model d_and rise_delay={max(fitted.reset * 1e12 - 40, 10):.0f}p fall_delay=10p
+* control-voltage window
+{window_lines(osc.vmid, fitted.window, vdd)}
 * controller and chain model
-actrl [rst_d down_d up_d ref_d osc_d] {digital} ctrl_model
+actrl [ctrl_low_d ctrl_high_d rst_d down_d up_d ref_d osc_d] {digital} ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" delay={fitted.chain_delay * 1e12 - 16:.1f}p sim_args=["coldstart"]
 abr_out [up_d down_d] [up down] bridge_out
 abr_ctrl {digital} {analog} bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=30p t_fall=30p input_load=1f
-* pump as fitted, with its hold switch and compliance
+* pump as fitted, with its hold switch and its current against output voltage
 bpump 0 pump i={on}*(({pump.up[0]:.6g}+{pump.up[1]:.6g}*{trim})*v(up)/{vdd:g}*{room_up}-({pump.down[0]:.6g}+{pump.down[1]:.6g}*{trim})*v(down)/{vdd:g}*{room_down})
 bhold_pump pump vmid i=(v(pump)-v(vmid))*v(hold)/{vdd:g}/{HOLD_OHM:g}
 * filter as fitted
 c2 pump 0 {fitted.filter['c2']:.6g}
 r1 pump zero {fitted.filter['r1']:.6g}
 r3 pump ctrl {fitted.filter['r3']:.6g}
-* multiplier, equation 7 with its mirror current clipped at the branch bias
+* multiplier, equation 7, its input branch cut off and recovering as fitted
 cci zero a {mult.ci:.6g}
-rgm a 0 {1 / mult.gm1:.6g}
 ccp1 a 0 {mult.cp1:.6g}
+bbranch a 0 i={branch.format(limit=f"{clip.recovery:.6g}")}
 rgoa zero vmid {1 / mult.goa:.6g}
-bmirror zero 0 i={mult.m:g}*max(v(a)*{mult.gm1:.6g},-{fitted.branch_bias:.6g})
+bmirror zero 0 i={mult.m:g}*{branch.format(limit=f"{clip.low:.6g}")}
 bhold_mult zero vmid i=(v(zero)-v(vmid))*v(hold)/{vdd:g}/{HOLD_OHM:g}
 * oscillator, its port loads ctrl
 nosc ctrl band0 band1 band2 band3 band4 osc 0 flucap_vco_fit
@@ -1075,18 +1305,21 @@ def pfd_clearing(time, current, fb, icp):
 # The PFD's flops are dynamic, and with ref and fb low at the operating point
 # their storage nodes have no DC value. In the model run they rest near 1.1 V,
 # which leaves the pump's dummy switches half on and its sink starved, so the
-# first down pulse carried about 0.7 pC more than its 1 ns share. Both nodes
-# start at the supply, the PFD's clear state.
+# first down pulse carried about 0.7 pC more than its 1 ns share. In the
+# transistor loop the pump's dummy node starts near the supply and takes about
+# 50 ns to return, so each aligned cycle before the step gave 38 to 46 fC of
+# up charge. Both nodes start at the supply, the PFD's clear state, in both
+# runs.
 PFD_STORAGE = ("ref_q_b", "fb_q_b")
 
 
-def cleared_pfd(runner, deck):
+def cleared_pfd(runner, deck, top=""):
     netlist = runner.netlist.read_text()
     missing = [node for node in PFD_STORAGE if not re.search(rf"\b{node}\b", netlist)]
-    anchor = ".ic v(pump)="
+    anchor = f".ic v({top}pump)="
     if missing or deck.count(anchor) != 1:
-        raise BenchError("model deck: the PFD's storage nodes or the filter's initial condition not found")
-    levels = " ".join(f"v(xpfd.{node})={supply():.4g}" for node in PFD_STORAGE)
+        raise BenchError("deck: the PFD's storage nodes or the filter's initial condition not found")
+    levels = " ".join(f"v({top}xpfd.{node})={supply():.4g}" for node in PFD_STORAGE)
     return deck.replace(anchor, f".ic {levels}\n{anchor}")
 
 
@@ -1108,9 +1341,12 @@ def transistor_deck(runner, setup, edges, stop):
         + loop.logic_drivers(blocks)
         + """
 xpll ref enable hold trim0 trim1 trim2 trim3 band0 band1 band2 band3 band4
-+ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod out_p out_n vdd 0 flucap_sensed
++ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod ctrl_high ctrl_low out_p out_n vdd 0
++ flucap_sensed
 cout_p out_p 0 150f
 cout_n out_n 0 150f
+xrcv_ctrl_high ctrl_high 0 0 vdd vdd ctrl_high_buf sky130_fd_sc_hd__buf_1
+xrcv_ctrl_low ctrl_low 0 0 vdd vdd ctrl_low_buf sky130_fd_sc_hd__buf_1
 """
         + f".ic v(xpll.pump)={setup['ctrl']:.5f} v(xpll.zero)={setup['ctrl']:.5f} v(xpll.ctrl)={setup['ctrl']:.5f}\n"
         + f".ic v(xpll.tank_p)={setup['tank_cm'] + TANK_KICK / 2:.4f} v(xpll.tank_n)={setup['tank_cm'] - TANK_KICK / 2:.4f}\n"
@@ -1175,7 +1411,7 @@ def agreement(runner, fitted):
     # transistor loop: a short run without reference finds the fb edges up to
     # the step, and the run itself shows where the modulator's sequence starts
     probe = dict(setup, name="agree_transistors_probe")
-    runner.run(probe["name"], transistor_deck(runner, probe, [], PROBE_NS * 1e-9))
+    runner.run(probe["name"], cleared_pfd(runner, transistor_deck(runner, probe, [], PROBE_NS * 1e-9), "xpll."))
     vectors = transistor_record(runner.folder, probe["name"])
     fb = measure.crossings(vectors["time"], vectors["v(fb)"], supply() / 2, "rising")
     later = fb[fb > STEP_AFTER_NS * 1e-9]
@@ -1185,7 +1421,7 @@ def agreement(runner, fitted):
     clearing = pfd_clearing(vectors["time"], vectors["i(vsense)"], fb, icp)
     edges = clearing + step_edges(fb, later[0], sign, AGREE_CYCLES)
     stop = edges[-1] + T_REF
-    runner.run(setup["name"], transistor_deck(runner, setup, edges, stop))
+    runner.run(setup["name"], cleared_pfd(runner, transistor_deck(runner, setup, edges, stop), "xpll."))
     transistors = transistor_record(runner.folder, setup["name"])
     ref_t, fb_t, counts_t = edges_and_counts(transistors, transistors["v(tank_p)"] - transistors["v(tank_n)"])
     ref_t = from_step(ref_t, edges)
@@ -1292,7 +1528,7 @@ def environment(args):
 
 def main():
     parser = argparse.ArgumentParser(description="flucap model: block fits, behavioural loop, agreement")
-    parser.add_argument("--fit", action="store_true", help="block fits only")
+    parser.add_argument("--fit", action="store_true", help="block fits and the linear loop")
     parser.add_argument("--agree", action="store_true", help="ten transistor cycles against the model")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args()
@@ -1300,23 +1536,25 @@ def main():
 
     began = time.monotonic()
     try:
-        fitted = fit_blocks(runner)
+        fitted = fit_blocks(runner, "fit" if args.fit else "agree" if args.agree else "model")
         print_fit(fitted)
         if args.fit:
+            print_linear(linear_loops(fitted))
             return
         if args.agree:
             agreement(runner, fitted)
             return
-        print_linear(linear_loops(fitted))
         build_osdi(runner.folder)
         print_settle(runner, fitted)
         print_cold(runner, fitted)
         if os.environ.get("SIGNOFF_CORNER") in JITTER_CORNERS:
             print_jitter(runner)
-    except (BenchError, fit.FitError, measure.MeasureError, rawfile.RawFileError,
+    except (BenchError, fit.FitError, loopmodel.LoopError, measure.MeasureError, rawfile.RawFileError,
             budget.BudgetError) as error:
         fail(str(error))
     finally:
+        print(f"cosim_reversals = {len(runner.reversals)}")
+        print(f"cosim_reversal_max_fs = {max(runner.reversals, default=0.0) * 1e15:.1f}")
         for name, seconds in runner.seconds.items():
             print(f"{name}_s = {seconds:.1f}")
         print(f"run_s = {time.monotonic() - began:.1f}")

@@ -4,7 +4,6 @@
 # ==========================================================================
 
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -139,13 +138,10 @@ def deck(header, netlist, supply):
 
 
 def simulate(folder, text):
-    (folder / "offset.sp").write_text(text)
-    with open(folder / "offset.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / "offset.log").read_text(errors="replace")
-    problems = re.findall(r"(?m)^.*(?:Error|error:|aborted|Timestep too small|Unable to open).*$", output)
-    if done.returncode or problems:
-        fail(f"ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; see {folder / 'offset.log'}")
+    try:
+        benchenv.ngspice(folder, "offset", text)
+    except benchenv.SimulationError as error:
+        fail(str(error))
 
 
 # --------------------------------------------------------------------------

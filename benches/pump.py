@@ -11,12 +11,14 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+# ngspice expands $PDK_ROOT when it reads the deck
+PDK = Path("$PDK_ROOT") / "sky130A"
 KIT_CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELL_NAMES = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__conb_1"]
 CELLS = ["pfd", "chargepump", "bias", "filter"]
 
 SWING = 0.4                     # matched control range about vmid
+HOLD_PROBE = 0.8                # output below vmid for the hold path figure
 CODES = range(16)
 
 # --------------------------------------------------------------------------
@@ -45,7 +47,7 @@ xdrv_t3  trim3_src 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_1
 
 STATIC_CIRCUIT = """
 .param code     = 8
-.param dv       = 0
+.param vout     = {vdd/2}
 .param hold     = 0
 .param up_a     = 1
 .param down_b   = 1
@@ -72,12 +74,19 @@ xtie     0 0 vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 xpump_a  up_a upb_a tie_lo tie_hi out_a vmid hold trim0 trim1 trim2 trim3 iref_a vdd 0 chargepump
 xpump_b  tie_lo tie_hi dn_b dnb_b out_b vmid hold trim0 trim1 trim2 trim3 iref_b vdd 0 chargepump
 
-* The outputs sit on an ideal copy of vmid, offset by dv, so the measuring
-* sources draw nothing from the bias cell's buffer.
-emid     vmid_copy 0       vmid 0 1
-vout_a   out_a    vmid_copy {dv}
-vout_b   out_b    vmid_copy {dv}
+* The outputs are forced from ground. Every level is a number read from an
+* earlier operating point, because a source riding on vmid let the solver
+* find a second operating point with vmid below ground.
+vout_a   out_a    0        {vout}
+vout_b   out_b    0        {vout}
 """
+
+
+LEVELS = (("low", -SWING), ("mid", 0.0), ("high", SWING))
+
+
+def at_level(name):
+    return [f"alterparam vout = $out_{name}", "reset", "op"]
 
 
 def static_control():
@@ -85,22 +94,34 @@ def static_control():
         ".control",
         "set num_threads=1",
         "",
+        "* output levels from vmid, code 8",
+        "op",
+        "let vmid_v = v(vmid)",
+        "print vmid_v",
+    ]
+    for side, offset in LEVELS:
+        lines += [f"let level_{side} = vmid_v + {offset}", f"set out_{side} = \"$&level_{side}\""]
+    lines += [
+        "let level_ohm = vmid_v + 0.1",
+        "set out_ohm = \"$&level_ohm\"",
+        f"let level_probe = vmid_v - {HOLD_PROBE}",
+        "set out_probe = \"$&level_probe\"",
+        "set out_ground = 0",
+        "let level_supply = vdd_cs",
+        "set out_supply = \"$&level_supply\"",
+        "",
         "* pump current against output voltage, code 8",
     ]
-    for side, offset in (("low", -SWING), ("mid", 0.0), ("high", SWING)):
+    for side, _ in LEVELS:
         tag = "" if side == "mid" else f"_{side}"
         lines += [
-            f"alterparam dv = {offset}",
-            "reset",
-            "op",
+            *at_level(side),
             f"let icp_up{tag}_ua   = i(vout_a)*1e6",
             f"let icp_down{tag}_ua = -i(vout_b)*1e6",
             f"print icp_up{tag}_ua icp_down{tag}_ua",
             f"set up_{side} = \"$&icp_up{tag}_ua\"",
             f"set down_{side} = \"$&icp_down{tag}_ua\"",
         ]
-        if side == "mid":
-            lines += ["let vmid_v = v(vmid)", "print vmid_v", "set vmid_keep = \"$&vmid_v\""]
     lines += [
         "compose icp_up values $up_low $up_mid $up_high",
         "compose icp_dn values $down_low $down_mid $down_high",
@@ -113,7 +134,7 @@ def static_control():
         "print match_pct",
         "",
         "* trim codes at vmid",
-        "alterparam dv = 0",
+        "alterparam vout = $out_mid",
     ]
     for code in CODES:
         lines += [
@@ -126,11 +147,9 @@ def static_control():
         ]
     lines += ["alterparam code = 8", "", "* output current of an idle pump",
               "alterparam up_a = 0", "alterparam down_b = 0"]
-    for side, offset in (("low", -SWING), ("mid", 0.0), ("high", SWING)):
+    for side, _ in LEVELS:
         lines += [
-            f"alterparam dv = {offset}",
-            "reset",
-            "op",
+            *at_level(side),
             f"let leak_idle_{side}_na = i(vout_a)*1e9",
             f"print leak_idle_{side}_na",
         ]
@@ -142,34 +161,32 @@ def static_control():
         "alterparam up_a = 1",
         "alterparam down_b = 1",
     ]
-    for side, offset in (("low", -SWING), ("mid", 0.0), ("high", SWING)):
+    for side, _ in LEVELS:
         lines += [
-            f"alterparam dv = {offset}",
-            "reset",
-            "op",
+            *at_level(side),
             f"let leak_hold_up_{side}_na   = i(vout_a)*1e9",
             f"let leak_hold_down_{side}_na = i(vout_b)*1e9",
             f"print leak_hold_up_{side}_na leak_hold_down_{side}_na",
         ]
     lines += [
-        "alterparam dv = 0.1",
-        "reset",
-        "op",
-        "let hold_kohm = 0.1e-3/abs(i(vout_a))",
+        *at_level("ohm"),
+        "let hold_kohm = 1e-3*abs(v(out_a) - v(vmid))/abs(i(vout_a))",
         "print hold_kohm",
         "",
-        "* hold switch current with the filter at either rail",
-        "let rail_low = -$vmid_keep",
-        "alterparam dv = $&rail_low",
-        "reset",
-        "op",
+        "* hold switch current with the filter at either rail and near the low one",
+        *at_level("ground"),
         "let hold_low_ua = 1e6*abs(i(vout_a))",
+        "let vmid_ground_v = v(vmid)",
+        "print hold_low_ua vmid_ground_v",
         "set hold_low = \"$&hold_low_ua\"",
-        "let rail_high = vdd_cs - $vmid_keep",
-        "alterparam dv = $&rail_high",
-        "reset",
-        "op",
-        "let hold_peak_ua = 1e6*abs(i(vout_a))",
+        *at_level("probe"),
+        "let hold_probe_ua = 1e6*abs(i(vout_a))",
+        "print hold_probe_ua",
+        *at_level("supply"),
+        "let hold_high_ua = 1e6*abs(i(vout_a))",
+        "let vmid_supply_v = v(vmid)",
+        "print hold_high_ua vmid_supply_v",
+        "let hold_peak_ua = hold_high_ua",
         "if $hold_low > hold_peak_ua",
         "  let hold_peak_ua = $hold_low",
         "end",
@@ -352,7 +369,8 @@ STATIC_FIGURES = (
     + [name for code in CODES for name in (f"icp_code{code}_ua", f"match_code{code}_pct")]
     + [f"leak_idle_{side}_na" for side in ("low", "mid", "high")]
     + [f"leak_hold_{line}_{side}_na" for side in ("low", "mid", "high") for line in ("up", "down")]
-    + ["hold_kohm", "hold_peak_ua"]
+    + ["hold_kohm", "hold_low_ua", "vmid_ground_v", "hold_probe_ua", "hold_high_ua", "vmid_supply_v",
+       "hold_peak_ua"]
 )
 EDGE_FIGURES = [
     "iref_ua", "reset_pulse_ps", "up_down_skew_ps", "edge_spread_ps", "charge_aligned_fc",

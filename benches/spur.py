@@ -3,8 +3,6 @@
 # spur.py  reference spur from the locked pump, filter and multiplier
 # ==========================================================================
 
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from flucap import benchenv, mash, measure, offset, rawfile, spur  # noqa: E402
+from flucap import benchenv, drift, mash, measure, offset, rawfile, spur  # noqa: E402
 
 import offset as offset_bench  # noqa: E402  (benches/offset.py, beside this script)
 
@@ -51,11 +49,25 @@ VCO_COUNT = 12                  # cycles counted at the end of each run
 SWING_MIN = 0.2                 # V differential, the ring has not died
 CTRL_SPAN = 0.1                 # either side of vdd/2 for the gain
 
-LOCK_PROBES = ("i(vprobe)", "v(zero)", "v(ctrl)", "v(ref)", "v(fb)")
-VCO_PROBES = ("v(tank_p)", "v(tank_n)")
+START_CM = 0.70                 # tank common mode before the first run
+CM_SETTLE = 10                  # cycles left out before the common mode is averaged
 
-# The offset bench's deck, which holds the same blocks in lock
-LOCK = offset_bench.DECK
+LOCK_PROBES = ("i(vprobe)", "v(zero)", "v(ctrl)", "v(ref)", "v(fb)")
+MONITOR_PROBES = ("v(above)", "v(below)", "v(q_above)", "v(q_below)", "v(xmon.r)")
+VCO_PROBES = ("v(tank_p)", "v(tank_n)")
+MONITOR_REFERENCE_V = 0.5       # the monitor's reference node runs near 0.8 V
+
+# The offset bench's deck, which holds the same blocks in lock, with the
+# window comparator on ctrl and its kit flops on ref
+MONITOR = """\
+* window comparator on ctrl, sampled by kit flops on ref
+xmon     ctrl     vmid     above    below    vdd      0        ctrlmon
+xfa      ref      above    0        0        vdd      vdd      q_above  sky130_fd_sc_hd__dfxtp_1
+xfb      ref      below    0        0        vdd      vdd      q_below  sky130_fd_sc_hd__dfxtp_1
+
+"""
+MONITOR_ANCHOR = "* The control port of the oscillator loads ctrl."
+LOCK = offset_bench.DECK.replace(MONITOR_ANCHOR, MONITOR + MONITOR_ANCHOR, 1)
 
 VCO = """\
 reference spur, oscillator gain in one band
@@ -79,7 +91,13 @@ xcmlbuf  tank_p   tank_n   out_p    out_n    ibias_buf vdd     0        cmlbuf
 cout_p   out_p    0        150f
 cout_n   out_n    0        150f
 xdiv     tank_p   tank_n   div_p    div_n    0        div_mod  0        ibias_cml vdd 0 div23cml
-.ic v(tank_p)=0.74 v(tank_n)=0.66
+
+* The tank starts at its running common mode, as in the vco bench. The
+* varactor gates follow a common-mode step and return through their bias
+* resistors over about 100 ns, which would read the frequency high.
+.param start_cm = {start_cm:.4f}
+.ic v(tank_p)={{start_cm + 0.04}} v(tank_n)={{start_cm - 0.04}}
+.options noinit
 
 .control
 set num_threads=1
@@ -110,13 +128,10 @@ def environment():
 
 
 def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / f"{name}.log").read_text(errors="replace")
-    problems = re.findall(r"(?m)^.*(?:Error|error:|aborted|Timestep too small|Unable to open).*$", output)
-    if done.returncode or problems:
-        fail(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; see {folder / name}.log")
+    try:
+        benchenv.ngspice(folder, name, text)
+    except benchenv.SimulationError as error:
+        fail(str(error))
 
 
 def read(folder, name, probes):
@@ -138,13 +153,13 @@ def band_drivers(band):
     return "\n".join(lines)
 
 
-def oscillator(folder, header, netlist, name, band, controls):
+def oscillator(folder, header, netlist, name, band, controls, start_cm):
     runs = "".join(VCO_RUN.format(ctrl=f"{ctrl:.4f}", step=VCO_STEP_PS, stop=VCO_STOP_NS,
                                   name=f"{name}_{index}", probes=" ".join(VCO_PROBES))
                    for index, ctrl in enumerate(controls))
     simulate(folder, name, VCO.format(header=header, netlist=netlist, band_drivers=band_drivers(band),
-                                      probes=" ".join(VCO_PROBES), runs=runs))
-    frequencies = []
+                                      start_cm=start_cm, probes=" ".join(VCO_PROBES), runs=runs))
+    frequencies, levels = [], []
     for index, ctrl in enumerate(controls):
         vectors = read(folder, f"{name}_{index}", VCO_PROBES)
         t = vectors["time"]
@@ -155,20 +170,26 @@ def oscillator(folder, header, netlist, name, band, controls):
         try:
             edges = measure.crossings(t, swing, 0.0, "rising")
             frequencies.append(measure.frequency(edges, VCO_COUNT))
-        except measure.MeasureError as error:
+            levels.append(drift.common_mode(t, vectors["v(tank_p)"], vectors["v(tank_n)"], CM_SETTLE, VCO_COUNT))
+        except (measure.MeasureError, drift.DriftError) as error:
             fail(f"band {band} at ctrl {ctrl:.3f} V: {error}")
-    return frequencies
+    return frequencies, levels
 
 
 def gain(folder, header, netlist, supply):
-    """The band nearest 4.00 GHz at mid range, and its gain about vdd/2."""
+    """The band nearest 4.00 GHz at mid range, and its gain about vdd/2.
+    A first run at a fixed start finds the tank's running common mode, and
+    every counted run starts there."""
     target = RATIO * F_REF
     middle = supply / 2
+    _, (start_cm,) = oscillator(folder, header, netlist, "vco_cm", BAND_START, [middle], START_CM)
+    if not 0.2 < start_cm < supply - 0.2:
+        fail(f"tank common mode {start_cm:.3f} V out of range")
     heard = {}
 
     def at_mid(band):
         if band not in heard:
-            (heard[band],) = oscillator(folder, header, netlist, f"vco_band{band}", band, [middle])
+            (heard[band],), _ = oscillator(folder, header, netlist, f"vco_band{band}", band, [middle], start_cm)
         return heard[band]
 
     # A higher code adds bank capacitance. The step between two neighbours
@@ -187,12 +208,12 @@ def gain(folder, header, netlist, supply):
         fail(f"no band within {spacing / 1e6:.0f} MHz of {target / 1e9:.2f} GHz at mid range")
 
     controls = [middle - CTRL_SPAN, middle + CTRL_SPAN]
-    low, high = oscillator(folder, header, netlist, "vco_gain", nearest, controls)
+    (low, high), _ = oscillator(folder, header, netlist, "vco_gain", nearest, controls, start_cm)
     try:
         kvco = spur.gain(low, high, controls[0], controls[1])
     except spur.SpurError as error:
         fail(str(error))
-    return nearest, heard[nearest], kvco
+    return nearest, heard[nearest], kvco, start_cm
 
 
 # --------------------------------------------------------------------------
@@ -217,8 +238,15 @@ def lock(folder, header, netlist, supply, name, offsets_ns):
         header=header, netlist=netlist, first=FIRST_EDGE_NS,
         edge=EDGE_PS, width=f"{PERIOD_NS / 2 - EDGE_PS / 1000:.3f}", period=PERIOD_NS, source=SOURCE_OHM,
         fb_points=fb_points(offsets_ns, supply), port=VCO_PORT_PF, step=STEP_PS, stop=f"{stop:.1f}",
-        name=name, probes=" ".join(LOCK_PROBES)))
-    vectors = read(folder, name, LOCK_PROBES)
+        name=name, probes=" ".join(LOCK_PROBES + MONITOR_PROBES)))
+    vectors = read(folder, name, LOCK_PROBES + MONITOR_PROBES)
+    if np.min(vectors["v(xmon.r)"]) < MONITOR_REFERENCE_V:
+        fail(f"{name}: the window comparator's reference is not running")
+    # the flops hold their power-up state until the second ref edge
+    sampled = vectors["time"] > (FIRST_EDGE_NS + 2 * PERIOD_NS) * 1e-9
+    raised = [probe for probe in MONITOR_PROBES[:4] if np.max(vectors[probe][sampled]) > supply / 2]
+    if raised:
+        fail(f"{name}: {', '.join(raised)} high with ctrl inside the window")
     try:
         ref = measure.crossings(vectors["time"], vectors["v(ref)"], supply / 2, "rising")
         fb = measure.crossings(vectors["time"], vectors["v(fb)"], supply / 2, "rising")
@@ -262,9 +290,11 @@ def ripple(vectors, ref, first, cycles):
 
 def main():
     header, netlist, folder, supply = environment()
+    if MONITOR_ANCHOR not in offset_bench.DECK:
+        fail("the offset bench's lock deck has no place for the window comparator")
     began = time.monotonic()
 
-    band, f_mid, kvco = gain(folder, header, netlist, supply)
+    band, f_mid, kvco, tank_cm = gain(folder, header, netlist, supply)
     tau = static_offset(folder, header, netlist, supply) * 1e9
 
     static = [tau] * (START_CYCLES + STATIC_CYCLES)
@@ -289,6 +319,7 @@ def main():
         "kvco_mhz_per_v":       kvco / 1e6,
         "band":                 band,
         "f_mid_ghz":            f_mid / 1e9,
+        "tank_cm_v":            tank_cm,
         "phase_offset_ps":      tau * 1e3,
         "ctrl_v":               float(vectors["v(ctrl)"][-1]),
         "sim_s":                seconds,

@@ -3,14 +3,14 @@ flucap vco testbench
 * vco.sp  oscillator bands, start-up gain, tank and buffer figures
 * ==========================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .include ../cells/coil.spice
 .include ../cells/vco.spice
 .include ../cells/bias.spice
 .include ../cells/cmlbuf.spice
 .include ../cells/div23cml.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The supply comes from the corner's vdd parameter. A .param vdd line here
 * would override the corner's value, because the last definition wins.
@@ -95,7 +95,7 @@ set num_threads=1
 
 * Frequency is taken over count cycles after settle cycles, and a run whose
 * differential peak stays under swing_min in that window has failed, because
-* a dying ring of the start-up kick still crosses zero. The stop time
+* a dying ring of the start-up kick still crosses zero. The full stop time
 * covers both counts at the slowest period the bank can reach. The preset
 * run settles longer because the buffer's input coupling keeps part of the
 * start-up offset for several nanoseconds, which would skew its duty cycle.
@@ -114,6 +114,27 @@ let serve_high  = 4100
 let swing_min   = 0.2
 let delta       = 0.05
 let gain_min    = 2
+
+* Every run but the first stops one cycle after its last counted crossing
+* at the expected frequency less guard, on the 5 ps grid. In the band sweep
+* the expected frequency is the band above's at the same control voltage,
+* because the frequency falls as the code rises, and elsewhere it is the
+* target. A run that stops short of its last crossing is repeated to the
+* full stop time.
+let guard       = 0.03
+let grid        = 5e-12
+
+* The admittance sweep keeps the 5 MHz grid of the full 2.5 to 6 GHz sweep
+* but spans only the band above's resonance less 150 MHz to plus 50 MHz.
+* It falls back to the full sweep when no resonance lies in that window.
+let ac_step     = 5e6
+let ac_below    = 150e6
+let ac_above    = 50e6
+let ac_full     = 701
+
+* The secant on the preset stops once the frequency is within
+* preset_tolerance (MHz) of the target.
+let preset_tolerance = 0.01
 
 * Every vector that outlives an analysis is made here, in the constant
 * plot, because vectors made later vanish with the plot of their run. Each
@@ -165,6 +186,14 @@ let f_name        = 0
 let cm_band       = vector(32)
 let cm_start      = 0
 let cm_run        = 0
+let f_start       = 0
+let f_expected    = 0
+let stop_run      = 0
+let resonance_end = vector(2)
+let end_index     = 0
+let ac_points     = 0
+let ac_first      = 0
+let ac_last       = 0
 
 * --------------------------------------------------------------------------
 * Bias point
@@ -203,6 +232,7 @@ if t_first < 0 or t_last <= t_first
 end
 meas tran cm_run avg vcm from=$&t_first to=$&t_last
 let cm_start = cm_run
+let f_start = count/(t_last - t_first)/1e6
 destroy all
 
 * --------------------------------------------------------------------------
@@ -243,18 +273,34 @@ while band < bands
       if tail_vsd - tail_vdsat < tail_margin
         let tail_margin = tail_vsd - tail_vdsat
       end
-      ac lin 701 2.5g 6g
-      let y_tank = 1/(v(tank_p) - v(tank_n))
-      let b_tank = imag(y_tank)
-      let g_real = real(y_tank)
-      let f_zero = -1
-      let g_zero = 0
-      meas ac f_zero when b_tank=0 cross=1
+      let end_index = (side + 1)/2
+      let ac_points = ac_full
+      let ac_first  = 2.5e9
+      if band > 0
+        let ac_first  = ac_step*floor((resonance_end[end_index] - ac_below)/ac_step)
+        let ac_points = (ac_below + ac_above)/ac_step + 1
+      end
+      while 1
+        let ac_last = ac_first + (ac_points - 1)*ac_step
+        ac lin $&ac_points $&ac_first $&ac_last
+        let y_tank = 1/(v(tank_p) - v(tank_n))
+        let b_tank = imag(y_tank)
+        let g_real = real(y_tank)
+        let f_zero = -1
+        let g_zero = 0
+        meas ac f_zero when b_tank=0 cross=1
+        if f_zero > 0 or ac_points eq ac_full
+          break
+        end
+        let ac_points = ac_full
+        let ac_first  = 2.5e9
+      end
       if f_zero <= 0
         echo error: no tank resonance in band $&band at ctrl $&vc
         quit 1
       end
       meas ac g_zero find g_real at=$&f_zero
+      let resonance_end[end_index] = f_zero
       let g_tank = g_zero + g_core
       if g_core <= 0 or g_tank <= 0
         echo error: core or tank conductance not positive in band $&band at ctrl $&vc
@@ -275,12 +321,33 @@ while band < bands
     end
 
     * large-signal frequency and amplitude
-    tran 5p $&tstop 0 5p
-    let vd = v(tank_p) - v(tank_n)
-    let t_first = -1
-    let t_last  = -1
-    meas tran t_first when vd=0 rise=$&settle
-    meas tran t_last  when vd=0 rise=$&last
+    let f_expected = f_start
+    if band > 0 and side < 0
+      let f_expected = f_low_ctl[band-1]
+    end
+    if band > 0 and side eq 0
+      let f_expected = f_mid_ctl[band-1]
+    end
+    if band > 0 and side > 0
+      let f_expected = f_high_ctl[band-1]
+    end
+    let stop_run = grid*ceil((last + 1)/((1 - guard)*f_expected*1e6)/grid)
+    if stop_run > tstop
+      let stop_run = tstop
+    end
+    while 1
+      tran 5p $&stop_run 0 5p
+      let vd = v(tank_p) - v(tank_n)
+      let t_first = -1
+      let t_last  = -1
+      meas tran t_first when vd=0 rise=$&settle
+      meas tran t_last  when vd=0 rise=$&last
+      if t_last > 0 or stop_run >= tstop
+        break
+      end
+      destroy all
+      let stop_run = tstop
+    end
     let swing = 0
     meas tran swing max vd from=$&t_first to=$&t_last
     if t_first < 0 or t_last <= t_first or swing < swing_min
@@ -463,12 +530,20 @@ while target_index < 3
   while side < 2
     let vc = ctrl_target + (2*side - 1)*delta
     alter vctrl dc = $&vc
-    tran 5p $&tstop 0 5p
-    let vd = v(tank_p) - v(tank_n)
-    let t_first = -1
-    let t_last  = -1
-    meas tran t_first when vd=0 rise=$&settle
-    meas tran t_last  when vd=0 rise=$&last
+    let stop_run = grid*ceil((last + 1)/((1 - guard)*f_t*1e6)/grid)
+    while 1
+      tran 5p $&stop_run 0 5p
+      let vd = v(tank_p) - v(tank_n)
+      let t_first = -1
+      let t_last  = -1
+      meas tran t_first when vd=0 rise=$&settle
+      meas tran t_last  when vd=0 rise=$&last
+      if t_last > 0 or stop_run >= tstop
+        break
+      end
+      destroy all
+      let stop_run = tstop
+    end
     let swing = 0
     meas tran swing max vd from=$&t_first to=$&t_last
     if t_first < 0 or t_last <= t_first or swing < swing_min
@@ -512,8 +587,8 @@ while band < bands
   let band = band + 1
 end
 
-* Two secant steps refine the control voltage on the chosen band. These
-* runs settle longer, and the last one also gives the tank and buffer
+* Up to two secant steps refine the control voltage on the chosen band.
+* These runs settle longer, and the last one also gives the tank and buffer
 * figures.
 let cm_start = cm_band[preset_band]
 alterparam start_cm = $&cm_start
@@ -530,12 +605,20 @@ let ctrl_previous = preset_ctrl
 let step = 0
 while step < 3
   alter vctrl dc = $&preset_ctrl
-  tran 5p $&tstop_long 0 5p
-  let vd = v(tank_p) - v(tank_n)
-  let t_first = -1
-  let t_last  = -1
-  meas tran t_first when vd=0 rise=$&settle_long
-  meas tran t_last  when vd=0 rise=$&last_long
+  let stop_run = grid*ceil((last_long + 1)/((1 - guard)*target*1e6)/grid)
+  while 1
+    tran 5p $&stop_run 0 5p
+    let vd = v(tank_p) - v(tank_n)
+    let t_first = -1
+    let t_last  = -1
+    meas tran t_first when vd=0 rise=$&settle_long
+    meas tran t_last  when vd=0 rise=$&last_long
+    if t_last > 0 or stop_run >= tstop_long
+      break
+    end
+    destroy all
+    let stop_run = tstop_long
+  end
   let swing = 0
   meas tran swing max vd from=$&t_first to=$&t_last
   if t_first < 0 or t_last <= t_first or swing < swing_min
@@ -543,6 +626,9 @@ while step < 3
     quit 1
   end
   let f_preset = count/(t_last - t_first)/1e6
+  if abs(f_preset - target) < preset_tolerance
+    break
+  end
   if step > 0
     let preset_gain = (f_preset - f_previous)/(preset_ctrl - ctrl_previous)
   end

@@ -3,7 +3,7 @@
 * ==========================================================================
 
 .subckt flucap ref enable hold trim0 trim1 trim2 trim3 band0 band1 band2 band3 band4
-+ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod out_p out_n vdd vss
++ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod ctrl_high ctrl_low out_p out_n vdd vss
 
 * --------------------------------------------------------------------------
 * Bias
@@ -37,18 +37,30 @@ Xretime   fb_raw clk_fast fb clk_mod ratio_a0 ratio_a1 ratio_a2 ratio_a3
 +         ratio_b0 ratio_b1 ratio_b2 ratio_b3 p0 p1 p2 p3 vdd vss                      retime
 
 * --------------------------------------------------------------------------
+* Control-voltage window, sampled on ref
+* --------------------------------------------------------------------------
+
+Xctrlmon  ctrl vmid ctrl_above ctrl_below vdd vss                                     ctrlmon
+Xflophigh ref ctrl_above vss vss vdd vdd ctrl_high                                    sky130_fd_sc_hd__dfxtp_1
+Xfloplow  ref ctrl_below vss vss vdd vdd ctrl_low                                     sky130_fd_sc_hd__dfxtp_1
+
+* --------------------------------------------------------------------------
 * Wire loads between blocks, 0.1 fF/um
 * --------------------------------------------------------------------------
 
-Cwref     ref      vss  10f   $ wire, 100 um from the pad ring
-Cwfb      fb       vss  15f   $ wire, 150 um from retime to the pfd
-Cwup      up       vss  3f    $ wire, 30 um
-Cwupb     up_b     vss  3f    $ wire, 30 um
-Cwdown    down     vss  3f    $ wire, 30 um
-Cwdownb   down_b   vss  3f    $ wire, 30 um
-Cwctrl    ctrl     vss  15f   $ wire, 150 um from the filter to the varactors
-Cwtankp   tank_p   vss  8f    $ wire, 80 um to the divider and buffer
-Cwtankn   tank_n   vss  8f    $ wire, 80 um to the divider and buffer
-Cwclkmod  clk_mod  vss  10f   $ wire, 100 um to the logic
+Cwref     ref         vss  10f   $ wire, 100 um from the pad ring
+Cwfb      fb          vss  15f   $ wire, 150 um from retime to the pfd
+Cwup      up          vss  3f    $ wire, 30 um
+Cwupb     up_b        vss  3f    $ wire, 30 um
+Cwdown    down        vss  3f    $ wire, 30 um
+Cwdownb   down_b      vss  3f    $ wire, 30 um
+Cwctrl    ctrl        vss  15f   $ wire, 150 um from the filter to the varactors
+Cwtankp   tank_p      vss  8f    $ wire, 80 um to the divider and buffer
+Cwtankn   tank_n      vss  8f    $ wire, 80 um to the divider and buffer
+Cwclkmod  clk_mod     vss  10f   $ wire, 100 um to the logic
+Cwabove   ctrl_above  vss  5f    $ wire, 50 um from the comparator to its flop
+Cwbelow   ctrl_below  vss  5f    $ wire, 50 um from the comparator to its flop
+Cwhigh    ctrl_high   vss  10f   $ wire, 100 um to the logic
+Cwlow     ctrl_low    vss  10f   $ wire, 100 um to the logic
 
 .ends flucap

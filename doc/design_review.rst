@@ -44,10 +44,10 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        4.0 kohm. The multiplier is biased from a constant-gm source set by a
        resistor of R1's type.
      - The capmult bench fit to equation 7 of the multiplier paper and
-       ``tests/test_admittance.py`` (781 ohm case), and the model bench's
-       bandwidth at 3.90, 4.00 and 4.10 GHz at tt, ss and ff, whose loop
-       carries the fitted admittance (``tests/test_loopmodel.py`` holds the
-       781 ohm case as a known answer).
+       ``tests/test_admittance.py`` (781 ohm case), and the fit bench's
+       bandwidth at 3.90, 4.00 and 4.10 GHz at tt, ss and ff, whose linear
+       loop carries the fitted admittance (``tests/test_loopmodel.py`` holds
+       the 781 ohm case as a known answer).
    * - 3
      - A 1 uA offset budget forces large mirror devices whose gate
        capacitance puts the mirror pole near 1.5 MHz, adding 0.7 to 1.8 kohm
@@ -66,9 +66,9 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
      - serious
      - Trim indexed by the requested ratio, with the untrimmed terms
        budgeted to 19% against a window of -22% to +23%.
-     - The model bench: bandwidth and phase margin at 3.90, 4.00 and
+     - The fit bench: bandwidth and phase margin at 3.90, 4.00 and
        4.10 GHz at tt, ss and ff, each with the trim that the controller's
-       table gives (codes 9, 8 and 7), and the trim table's generator
+       table gives (codes 7 and 6), and the trim table's generator
        ``flucap/trim.py`` with ``tests/test_trim.py``.
    * - 5
      - Both ratio words were registered on the rising edge of clk_mod and
@@ -105,9 +105,9 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        band, then cal_fail with its cause. Counts are snapshot differences
        of a free-running Gray counter.
      - The logic bench's cases with the oscillator 15 % slow, the divided
-       clock stopped and a Kvco of 40 MHz/V, each ending with cal_fail and
-       its cause within a stated count with locked never high, and the
-       Icarus reset test.
+       clock stopped and a target in a gap between adjacent reaches at
+       37 MHz/V (finding 24), each ending with cal_fail and its cause within
+       a stated count with locked never high, and the Icarus reset test.
    * - 8
      - retime took clk_fast at CML levels, where the TSPC clock device
        never turns off, and the modulus loop back into div23cml was not
@@ -140,7 +140,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        goA bound, and the halved-mirror fault aimed at the bandwidth row.
      - minor
      - Corrected in the plan.
-     - The halved-mirror fault is not built yet.
+     - The halved-mirror fault is not built yet (``fault_mirror_gain`` in
+       ``signoff/pending``).
 
 2 Second round
 ==============
@@ -181,10 +182,8 @@ measured figures. Four findings were taken into the plan as below.
        attempt.
      - The logic bench's case of a loop railed 14 MHz off, ending with
        cal_fail and locked never high. With the lock detector's phase window
-       removed from a copy of the RTL, it fails. The Kvco of 40 MHz/V case
-       has no target out of reach on the raised bank, and at the least reach
-       margin (0.8 MHz) lock is still reported while railed, so the finding
-       is open for small offsets (``logic_bench`` in ``signoff/pending``).
+       removed from a copy of the RTL, it fails. Small offsets are covered
+       by the control-voltage window of finding 23.
    * - 14
      - The loop run sets CI's wall time, its time-out was set from a partial
        run, and the first sign-off run needed 11 Newton iterations an
@@ -196,10 +195,9 @@ measured figures. Four findings were taken into the plan as below.
      - The loop bench saves only its probes, and its timed full run at tt is
        recorded in the README with its time a step and iterations a point
        (72.3 minutes in CI, 10.4 ms a step, 3.41 iterations a point), with
-       the time-out a third above the slower of that run and the make timing
-       projection of the same day. .ci/run prints its own wall time. CI took
-       90 minutes, over its 60-minute aim, and is listed in
-       ``signoff/pending``.
+       the time-out a third above the timed run. .ci/run prints its own wall
+       time, and the README gives the CPU minutes of every bench from the
+       two-core CI run (finding 22).
    * - 15
      - The vco bench held vmid at 0.9 V and fed the tail from an ideal
        100 uA at every corner, more than the bias cell gives at 1.71 V.
@@ -232,7 +230,8 @@ They were taken into the plan as below.
        code across temperature with a row of its own.
      - The drift bench and the project's row ``drift_fixed_band``
        (margin at least 0 MHz at tt, ss and ff). The row is open: -7.5 MHz
-       at tt, 12.1 MHz at ss, 2.6 MHz at ff (listed in ``signoff/pending``).
+       at tt, 12.1 MHz at ss, 2.6 MHz at ff (listed in ``signoff/pending``),
+       and its fix is finding 25.
    * - 17
      - clk_mod is shorter than 12.8 ns when two small ratios meet (12.0 ns
        at N = 25.01) and during the search at a fast corner (11.4 ns), so
@@ -247,7 +246,12 @@ They were taken into the plan as below.
      - serious
      - Model clipping, recovery and pump compliance from transistor
        benches and take lock time as the worst over initial phases.
-     - The capmult bench shows recovery at tt. The model is not built yet.
+     - The model bench's cold start at 3.90 and 4.10 GHz at tt, ss and ff,
+       on the fitted pump, filter and multiplier, with the pump's compliance
+       and the multiplier's clipping and recovery fitted from the bench's own
+       transistor runs, and the capmult bench's recovery at every corner.
+       Lock time over initial phases is not run (``model_clipping`` in
+       ``signoff/pending``).
    * - 19
      - Taken from a later ripple stage, fb_raw would arrive 300 to 750 ps
        after its clk_fast edge, a spread near one period, and fall into the
@@ -255,8 +259,9 @@ They were taken into the plan as below.
      - serious
      - fb_raw is taken from the first TSPC cell's mod_out, clocked directly
        by clk_fast.
-     - The chain bench prints the fb_raw delay and retiming margin at tt.
-       The sweep over temperature and supply is not built yet.
+     - The chain bench prints the fb_raw delay and the retiming setup and
+       hold margins at tt, ss and ff and at the four crossings
+       (``doc/crossings.md``, 65.8 ps the least hold margin, at ff).
    * - 20
      - Writing base and fraction separately can leave the loop locked at a
        ratio nobody requested, whatever the write order.
@@ -264,7 +269,9 @@ They were taken into the plan as below.
      - Base and fraction share one register word, or are held in shadow
        registers until an apply write, and the range check is made on the
        complete N.
-     - The register block: not built yet.
+     - The register block holds base and fraction in one RATIO word,
+       checked as a whole. The logic bench's checks refused_24_95,
+       refused_26_25 and applied_together.
 
 4 Later changes
 ===============
@@ -296,3 +303,86 @@ from the plan, so it is recorded here with its own case.
        cycle, and the loop bench's check that the words read where the chain
        reads them equal the modulator's log in order. The flow constraint is
        not built yet.
+
+5 Third round
+=============
+
+The plan was reviewed again after the logic, the fitted model and the three
+corners. Seven findings were taken into the plan as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - CI cannot finish on a machine of two cores. The runs other than the
+       whole loop cost 102 CPU minutes and the loop 40 to 72, and the loop
+       started 18 minutes late, behind 58 runs.
+     - serious
+     - The locked rows stand longest bench first. The loop stays under
+       80 minutes and every other run together under 90 CPU minutes, with no
+       bench running simulations side by side.
+     - The CI run under ``taskset -c 0,1`` whose wall time and CPU minutes by
+       bench are in the README.
+   * - 23
+     - A loop railed 0.8 MHz past its reach was reported locked for 1550
+       cycles, because its phase drifted only 320 ps over the qualification.
+     - serious
+     - The ctrlmon window comparator on ctrl at vmid ± 0.42 V, sampled
+       through kit flops on clk_ref. Lock needs ctrl inside the window, a
+       railed acquisition retries toward the railed side, and near_rail with
+       64 cycles of failed phase window drops lock.
+     - The ctrlmon bench (thresholds, spread over ten seeds, response and
+       current at tt, ss and ff), the logic bench's least-margin, railed
+       retry and railed-after-lock cases, and the spur and loop benches with
+       the comparator on ctrl.
+   * - 24
+     - The failing-calibration case lost its target, because adjacent
+       reaches overlap by at least 1.6 MHz at 40 MHz/V on the raised bank.
+     - moderate
+     - The case puts its target in a gap between adjacent reaches at the
+       highest gain that opens one, and the 40 MHz/V case stays as the
+       least-margin case.
+     - The logic bench's fail_reach_gap (37 MHz/V) and
+       kvco40_least_margin_lock. The first outcome is kept in
+       ``doc/failures.md``.
+   * - 25
+     - A band calibrated at one extreme of temperature and supply loses lock
+       at the other, because a fixed band moves 75 to 80 MHz between the
+       extremes against 37 to 79 MHz of reach.
+     - serious
+     - References of the tail and the varactor bias that do not follow the
+       supply, a held tank amplitude, and if needed a slow second tuning
+       input.
+     - Not built yet. It comes in a later issue, and the drift bench's row
+       ``drift_fixed_band`` stays in ``signoff/pending`` meanwhile.
+   * - 26
+     - A regulated oscillator core has no headroom at ss, 1.71 V and -40 °C,
+       where the tail has 0.15 V and the start gain is 2.28.
+     - serious
+     - The core stays on vdd.
+     - The vco bench's start gain and tank swing at tt, ss and ff and at the
+       two crossings of supply and temperature.
+   * - 27
+     - No circuit fault moves a row of the model, and aiming the halved
+       mirror at the model's bandwidth reruns the whole model bench.
+     - serious
+     - The fit bench prints bandwidth and phase margin from the linear loop
+       of the blocks it fits, and the locked rows read them there.
+     - The rows bandwidth and phase_margin from the fit bench at tt, ss and
+       ff. The halved-mirror fault is not built yet
+       (``fault_mirror_gain`` in ``signoff/pending``).
+   * - 28
+     - The pump bench forced its outputs through an ideal copy of vmid, and
+       at an offset of -vmid found a second operating point drawing 4.2 mA.
+     - moderate
+     - Benches force nodes at absolute voltages.
+     - The pump bench, whose outputs are forced from ground, at tt, ss and ff
+       and at the four crossings (13.0 to 17.1 uA in the hold path with the
+       output at 0 V). The capmult bench's small-signal deck still sweeps its
+       input from vmid (``capmult_bench_forcing`` in ``signoff/pending``).

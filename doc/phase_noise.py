@@ -4,6 +4,7 @@
 # ==========================================================================
 
 import argparse
+import io
 from pathlib import Path
 
 import matplotlib
@@ -11,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_RUN = ROOT / "build/signoff/flucap.sim.budget/spec/budget/ss/phase_noise.txt"
@@ -57,7 +59,12 @@ def plot(path, output, corner):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8, loc="upper right")
     figure.tight_layout()
-    figure.savefig(output)
+
+    # small palette image for the repository
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(output, optimize=True)
 
 
 def main():

@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from flucap import measure  # noqa: E402
+
 
 CONTROL_V = (0.5, 0.9, 1.3)
 
@@ -56,12 +58,21 @@ def tuning(log, output):
 # Lock transient
 # --------------------------------------------------------------------------
 
+def reference_cycle_means(vectors, ref, cycles):
+    """ctrl averaged over each reference cycle from the first edge given, at most cycles of them.
+
+    At the fb edges ctrl carries the tank's second harmonic from the
+    varactors, so a sample there lies tens of mV off the level the loop holds.
+    """
+    edges = ref[:cycles + 1]
+    return measure.cycle_means(vectors["time"], vectors["v(ctrl)"], edges)
+
+
 def lock(folder, output, title):
     import loop
 
     record = loop.read_record(Path(folder))
     error, vectors = record.error, record.vectors
-    fb = record.fb[record.start:]
     cycles = np.arange(len(error.error))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=110, sharex=True)
     top.plot(cycles, error.raw * 1e12, color="0.7", linewidth=0.7, label="raw edge difference")
@@ -69,9 +80,9 @@ def lock(folder, output, title):
     top.set_ylabel("phase error (ps)")
     top.legend(loc="upper right", fontsize=8)
     top.grid(alpha=0.3)
-    control = np.interp(fb[:len(cycles)], vectors["time"], vectors["v(ctrl)"])
-    bottom.plot(cycles, control, color="C1", linewidth=1.0)
-    bottom.set_ylabel("ctrl (V)")
+    control = reference_cycle_means(vectors, record.ref[error.reference_index:], len(cycles))
+    bottom.plot(cycles[:len(control)], control, color="C1", linewidth=1.0)
+    bottom.set_ylabel("ctrl, reference cycle mean (V)")
     bottom.set_xlabel("reference cycle")
     bottom.grid(alpha=0.3)
     top.set_title(title)

@@ -4,11 +4,27 @@
 
 import math
 import os
+import re
+import subprocess
 from pathlib import Path
 
 
 class SetupError(RuntimeError):
     pass
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+PROBLEM = re.compile(r"(?m)^.*(?:Error|error:|aborted|Timestep too small|Unable to open).*$")
+
+# The Icarus side of d_cosim cannot step back. When ngspice rejects a step
+# behind it, the shim prints the two times and applies later inputs at its
+# own time, so a reversal shifts a digital edge by its size. Reversals up to
+# a picosecond are counted and passed; a larger one fails the run.
+REVERSAL = re.compile(r"time reversal \(([^)]*?)->([^)]*?)\) in Icarus Shim VPI")
+REVERSAL_LIMIT = 1e-12
 
 
 def signoff_files(numbers=()):
@@ -34,3 +50,35 @@ def signoff_files(numbers=()):
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     return (header.resolve(), netlist.resolve(), folder, *values)
+
+
+def ngspice(folder, name, text):
+    """Write NAME.sp in the folder and run it in batch with its log in NAME.log.
+    A non-zero exit or an error line in the log fails the run."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    problems, reversals = log_problems((folder / f"{name}.log").read_text(errors="replace"))
+    if done.returncode or problems:
+        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; "
+                              f"see {folder / name}.log")
+    return reversals
+
+
+def log_problems(text, pattern=PROBLEM):
+    """Error lines of an ngspice log, and the size in seconds of each
+    co-simulation time reversal that is small enough to pass."""
+    problems, reversals = [], []
+    for line in pattern.findall(text):
+        match = REVERSAL.search(line)
+        if match:
+            try:
+                back = float(match.group(1)) - float(match.group(2))
+            except ValueError:
+                back = math.nan
+            if 0 <= back <= REVERSAL_LIMIT:
+                reversals.append(back)
+                continue
+        problems.append(line.strip())
+    return problems, reversals

@@ -191,6 +191,7 @@ class Pump:
     down: tuple
     leak: float                 # largest output current with both switches off
     mismatch_pct: float         # largest up/down mismatch over the output range
+    compliance: object = None   # Compliance, when the output was swept rail to rail
 
     def current(self, trim):
         return (self.up[0] + self.up[1] * trim + self.down[0] + self.down[1] * trim) / 2
@@ -215,6 +216,195 @@ def fit_pump(trims, up, down, leak, mismatch_pct):
         raise FitError("pump current does not rise with the trim code")
     return Pump(up=(up_line[1], up_line[0]), down=(down_line[1], down_line[0]),
                 leak=float(leak), mismatch_pct=float(mismatch_pct))
+
+
+COMPLIANCE_POINTS = 10
+RAIL_SHARE = 0.5                # at the rail a source keeps less than this share
+
+
+@dataclass
+class Compliance:
+    """Pump current against output voltage, as a share of its value at half the supply."""
+
+    volts: np.ndarray
+    up: np.ndarray
+    down: np.ndarray
+
+    def headroom(self, share=0.9):
+        """Least distance from each rail at which up and down still give share of their current."""
+        fine = np.linspace(self.volts[0], self.volts[-1], 4001)
+        high = fine[np.interp(fine, self.volts, self.up) >= share]
+        low = fine[np.interp(fine, self.volts, self.down) >= share]
+        if high.size == 0 or low.size == 0:
+            raise FitError(f"the pump never reaches {share:.0%} of its current")
+        return float(self.volts[-1] - high.max()), float(low.min() - self.volts[0])
+
+    def table(self, which):
+        """Pairs for a pwl() of the output voltage."""
+        shares = {"up": self.up, "down": self.down}[which]
+        return ", ".join(f"{volts:.4g}, {share:.5g}" for volts, share in zip(self.volts, shares))
+
+
+def fit_compliance(volts, up, down, supply):
+    """Shares of the up current and the down current (sign turned) over an output sweep.
+
+    up and down are the currents into the output source with only that
+    switch on, so down is negative where the pump works.
+    """
+    volts = np.asarray(volts, dtype=float)
+    up = np.asarray(up, dtype=float)
+    down = -np.asarray(down, dtype=float)
+    if volts.ndim != 1 or volts.size < COMPLIANCE_POINTS or up.shape != volts.shape or down.shape != volts.shape:
+        raise FitError(f"compliance sweep needs {COMPLIANCE_POINTS} points or more of both currents")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))) or np.any(np.diff(volts) <= 0):
+        raise FitError("compliance sweep holds values that are not numbers, or its voltage does not rise")
+    if volts[0] > 0.01 * supply or volts[-1] < 0.99 * supply:
+        raise FitError("compliance sweep does not reach both rails")
+    middle = supply / 2
+    up_mid, down_mid = np.interp(middle, volts, up), np.interp(middle, volts, down)
+    if not (up_mid > 0 and down_mid > 0):
+        raise FitError("a pump current at half the supply is not positive")
+    result = Compliance(volts=volts, up=up / up_mid, down=down / down_mid)
+    if result.up[-1] > RAIL_SHARE or result.down[0] > RAIL_SHARE:
+        raise FitError("pump current does not fall at its rail: up and down swapped, or the output is not swept")
+    return result
+
+
+# --------------------------------------------------------------------------
+# Multiplier clipping and recovery
+# --------------------------------------------------------------------------
+
+PLATEAU_SHARE = 0.4             # last share of the ramp, where the current has settled
+CUT_OFF_DEPTH = 2.0             # node A must fall this many times further than the limit needs
+RECOVERY_SPAN = (0.1, 0.5)      # share of node A's way back over which its slope is taken
+
+
+@dataclass
+class Clipping:
+    """Large-signal limits of the multiplier's input branch, per unit of the mirror.
+
+    low is the current the branch can lose before its input device cuts
+    off, so the mirror then gives M times low and no more. recovery is the
+    current that pulls node A back after the cut-off.
+    """
+
+    low: float                  # A
+    recovery: float             # A
+
+
+def fit_clipping(time, vin, current, node, fall, multiplier):
+    """Branch limits from a falling input ramp over fall, then a quiet input.
+
+    current flows into the input. While the branch is cut off, a ramp of
+    slope s draws (Cp2 + Ci Cp1 / (Ci + Cp1)) s less the limit times
+    M + Ci / (Ci + Cp1), with the multiplier's fitted values, and node A
+    then climbs back at the recovery current over Ci + Cp1.
+    """
+    time, vin, current, node = (np.asarray(values, dtype=float) for values in (time, vin, current, node))
+    if not (time.shape == vin.shape == current.shape == node.shape) or time.size < 50:
+        raise FitError("clipping run vectors differ in length or are too short")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(current)) and np.all(np.isfinite(node))):
+        raise FitError("clipping run holds values that are not numbers")
+    if not (time[0] < fall[0] < fall[1] < time[-1]):
+        raise FitError("the ramp lies outside the clipping run")
+    m = multiplier.m
+    share = multiplier.ci / (multiplier.ci + multiplier.cp1)
+    small = multiplier.cp2 + multiplier.cp1 * share
+
+    start, stop = fall
+    plateau = (time > stop - PLATEAU_SHARE * (stop - start)) & (time < stop)
+    if plateau.sum() < 5:
+        raise FitError("too few points on the ramp of the clipping run")
+    slope = np.polyfit(time[plateau], vin[plateau], 1)[0]
+    if not slope < 0:
+        raise FitError("the ramp of the clipping run does not fall")
+    low = (small * slope - float(np.mean(current[plateau]))) / (m + share)
+    if not low > 0:
+        raise FitError("the input current of the ramp opposes its slope")
+
+    # node A after the ramp, from its lowest point back to its quiet level
+    quiet = float(np.mean(node[(time > start - 0.5 * (start - time[0])) & (time < start)]))
+    after = time >= stop
+    lowest = int(np.argmin(np.where(after, node, np.inf)))
+    depth = quiet - node[lowest]
+    if not depth * multiplier.gm1 > CUT_OFF_DEPTH * low:
+        raise FitError("the ramp did not cut the branch off: node A fell no further than its current needs")
+    back = time > time[lowest]
+    level = (node - node[lowest]) / depth
+    span = back & (level > RECOVERY_SPAN[0]) & (level < RECOVERY_SPAN[1])
+    if span.sum() < 5 or np.any(level[back & (time < time[span][0])] > RECOVERY_SPAN[1]):
+        raise FitError("node A does not recover steadily after the ramp")
+    rate = np.polyfit(time[span], node[span], 1)[0]
+    recovery = rate * (multiplier.ci + multiplier.cp1)
+    if not recovery > 0:
+        raise FitError("node A does not rise back after the ramp")
+    return Clipping(low=float(low), recovery=float(recovery))
+
+
+# --------------------------------------------------------------------------
+# Control-voltage window
+# --------------------------------------------------------------------------
+
+@dataclass
+class Window:
+    """Thresholds of the window comparator in V from vmid.
+
+    above rises at high_rise with ctrl rising and falls at high_fall with
+    ctrl falling, below rises at low_fall and falls at low_rise.
+    """
+
+    high_rise: float
+    high_fall: float
+    low_fall: float
+    low_rise: float
+
+
+CHATTER_SPAN = 0.005            # V, a slow ramp may toggle an output within this of its first switch
+
+
+def _crossing(sweep, output, threshold, rising):
+    """The sweep value where the output first passes threshold in the given sense.
+
+    An output may toggle a few times as a slow ramp crosses its threshold,
+    so every pass must lie within CHATTER_SPAN of the first one and the
+    output must end in its new state.
+    """
+    above = output > threshold
+    if above[0] == rising or above[-1] != rising:
+        raise FitError("a window output does not switch over its sweep")
+    index = np.flatnonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))
+    passes = sweep[index]
+    if np.ptp(passes) > CHATTER_SPAN:
+        raise FitError(f"a window output switches {index.size} times over {np.ptp(passes) * 1e3:.0f} mV of one sweep")
+    k = index[0]
+    fraction = (threshold - output[k]) / (output[k + 1] - output[k])
+    return float(sweep[k] + fraction * (sweep[k + 1] - sweep[k]))
+
+
+# ctrl's direction and the output's edge in each sweep
+WINDOW_EDGES = {"high_rise": (+1, True), "high_fall": (-1, False), "low_fall": (-1, True), "low_rise": (+1, False)}
+
+
+def fit_window(sweeps, vmid, supply):
+    """Thresholds from four sweeps of ctrl, name: (ctrl, output), outputs judged at half the supply."""
+    if set(sweeps) != set(WINDOW_EDGES):
+        raise FitError(f"window sweeps {sorted(sweeps)}, {sorted(WINDOW_EDGES)} expected")
+    values = {}
+    for name, (direction, rising) in WINDOW_EDGES.items():
+        ctrl, output = (np.asarray(vector, dtype=float) for vector in sweeps[name])
+        if ctrl.ndim != 1 or ctrl.size < 20 or ctrl.shape != output.shape:
+            raise FitError(f"window sweep {name} is short or its vectors differ in length")
+        if not (np.all(np.isfinite(ctrl)) and np.all(np.isfinite(output))):
+            raise FitError(f"window sweep {name} holds values that are not numbers")
+        if not np.all(direction * np.diff(ctrl) > 0):
+            raise FitError(f"window sweep {name} runs the wrong way")
+        values[name] = _crossing(ctrl, output, supply / 2, rising) - vmid
+    window = Window(**values)
+    if not (window.high_fall <= window.high_rise and window.low_fall <= window.low_rise):
+        raise FitError("a window comparator switches back before it switched")
+    if not (window.low_rise < 0 < window.high_fall):
+        raise FitError("the window does not enclose vmid: above and below swapped")
+    return window
 
 
 # --------------------------------------------------------------------------

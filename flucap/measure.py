@@ -218,14 +218,25 @@ def _edges(edges, what):
 # --------------------------------------------------------------------------
 
 def counted_ratios(oscillator_edges, fb_edges):
-    """Oscillator edges in (fb[k], fb[k + 1]], one count per fb cycle."""
+    """Oscillator edges in (fb[k], fb[k + 1]], one count per fb cycle that the record spans.
+
+    The counts start at the first fb edge. A run can end within the
+    oscillator period after its last fb edge, so that edge's cycle is left
+    out. A record that ends earlier than that, or starts after the first fb
+    edge, raises.
+    """
     oscillator_edges = _edges(oscillator_edges, "oscillator edges")
     fb_edges = _edges(fb_edges, "fb edges")
     if fb_edges.size < 2:
         raise MeasureError(f"{fb_edges.size} fb edges, at least two needed to count a ratio")
-    if oscillator_edges.size == 0 or oscillator_edges[0] > fb_edges[0] or oscillator_edges[-1] < fb_edges[-1]:
-        raise MeasureError("the oscillator record does not span the fb edges")
-    return np.diff(np.searchsorted(oscillator_edges, fb_edges, side="right"))
+    if oscillator_edges.size == 0 or oscillator_edges[0] > fb_edges[0]:
+        raise MeasureError("the oscillator record starts after the first fb edge")
+    spanned = int(np.searchsorted(fb_edges, oscillator_edges[-1], side="right"))
+    if spanned < fb_edges.size - 1:
+        raise MeasureError(f"the oscillator record ends before the last {fb_edges.size - spanned} fb edges")
+    if spanned < 2:
+        raise MeasureError("the oscillator record spans no whole fb cycle")
+    return np.diff(np.searchsorted(oscillator_edges, fb_edges[:spanned], side="right"))
 
 
 @dataclass
@@ -424,6 +435,38 @@ def power_mw(time, supply_current, supply_voltage, start, stop):
 # --------------------------------------------------------------------------
 # Loop records
 # --------------------------------------------------------------------------
+
+def _cycles(time, values, edges):
+    time, values = _trace(time, values)
+    edges = _edges(edges, "cycle edges")
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} cycle edges, at least two needed for a cycle")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError(f"cycles {edges[0]:g} to {edges[-1]:g} s lie outside the record {time[0]:g} to {time[-1]:g} s")
+    return time, values, edges
+
+
+def cycle_means(time, values, edges):
+    """Time-weighted mean of a trace over each interval between consecutive edges."""
+    time, values, edges = _cycles(time, values, edges)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    segment = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, time.size - 2)
+    level = np.interp(edges, time, values)
+    partial = (edges - time[segment]) * (values[segment] + level) / 2
+    return np.diff(area[segment] + partial) / np.diff(edges)
+
+
+def high_cycles(time, values, edges, threshold):
+    """Whether a clocked level is above threshold in each cycle, read halfway between its edges.
+
+    A flop's output settles within its clock-to-output delay of the edge that
+    opens the cycle, so the middle of the cycle reads the sampled level.
+    """
+    time, values, edges = _cycles(time, values, edges)
+    if not np.isfinite(threshold):
+        raise MeasureError(f"threshold {threshold} is not a number")
+    return np.interp((edges[:-1] + edges[1:]) / 2, time, values) > threshold
+
 
 def clear_edges(time, swing, fb_edges):
     """Oscillator edges of the polarity that lies farther from every fb edge.

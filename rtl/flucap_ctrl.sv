@@ -9,6 +9,8 @@ module flucap_ctrl (
     input  logic        rst_n,
     input  logic        up,
     input  logic        down,
+    input  logic        ctrl_high,      // ctrl above vmid + 0.42 V, kit flop on clk_ref
+    input  logic        ctrl_low,       // ctrl below vmid - 0.42 V, kit flop on clk_ref
     input  logic [3:0]  address,
     input  logic [31:0] write_data,
     input  logic        write,
@@ -52,6 +54,7 @@ module flucap_ctrl (
     logic [3:0]  trim_override, trim_code;
     logic [2:0]  state;
     logic [1:0]  cause, attempts;
+    logic        near_rail;
 
     flucap_regs regs (
         .clk_ref          (clk_ref),
@@ -74,8 +77,26 @@ module flucap_ctrl (
         .locked           (locked),
         .cal_fail         (cal_fail),
         .cause            (cause),
-        .attempts         (attempts)
+        .attempts         (attempts),
+        .near_rail        (near_rail)
     );
+
+    // ----------------------------------------------------------------------
+    // Control-voltage window
+    // ----------------------------------------------------------------------
+
+    // The comparator outputs change at any time. A kit flop outside this
+    // logic samples each one, and this is the second stage.
+    logic above, below;
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            above <= 1'b0;
+            below <= 1'b0;
+        end else begin
+            above <= ctrl_high;
+            below <= ctrl_low;
+        end
 
     // ----------------------------------------------------------------------
     // Edge count, band search and lock detector
@@ -117,8 +138,10 @@ module flucap_ctrl (
         .up           (up),
         .down         (down),
         .edge_count   (edge_count),
+        .outside      (above || below),
         .active       (acquiring),
         .locked       (lock),
+        .near_rail    (near_rail),
         .drift        (drift)
     );
 
@@ -139,6 +162,8 @@ module flucap_ctrl (
         .search_out_of_range (search_out_of_range),
         .lock                (lock),
         .drift               (drift),
+        .above               (above),
+        .below               (below),
         .state               (state),
         .band                (seq_band),
         .search_start        (search_start),

@@ -6,7 +6,7 @@
 
 // d_cosim wants one input vector and one output vector, listed MSB first in
 // the deck:
-//   control = {clk_ref, clk_ref_late, clk_mod, rst_n, up, down}
+//   control = {clk_ref, clk_ref_late, clk_mod, rst_n, up, down, ctrl_high, ctrl_low}
 //   status  = {band[4:0], trim[3:0], hold, enable, ratio_a[3:0], ratio_b[3:0], locked, cal_fail}
 // The register port is driven here. After reset is released the wrapper
 // writes RATIO, then OVERRIDE when an override is set, then enables.
@@ -14,16 +14,18 @@ module flucap_ctrl_cosim #(
     parameter int RATIO    = 26843546,  // N = 25.6 in 5.20 fixed point
     parameter int OVERRIDE = 0          // OVERRIDE register word
 ) (
-    input  wire [5:0]  control,
+    input  wire [7:0]  control,
     output wire [20:0] status
 );
 
-    wire        clk_ref      = control[5];
-    wire        clk_ref_late = control[4];
-    wire        clk_mod      = control[3];
-    wire        rst_n        = control[2];
-    wire        up           = control[1];
-    wire        down         = control[0];
+    wire        clk_ref      = control[7];
+    wire        clk_ref_late = control[6];
+    wire        clk_mod      = control[5];
+    wire        rst_n        = control[4];
+    wire        up           = control[3];
+    wire        down         = control[2];
+    wire        ctrl_high    = control[1];
+    wire        ctrl_low     = control[0];
 
     logic [3:0]  address    = 4'h0;
     logic [31:0] write_data = '0;

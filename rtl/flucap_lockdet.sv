@@ -1,5 +1,5 @@
 // ==========================================================================
-// flucap_lockdet.sv  lock detector on edge count and phase window
+// flucap_lockdet.sv  lock detector on edge count, phase and ctrl
 // ==========================================================================
 
 module flucap_lockdet (
@@ -9,12 +9,15 @@ module flucap_lockdet (
     input  logic              up,
     input  logic              down,
     input  logic [9:0]        edge_count,
+    input  logic              outside,      // ctrl outside its window
     input  logic              active,
     output logic              locked,
+    output logic              near_rail,
     output logic signed [7:0] drift
 );
 
-    localparam int QUALIFY = 256;
+    localparam int QUALIFY     = 256;
+    localparam int RAIL_CYCLES = 64;
 
     // ----------------------------------------------------------------------
     // Phase window
@@ -55,7 +58,8 @@ module flucap_lockdet (
     logic signed [3:0] difference, difference_next;
     logic signed [8:0] drift_next;
     logic [7:0]        good;
-    logic              slipped;
+    logic [5:0]        railed;
+    logic              slipped, rail_lost;
 
     assign step     = edge_count - count_last;
     assign step_low = step[2:0];
@@ -87,15 +91,23 @@ module flucap_lockdet (
     // Qualification
     // ----------------------------------------------------------------------
 
+    // In lock, ctrl outside its window alone only raises near_rail. Lock is
+    // dropped when the phase window has also failed on 64 cycles in a row,
+    // because a railed loop slips too slowly for the edge count to see it.
+    assign rail_lost = outside && wide && railed == 6'(RAIL_CYCLES - 1);
+    assign near_rail = locked && outside;
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             count_last <= '0;
             difference <= '0;
             drift      <= '0;
             good       <= '0;
+            railed     <= '0;
             locked     <= 1'b0;
         end else begin
             count_last <= edge_count;
+            railed     <= '0;
             if (!active) begin
                 difference <= '0;
                 drift      <= '0;
@@ -105,12 +117,14 @@ module flucap_lockdet (
                 drift <= drift_next[7:0];
                 if (locked) begin
                     difference <= difference_next;
-                    if (slipped) begin
+                    railed     <= (outside && wide) ? railed + 6'd1 : 6'd0;
+                    if (slipped || rail_lost) begin
                         difference <= '0;
                         good       <= '0;
+                        railed     <= '0;
                         locked     <= 1'b0;
                     end
-                end else if (slipped || wide) begin
+                end else if (slipped || wide || outside) begin
                     difference <= '0;
                     good       <= '0;
                 end else begin

@@ -23,7 +23,8 @@ module flucap_regs (
     input  logic        locked,
     input  logic        cal_fail,
     input  logic [1:0]  cause,
-    input  logic [1:0]  attempts
+    input  logic [1:0]  attempts,
+    input  logic        near_rail
 );
 
     // ----------------------------------------------------------------------
@@ -102,8 +103,8 @@ module flucap_regs (
                 RATIO:    read_data <= {7'd0, ratio};
                 OVERRIDE: read_data <= {7'd0, trim_override_on, 4'd0, trim_override,
                                         7'd0, band_override_on, 3'd0, band_override};
-                STATUS:   read_data <= {8'd0, attempts, refused, cause, cal_fail, locked, hold, trim,
-                                        3'd0, band, 1'b0, state};
+                STATUS:   read_data <= {7'd0, near_rail, attempts, refused, cause, cal_fail, locked, hold,
+                                        trim, 3'd0, band, 1'b0, state};
                 default:  read_data <= '0;
             endcase
     end

@@ -15,6 +15,8 @@ module flucap_seq (
     input  logic              search_out_of_range,
     input  logic              lock,
     input  logic signed [7:0] drift,
+    input  logic              above,        // ctrl above its window
+    input  logic              below,        // ctrl below its window
     output logic [2:0]        state,
     output logic [4:0]        band,
     output logic              search_start,
@@ -56,11 +58,18 @@ module flucap_seq (
     logic [9:0] timer;
     logic [4:0] band_next;
 
-    // Next band of a retry, one step toward the edge error
+    // Next band of a retry, one step toward the railed side, or toward the
+    // edge error when ctrl is inside its window. Band 0 is the fastest, so
+    // ctrl above its window asks for a lower code.
     always_comb begin
         band_next = band;
         if (!band_override_on) begin
-            if (drift > 0 && band != 5'd31)
+            if (above != below) begin
+                if (above && band != 5'd0)
+                    band_next = band - 5'd1;
+                else if (below && band != 5'd31)
+                    band_next = band + 5'd1;
+            end else if (drift > 0 && band != 5'd31)
                 band_next = band + 5'd1;
             else if (drift < 0 && band != 5'd0)
                 band_next = band - 5'd1;

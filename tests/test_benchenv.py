@@ -71,3 +71,71 @@ def test_bench_stops_on_a_missing_setting(signoff, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         module.environment()
     assert stop.value.code != 0
+
+
+# --------------------------------------------------------------------------
+# ngspice runs
+# --------------------------------------------------------------------------
+
+def test_ngspice_run_writes_deck_and_log(tmp_path):
+    deck = "divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    benchenv.ngspice(tmp_path, "divider", deck)
+    assert (tmp_path / "divider.sp").read_text() == deck
+    assert "v(b) = 1.0" in (tmp_path / "divider.log").read_text()
+
+
+def test_ngspice_error_line_fails(tmp_path):
+    deck = "broken\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(benchenv.SimulationError, match="broken: ngspice failed"):
+        benchenv.ngspice(tmp_path, "broken", deck)
+
+
+def test_ngspice_missing_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        benchenv.ngspice(tmp_path / "absent", "deck", "empty\n.end\n")
+
+
+def test_ngspice_error_with_exit_zero_fails(tmp_path):
+    deck = "plotless\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nsetplot nosuchplot\n.endc\n.end\n"
+    with pytest.raises(benchenv.SimulationError, match="no such plot"):
+        benchenv.ngspice(tmp_path, "plotless", deck)
+
+
+# --------------------------------------------------------------------------
+# Log problems and co-simulation reversals
+# --------------------------------------------------------------------------
+
+SHIM = "Error: time reversal ({}->{}) in Icarus Shim VPI!"
+
+
+def test_small_reversal_passes_and_is_sized():
+    log = "Circuit: loop\n" + SHIM.format("2.034038929e-06", "2.034038779e-06") + "\nNo. of Data Rows : 9\n"
+    problems, reversals = benchenv.log_problems(log)
+    assert problems == []
+    assert reversals == pytest.approx([150e-15], rel=1e-3)
+
+
+def test_large_reversal_fails():
+    log = SHIM.format("2.0000e-06", "1.9980e-06")
+    problems, reversals = benchenv.log_problems(log)
+    assert len(problems) == 1 and reversals == []
+
+
+def test_reversal_in_both_orders():
+    forward = SHIM.format("1.0000000005e-06", "1.0000000000e-06")
+    backward = SHIM.format("1.0000000000e-06", "1.0000000005e-06")
+    assert benchenv.log_problems(forward) == ([], [pytest.approx(0.5e-15, rel=1e-3)])
+    problems, reversals = benchenv.log_problems(backward)
+    assert len(problems) == 1 and reversals == []
+
+
+def test_garbled_reversal_fails():
+    problems, reversals = benchenv.log_problems(SHIM.format("two", "one"))
+    assert len(problems) == 1 and reversals == []
+
+
+def test_other_errors_still_fail():
+    log = SHIM.format("3e-09", "2.9999999e-09") + "\nError: no such vector v(x)\n"
+    problems, reversals = benchenv.log_problems(log)
+    assert problems == ["Error: no such vector v(x)"]
+    assert len(reversals) == 1

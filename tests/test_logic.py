@@ -32,13 +32,7 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert samples and samples[0] > 8000
 
 
-@pytest.mark.parametrize("group", [
-    "cold",
-    pytest.param("failure", marks=pytest.mark.xfail(
-        strict=True, reason="fail_kvco40_lock finds no writable target out of reach at Kvco 40 MHz/V, and "
-                            "kvco40_least_margin_lock ends in cal_fail or locks while railed")),
-    "registers",
-])
+@pytest.mark.parametrize("group", ["cold", "failure", "recovery", "registers"])
 def test_bench_group_passes(tmp_path, group):
     need("iverilog", "vvp")
     logic.write_tables(tmp_path)
@@ -87,55 +81,52 @@ def test_sweep_figures_refuse_missing_or_garbled_lines(outputs):
 
 
 # --------------------------------------------------------------------------
-# Kvco 40 MHz/V case
+# Low-gain cases
 # --------------------------------------------------------------------------
 
-def test_unreachable_target_takes_the_widest_gap_between_bands():
-    # Reaches 16 MHz each way, gaps of 18 and 8 MHz, in both orders
-    for bands, target in ((((0, 4060.0, 100.0), (1, 4020.0, 100.0), (2, 3970.0, 100.0)), 3995.0),
-                          (((0, 4070.0, 100.0), (1, 4020.0, 100.0), (2, 3980.0, 100.0)), 4045.0)):
+def test_gap_target_takes_the_highest_gain_that_opens_a_gap():
+    # Spacings of 30 and 26 MHz close at 37.5 and 32.5 MHz/V, in both orders
+    for bands, target, gap, pair in ((((0, 4040.0, 100.0), (1, 4010.0, 100.0), (2, 3984.0, 100.0)), 4025.0, 30.0 - 29.6, "0 and 1"),
+                                     (((0, 4040.0, 100.0), (1, 4014.0, 100.0), (2, 3984.0, 100.0)), 3999.0, 30.0 - 29.6, "1 and 2")):
         for rows in (bands, bands[::-1]):
-            case, inner = logic.unreachable_target(rows)
-            assert case["scale"] == 1.0 and case["phase"] == 0
+            case = logic.gap_target(rows)
+            assert case["kvco"] == 37.0 and case["scale"] == 1.0
             assert case["target"] == pytest.approx(target)
-            assert case["gap"] == pytest.approx(18.0) and inner == pytest.approx(18.0)
+            assert case["gap"] == pytest.approx(gap) and pair in case["where"]
 
 
-def test_unreachable_target_beyond_an_end_band_when_reaches_overlap():
-    # Bands 20 MHz apart overlap by 12 MHz at 1.00; only above band 0 at
-    # 1.00 is writable, 16 MHz (reach) to 29.30 MHz (two counts) above it
-    bands = [(band, 4050.0 - 20.0 * band, 100.0) for band in range(8)]
-    case, inner = logic.unreachable_target(bands)
-    assert case["scale"] == 1.0 and case["phase"] == 1 and case["where"].startswith("above band 0")
-    assert case["target"] == pytest.approx(4050.0 + (16.0 + 2 * 14.6484375) / 2)
-    assert case["gap"] == pytest.approx(2 * 14.6484375 - 16.0)
-    assert inner == pytest.approx(-12.0)
-
-    # Only the bottom end writable: counts forced low
-    bands = [(band, 4100.0 - 20.0 * band, 100.0) for band in range(8)]
-    case, inner = logic.unreachable_target(bands)
-    assert case["scale"] == 1.0 and case["phase"] == -1 and case["where"].startswith("below band 7")
-    assert case["target"] == pytest.approx(3960.0 - (16.0 + 2 * 14.6484375) / 2)
-    assert inner == pytest.approx(-12.0)
+def test_gap_target_stays_below_the_closing_gain():
+    # 32 MHz closes at exactly 40 MHz/V, so the case runs at 39 MHz/V
+    case = logic.gap_target([(0, 4016.0, 100.0), (1, 3984.0, 100.0)])
+    assert case["kvco"] == 39.0 and case["gap"] == pytest.approx(0.8)
+    assert case["target"] == pytest.approx(4000.0)
 
 
-def test_unreachable_target_none_when_reaches_overlap_and_ends_lie_outside():
-    # 4360 to 3680 MHz in 20 MHz steps: the least overlap is 10.8 MHz at 1.06
-    bands = [(band, 4360.0 - 20.0 * band, 100.0) for band in range(35)]
-    case, inner = logic.unreachable_target(bands)
-    assert case is None
-    assert inner == pytest.approx(1.06 * 20.0 - 32.0)
-    assert logic.unreachable_target([(0, 5000.0, 100.0), (1, 4980.0, 100.0)]) == (None, None)
+def test_gap_target_on_a_scaled_bank_and_none():
+    # Writable only on the 6 % slow bank
+    case = logic.gap_target([(0, 4300.0, 100.0), (1, 4270.0, 100.0)])
+    assert case["scale"] == 0.94 and case["kvco"] == 35.0
+    assert case["target"] == pytest.approx(0.94 * 4285.0)
+    assert case["gap"] == pytest.approx(0.94 * 30.0 - 28.0)
+    assert logic.gap_target([(0, 5000.0, 100.0), (1, 4980.0, 100.0)]) is None
+
+
+def test_gap_target_refuses_garbled_curves():
+    with pytest.raises(trim.TrimError):
+        logic.gap_target([(0, 3900.0, 100.0), (1, 4000.0, 100.0)])
+    with pytest.raises(trim.TrimError):
+        logic.gap_target([(0, 4000.0, float("nan")), (1, 3980.0, 100.0)])
 
 
 def test_case_table_flags_found_and_missing_cases(tmp_path):
     logic.write_case_table(tmp_path, [(0, 5000.0, 100.0), (1, 4980.0, 100.0)])
     text = (tmp_path / "case_table.svh").read_text()
-    assert "KVCO40_FOUND         = 0;" in text and "KVCO40_LEAST_FOUND   = 0;" in text
+    assert "GAP_FOUND            = 0;" in text and "KVCO40_LEAST_FOUND   = 0;" in text
 
     logic.write_case_table(tmp_path, [(0, 4060.0, 100.0), (1, 4020.0, 100.0), (2, 3970.0, 100.0)])
     text = (tmp_path / "case_table.svh").read_text()
-    assert "KVCO40_FOUND         = 1;" in text and "KVCO40_TARGET        = 3995.000;" in text
+    assert "GAP_FOUND            = 1;" in text and "GAP_KVCO             = 62.0;" in text
+    assert "GAP_TARGET           = 3995.000;" in text
     assert "KVCO40_LEAST_FOUND   = 1;" in text and "KVCO40_LEAST_OVERLAP = -18.000;" in text
 
 
@@ -163,13 +154,6 @@ def test_least_margin_target_gap_and_none():
         logic.least_margin_target([(0, 3900.0, 100.0), (1, 4000.0, 100.0)])
 
 
-def test_unreachable_target_refuses_garbled_curves():
-    with pytest.raises(trim.TrimError):
-        logic.unreachable_target([(0, 3900.0, 100.0), (1, 4000.0, 100.0)])
-    with pytest.raises(trim.TrimError):
-        logic.unreachable_target([(0, 4000.0, float("nan")), (1, 3980.0, 100.0)])
-
-
 def test_fault_patch_applies_to_the_search(tmp_path):
     need("patch")
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
@@ -191,9 +175,11 @@ vmod  clk_mod  0 pulse(0 1.8 1n 50p 50p 5.95n 12n)
 vrst  rst_n    0 pwl(0 1.8 1n 1.8 1.1n 0 20n 0 20.1n 1.8)
 vup   up       0 0
 vdn   down     0 0
-abridge_in [clk_ref clk_late clk_mod rst_n up down] [d_ref d_late d_mod d_rst d_up d_dn] bridge_in
+vhigh high     0 0
+vlow  low      0 0
+abridge_in [clk_ref clk_late clk_mod rst_n up down high low] [d_ref d_late d_mod d_rst d_up d_dn d_high d_low] bridge_in
 .model bridge_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
-actrl [d_ref d_late d_mod d_rst d_up d_dn]
+actrl [d_ref d_late d_mod d_rst d_up d_dn d_high d_low]
 + [d_b4 d_b3 d_b2 d_b1 d_b0 d_t3 d_t2 d_t1 d_t0 d_hold d_en d_a3 d_a2 d_a1 d_a0 d_r3 d_r2 d_r1 d_r0 d_lock d_fail]
 + ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp" "+ctrl_log+ctrl.log"] delay=500p
@@ -250,7 +236,7 @@ def test_cosim_runs_the_sequence(tmp_path):
 def test_synthesis_has_no_latch(tmp_path):
     need("yosys")
     sources = " ".join(str(ROOT / "rtl" / name) for name in logic.RTL)
-    script = (f"plugin -i slang; read_slang -I {ROOT / 'rtl'} {sources}; synth -top flucap_ctrl; "
+    script = (f"read_slang -I {ROOT / 'rtl'} {sources}; synth -top flucap_ctrl; "
               f"select -assert-none t:$dlatch t:$_DLATCH_*; tee -o {tmp_path / 'stat.txt'} stat")
     run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr[-2000:]

@@ -244,6 +244,41 @@ def test_counted_ratios_in_order():
         measure.counted_ratios(oscillator, fb[:1])
 
 
+def test_counted_ratios_stop_at_record_end():
+    ratios = np.array([21, 30, 25, 26, 24, 27, 22, 29, 23, 28, 25, 25])
+    oscillator = 1e-9 + T_VCO * np.arange(ratios.sum() + 40)
+    fb_index = 3 + np.concatenate([[0], np.cumsum(ratios)])
+    fb = oscillator[fb_index] + 0.73e-9
+
+    # the run ends within the oscillator period after the last fb edge
+    ends_inside = oscillator[oscillator < fb[-1] - 0.1e-12]
+    assert fb[-1] - ends_inside[-1] < T_VCO
+    assert np.array_equal(measure.counted_ratios(ends_inside, fb), ratios[:-1])
+
+    # one oscillator edge past the last fb edge spans it
+    ends_after = oscillator[oscillator < fb[-1] + T_VCO]
+    assert np.array_equal(measure.counted_ratios(ends_after, fb), ratios)
+
+    # ending more than one fb edge early is a broken record
+    with pytest.raises(MeasureError):
+        measure.counted_ratios(oscillator[oscillator < fb[-2] - 0.1e-12], fb)
+    with pytest.raises(MeasureError):
+        measure.counted_ratios(oscillator[oscillator < fb[1] - 0.1e-12], fb[:2])
+
+
+def test_short_record_feeds_phase_error():
+    ratios = mash_ratios(600)
+    oscillator = T_VCO * np.arange(ratios.sum() + 100)
+    fb = oscillator[5 + np.concatenate([[0], np.cumsum(ratios[:-1])])] + 40e-12
+    ref = fb[0] - 40e-12 + T_REF * np.arange(fb.size)
+    ends_inside = oscillator[oscillator < fb[-1] - 1e-12]
+    counted = measure.counted_ratios(ends_inside, fb)
+    assert counted.size == fb.size - 2
+    result = measure.phase_error(ref, fb[:counted.size + 1], counted, N, reference_period=T_REF)
+    assert result.error.size == fb.size - 1
+    assert result.signed_error_ps == pytest.approx(40.0, abs=0.01)
+
+
 def test_counted_ratios_feed_phase_error():
     ratios = mash_ratios(600)
     oscillator = T_VCO * np.arange(ratios.sum() + 100)
@@ -431,6 +466,72 @@ def test_sampled_words_outside_record():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError):
         measure.sampled_words(time, [time] * 4, [0.5e-9, 3e-9], 1.8, MIDDLE)
+
+
+# --------------------------------------------------------------------------
+# Reference-cycle means and clocked flags
+# --------------------------------------------------------------------------
+
+def test_cycle_means_remove_second_harmonic():
+    # 30 mV rms at 8 GHz on 0.960 V, on a 5 ps grid with a few uneven steps
+    time = np.union1d(np.arange(0, 70e-9, 5e-12), [12.3456e-9, 40.0013e-9])
+    control = 0.960 + 0.030 * np.sqrt(2) * np.sin(2 * np.pi * 8e9 * time + 0.4)
+    edges = 6.3e-9 + T_REF * np.arange(10)
+    means = measure.cycle_means(time, control, edges)
+    assert means.size == 9
+    assert np.all(np.abs(means - 0.960) < 0.3e-3)
+    assert np.max(np.abs(np.interp(edges, time, control) - 0.960)) > 0.02
+
+
+def test_cycle_means_of_a_ramp():
+    time = np.array([0, 1, 2.5, 3, 7, 10]) * 1e-9
+    values = 2 * time / 1e-9
+    means = measure.cycle_means(time, values, [0.5e-9, 2e-9, 6e-9])
+    assert means == pytest.approx([2.5, 8.0])
+    step = np.where(time < 3e-9, 0.0, 1.0)
+    step[3] = 1.0
+    later, earlier = measure.cycle_means(time, step, [3e-9, 7e-9, 10e-9]), measure.cycle_means(time, step, [0, 2e-9, 2.5e-9])
+    assert later == pytest.approx([1.0, 1.0])
+    assert earlier == pytest.approx([0.0, 0.0])
+
+
+def test_cycle_means_refuse_bad_cycles():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(time, time, [1e-9, 12e-9])
+    with pytest.raises(MeasureError):
+        measure.cycle_means(time, time, [1e-9])
+    with pytest.raises(MeasureError):
+        measure.cycle_means(time, time, [3e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        measure.cycle_means(time, time[:-1], [1e-9, 2e-9])
+
+
+def flop_output(time, edges, bits, delay=0.3e-9):
+    """A flop's output that takes each bit delay after the edge that opens its cycle."""
+    level = np.zeros_like(time)
+    for edge, bit in zip(edges, bits):
+        level[time >= edge + delay] = 1.8 * bit
+    return level
+
+
+@pytest.mark.parametrize("bits", [[1, 0, 0, 1, 1, 0], [0, 1, 1, 0, 0, 1]])
+def test_high_cycles_read_each_cycle(bits):
+    time = np.arange(0, 60e-9, 5e-12)
+    edges = 6.3e-9 + T_REF * np.arange(len(bits) + 1)
+    level = flop_output(time, edges, bits)
+    assert list(measure.high_cycles(time, level, edges, 0.9)) == [bool(bit) for bit in bits]
+    assert int(np.sum(measure.high_cycles(time, level, edges, 0.9))) == 3
+
+
+def test_high_cycles_refuse_bad_input():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.high_cycles(time, time, [5e-9, 11e-9], 0.9)
+    with pytest.raises(MeasureError):
+        measure.high_cycles(time, time, [5e-9], 0.9)
+    with pytest.raises(MeasureError):
+        measure.high_cycles(time, time, [1e-9, 5e-9], float("nan"))
 
 
 # --------------------------------------------------------------------------

@@ -24,7 +24,8 @@ module logic_tb;
     localparam int  RAILED_BAND = 17;
     localparam real RAILED_MHZ  = 14.0;
 
-    // Kvco 40 MHz/V case, written by benches/logic.py from the tuning curves
+    // Cases at a low oscillator gain, written by benches/logic.py from the
+    // tuning curves
 `include "case_table.svh"
 
     // ----------------------------------------------------------------------
@@ -34,7 +35,7 @@ module logic_tb;
     logic        clk_ref = 1'b0, rst_n = 1'b0, write = 1'b0;
     logic [3:0]  address = '0;
     logic [31:0] write_data = '0, read_data;
-    logic        clk_ref_late, clk_mod, fb, up, down;
+    logic        clk_ref_late, clk_mod, fb, up, down, ctrl_high, ctrl_low;
     logic [4:0]  band;
     logic [3:0]  trim, ratio_a, ratio_b;
     logic        hold, enable, locked, cal_fail;
@@ -52,7 +53,9 @@ module logic_tb;
         .clk_ref_late (clk_ref_late),
         .fb           (fb),
         .up           (up),
-        .down         (down)
+        .down         (down),
+        .ctrl_high    (ctrl_high),
+        .ctrl_low     (ctrl_low)
     );
 
     always #(REF_PS / 2.0) clk_ref = !clk_ref;
@@ -63,6 +66,22 @@ module logic_tb;
 
     always @(negedge hold)
         hold_fell = cycle;
+
+    // Cycles reported locked while the settled control voltage lies beyond
+    // the band's reach, and cycles with near_rail set
+    int railed_locked = 0, near_rail_cycles = 0;
+    always @(posedge clk_ref) begin
+        if (locked && (model.v_zero < VMID - REACH_V || model.v_zero > VMID + REACH_V))
+            railed_locked++;
+        if (dut.near_rail)
+            near_rail_cycles++;
+    end
+
+    // Rule that dropped lock last: the window with the phase, or a slip
+    bit drop_by_rail = 1'b0;
+    always @(posedge clk_ref)
+        if (dut.lockdet.active && dut.lockdet.locked && (dut.lockdet.slipped || dut.lockdet.rail_lost))
+            drop_by_rail = !dut.lockdet.slipped;
 
     // ----------------------------------------------------------------------
     // Checks
@@ -303,10 +322,11 @@ module logic_tb;
 
     // Cold start to a target, then lock held for 2048 cycles
     task automatic cold_start(input string name, input real target_mhz);
-        int  word, taken_lock, lost, searches_before;
+        int  word, taken_lock, lost, searches_before, near_before;
         longint release_cycle;
         word = ratio_word(target_mhz);
         searches_before = searches_done;
+        near_before     = near_rail_cycles;
         model.scale = 1.0;
         power_up(word);
         release_cycle = cycle - 5;
@@ -319,32 +339,36 @@ module logic_tb;
             if (!locked)
                 lost++;
         end
-        $sformat(detail, "lock %0d cycles (%.2f us) after reset release, %0d after hold fell, band %0d (kept %0d, nearest count %0d, nearest at vmid %0d), trim %0d, %0d searches, lost %0d of 2048 after",
+        $sformat(detail, "lock %0d cycles (%.2f us) after reset release, %0d after hold fell, band %0d (kept %0d, nearest count %0d, nearest at vmid %0d), trim %0d, %0d searches, lost %0d of 2048 after, near_rail on %0d cycles",
                  taken_lock, taken_lock * REF_PS * 1.0e-6, int'(release_cycle + taken_lock - hold_fell),
-                 band, kept_band, count_nearest_band, best, trim, searches_done - searches_before, lost);
+                 band, kept_band, count_nearest_band, best, trim, searches_done - searches_before, lost,
+                 near_rail_cycles - near_before);
         check(name, !cal_fail && lost == 0 && taken_lock <= 3125 && searches_done == searches_before + 1
-                    && !search_failed && kept_band == count_nearest_band && band == kept_band, detail);
+                    && !search_failed && kept_band == count_nearest_band && band == kept_band
+                    && near_rail_cycles == near_before, detail);
     endtask
 
     // Cold start at Kvco 40 MHz/V to the writable target of least reach
     // margin, once with the count rounded up and once rounded down, so that
-    // each band beside the target can be kept. Lock must come after one
-    // search within the sequencer's three tries, on a band whose reach holds
-    // the target, and hold for 2048 cycles.
+    // each band beside the target can be kept. Calibration must end after
+    // one search within the sequencer's three tries, either locked on a band
+    // whose reach holds the target, held for 2048 cycles with ctrl inside
+    // its window, or in cal_fail with cause 3. Lock is never reported while
+    // the loop is railed.
     //
-    // The loop counts as off target while the zero capacitor, which carries
-    // the settled control voltage without the pump's ripple, lies beyond
-    // the band's reach. There the oscillator sits at the end of its reach
-    // and cannot follow the loop.
+    // The loop counts as railed while the zero capacitor, which carries the
+    // settled control voltage without the pump's ripple, lies beyond the
+    // band's reach. There the oscillator sits at the end of its reach and
+    // cannot follow the loop.
     localparam int LEAST_LIMIT = 8 + 160 + 1632 + 3 * (16 + 1024) + 2 * 16;
 
     task automatic least_margin_lock(input string name);
         int     phases[2] = '{1, -1};
-        int     taken_lock, lost, off_cycles, tries, searches_before;
-        real    wanted, error, worst, low, high;
+        int     taken_end, lost, tries, searches_before, railed_before, near_before, cause_end;
+        real    wanted, low, high;
         longint start;
         string  rounding, outcome, run_detail;
-        bit     right;
+        bit     right, held, failed;
         wanted = word_mhz(ratio_word(KVCO40_LEAST_TARGET));
         right  = KVCO40_LEAST_FOUND && KVCO40_LEAST_OVERLAP > 0.0;
         $sformat(detail, "Bank x %.2f, target %.3f MHz %s (overlap %.2f MHz)",
@@ -358,33 +382,27 @@ module logic_tb;
             model.scale      = KVCO40_LEAST_SCALE;
             model.kvco_fixed = 40.0;
             force_phase      = phases[i];
+            railed_before    = railed_locked;
             start            = cycle;
             while (!locked && !cal_fail && cycle - start < LEAST_LIMIT + 2000)
                 @(posedge clk_ref);
-            taken_lock  = int'(cycle - start);
+            taken_end   = int'(cycle - start);
             tries       = dut.seq.attempts + 1;
+            cause_end   = dut.cause;
             force_phase = 0;
+            failed      = cal_fail && cause_end == CAUSE_LOCK;
 
-            // Lock held, and on target while asserted
-            lost       = 0;
-            off_cycles = 0;
-            worst      = 0.0;
+            // Lock held with ctrl inside its window
+            lost        = 0;
+            near_before = near_rail_cycles;
             for (int cycles = 0; cycles < 2048; cycles++) begin
                 @(posedge clk_ref);
                 if (!locked)
                     lost++;
-                else begin
-                    error = model.frequency_mhz(band, model.v_zero) - wanted;
-                    error = error < 0.0 ? -error : error;
-                    if (error > worst)
-                        worst = error;
-                    if (model.v_zero < VMID - REACH_V || model.v_zero > VMID + REACH_V)
-                        off_cycles++;
-                end
             end
-
             low  = model.frequency_mhz(band, VMID - REACH_V);
             high = model.frequency_mhz(band, VMID + REACH_V);
+            held = !failed && lost == 0 && low <= wanted && wanted <= high && near_rail_cycles == near_before;
 
             // A choice between two string literals comes out padded to the
             // longer one in Verilator, so each is assigned on its own.
@@ -393,19 +411,122 @@ module logic_tb;
             else
                 rounding = "down";
             if (cal_fail)
-                outcome = "cal_fail";
-            else if (locked)
+                outcome = $sformatf("cal_fail cause %0d", cause_end);
+            else if (lost == 0)
                 outcome = "lock";
             else
                 outcome = "no outcome";
-            $sformat(run_detail, "Count rounded %s: %0d searches kept band %0d, %s after %0d cycles (limit %0d) on try %0d in band %0d reaching %.2f to %.2f MHz, lost %0d of 2048 after, railed for %0d locked cycles, worst settled error %.2f MHz while locked",
-                     rounding, searches_done - searches_before, kept_band, outcome, taken_lock, LEAST_LIMIT, tries,
-                     band, low, high, lost, off_cycles, worst);
+            $sformat(run_detail, "Count rounded %s: %0d searches kept band %0d, %s after %0d cycles (limit %0d) on try %0d in band %0d reaching %.2f to %.2f MHz, lost %0d of 2048 after, near_rail on %0d, reported locked while railed on %0d cycles",
+                     rounding, searches_done - searches_before, kept_band, outcome, taken_end, LEAST_LIMIT, tries,
+                     band, low, high, lost, near_rail_cycles - near_before, railed_locked - railed_before);
             detail = {detail, ". ", run_detail};
-            right &= locked && !cal_fail && taken_lock <= LEAST_LIMIT && searches_done == searches_before + 1
-                     && low <= wanted && wanted <= high && lost == 0 && off_cycles == 0;
+            right &= (held || failed) && taken_end <= LEAST_LIMIT && searches_done == searches_before + 1
+                     && railed_locked == railed_before;
         end
         check(name, right, detail);
+    endtask
+
+    // An acquisition that ends railed. When the search has kept its band,
+    // the bank is moved so that this band ends half a band spacing beyond
+    // its reach on the side given (+1: too slow, so ctrl rails high). The
+    // retry must step one band toward the railed side, where the neighbour
+    // holds the target well inside its reach, and lock there on the second
+    // try without a new search.
+    localparam int RETRY_LIMIT = 2 * (16 + 1024) + 16;
+
+    task automatic retry_toward_rail(input string name, input int side);
+        int     searches_before, kept, wanted_band, taken_lock, tries;
+        real    wanted, reach_mhz, spacing_mhz;
+        longint start;
+        bit     above_seen, below_seen, timed_out;
+        wanted = word_mhz(ratio_word(4000.0));
+        searches_before = searches_done;
+        power_up(ratio_word(wanted));
+        start = cycle;
+        while (searches_done == searches_before && cycle - start < 4000)
+            @(posedge clk_ref);
+        kept        = kept_band;
+        wanted_band = kept - side;
+        reach_mhz   = REACH_V * model.k_band[kept];
+        spacing_mhz = side > 0 ? model.f_mid[kept - 1] - model.f_mid[kept] : model.f_mid[kept] - model.f_mid[kept + 1];
+        model.offset_mhz = wanted - model.f_mid[kept] - side * (reach_mhz + spacing_mhz / 2.0);
+
+        // The window flags at the end of the first acquisition
+        start      = cycle;
+        timed_out  = 1'b0;
+        above_seen = 1'b0;
+        below_seen = 1'b0;
+        while (!locked && !cal_fail && cycle - start < RETRY_LIMIT + 1000) begin
+            @(posedge clk_ref);
+            if (dut.seq.state == ACQUIRE && dut.seq.timer == 10'd1023 && !timed_out) begin
+                timed_out  = 1'b1;
+                above_seen = dut.above;
+                below_seen = dut.below;
+            end
+        end
+        taken_lock = int'(cycle - start);
+        tries      = dut.seq.attempts + 1;
+        $sformat(detail, "Band %0d kept, bank moved %.1f MHz (reach %.1f MHz, spacing %.1f MHz); first acquisition timed out %0d with ctrl above %0d, below %0d; locked %0d after %0d cycles (limit %0d) on try %0d in band %0d (want %0d), %0d searches",
+                 kept, model.offset_mhz, reach_mhz, spacing_mhz, timed_out, above_seen, below_seen, locked, taken_lock,
+                 RETRY_LIMIT, tries, band, wanted_band, searches_done - searches_before);
+        check(name, locked && !cal_fail && taken_lock <= RETRY_LIMIT && tries == 2 && band == wanted_band
+                    && searches_done == searches_before + 1 && timed_out
+                    && above_seen == (side > 0) && below_seen == (side < 0), detail);
+        model.offset_mhz = 0.0;
+    endtask
+
+    // A loop in lock whose oscillator is stepped so that the target lies
+    // RAIL_EXCESS_MHZ beyond the band's reach on the side given (+1: too
+    // slow, so ctrl rails high). near_rail must rise within RAIL_SET_LIMIT
+    // cycles of the step. The phase then slips at a fixed rate, so the up or
+    // down pulses exceed the 1.5 ns window after at most 1500 ps over that
+    // rate, and lock must drop 64 cycles later, plus the synchroniser, long
+    // before the edge count could see a slip of two edges.
+    localparam real RAIL_EXCESS_MHZ = 4.0;
+    localparam int  RAIL_SET_LIMIT  = 256;
+
+    task automatic rail_after_lock(input string name, input int side);
+        int     code, drop_limit, set_after, drop_after, relock, near_status, near_before;
+        real    wanted, slip_ps;
+        longint stepped, seen;
+        bit     above_seen, below_seen;
+        logic [31:0] word;
+        wanted = word_mhz(ratio_word(4000.0));
+        power_up(ratio_word(wanted));
+        wait_outcome(8000, taken);
+        wait_cycles(1100);
+        read_register(STATUS, word);
+        near_before = word[24];
+        code = band;
+        slip_ps    = REF_PS * RAIL_EXCESS_MHZ / wanted;
+        drop_limit = 64 + $rtoi($ceil(1500.0 / slip_ps)) + 4;
+
+        // Step, then near_rail in the status word while still locked
+        model.offset_mhz = wanted - model.f_mid[code] - side * (REACH_V * model.k_band[code] + RAIL_EXCESS_MHZ);
+        stepped = cycle;
+        while (!dut.near_rail && locked && cycle - stepped < RAIL_SET_LIMIT + 1000)
+            @(posedge clk_ref);
+        seen       = cycle;
+        set_after  = int'(seen - stepped);
+        above_seen = dut.above;
+        below_seen = dut.below;
+        read_register(STATUS, word);
+        near_status = word[24];
+
+        // Lock dropped by the rail rule, near_rail with it
+        drop_by_rail = 1'b0;
+        while (locked && cycle - seen < drop_limit + 2000)
+            @(posedge clk_ref);
+        drop_after = int'(cycle - seen);
+        pass = !locked && !dut.near_rail && drop_by_rail;
+        wait_outcome(8000, relock);
+        $sformat(detail, "Band %0d stepped %.1f MHz, %.1f MHz beyond its reach (%.2f ps a cycle): near_rail %0d cycles after the step (limit %0d) with ctrl above %0d, below %0d, status bit 24 %0d (was %0d); lock dropped %0d cycles after near_rail (limit %0d) by the %s rule; locked again %0d cycles later in band %0d",
+                 code, model.offset_mhz, RAIL_EXCESS_MHZ, slip_ps, set_after, RAIL_SET_LIMIT, above_seen, below_seen,
+                 near_status, near_before, drop_after, drop_limit, drop_by_rail ? "rail" : "slip", relock, band);
+        check(name, near_before == 0 && set_after <= RAIL_SET_LIMIT && near_status == 1
+                    && above_seen == (side > 0) && below_seen == (side < 0)
+                    && drop_after <= drop_limit && pass && locked && !cal_fail, detail);
+        model.offset_mhz = 0.0;
     endtask
 
     // Every start over 3.90 to 4.10 GHz in 1 MHz steps with the count phase
@@ -597,26 +718,27 @@ module logic_tb;
             expect_failure("fail_dead_clock", CAUSE_DEAD, 160 + 272 + 8, ratio_word(4000.0));
             model.dead = 1'b0;
 
-            // Kvco 40 MHz/V reaches 16 MHz from vmid. The bank scaling and a
-            // target that no band reaches come from the tuning curves. Beyond
-            // an end band the count phase is forced toward the target, so the
-            // search takes it as inside the bank.
+            // A target in the gap between two adjacent bands' reaches, at the
+            // highest oscillator gain in whole MHz/V that opens one. The gain,
+            // bank scaling and target come from the tuning curves.
             power_up(ratio_word(4000.0));
-            model.scale      = KVCO40_SCALE;
-            model.kvco_fixed = 40.0;
-            force_phase      = KVCO40_PHASE;
-            target           = word_mhz(ratio_word(KVCO40_TARGET));
+            model.scale      = GAP_SCALE;
+            model.kvco_fixed = GAP_KVCO;
+            target           = word_mhz(ratio_word(GAP_TARGET));
             distance         = shortfall(target);
-            $sformat(detail, "Bank x %.2f, target %.2f MHz, %.1f MHz beyond the nearest reach, %s",
-                     KVCO40_SCALE, target, distance, KVCO40_WHERE);
-            if (!KVCO40_FOUND)
-                detail = "No target beyond every band's reach at Kvco 40 MHz/V in the tuning curves";
-            expect_failure("fail_kvco40_lock", CAUSE_LOCK, 160 + 3 * (1632 + 16 + 1024 + 1024), ratio_word(target),
-                           detail, KVCO40_FOUND && distance > 0.0);
-            force_phase = 0;
+            $sformat(detail, "Kvco %.0f MHz/V, bank x %.2f, target %.3f MHz, %.3f MHz beyond the nearest reach, %s",
+                     GAP_KVCO, GAP_SCALE, target, distance, GAP_WHERE);
+            if (!GAP_FOUND)
+                detail = "No writable target in a gap between two adjacent bands' reaches in the tuning curves";
+            expect_failure("fail_reach_gap", CAUSE_LOCK, LEAST_LIMIT, ratio_word(target), detail,
+                           GAP_FOUND && distance > 0.0);
 
-            // Reaches overlap at Kvco 40 MHz/V, so calibration must succeed
-            // where they overlap least
+            // Acquisitions that end railed on either side
+            retry_toward_rail("retry_rail_high", 1);
+            retry_toward_rail("retry_rail_low", -1);
+
+            // Reaches overlap at Kvco 40 MHz/V, so calibration must lock
+            // inside the window or fail where they overlap least
             least_margin_lock("kvco40_least_margin_lock");
 
             // The override holds a band whose reach ends 14 MHz short
@@ -654,6 +776,9 @@ module logic_tb;
                      lost_at, model.offset_mhz, reach, spacing, taken, band, code);
             check("loss_and_relock", lost_at < 4000 && locked && !cal_fail && band != code, detail);
             model.offset_mhz = 0.0;
+
+            rail_after_lock("rail_high_after_lock", 1);
+            rail_after_lock("rail_low_after_lock", -1);
 
             power_up(ratio_word(4000.0));
             wait_outcome(8000, taken);

@@ -15,7 +15,9 @@ module pll_model (
     output logic       clk_ref_late,
     output logic       fb,
     output logic       up,
-    output logic       down
+    output logic       down,
+    output logic       ctrl_high,
+    output logic       ctrl_low
 );
 
     // ----------------------------------------------------------------------
@@ -39,6 +41,7 @@ module pll_model (
 
     localparam real VMID        = 0.9;
     localparam real REACH_V     = 0.4;
+    localparam real WINDOW_V    = 0.42;
     localparam real RAIL_LOW    = 0.2;
     localparam real RAIL_HIGH   = 1.6;
     localparam real R_ZERO      = 4.0e3;
@@ -69,16 +72,11 @@ module pll_model (
     // With the pump current constant between events the step is exact.
     real v_zero = VMID, v_ctrl = VMID, t_last = 0.0, i_pump = 0.0;
 
-    function automatic real clip(input real value);
-        if (value > RAIL_HIGH)
-            return RAIL_HIGH;
-        if (value < RAIL_LOW)
-            return RAIL_LOW;
-        return value;
-    endfunction
-
+    // A pump pushing ctrl past a rail runs out of compliance there. Its
+    // current then only holds ctrl at the rail, and the zero capacitor
+    // settles toward it through R.
     task automatic advance();
-        real dt, tau, charge, across, across_end;
+        real dt, tau, charge, across, across_end, ctrl_free, rail;
         dt     = ($realtime - t_last) * 1.0e-12;
         t_last = $realtime;
         if (hold) begin
@@ -90,8 +88,15 @@ module pll_model (
             across     = v_ctrl - v_zero;
             across_end = i_pump * tau / C_POLE;
             across     = across_end + (across - across_end) * $exp(-dt / tau);
-            v_ctrl     = clip((charge + C_ZERO * across) / (C_ZERO + C_POLE));
-            v_zero     = clip(v_ctrl - across);
+            ctrl_free  = (charge + C_ZERO * across) / (C_ZERO + C_POLE);
+            if (ctrl_free > RAIL_HIGH || ctrl_free < RAIL_LOW) begin
+                rail   = (ctrl_free > RAIL_HIGH) ? RAIL_HIGH : RAIL_LOW;
+                v_zero = rail + (v_zero - rail) * $exp(-dt / (R_ZERO * C_ZERO));
+                v_ctrl = rail;
+            end else begin
+                v_ctrl = ctrl_free;
+                v_zero = ctrl_free - across;
+            end
         end
     endtask
 
@@ -114,13 +119,20 @@ module pll_model (
         up           = 1'b0;
         down         = 1'b0;
         clk_ref_late = 1'b0;
+        ctrl_high    = 1'b0;
+        ctrl_low     = 1'b0;
     end
 
     always @(clk_ref)
         clk_ref_late <= #(LATE_DELAY) clk_ref;
 
+    // Window comparator on ctrl and the kit flop after each output, which
+    // takes ctrl as it stood at the reference edge, before this edge's pump
+    // pulse has started.
     always @(posedge clk_ref) begin
         advance();
+        ctrl_high <= v_ctrl > VMID + WINDOW_V;
+        ctrl_low  <= v_ctrl < VMID - WINDOW_V;
         up = 1'b1;
         set_pump();
     end

@@ -9,7 +9,7 @@ module reset_tb;
     localparam int SEEDS        = 8;
     localparam int AFTER_CYCLES = 1500;
 
-    logic        clk_ref, clk_ref_late, clk_mod, rst_n, up, down, write;
+    logic        clk_ref, clk_ref_late, clk_mod, rst_n, up, down, ctrl_high, ctrl_low, write;
     logic [3:0]  address;
     logic [31:0] write_data, read_data;
     logic [4:0]  band;
@@ -39,6 +39,8 @@ module reset_tb;
     task automatic randomise_inputs();
         up         = $urandom(seed) % 2;
         down       = $urandom(seed) % 2;
+        ctrl_high  = $urandom(seed) % 2;
+        ctrl_low   = $urandom(seed) % 2;
         write      = $urandom(seed) % 2;
         address    = $urandom(seed);
         write_data = $urandom(seed);
@@ -46,7 +48,7 @@ module reset_tb;
 
     // Every input unknown, then random clocks and inputs with fixed seeds
     initial begin
-        {clk_ref, clk_ref_late, clk_mod, up, down, write} = 'x;
+        {clk_ref, clk_ref_late, clk_mod, up, down, ctrl_high, ctrl_low, write} = 'x;
         address    = 'x;
         write_data = 'x;
         rst_n      = 1'bx;

@@ -28,6 +28,10 @@ capacitor scaled by a cascode mirror of gain 15.
        └───────────────────────────────────────────────────┘
 ```
 
+A window comparator (ctrlmon) watches ctrl against vmid ± 0.42 V, and its
+two outputs reach the controller as ctrl_high and ctrl_low through kit flops
+clocked by the reference.
+
 ## 2 Results
 
 The first table gives every row of the specification at each corner it names,
@@ -102,6 +106,7 @@ schematic and names its bench, run through `signoff sim` at each corner.
 | PFD skew, lines of the same role | 3.5 ps | 3.7 ps | 3.4 ps | 10 ps | pump |
 | net charge at coincident edges | 0.94 fC | 1.12 fC | -0.54 fC | | pump |
 | charge in the 200 ns after hold falls | -0.91 fC | -1.11 fC | -0.89 fC | | pump |
+| hold path current, output forced at 0 V / at 0.80 V below vmid | 17.1 / 14.1 uA | 9.6 / 8.6 uA | 29.6 / 22.5 uA | | pump |
 | multiplier capacitance | 159.8 pF | 179.0 pF | 141.6 pF | 160 pF | capmult |
 | multiplier real part at 0.7 MHz, R1 | 1426, 2570 ohm | 1658, 3054 ohm | 1223, 2170 ohm | sum 4.0 kohm at tt | capmult, model fit |
 | gm1, mirror pole | 51.8 uS, 4.25 MHz | 43.5 uS, 3.76 MHz | 62.1 uS, 4.85 MHz | counted in the fit | capmult |
@@ -115,8 +120,14 @@ schematic and names its bench, run through `signoff sim` at each corner.
 | chain count errors at N = 24.96, words 2.5 ns after clk_mod | 0 of 26 | 0 of 26 | 0 of 26 | 0 | chain |
 | retiming setup / hold margin | 290.5 / 90.4 ps | 261.6 / 110.8 ps | 303.9 / 65.8 ps | | chain |
 | clk_fast duty | 47.5 % | 49.8 % | 47.1 % | 45 to 55 % | chain |
-| free-running phase noise at 1 MHz (estimate) | | -103.8 dBc/Hz | | -112 dBc/Hz | budget |
-| jitter estimate by source at ss: oscillator, multiplier, pump, bias, R1 and R3, reference, MASH | | 0.67, 0.88, 0.59, 0.74, 0.13, 0.12, 0.10 ps | | | budget |
+| free-running phase noise at 1 MHz (estimate) | | -103.6 dBc/Hz | | -112 dBc/Hz | budget |
+| jitter estimate by source at ss: oscillator, multiplier, pump, bias, R1 and R3, reference, MASH | | 0.645, 0.874, 0.625, 0.760, 0.136, 0.121, 0.115 ps | | | budget |
+| window comparator thresholds from vmid, upper / lower | +418.2 / -421.0 mV | +406.0 / -409.7 mV | +424.4 / -428.5 mV | ±420 mV | ctrlmon |
+| window threshold sigma over 10 seeds, upper / lower | 5.6 / 4.9 mV | 5.2 / 4.6 mV | 5.8 / 5.3 mV | | ctrlmon, kit mismatch |
+| window hysteresis, upper / lower | 16.9 / 14.2 mV | 15.1 / 10.3 mV | 18.6 / 16.0 mV | 10 to 20 mV | ctrlmon |
+| window threshold shift for 50 mV of vmid, upper / lower | 49.8 / 52.1 mV | 50.1 / 52.0 mV | 49.8 / 52.1 mV | 50 mV | ctrlmon |
+| window response at 50 mV overdrive, upper / lower | 85 / 63 ns | 103 / 82 ns | 69 / 50 ns | 100 ns | ctrlmon |
+| window comparator supply current | 21.7 uA | 17.7 uA | 26.2 uA | at most 40 uA | ctrlmon |
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -140,7 +151,7 @@ Every target installs the Python packages of `requirements.txt` first.
 | `make loop CORNER=ss` | at ss or ff, the settling run of the model fitted there and ten cycles of the transistor loop started in lock |
 | `make fit CORNER=tt` | block benches at the corner and the fit of the behavioural loop |
 | `make budget` | noise budget and random jitter estimate, at ss unless a corner is given |
-| `make bench BLOCK=capmult CORNER=ss` | one bench: vco, buffer, capmult, pump, chain, offset, spur, drift, fit, model, agree, budget or logic |
+| `make bench BLOCK=capmult CORNER=ss` | one bench: vco, buffer, capmult, pump, chain, ctrlmon, offset, spur, drift, fit, model, agree, budget or logic |
 | `make timing` | a 20-cycle run of the whole loop that sizes the full one |
 | `make crossings` | the block benches at the specification's crossings, outside CI |
 | `make check` | the tests: pytest, then `signoff run signoff/flucap.toml`, printing `signoff/pending` |
@@ -163,7 +174,11 @@ The controller (`rtl/flucap_ctrl.sv` and one file a submodule) runs on
 clk_ref and holds the modulator, the start-up sequencer, the band search,
 the pump trim, the lock detector and the register block. Its ports are those
 of the plan plus `clk_ref_late`, the reference delayed by about 1.5 ns
-through kit buffers outside the logic, on which up and down are sampled.
+through kit buffers outside the logic, on which up and down are sampled, and
+`ctrl_high` and `ctrl_low`, the outputs of the control-voltage window
+comparator (ctrl above vmid + 0.42 V, ctrl below vmid - 0.42 V). Each window
+output is sampled on clk_ref by a kit flop outside the logic and once more
+inside it.
 
 The sequence is shown below. Hold is high through bias settle and band
 search, which opens the pump and ties the filter to vmid.
@@ -173,8 +188,8 @@ search, which opens the pump and ties the filter to vmid.
 | bias settle | 160 | high | held | band search |
 | band search | 6 × (16 + 256) | high | ratio 24 | loop close, or fail (range, dead clock) |
 | loop close | 16 | low | running | acquisition |
-| acquisition | at most 1024 | low | running | locked, or a retry with the band one step toward the edge drift, or fail on the third time-out |
-| locked | | low | running | a slip of two edges restarts the search; a loss within 1024 cycles of lock counts as a failed attempt |
+| acquisition | at most 1024 | low | running | locked, or a retry with the band one step toward the railed side (toward the edge drift when ctrl is inside its window), or fail on the third time-out |
+| locked | | low | running | a slip of two edges, or ctrl outside its window while the phase window fails for 64 cycles in a row, restarts the search; a loss within 1024 cycles of lock counts as a failed attempt |
 | fail | | high | held | restart, a new ratio, or enable low |
 
 The search counts both edges of clk_mod over 256 reference cycles with the
@@ -186,7 +201,8 @@ the smallest count error over the six counts is kept (of two equal errors,
 the one counted first). Band 0 is the fastest band. Lock is declared when
 the edge difference has stayed within one and neither up (at the rising
 edge of clk_ref_late) nor down (at its falling edge, 1.7 ns before the next
-reference edge) was wide for 256 consecutive cycles.
+reference edge) was wide, and ctrl stayed inside its window, for 256
+consecutive cycles.
 
 The pump trim comes from `rtl/flucap_trim_table.svh`, which `flucap/trim.py`
 generates from the vco bench's Kvco against frequency at tt. It holds
@@ -201,7 +217,7 @@ after the address.
 | 0x0 | CONTROL | [0] enable, [1] restart | 0 | a write with restart set starts a new calibration from the band search |
 | 0x1 | RATIO | [24:20] integer N, [19:0] fraction | N = 25.6 | integer base and fraction in one word, applied together; an accepted write restarts calibration; a word outside 24.96 to 26.24 (24 + 1006633/2^20 to 26 + 251658/2^20) is refused and the previous N is kept |
 | 0x2 | OVERRIDE | [4:0] band, [8] band override, [19:16] trim, [24] trim override | off | replace the search or the table from the next calibration on |
-| 0x3 | STATUS | [2:0] state, [8:4] band, [15:12] trim, [16] hold, [17] locked, [18] cal_fail, [20:19] cause, [21] refused, [23:22] failed attempts | 0 | read only |
+| 0x3 | STATUS | [2:0] state, [8:4] band, [15:12] trim, [16] hold, [17] locked, [18] cal_fail, [20:19] cause, [21] refused, [23:22] failed attempts, [24] near_rail | 0 | read only; near_rail is high while locked with ctrl outside vmid ± 0.42 V |
 
 State codes are 0 off, 1 bias settle, 2 band search, 3 loop close,
 4 acquisition, 5 locked, 6 fail and 7 recentre. Cause codes are 1 target
@@ -209,22 +225,33 @@ outside the bank, 2 dead divided clock and 3 no lock in three attempts.
 
 The logic bench (`benches/logic.py`) builds the controller with Verilator
 inside a behavioural loop whose oscillator follows the vco bench's tt curves,
-and runs 29 named checks: cold starts to 3.90, 4.00 and 4.10 GHz, the search swept over 3.90 to 4.10 GHz in 1 MHz steps on three bank
-scalings with the count phase forced both ways, three calibrations that
-cannot succeed (each ends with cal_fail and its cause within a stated count,
-locked never high), a calibration at the least reach margin at Kvco 40 MHz/V
-that must lock, a loop railed 14 MHz off, loss of lock and relock,
-restart and reset during the search, refused ratios and the order of the
-delivered words. Its Icarus reset test drives reset with every input unknown
-and then random, and counts unknown outputs after reset.
+and runs 33 named checks one after another. They are listed below with the
+count each must meet.
+
+| check | requirement |
+|---|---|
+| cold starts to 3.90, 4.00 and 4.10 GHz, and the search at ratio 24 | lock, near_rail never set |
+| search swept over 3.90 to 4.10 GHz in 1 MHz steps on the typical and 6 % slow and fast banks, count phase forced both ways | nearest-count band kept and lock in every start |
+| oscillator 15 % slow, divided clock stopped | cal_fail with causes 1 and 2 within a stated count, locked never high |
+| target in a gap of 0.79 MHz between the reaches of bands 2 and 3 (37 MHz/V, the highest gain that opens a gap, bank scaled by 0.94) | cal_fail with cause 3 within 4952 cycles of the RATIO write, locked never high |
+| least reach margin at 40 MHz/V (the same target, reaches overlapping by 1.61 MHz) | locked with ctrl inside its window, or cal_fail, never locked while railed |
+| acquisition ending railed above or below its window | a retry in the neighbour band toward the railed side, lock within 2096 cycles without a new search |
+| loop railed 14 MHz off | cal_fail, locked never high |
+| frequency stepped 4 MHz past the reach after lock, either way | near_rail within 256 cycles, then lock dropped within 303 cycles of near_rail |
+| loss of lock and relock, restart while locked, reset during the search | as the sequence table gives |
+| refused ratios 24.95 and 26.25, base and fraction applied together, two delivered word sequences | the previous N kept, the words in order |
+
+Its Icarus reset test drives reset with every input unknown and then random,
+and counts unknown outputs after reset.
 
 ## 5 Model and agreement
 
-The model bench (`benches/model.py`) measures the blocks at its corner, fits
-them, and runs the behavioural loop: the oscillator in Verilog-A built with
-OpenVAF (its phase integrated as a state), the divider model and the
-controller's RTL in Icarus through d_cosim, and the transistor pfd,
-chargepump, filter, capmult and bias. The open loop is
+The fit bench (`benches/model.py --fit`) measures the blocks at its corner
+and fits them: the oscillator's tuning law over the bank and over the
+control range of the bands that serve 3.90, 4.00 and 4.10 GHz, the control
+port's charge and lag, the pump's current by trim code, R1, R3 and C2, the
+multiplier's admittance after equation 7 and the chain's delay. From these
+blocks it prints the linear loop's figures. The open loop is
 G(s) = Icp·Kvco·Z(s)·(α + (1 - α)/(1 + sτ))·e^(-sTd)/(N·s), where Z is the
 control voltage over pump current of C2, R1 into the multiplier's fitted
 admittance (mirror pole included), R3 and the oscillator's control port, α
@@ -233,14 +260,34 @@ delay. `bw_mhz` is the highest frequency where |G/(1+G)| is at least
 1/√2 and `pm_deg` is 180° plus the phase of G at unity gain, each at 3.90,
 4.00 and 4.10 GHz with the trim that the controller's table gives.
 
-The settling run starts from the corner's preset band, trim and control
-voltage with fb 1 ns early, then 1 ns late, and reports the loop bench's two
-figures for each sign. The cold start runs the controller from reset,
-band search included, at 3.90 and 4.10 GHz.
+The model bench (`benches/model.py`) fits what its own runs need and runs
+the behavioural loop: the oscillator in Verilog-A built with OpenVAF (its
+phase integrated as a state), the divider model in Icarus through d_cosim,
+and the transistor pfd, chargepump, filter, capmult and bias. The settling
+run starts from the corner's band, trim and control voltage for 4.00 GHz
+with fb 1 ns early, then 1 ns late, and reports the loop bench's two
+figures for each sign.
 
-The agree bench starts the whole transistor loop and the model in lock from
-the same band, trim and control voltage (from the corner's fit) and applies
-the same 1 ns step (fb early) on the same sample of the modulator's sequence.
+The cold start runs the controller's RTL from reset, band search included,
+at 3.90 and 4.10 GHz around fitted blocks only. Three short transistor runs
+of the bench give their large-signal behaviour:
+
+| block | run | fitted |
+|---|---|---|
+| chargepump | operating points of the output from each rail to 0.6 V inside it, trim 8 | up and down current against output voltage, as a share of the value at vdd/2 |
+| capmult | input ramped 0.4 V down at 2 V/µs, then held for 1.5 µs | branch current at cut-off (the mirror gives 15 times it), and the current that returns node A |
+| ctrlmon | ctrl ramped at 2 mV/µs through each threshold and back | the four thresholds from vmid, hysteresis included |
+
+The window flags reach the controller through a flop model clocked on the
+reference edge, as the kit flops do. The comparator's response is not
+fitted at each corner and is taken as the slowest that the ctrlmon bench
+gives, 103 ns at ss.
+
+The agree bench fits only the band that serves 4.00 GHz, the pump at two
+codes and the chain, then starts the whole transistor loop and the model in
+lock from the same band, trim and control voltage, with the PFD's storage
+nodes at the supply (its clear state) in both runs, and applies the same 1 ns
+step (fb early) on the same sample of the modulator's sequence.
 Over the ten reference cycles after the step:
 
 - `vctrl_error_pct` is the largest difference of the two control voltages
@@ -265,9 +312,21 @@ changes leave the co-simulation 502.5 ps after clk_mod, which with the 10 ps
 input bridge puts them half a step off the run's 5 ps grid (a change on a
 grid point stopped ngspice, see `doc/failures.md`). The run starts from the
 preset control voltage, 0.9674 V (4.000 GHz in band 15 in the vco bench at
-tt), with the first reference edge at 6.3 ns. The divider's first edges after
-power-up come before any reference edge and leave the tristate PFD in its
-down state.
+tt), with the first reference edge at 6.3 ns and the PFD's storage nodes at
+the supply (its clear state). The divider's first edges after power-up come
+before any reference edge and leave the tristate PFD in its down state.
+
+The top level carries the control-voltage window comparator (ctrlmon) on
+ctrl. Two kit flops (sky130_fd_sc_hd__dfxtp_1) clocked by ref hold its
+outputs as ctrl_high and ctrl_low, and in the loop bench each drives a kit
+sky130_fd_sc_hd__buf_1 input as the logic would. The bench prints how many of
+the final 256 reference cycles had each flag set (window_high_cycles,
+window_low_cycles). ctrl carries the tank's second harmonic through the
+varactors, about 30 mV rms at 8 GHz, so the control voltage is given as its
+mean over the final reference cycle (ctrl_mean_v), and the lock-transient
+plot shows the mean over each reference cycle. Ratios are counted only over
+the fb cycles that the oscillator record spans, so a run that ends within an
+oscillator period of its last fb edge leaves that cycle out.
 
 The phase error is the reference-to-fb edge difference less T_vco times the
 running sum of (ratio - N), with the ratios counted in oscillator cycles

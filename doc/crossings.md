@@ -168,12 +168,24 @@ figures below, all from the schematic.
 |---|---|---|---|---|---|---|---|
 | pump current at code 8, up / down (uA) | 198.7 / 198.7 | 158.7 / 158.6 | 253.3 / 253.3 | 157.3 / 157.3 | 213.6 / 213.4 | 178.7 / 178.7 | 225.3 / 225.3 |
 | pump current at trim 0 / 15 (uA) | 93.3 / 282.5 | 74.7 / 225.6 | 119.0 / 357.5 | 73.0 / 216.6 | 102.7 / 295.9 | 84.0 / 257.2 | 106.0 / 312.6 |
-| up/down match over vmid ± 0.4 V (%) | 0.21 | 0.33 | 0.15 | 0.34 | 1.38 | 0.16 | 0.28 |
+| up/down match over vmid ± 0.4 V (%) | 0.21 | 0.33 | 0.15 | 0.34 | 1.38 | 0.17 | 0.28 |
 | reset pulse (ps) | 195.8 | 246.7 | 153.7 | 249.1 | 192.3 | 195.8 | 195.9 |
 | skew, lines of the same role (ps) | 3.47 | 3.74 | 3.38 | 10.99 | 8.14 | 3.49 | 3.45 |
 | net charge at coincident edges (fC) | 0.94 | 1.12 | -0.54 | 2.55 | 0.44 | 1.37 | 0.07 |
 | charge in the 200 ns after hold falls (fC) | -0.91 | -1.11 | -0.89 | -0.06 | -1.44 | -0.96 | -0.84 |
-| hold switch current, filter at a rail (uA) | 18.2 | 10.0 | 31.8 | 4191 | 13.7 | 18.2 | 18.1 |
+| hold switch current, output 0.80 V below vmid (uA) | 14.1 | 8.6 | 22.5 | 14.7 | 11.6 | 14.0 | 14.1 |
+| hold switch current, output at 0 V / at vdd (uA) | 17.1 / 0.51 | 9.6 / 0.36 | 29.6 / 0.82 | 16.6 / 0.13 | 13.0 / 0.65 | 17.1 / 0.51 | 17.1 / 0.50 |
+
+The corners are `signoff sim signoff/flucap.toml pump --corner C` and the
+crossings `python3 benches/crossings.py pump`. The bench's sources force
+both outputs from ground, at absolute voltages set from the vmid of a first
+operating point (vmid ± 0.4 V, 0.80 V below vmid, 0 V and vdd). Under hold
+both pumps of the bench draw from one bias cell, so vmid sags with the
+outputs at 0 V (to 0.871 V at tt and 0.818 V at ss_cold). The hold switch
+conducts little above vmid, so the low rail sets the peak current. The
+4191 uA once listed at ss_cold came from a bench that held the outputs at
+an offset from an ideal copy of vmid, where the solver found a second
+operating point with vmid below ground.
 
 ## 7 Output buffer
 
@@ -212,7 +224,6 @@ The table below lists what misses at a crossing. Each stands in
 |---|---|---|
 | ss_cold | clk_fast duty 43.5 %, below the 45 to 55 % planned for cml2cmos | `cml2cmos_duty_cold` |
 | ss_cold | PFD skew 11.0 ps against the 10 ps budget | `pfd_skew_crossings` |
-| ss_cold | pump hold path 4191 uA with the filter at a rail | `pump_hold_cold` |
 | ff_hot_low | multiplier leakage 61.9 nA against 20 nA | `capmult_leak_crossing` |
 
 The duty at ss_cold follows the converter's inverters. Their trip point sits

@@ -605,3 +605,132 @@ the ten cycles after the step. The cause is not isolated. This is open
 release the step couples through the varactors into ctrl. The agree bench
 starts the tank at its fitted common mode with an 80 mV kick, and the loop
 bench now starts it at its running common mode as well (section 3).
+
+**A railed loop was reported locked (first outcome of the 40 MHz/V check).**
+At an oscillator gain of 40 MHz/V and a target at the centre of the least
+overlap of two reaches (4091.93 MHz, 0.8 MHz inside bands 2 and 3 of the 6 %
+slow bank), calibration ended in cal_fail cause 3 with the search's count
+rounded up, and with it rounded down lock was reported for 1550 cycles while
+ctrl was railed 0.8 MHz below the target. The loop closes at an arbitrary
+phase and repays it at 1.26 ps a cycle, so its phase drifted 320 ps over the
+256-cycle qualification, inside the 1.5 ns window, while the edge count
+stayed within one. Lock is now qualified on ctrl inside a window at
+vmid ± 0.42 V as well, given by the ctrlmon comparator through kit flops on
+clk_ref. A time-out with ctrl outside the window retries toward the railed
+side, and in lock ctrl outside the window raises near_rail and drops lock
+after 64 cycles with the phase window also failed. The same case now ends in
+cal_fail cause 3 after 4947 cycles with either rounding, and lock is never
+reported while railed (logic bench). The loop repays its closing phase more
+slowly than one 1024-cycle attempt allows, so this target, which both bands
+reach, still ends in cal_fail.
+
+**The failing-calibration case had no target.** With the raised bank, the
+reaches of adjacent bands overlap by at least 1.6 MHz at 40 MHz/V, so the
+case that must end in cal_fail had no writable target. The case now sits in
+a gap of 0.79 MHz between the reaches of bands 2 and 3 at 37 MHz/V, the
+highest whole gain that opens one, with the bank scaled by 0.94, and ends in
+cal_fail cause 3 after 4945 cycles against the stated 4952.
+
+**The behavioural filter made charge at a rail.** The logic bench's loop model
+clipped ctrl at its rail but kept the voltage across R, so a pump sinking
+current into a clipped ctrl lifted the zero capacitor. A loop 13 MHz fast sat
+with ctrl at 0.2 V and the zero capacitor at 0.64 to 0.86 V, and ctrl jumped
+back inside the window whenever the pump paused. A pump pushing past a rail
+now only holds ctrl there, and the zero capacitor settles toward the rail
+through R. The first 40 MHz/V outcome was rerun on the corrected model with
+the previous controller, and lock was still reported for 1563 cycles while
+railed.
+
+**Benches ran simulations side by side.** The logic bench ran seven Verilator
+groups and the reset test on four threads, and the capmult and budget benches
+ran two ngspice decks at once, while signoff hands each run one core. Each
+now runs its simulations one after another (logic bench 45 s, capmult bench
+7 s, budget bench 3.4 minutes at ss).
+
+**The pump's rail current was a second operating point of its bench.** The
+bench forced both outputs at vmid plus an offset through an ideal copy of
+vmid. At ss, -40 °C and 1.71 V, with the offset equal to -vmid, the solver put
+vmid at -0.24 V and forward-biased the sink junctions, which gave 4191 uA.
+The outputs are now forced from ground at levels read from a first operating
+point, and the hold path carries 16.6 uA with the output at 0 V there (pump
+bench at the crossing).
+
+**The budget bench started the tank above its common mode.** The tank started
+at 0.80 V, about 0.28 V above its running 0.52 V at ss. The varactor gates
+followed that step and recovered over about 100 ns, so frequencies read high
+and Kvco came out at 145.1 MHz/V against the vco bench's 165.7 MHz/V. Every
+oscillator run now starts at the running common mode of the run before, and
+the Kvco is 165.6 MHz/V. The spur bench's gain runs start the same way.
+
+**The multiplier's input was swept from the live vmid node.** The capmult
+bench's small-signal deck puts its ±0.4 V sweep and its AC source between
+the input and vmid. Forcing the input from ground at the level vmid takes
+gave the same admittance to four digits at every frequency from 10 Hz to
+91 MHz, but the noise analysis then counts vmid's own noise in the input
+current, and the flicker and white fit's residual rose to 0.122 against its
+0.1 bound. The deck was kept as it was and the item is open
+(`capmult_bench_forcing`). Note that ngspice numbers its plots with one
+counter over every analysis, so a deck that names `noise1` breaks when an
+analysis is added ahead of it.
+
+**The window comparator's first cuts.** The reference's PMOS mirrors need
+about 1.3 V in the regular device, so the reference stuck with its follower
+in triode, and LVT mirrors were used. The reference resistor was first sized
+on the wrong sheet resistance and gave a 6 uA core, and is now 610 um long.
+Small LVT loads and mirror units in weak inversion gave a sigma of 14 and
+11 mV over ten seeds, and larger, longer devices bring it to about 5 mV. A
+32 um² second-stage gate gave a 229 ns response, and a large second-stage
+sink in triode kicked the bias line when its drain swung, so both are small.
+With the hysteresis current switched on the pair's source nodes the output
+bounced at the assert edge (ff, seed 3), so it is switched on the gain node.
+
+**The agree bench's transistor loop started with its pump off its working
+point.** The transistor deck left the PFD's dynamic storage nodes without an
+initial condition, as the model deck had done before. At the operating point
+the pump's dummy node sat at 1.61 V and the source's drain node at 1.66 V,
+against 0.78 and 1.19 V in lock, and both took about 50 ns to return. At ss
+each aligned cycle before the step gave 38 to 46 fC of up charge. This raised
+ctrl to 789.7 mV at the step against the model's 777.2 mV, and the first five
+cycles after the step carried 10 to 28 fC less down charge than the model.
+The transistor loop now starts its PFD in the clear state, as the model does
+(the loop bench as well). The ctrl deviation is 6.34, 5.08 and 7.83 % at ss,
+tt and ff (agree bench, schematic), where it was 20.50, 14.71 and 7.36 %.
+
+**The oscillator fit reads low at ff.** The fit drives the control port from
+an ideal source. At ff the transistor loop runs 9.5 to 11.3 MHz above the
+model over the ten cycles at the same ctrl. Band 14 at 0.994 V runs at
+3999.4 MHz with ctrl on an ideal source, 4025.7 MHz with ctrl through the
+filter cell, and 4020.6 MHz with the top level's 8 fF tank wires added. At ss
+the two effects cancel (+5.5 and -5 MHz). The phase deviation at ff is
+19.59 % against the 20 % of model_phase, met with little margin.
+
+**The loop bench stopped on the record span.** The ratio count required an
+oscillator edge at or after the last fb edge, so a run ending within one
+oscillator period of it stopped with "the oscillator record does not span
+the fb edges". The count now covers only the fb cycles that the record spans,
+still fails if the record ends earlier than that, and the fb edges are
+trimmed to match.
+
+**The lock plot read ctrl high.** ctrl was sampled at the fb edges, which are
+locked to the oscillator, so the varactors' second harmonic (about 30 mV rms
+at 8 GHz) gave a fixed offset, about +45 mV in the 20-cycle timing record.
+The plot now shows the time-weighted mean of ctrl over each reference cycle.
+
+**The vco bench ran longer than its counts.** Every run stopped at 24 cycles
+of 3.2 GHz, while its measures end at the last counted crossing, 4.7 to
+6.0 ns in. Each run now stops one cycle after its last counted crossing, with
+a 3 % margin, and reruns at the old stop if it ends too soon. The preset
+secant stops within 0.01 MHz of its target, and the tank admittance sweep
+covers the band above's resonance -150 to +50 MHz. The bench takes 2.25 CPU
+minutes at tt where it took 3.24, with every printed figure unchanged.
+
+**The settling run at ss stopped on a co-simulation message.** With the
+model fitted from the 4.00 GHz band alone, the late-step settling run at ss
+printed "Error: time reversal (2.034038929e-06->2.034038779e-06) in Icarus
+Shim VPI!" near its end, and the bench failed on the error line although
+ngspice had finished. The Icarus side of d_cosim cannot step back, so when
+ngspice rejects a step behind it the shim reports the two times and applies
+later inputs at its own time. This one was 150 fs. The benches now read the
+reversals from the log, pass those up to 1 ps and print their count and
+largest size (cosim_reversals, cosim_reversal_max_fs), and fail on a larger
+or unreadable one.

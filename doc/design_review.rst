@@ -328,7 +328,10 @@ corners. Seven findings were taken into the plan as below.
        80 minutes and every other run together under 90 CPU minutes, with no
        bench running simulations side by side.
      - The CI run under ``taskset -c 0,1`` whose wall time and CPU minutes by
-       bench are in the README.
+       bench are in the README: 58 minutes 50 seconds, the loop 28.0 minutes
+       from the start, the other runs 87.5 CPU minutes. The room left for
+       layout, flow and faults is small (``ci_time`` in
+       ``signoff/pending``).
    * - 23
      - A loop railed 0.8 MHz past its reach was reported locked for 1550
        cycles, because its phase drifted only 320 ps over the qualification.
@@ -337,10 +340,11 @@ corners. Seven findings were taken into the plan as below.
        through kit flops on clk_ref. Lock needs ctrl inside the window, a
        railed acquisition retries toward the railed side, and near_rail with
        64 cycles of failed phase window drops lock.
-     - The ctrlmon bench (thresholds, spread over ten seeds, response and
-       current at tt, ss and ff), the logic bench's least-margin, railed
-       retry and railed-after-lock cases, and the spur and loop benches with
-       the comparator on ctrl.
+     - The ctrlmon bench (thresholds within 14 mV of vmid ± 0.42 V at tt, ss
+       and ff, spread over ten seeds, response and current), the logic
+       bench's least-margin, railed retry and railed-after-lock cases, and
+       the spur and loop benches with the comparator on ctrl (-93.6 dBc at
+       tt, no window flag in the loop's final 256 cycles).
    * - 24
      - The failing-calibration case lost its target, because adjacent
        reaches overlap by at least 1.6 MHz at 40 MHz/V on the raised bank.

@@ -36,18 +36,14 @@ clocked by the reference.
 
 The first table gives every row of the specification at each corner it names,
 with the bench that made the figure and whether it comes from the model (the
-behavioural loop fitted at that corner) or the schematic. The model and
-agree figures are from `signoff sim` of those benches at each corner on the
-present commit, after the model's oscillator fit was corrected. Every other
-figure is from the `signoff run` of `.ci/run` on a clean clone of the commit
-before it, which differs in the model's oscillator fit, the benches' reading
-of signoff's settings and the documents. That run ended `SIGNOFF FAIL` on
-settle_error at ss (115.7 ps), the row that the corrected fit brings to
-53.2 ps. That run took 90 minutes 10 seconds. No layout is drawn
-yet, so no figure comes from an extracted layout. Corners are tt (1.80 V,
-27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V, -40 °C, passives
-low). A row that is not met, or whose bench is not built, stands in
-`signoff/pending` with its reason.
+behavioural loop fitted at that corner) or the schematic. Every figure in it
+is from the `signoff run` of `.ci/run` on a clean clone of commit 9c75049
+under `taskset -c 0,1` with an empty HOME, which ended `SIGNOFF OPEN` with
+the three flow rows and drift_fixed_band open, in 58 minutes 50 seconds
+(section 7). No layout is drawn yet, so no figure comes from an extracted
+layout. Corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high)
+and ff (1.89 V, -40 °C, passives low). A row that is not met, or whose bench
+is not built, stands in `signoff/pending` with its reason.
 
 | row | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
@@ -55,36 +51,33 @@ low). A row that is not met, or whose bench is not built, stands in
 | range_high | 4.515 GHz | 4.546 GHz | 4.414 GHz | at least 4.10 GHz | vco bench, schematic |
 | band_overlap | 343.6 % | 316.1 % | 352.1 % | at least 30 % | vco bench, schematic |
 | band_reach | 54.0 MHz | 61.4 MHz | 44.0 MHz | at least 40 MHz | vco bench, schematic |
-| bandwidth, 3.90 / 4.00 / 4.10 GHz | 1.045 / 1.090 / 1.063 MHz | 1.081 / 1.147 / 1.105 MHz | 1.049 / 1.122 / 1.050 MHz | 0.8 to 1.2 MHz | model bench, model |
-| phase_margin, worst | 57.6 deg | 59.5 deg | 54.0 deg | at least 50 deg | model bench, model |
-| jitter (random jitter estimate) | | 1.46 ps | | at most 2.0 ps at ss | model bench at ss, from simulated sensitivities and device noise |
-| cold_start, 3.90 / 4.10 GHz | 13.28 / 14.10 us | 14.38 / 13.45 us | 13.28 / 14.23 us | at most 20 us | model bench, model with the controller's RTL |
-| settle_error, worse sign | 49.9 ps | 53.2 ps | 22.9 ps | at most 100 ps | model bench, model |
-| settle_peak, worse sign | 254 ps | 203 ps | 285 ps | at most 1600 ps | model bench, model |
-| ref_spur | -93.9 dBc | -96.9 dBc | -90.6 dBc | at most -40 dBc (stretch -45) | spur bench, schematic |
+| bandwidth, 3.90 / 4.00 / 4.10 GHz | 1.045 / 1.090 / 1.063 MHz | 1.082 / 1.147 / 1.106 MHz | 1.049 / 1.123 / 1.050 MHz | 0.8 to 1.2 MHz | fit bench, linear loop of the fitted blocks |
+| phase_margin, worst | 57.6 deg | 59.5 deg | 54.0 deg | at least 50 deg | fit bench, linear loop of the fitted blocks |
+| jitter (random jitter estimate) | | 1.48 ps | | at most 2.0 ps at ss | model bench at ss, from simulated sensitivities and device noise |
+| cold_start, 3.90 / 4.10 GHz | 14.21 / 14.10 us | 14.37 / 13.34 us | 13.64 / 13.41 us | at most 20 us | model bench, controller's RTL around the fitted blocks |
+| settle_error, fb early / late | 3.2 / 50.9 ps | 35.2 / 53.6 ps | 23.2 / 12.9 ps | at most 100 ps | model bench, model |
+| settle_peak, fb early / late | 233 / 250 ps | 202 / 197 ps | 291 / 264 ps | at most 1600 ps | model bench, model |
+| ref_spur | -93.6 dBc | -96.7 dBc | -91.0 dBc | at most -40 dBc (stretch -45) | spur bench, schematic, window comparator on ctrl |
 | static_phase_error, 16 seeds at tt | 76.8 ps worst | | | at most 100 ps | offset bench, schematic |
 | static_phase_error_corners | 6.9 ps | 10.2 ps | 0.4 ps | at most 100 ps | offset bench, schematic |
 | duty_cycle, 10 seeds | 49.62 to 50.26 % | 49.48 to 50.29 % | 49.69 to 50.21 % | 48 to 52 % | buffer bench, schematic |
-| power | 26.1 mW | | | at most 50 mW at tt | loop bench, schematic |
-| lock_transistors | 28.1 ps | | | at most 100 ps at tt | loop bench, schematic |
-| lock_transistors_peak | 169 ps | | | at most 1600 ps at tt | loop bench, schematic |
+| power | 26.2 mW | | | at most 50 mW at tt | loop bench, schematic |
+| lock_transistors | 29.5 ps | | | at most 100 ps at tt | loop bench, schematic |
+| lock_transistors_peak | 183 ps | | | at most 1600 ps at tt | loop bench, schematic |
 | cycles_count | 0 | 0 | 0 | 0 | agree bench, schematic |
 | cycles_sign | 0 | 0 | 0 | 0 | agree bench, schematic |
-| model_vctrl | 14.71 % | 20.50 % (not met) | 7.36 % | at most 20 % | agree bench, model against schematic |
-| model_phase | 4.75 % | 2.29 % | 20.00 % | at most 20 % | agree bench, model against schematic |
-| logic_bench | 2 of 29 checks fail | | | 0 | logic bench, Verilator around the behavioural loop |
+| model_vctrl | 5.49 % | 7.56 % | 6.16 % | at most 20 % | agree bench, model against schematic |
+| model_phase | 3.61 % | 2.22 % | 17.56 % | at most 20 % | agree bench, model against schematic |
+| logic_bench | 0 of 33 checks fail | | | 0 | logic bench, Verilator around the behavioural loop |
 | logic_reset | 0 unknown outputs | | | 0 | logic bench, Icarus reset test |
 | logic_setup, logic_hold, logic_route | not built | | | | OpenROAD flow |
 | drift_fixed_band (the project's own row) | -7.5 MHz (not met) | 12.1 MHz | 2.6 MHz | at least 0 MHz | drift bench, schematic |
 
-The two failing logic checks are cases of Kvco 40 MHz/V. With the raised
-bank, adjacent bands' reaches overlap at every writable target even at that
-gain, so the case that must end in cal_fail has no target, and at the
-centre of the smallest overlap (0.8 MHz inside two bands) calibration either
-times out or reports lock while ctrl is railed. Both stand in
-`signoff/pending`, with model_vctrl at ss and the drift of a fixed band at
-tt. The random jitter estimate comes from simulated sensitivities and device
-noise.
+The drift of a fixed band at tt stands in `signoff/pending` until the
+oscillator's references stop following the supply (design review finding
+25). The random jitter estimate comes from simulated sensitivities and
+device noise. The settling run at ss met one co-simulation time reversal of
+150 fs, which the bench counts and passes (`doc/failures.md`).
 
 The block figures behind these rows are listed below. Every one is from the
 schematic and names its bench, run through `signoff sim` at each corner.
@@ -355,6 +348,7 @@ table below gives each step of that record, run with `benches/loop.py
 | every block, MOSFET varactors | 320 | 52.0 ps | 382 ps | `make loop`, first blocks |
 | every block, reworked pump, oscillator, bias, multiplier and divider | 320 | 24.5 ps | 990 ps | `make loop` |
 | every block, raised bank, pump in finger units, settled multiplier | 320 | 28.1 ps | 169 ps | the loop bench in `signoff run` |
+| every block, window comparator and its flops on ctrl, PFD started clear | 320 | 29.5 ps | 183 ps | the loop bench in `signoff run` |
 
 The step with the transistor oscillator and the divider model stopped at
 18 ns, and the whole loop with the kit's cap_var_lvt at 409 ns, each when a
@@ -369,28 +363,55 @@ With every block on transistors the loop locks at tt. The run starts in
 band 15 at 0.9674 V with trim 7, the tank at its running common mode
 (0.560 V) with an 80 mV kick, and the first reference edge 1.0 ns after the
 modulator's first fb edge, so the corrected phase error starts at -1026 ps.
-fb crosses zero error near cycle 70, overshoots to about +160 ps near cycle
-110 and decays on the slow tail of the filter zero. The peak over the final
-256 cycles is 169 ps, and the mean over the final 64 cycles is 28.1 ps.
-ctrl ends at 0.960 V, 7 mV below the vco bench's 0.967 V for 4.000 GHz in
-band 15 (about 1 MHz). Every one of the 320 ratios counted between fb edges
+fb crosses zero error near cycle 75, overshoots to about +180 ps near cycle
+115 and decays on the slow tail of the filter zero. The peak over the final
+256 cycles is 183 ps, and the mean over the final 64 cycles is 29.5 ps. The
+mean of ctrl over the final reference cycle is 0.965 V, 2 mV below the vco
+bench's 0.967 V for 4.000 GHz in band 15. Neither window flag was set in the
+final 256 cycles. Every one of the 320 ratios counted between fb edges
 matched its sequence, and the 319 words read at p equalled the modulator's
 log in order at a latency of 2 words. Power over the final 256 cycles is
-26.1 mW.
+26.2 mW.
 
-In `.ci/run` on a clean clone the run of 320 reference cycles (2 048 ns) took
-72.3 minutes: 416 125 time points at 10.4 ms each, 3.41 Newton iterations a
-point and 0.32 % of points rejected, with only the probed vectors saved. A
-20-cycle run (`make timing`) on the same day with the machine nearly idle
-took 12.3 ms a step, which projects 85 minutes, and the same deck of the
-previous commit ran 8.7 ms a step on an earlier day, so the time a step
-follows the machine by about 40 %. The loop bench's time-out in
-`signoff/flucap.toml` is a third above the slower figure, 114 minutes.
-signoff starts the loop after the 58 runs of the rows above it, about 18
-minutes into the run, so CI took 90 minutes 10 seconds against its 60-minute
-aim (`ci_time` in `signoff/pending`).
+In the two-core `.ci/run` the run of 320 reference cycles (2 048 ns) started
+first and took 28.0 minutes: 416 107 time points at 4.03 ms each,
+3.44 Newton iterations a point and 0.32 % of points rejected, with only the
+probed vectors saved. The same deck without the window comparator took
+72.3 minutes at 10.4 ms a step in the CI run of the previous landing, so the
+time a step follows the machine by more than a factor of two. The loop
+bench's time-out in `signoff/flucap.toml` is a third above that slower run,
+97 minutes.
 
-## 7 Files
+## 7 CI
+
+`.ci/run` installs the Python packages, runs pytest (384 cases), prints
+`signoff/pending` and runs `signoff run signoff/flucap.toml`. On a clean clone
+of commit 9c75049 under `taskset -c 0,1`, which stands for a machine of two
+cores, with an empty HOME, it took 58 minutes 50 seconds and ended
+`SIGNOFF OPEN`. The table below gives the minutes of each bench in that run,
+summed over its runs. signoff gives each run one core, so a run's wall time,
+taken from the first and last file of its run folder, is its CPU time.
+
+| bench | runs | tt | ss | ff | total |
+|---|---|---|---|---|---|
+| loop | 1 | 28.0 | | | 28.0 |
+| model | 3 | 6.3 | 9.9 | 7.2 | 23.4 |
+| offset | 19 | 14.5 (17 runs, 16 seeds) | 0.9 | 0.9 | 16.3 |
+| agree | 3 | 2.6 | 3.4 | 3.8 | 9.8 |
+| buffer | 30 | 3.4 | 2.8 | 3.7 | 9.9 |
+| spur | 3 | 2.9 | 3.3 | 3.5 | 9.7 |
+| vco | 3 | 2.7 | 2.2 | 2.8 | 7.6 |
+| fit | 3 | 1.4 | 1.8 | 1.8 | 5.0 |
+| drift | 3 | 1.8 | 1.4 | 1.7 | 4.9 |
+| logic | 1 | 0.8 | | | 0.8 |
+| every run but the loop | 68 | | | | 87.5 |
+
+The loop started at once and ended 28 minutes in, and the other runs ended
+58.5 minutes in. The runs other than the loop take 87.5 CPU minutes against
+the 90 that architecture section 11 allows, which leaves little room for the
+layout, flow and faults still to come (`ci_time` in `signoff/pending`).
+
+## 8 Files
 
 The table below lists where each part of the design is kept.
 

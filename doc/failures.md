@@ -734,3 +734,16 @@ later inputs at its own time. This one was 150 fs. The benches now read the
 reversals from the log, pass those up to 1 ps and print their count and
 largest size (cosim_reversals, cosim_reversal_max_fs), and fail on a larger
 or unreadable one.
+
+**The model's large-signal fits.** A DC sweep of the window comparator under
+signoff's ngspice settings needed gmin stepping at every point, which dropped
+its latch state, so the hysteresis read zero and the sweep took 53 s. A
+2 mV/us transient ramp through each threshold gives the four thresholds in
+2 s. A rail-to-rail DC sweep of the pump needed gmin stepping at nearly every
+point (24 s a state), and a slow transient ramp was noisy, so the pump's
+compliance comes from 17 operating points. Node A of the multiplier has a
+time constant of about 240 ns, so a 100 ns rising ramp read a transient
+rather than a clip, and only the cut-off side is fitted, with node A
+required to fall twice as far as the fitted limit needs. A larger maximum
+step in the settling runs (80 ps) took longer, 164 s against 137 s at tt,
+and moved the late-step figures to 53.0 and 275.7 ps, so the step was kept.

@@ -333,14 +333,13 @@ def compile_logic(folder, blocks):
 
 
 def simulate(folder, text):
-    (folder / "loop.sp").write_text(text)
-    with open(folder / "loop.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    problems, reversals = benchenv.log_problems((folder / "loop.log").read_text(errors="replace"))
-    if done.returncode or problems or not (folder / "loop.raw").is_file():
-        fail(f"ngspice failed (exit {done.returncode}): {'; '.join(problems[:3])}; see {folder / 'loop.log'}")
-    print(f"cosim_reversals = {len(reversals)}")
-    print(f"cosim_reversal_max_fs = {max(reversals, default=0.0) * 1e15:.1f}")
+    try:
+        reversals = benchenv.ngspice(folder, "loop", text)
+    except benchenv.SimulationError as error:
+        fail(str(error))
+    if not (folder / "loop.raw").is_file():
+        fail(f"ngspice wrote no loop.raw; see {folder / 'loop.log'}")
+    benchenv.print_reversals(reversals)
 
 
 # --------------------------------------------------------------------------

@@ -1553,8 +1553,7 @@ def main():
             budget.BudgetError) as error:
         fail(str(error))
     finally:
-        print(f"cosim_reversals = {len(runner.reversals)}")
-        print(f"cosim_reversal_max_fs = {max(runner.reversals, default=0.0) * 1e15:.1f}")
+        benchenv.print_reversals(runner.reversals)
         for name, seconds in runner.seconds.items():
             print(f"{name}_s = {seconds:.1f}")
         print(f"run_s = {time.monotonic() - began:.1f}")

@@ -82,3 +82,9 @@ def log_problems(text, pattern=PROBLEM):
                 continue
         problems.append(line.strip())
     return problems, reversals
+
+
+def print_reversals(reversals):
+    """A bench's figures for the co-simulation reversals that passed."""
+    print(f"cosim_reversals = {len(reversals)}")
+    print(f"cosim_reversal_max_fs = {max(reversals, default=0.0) * 1e15:.1f}")

@@ -139,3 +139,11 @@ def test_other_errors_still_fail():
     problems, reversals = benchenv.log_problems(log)
     assert problems == ["Error: no such vector v(x)"]
     assert len(reversals) == 1
+
+
+def test_reversal_figures_printed(capsys):
+    benchenv.print_reversals([150e-15, 20e-15])
+    benchenv.print_reversals([])
+    assert capsys.readouterr().out.splitlines() == [
+        "cosim_reversals = 2", "cosim_reversal_max_fs = 150.0",
+        "cosim_reversals = 0", "cosim_reversal_max_fs = 0.0"]

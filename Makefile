@@ -8,10 +8,14 @@ CORNER  ?= tt
 BLOCK   ?=
 STAMP   := build/.requirements
 
-.PHONY: help setup bench loop timing fit budget crossings layout extract datasheet check test signoff pending
+.PHONY: help setup bench loop timing fit budget crossings layout extract layout-plots datasheet check test signoff pending
 
 CORNERS := tt ss ff
 BENCHES := vco capmult pump chain ctrlmon offset buffer spur drift fit model agree budget logic
+DRAWN   := chargepump capmult
+
+# The layout scripts need the klayout module, which $PYTHON_EXE has.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 # A corner or bench that the configuration does not know stops the target
 # with a plain message before signoff is started.
@@ -24,6 +28,8 @@ help:
 	@echo "make fit [CORNER=tt]                         block benches and the fit of the model"
 	@echo "make budget [CORNER=ss]                      noise budget, random jitter estimate"
 	@echo "make crossings                               block benches at the crossings (outside CI)"
+	@echo "make layout extract                          drawn blocks to build/layout, extraction to build/extracted"
+	@echo "make layout-plots                            doc/layout_<block>.png from the drawn blocks"
 	@echo "make check                                   pytest, then signoff run"
 
 # --------------------------------------------------------------------------
@@ -76,7 +82,31 @@ budget: $(STAMP)
 crossings: $(STAMP)
 	$(PYTHON) benches/crossings.py
 
-layout extract datasheet:
+# --------------------------------------------------------------------------
+# Drawn blocks
+# --------------------------------------------------------------------------
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/shapes.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make layout: set PYTHON_EXE (or KLAYOUT_PYTHON) to a Python with the klayout module"; exit 2; }
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) $<
+
+# Magic's netlist has a transistor for every drawn gate. The benches simulate
+# a copy with the parallel ones merged, as the schematic writes them
+# (build/extracted/merged); -D merged= makes signoff write Magic's own.
+extract: layout
+	@mkdir -p build/extracted/merged
+	@for cell in $(DRAWN); do \
+	    signoff extract -D merged= --out build/signoff/$$cell.extract signoff/$$cell.toml $$cell && \
+	    $(PYTHON) -m flucap.extraction build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
+
+layout-plots: layout
+	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 # --------------------------------------------------------------------------
@@ -90,7 +120,13 @@ pending:
 	@echo "==== signoff/pending"
 	@cat signoff/pending
 
-signoff: $(STAMP)
-	signoff run $(CONFIG)
+# The whole loop is in flucap.toml and starts first; the two drawn blocks'
+# own configurations follow.
+signoff: $(STAMP) extract
+	@status=0; \
+	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 check: test pending signoff

@@ -3,7 +3,7 @@
 # capmult.py  multiplier admittance fit, noise, leakage and recovery
 # ==========================================================================
 
-import os
+import argparse
 import subprocess
 import sys
 import time
@@ -17,6 +17,8 @@ sys.path.insert(0, str(ROOT))
 PDK = Path("$PDK_ROOT") / "sky130A"
 KIT_CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELL = "sky130_fd_sc_hd__buf_1"
+SCHEMATIC = ROOT / "cells" / "capmult.spice"
+SCHEMATIC_CELL = "capmult_schematic"
 
 from flucap import admittance, benchenv, noise  # noqa: E402
 
@@ -52,6 +54,7 @@ capmult admittance
 .include "{header}"
 .include "{netlist}"
 {kit}
+{schematic}
 .options method=trap
 
 vdd      vdd      0        {{vdd}}
@@ -62,7 +65,7 @@ xdrv_h   hold_src 0        0        vdd      vdd      hold     sky130_fd_sc_hd__
 xbias    enable   iref     ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias
 xref     iref     iref     0        0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vbias    ibias_cap ibias   0
-xcap     in       vmid     hold     ibias    vdd      0        capmult
+xcap     in       vmid     hold     ibias    vdd      0        {cell}
 vin      in       vmid     dc 0 ac 1
 hsense   sense    0        vin      1
 
@@ -130,6 +133,20 @@ def environment():
         return benchenv.signoff_files(())
     except benchenv.SetupError as error:
         fail(str(error))
+
+
+def schematic_copy(text, name=SCHEMATIC_CELL):
+    """The multiplier's schematic subcircuit renamed, so that it sits beside
+    the drawn one from the signoff netlist."""
+    lines = text.splitlines()
+    heads = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "capmult"]]
+    ends = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".ends", "capmult"]]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise ValueError("no single capmult subcircuit")
+    words = lines[heads[0]].split()
+    lines[heads[0]] = " ".join([words[0], name, *words[2:]])
+    lines[ends[0]] = f".ends {name}"
+    return "\n".join(lines) + "\n"
 
 
 def pulse_points():
@@ -200,6 +217,19 @@ def operating_point(path):
 # Measurements
 # --------------------------------------------------------------------------
 
+def fit_sweep(folder):
+    sweep = table(folder / "admittance.txt", ("frequency", "y", "gain"))
+    expected = int(round(np.log10(F_STOP / F_START) * POINTS_PER_DECADE)) + 1
+    if sweep["frequency"].size != expected:
+        fail(f"admittance sweep has {sweep['frequency'].size} points, {expected} expected")
+    band = sweep["frequency"] <= FIT_STOP
+    try:
+        result = admittance.fit(sweep["frequency"][band], sweep["y"][band], sweep["gain"][band])
+    except admittance.AdmittanceError as error:
+        fail(f"{folder.name}: {error}")
+    return sweep, result
+
+
 def leakage(vectors):
     sweep, current = vectors["v-sweep"], vectors["current"]
     if sweep.size != 3:
@@ -234,36 +264,53 @@ def recovery(vectors):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="multiplier admittance, noise, leakage and recovery")
+    parser.add_argument("--fixtures", default="",
+                        help="comma-separated blocks read from cells/ beside the signoff netlist")
+    args = parser.parse_args()
     header, netlist, folder = environment()
+    fixtures = [name for name in args.fixtures.split(",") if name]
+    if fixtures:
+        try:
+            netlist = benchenv.with_fixtures(netlist, folder, fixtures)
+        except benchenv.SetupError as error:
+            fail(str(error))
     # A plain run of the cells has no kit buffer, so its library is read here.
     kit = "" if KIT_CELL in netlist.read_text() else f'.include "{KIT_CELLS}"'
     fill = {"header": header, "netlist": netlist, "kit": kit}
+    small_signal = dict(swing=LEAK_SWING, points=POINTS_PER_DECADE, start=F_START, stop=F_STOP,
+                        noise_points=NOISE_POINTS, noise_start=NOISE_START, noise_stop=NOISE_STOP, **fill)
+
+    # The schematic multiplier runs in a folder of its own, because both
+    # small-signal decks write the same tables.
+    reference = folder / "schematic"
+    reference.mkdir(exist_ok=True)
+    try:
+        copy = schematic_copy(SCHEMATIC.read_text())
+    except (OSError, ValueError) as error:
+        fail(f"{SCHEMATIC.name}: {error}")
+    (reference / f"{SCHEMATIC_CELL}.spice").write_text(copy)
+
     decks = {
-        "small_signal": SMALL_SIGNAL.format(
-            swing=LEAK_SWING, points=POINTS_PER_DECADE, start=F_START, stop=F_STOP,
-            noise_points=NOISE_POINTS, noise_start=NOISE_START, noise_stop=NOISE_STOP, **fill),
-        "recovery": RECOVERY.format(
+        "small_signal": (folder, SMALL_SIGNAL.format(cell="capmult", schematic="", **small_signal)),
+        "small_signal_schematic": (reference, SMALL_SIGNAL.format(
+            cell=SCHEMATIC_CELL, schematic=f'.include "{reference / SCHEMATIC_CELL}.spice"',
+            **small_signal)),
+        "recovery": (folder, RECOVERY.format(
             enable=ENABLE_NS, enable_end=ENABLE_NS + 1, hold=HOLD_NS, hold_end=HOLD_NS + 1,
-            source=SOURCE_OHM, pulses=pulse_points(), step=STEP_NS, stop=STOP_NS, **fill),
+            source=SOURCE_OHM, pulses=pulse_points(), step=STEP_NS, stop=STOP_NS, **fill)),
     }
 
     seconds = {}
-    for name, text in decks.items():
+    for name, (where, text) in decks.items():
         began = time.monotonic()
-        run(folder, name, text)
+        run(where, name, text)
         seconds[name] = time.monotonic() - began
 
     op = operating_point(folder / "op.txt")
-    sweep = table(folder / "admittance.txt", ("frequency", "y", "gain"))
-    expected = int(round(np.log10(F_STOP / F_START) * POINTS_PER_DECADE)) + 1
-    if sweep["frequency"].size != expected:
-        fail(f"admittance sweep has {sweep['frequency'].size} points, {expected} expected")
-    band = sweep["frequency"] <= FIT_STOP
-    try:
-        result = admittance.fit(sweep["frequency"][band], sweep["y"][band], sweep["gain"][band])
-    except admittance.AdmittanceError as error:
-        fail(str(error))
+    sweep, result = fit_sweep(folder)
     model = result.multiplier
+    schematic = fit_sweep(reference)[1].multiplier
     real = model.series_real(F_REAL)
     measured_real = float(np.real(1 / np.interp(F_REAL, sweep["frequency"], sweep["y"])))
     high_error = np.abs(model.admittance(F_STOP) / sweep["y"][-1]) - 1
@@ -303,6 +350,9 @@ def main():
         "wc1_hz":               model.fc1,
         "wc2_mhz":              model.fc2 / 1e6,
         "wc3_mhz":              model.fc3 / 1e6,
+        "c_eff_schematic_pf":   schematic.c_eff * 1e12,
+        "cp1_schematic_pf":     schematic.cp1 * 1e12,
+        "wc3_schematic_mhz":    schematic.fc3 / 1e6,
         "goa_ns":               model.goa * 1e9,
         "fit_rms_pct":          result.rms * 100,
         "fit_error_100mhz_pct": high_error * 100,
@@ -321,6 +371,7 @@ def main():
         "recover_ns":           recovered,
         "r1_ohm":               ZERO_RESISTANCE - real,
         "sim_small_signal_s":   seconds["small_signal"],
+        "sim_small_signal_schematic_s": seconds["small_signal_schematic"],
         "sim_recovery_s":       seconds["recovery"],
         "sim_s":                sum(seconds.values()),
     }

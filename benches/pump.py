@@ -3,6 +3,7 @@
 # pump.py  pfd and charge pump figures at one corner
 # ==========================================================================
 
+import argparse
 import os
 import re
 import subprocess
@@ -11,6 +12,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from flucap import benchenv  # noqa: E402
+
 # ngspice expands $PDK_ROOT when it reads the deck
 PDK = Path("$PDK_ROOT") / "sky130A"
 KIT_CELLS = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -393,9 +397,9 @@ def fail(message):
     sys.exit(1)
 
 
-def header_lines():
+def header_lines(fixtures=None):
     header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlist = fixtures or os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
         lines = [f".include {header}", f".include {netlist}"]
         if not all(cell in Path(netlist).read_text() for cell in KIT_CELL_NAMES):
@@ -408,8 +412,13 @@ def header_lines():
             f".include {KIT_CELLS}"]
 
 
+# The netlist with the fixture blocks' schematics, when the bench runs in a
+# drawn block's own configuration
+FIXTURES = None
+
+
 def deck(title, circuit, control):
-    return "\n".join([title, *header_lines(), ".csparam vdd_cs={vdd}", circuit,
+    return "\n".join([title, *header_lines(FIXTURES), ".csparam vdd_cs={vdd}", circuit,
                       ".options method=trap", control, ".end"]) + "\n"
 
 
@@ -434,8 +443,22 @@ def simulate(folder, name, text, expected):
 
 
 def main():
+    global FIXTURES
+    parser = argparse.ArgumentParser(description="pfd and charge pump figures at one corner")
+    parser.add_argument("--fixtures", default="",
+                        help="comma-separated blocks read from cells/ beside the signoff netlist")
+    args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "pump"))
     folder.mkdir(parents=True, exist_ok=True)
+    fixtures = [name for name in args.fixtures.split(",") if name]
+    if fixtures:
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not netlist:
+            fail("--fixtures needs SIGNOFF_NETLIST")
+        try:
+            FIXTURES = benchenv.with_fixtures(netlist, folder, fixtures)
+        except benchenv.SetupError as error:
+            fail(str(error))
 
     static, static_s = simulate(folder, "pump_static",
                                 deck("pump static testbench", STATIC_CIRCUIT, static_control()),

@@ -56,10 +56,10 @@ XMKN     kn       ibias    vss      vss  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 
 * Input branch at node A
 * --------------------------------------------------------------------------
 
-XCI0     a        in       sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2  $ Ci is four 2.5 pF plates
-XCI1     a        in       sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
-XCI2     a        in       sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
-XCI3     a        in       sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
+XCI0     in       a        sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2  $ Ci is four 2.5 pF plates
+XCI1     in       a        sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
+XCI2     in       a        sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
+XCI3     in       a        sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
 XM2      sa       pb       vdd      vdd  sky130_fd_pr__pfet_01v8 W=24 L=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ Ib source, W = 24 keeps XMPO saturated at ss, five times M1's area
 XM2C     a        cp       sa       vdd  sky130_fd_pr__pfet_01v8 W=32 L=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ cascode at XMPOC's density, so sa sits at so
 XM1C     a        ibias    x1       vss  sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode, same density as XMOC
@@ -94,16 +94,5 @@ XMBA     ba       x1       bt       vdd  sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad
 XMBB     g2       x2       bt       vdd  sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ input pair
 XMBL     ba       ba       vss      vss  sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror
 XMBM     g2       ba       vss      vss  sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ load mirror
-
-* --------------------------------------------------------------------------
-* Parasitics
-* --------------------------------------------------------------------------
-
-CBP      a        vss      0.21p  $ met3 plates to substrate, 4 x 36 um square
-CWA      a        vss      12f    $ wire, 120 um
-CWI      in       vss      25f    $ wire, 250 um
-CWP      pb       vss      30f    $ wire, 300 um
-CWC      cp       vss      30f    $ wire, 300 um
-CWH      hn       vss      10f    $ wire, 100 um
 
 .ends capmult

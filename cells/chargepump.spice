@@ -55,7 +55,7 @@ Xra_inp     ra_a      rep       ra_t      ra_t      sky130_fd_pr__pfet_01v8_lvt 
 Xra_inn     vbn       pump      ra_t      ra_t      sky130_fd_pr__pfet_01v8_lvt W=8     L=0.5  nf=1  m=5  mult=5   ad=2.32    as=2.32    pd=16.116  ps=16.116  $ matches its partner
 Xra_ld1     ra_a      ra_a      vss       vss       sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1                 ad=1.16    as=1.16    pd=8.58    ps=8.58    $ mirror load
 Xra_ld2     vbn       ra_a      vss       vss       sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1                 ad=1.16    as=1.16    pd=8.58    ps=8.58    $ mirror load
-Xcc         vbn       rep       sky130_fd_pr__cap_mim_m3_1 W=16.0 L=16.0 $ 0.5 pF Miller
+Xcc         vbn       rep       sky130_fd_pr__cap_mim_m3_1 W=16.0 L=16.0 $ 0.5 pF Miller, bottom plate on rep
 
 * --------------------------------------------------------------------------
 * Output
@@ -88,7 +88,7 @@ Xsink       sink_src  vbn       vss       vss       sky130_fd_pr__nfet_01v8     
 * pump node during the pulse, the sag gave about 13 fC more down than up
 * charge a cycle at coincident edges. This capacitor holds the node, so most
 * of the sag is refilled from the dummy node after the pulse.
-Xcsink      sink_drn  vss       sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5  $ 1.3 pF, larger values gain nothing
+Xcsink      sink_drn  vss       sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5  $ 1.3 pF, larger values gain nothing, bottom plate on vss
 
 * --------------------------------------------------------------------------
 * Dummy buffer
@@ -102,7 +102,7 @@ Xdb_inp     db_a      pump      db_t      db_t      sky130_fd_pr__pfet_01v8_lvt 
 Xdb_inn     dummy     dummy     db_t      db_t      sky130_fd_pr__pfet_01v8_lvt W=8     L=0.5  nf=1  m=5  mult=5   ad=2.32    as=2.32    pd=16.116  ps=16.116  $ unity-gain follower
 Xdb_ld1     db_a      db_a      vss       vss       sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1                 ad=1.16    as=1.16    pd=8.58    ps=8.58    $ mirror load
 Xdb_ld2     dummy     db_a      vss       vss       sky130_fd_pr__nfet_01v8     W=4     L=1    nf=1                 ad=1.16    as=1.16    pd=8.58    ps=8.58    $ mirror load
-Xcd         dummy     vss       sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0  $ 1.25 pF, holds the node through a steering edge
+Xcd         dummy     vss       sky130_fd_pr__cap_mim_m3_1 W=25.0 L=25.0  $ 1.25 pF, holds the node through a steering edge, bottom plate on vss
 
 * --------------------------------------------------------------------------
 * Hold
@@ -125,12 +125,5 @@ Xload_up    vss       up        vss       vss       sky130_fd_pr__nfet_01v8     
 Xload_upb   vss       up_b      vss       vss       sky130_fd_pr__nfet_01v8     W=0.5   L=0.15 nf=1  m=9  mult=9   ad=0.072   as=0.091   pd=0.79    ps=0.988   $ sink switch units, trimmed for equal delay
 Xload_dn    vdd       down      vdd       vdd       sky130_fd_pr__pfet_01v8     W=1     L=0.15 nf=1  m=8  mult=8   ad=0.145   as=0.181   pd=1.29    ps=1.613   $ source switch units like up_b's
 Xload_dnb   vdd       down_b    vdd       vdd       sky130_fd_pr__pfet_01v8     W=1     L=0.15 nf=1  m=8  mult=8   ad=0.145   as=0.181   pd=1.29    ps=1.613   $ source switch units like up's
-
-* wire loads
-Cwire_pump  pump      vss 5f   $ wire, 50 um to the filter
-Cwire_iref  iref      vss 3f   $ wire, 30 um across the reference
-Cwire_vbp   vbp       vss 6f   $ wire, 60 um across the source array
-Cwire_vbn   vbn       vss 4f   $ wire, 40 um across the sink array
-Cwire_dum   dummy     vss 3f   $ wire, 30 um
 
 .ends chargepump

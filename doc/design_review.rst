@@ -390,3 +390,23 @@ corners. Seven findings were taken into the plan as below.
        and at the four crossings (13.0 to 17.1 uA in the hold path with the
        output at 0 V). The capmult bench's small-signal deck still sweeps its
        input from vmid (``capmult_bench_forcing`` in ``signoff/pending``).
+   * - 29
+     - Magic's extraction has a transistor for every drawn gate, so every
+       bench on the drawn pump and multiplier ran about four times slower
+       (offset bench at ss 4.2 against 1.1 minutes), past CI's budget.
+     - serious
+     - The benches simulate Magic's netlist with parallel transistors merged
+       into m and mult, as the schematics write them, every capacitor kept.
+     - The offset bench at ss on both netlists (12.3953 and 12.3952 ps) and
+       the pump bench at tt, ss and ff (same figures to four digits);
+       ``pex`` of both drawn blocks' configurations compares the merged
+       netlist with the schematic and with Magic's capacitance.
+   * - 30
+     - The drawn pump's source switch nodes carry 36 and 49 fF of wiring and
+       well, which moves the static phase offset at coincident edges from
+       -5.1 ps on the schematic to +10.2 to +15.0 ps.
+     - minor
+     - Accepted: the static phase error rows keep their margin. A capacitor
+       on src_drn, as Xcsink holds the sink side, would restore the balance.
+     - The pump bench on the extraction at tt, ss and ff, and the offset
+       bench's rows on the extracted blocks.

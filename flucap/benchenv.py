@@ -52,6 +52,27 @@ def signoff_files(numbers=()):
     return (header.resolve(), netlist.resolve(), folder, *values)
 
 
+def with_fixtures(netlist, folder, names, cells=Path(__file__).resolve().parents[1] / "cells"):
+    """The signoff netlist followed by the schematics of the named blocks.
+
+    A drawn block's own configuration lists that block alone, so the blocks
+    that drive and load it in its bench (not drawn) are read from cells/.
+    A name that the netlist already defines, or a missing schematic, fails."""
+    text = Path(netlist).read_text()
+    defined = {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    parts = [text]
+    for name in names:
+        if name.lower() in defined:
+            raise SetupError(f"{name} is both in the signoff netlist and a fixture")
+        path = Path(cells) / f"{name}.spice"
+        if not path.is_file():
+            raise SetupError(f"{path}: no such file")
+        parts.append(f"* fixture {name}, schematic\n" + path.read_text())
+    combined = Path(folder) / "netlist_with_fixtures.spice"
+    combined.write_text("\n".join(parts))
+    return combined.resolve()
+
+
 def ngspice(folder, name, text):
     """Write NAME.sp in the folder and run it in batch with its log in NAME.log.
     A non-zero exit or an error line in the log fails the run."""

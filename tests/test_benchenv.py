@@ -147,3 +147,32 @@ def test_reversal_figures_printed(capsys):
     assert capsys.readouterr().out.splitlines() == [
         "cosim_reversals = 2", "cosim_reversal_max_fs = 150.0",
         "cosim_reversals = 0", "cosim_reversal_max_fs = 0.0"]
+
+
+def test_fixtures_follow_the_netlist(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "bias.spice").write_text(".subckt bias a b\nR1 a b 1k\n.ends bias\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt capmult in vss\nC1 in vss 1p\n.ends capmult\n")
+    combined = benchenv.with_fixtures(netlist, tmp_path, ["bias"], cells)
+    text = combined.read_text()
+    assert text.index(".subckt capmult") < text.index(".subckt bias")
+    assert text.count(".subckt") == 2
+
+
+def test_fixture_defined_twice_fails(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "bias.spice").write_text(".subckt bias a b\n.ends bias\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".SUBCKT Bias a b\n.ends\n")
+    with pytest.raises(benchenv.SetupError):
+        benchenv.with_fixtures(netlist, tmp_path, ["bias"], cells)
+
+
+def test_missing_fixture_fails(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* empty\n")
+    with pytest.raises(benchenv.SetupError):
+        benchenv.with_fixtures(netlist, tmp_path, ["nokit_block"], tmp_path)

@@ -147,16 +147,18 @@ Every target installs the Python packages of `requirements.txt` first.
 | `make bench BLOCK=capmult CORNER=ss` | one bench: vco, buffer, capmult, pump, chain, ctrlmon, offset, spur, drift, fit, model, agree, budget or logic |
 | `make timing` | a 20-cycle run of the whole loop that sizes the full one |
 | `make crossings` | the block benches at the specification's crossings, outside CI |
-| `make check` | the tests: pytest, then `signoff run signoff/flucap.toml`, printing `signoff/pending` |
+| `make layout extract` | the drawn pump and multiplier into `build/layout`, Magic's extraction into `build/extracted` and its merged copy into `build/extracted/merged` |
+| `make layout-plots` | `doc/layout_chargepump.png` and `doc/layout_capmult.png` from the GDS |
+| `make check` | the tests: pytest, then `signoff run` of `signoff/flucap.toml`, `signoff/chargepump.toml` and `signoff/capmult.toml`, printing `signoff/pending` |
 
 `make check` is the test command that CI runs. A corner or bench that the
 configuration does not know is refused with a message and a non-zero exit.
-The targets `layout`, `extract` and `datasheet` are not built yet and exit
-with a message.
+The target `datasheet` is not built yet and exits with a message.
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation
-library, Icarus Verilog, Verilator, OpenVAF, Yosys, Python 3 and the SKY130
-PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this
+library, Icarus Verilog, Verilator, OpenVAF, Yosys, Magic, Netgen, KLayout's
+Python module (in the Python that `$PYTHON_EXE` names), Python 3 and the
+SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this
 design flow. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off. Until then the verdict is `SIGNOFF OPEN`, and every item that fails
 stands in `signoff/pending` with its reason.
@@ -382,7 +384,88 @@ time a step follows the machine by more than a factor of two. The loop
 bench's time-out in `signoff/flucap.toml` is a third above that slower run,
 97 minutes.
 
-## 7 CI
+## 7 Layout
+
+The charge pump and the capacitance multiplier are drawn, because their
+matching and parasitics set the loop's offset and zero. Each is drawn by a
+klayout.db script of its own (`layout/chargepump.py`, `layout/capmult.py`),
+which places every device in explicit coordinates and draws every wire as a
+path. The device shapes, one row of gates on a diffusion, a tap, a via stack,
+a MIM plate and a straight res_high_po segment, are in `layout/shapes.py`,
+with the kit's contact and gate spacings. Each block has its own
+configuration of kind analog (`signoff/chargepump.toml`,
+`signoff/capmult.toml`) with its one row, and in `signoff/flucap.toml` both
+carry their `layout` key, so every bench of the loop simulates them from
+their extraction. Their schematics no longer carry estimated wire loads.
+
+Magic writes a transistor for every drawn gate, 273 in the pump and 128 in
+the multiplier, where the schematics have 52 and 45 instances. `make
+extract` writes Magic's netlist to `build/extracted/CELL.spice` and a copy
+with the parallel transistors merged (`flucap/extraction.py`) to
+`build/extracted/merged/CELL.spice`, which the configurations name as their
+extraction. Parallel transistors on the same nets with the same size become
+one instance with m and mult equal to their count, as the schematics write
+them, with their junctions averaged and every capacitor kept. On it the
+offset bench at ss gave 12.3952 ps in 1.1 minutes, against 12.3953 ps in
+4.2 minutes on Magic's netlist, and the pump bench gave the same figures to
+four digits.
+
+In the multiplier, M1 is the middle unit of its 16-unit mirror row, between
+7 and 8 units of the output leg, with a dummy at each end, and the 16 ratio
+units of the pmos sources sit likewise in the middle of their row. Ci's four
+35.2 um plates have their bottom plate (met3) on node A. In the pump, the
+source and sink arrays are interdigitated with the replica's units and end
+in dummies, and every switch group sits in a tap ring of its own, with the
+filter node's spine kept apart from the pfd lines. Every block has
+substrate and well taps. The table below gives the drawn blocks from
+`signoff run` of their configurations (DRC is the kit's KLayout deck and
+Magic's full rules, LVS is Magic's extraction against the schematic in
+netgen).
+
+| block | DRC | LVS | area | row | tt | ss | ff | limit |
+|---|---|---|---|---|---|---|---|---|
+| chargepump | 0 errors | 52 devices, 14 ports match | 23 392 um² (138.1 x 169.4 um) | pump.match_pct | 0.21 % | 0.33 % | 0.15 % | at most 2 % |
+| capmult | 0 errors | 37 devices, 6 ports match | 40 226 um² (539.2 x 74.6 um) | capmult.c_eff_pf | 167.1 pF | 186.3 pF | 148.8 pF | 128 to 192 pF |
+
+The multiplier's bench runs its small-signal deck on the extraction and on
+the schematic. The drawn bottom plate and wires add 0.15 to 0.17 pF at node
+A, which lowers the upper corner frequency ωc3 = (M+1)·gm1/Cp1 by about
+6 MHz at each corner, as the next table shows (capmult bench, run by
+`signoff run signoff/capmult.toml`).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Cp1, schematic / extracted | 1.711 / 1.866 pF | 1.612 / 1.779 pF | 1.813 / 1.958 pF |
+| ωc3, schematic / extracted | 77.1 / 70.9 MHz | 68.7 / 62.5 MHz | 87.2 / 81.0 MHz |
+| effective capacitance, schematic / extracted | 159.8 / 167.1 pF | 178.9 / 186.3 pF | 141.6 / 148.8 pF |
+
+The extracted capacitance is 4.6 % above the schematic's. About 0.45 pF of
+the 0.62 pF that Magic puts on node A lies between the top-plate met4 and the
+bottom-plate met3, a field that the MIM's own top plate screens and that the
+kit's MIM model already holds, so the extraction counts part of Ci twice.
+The row is met with it counted.
+
+On the extracted pump the static figures equal the schematic's to four
+digits, because the wiring adds only capacitance. The edge figures move:
+the phase offset at coincident edges goes from -5.1 ps on the schematic to
++10.5, +15.0 and +10.2 ps at tt, ss and ff, and the pulse current at code 8
+from 199.6 to 227.0 uA at tt (pump bench, `--schematic` against the
+extraction). The bench's edge deck at tt, rerun with only the extracted
+capacitors of src_sw and src_drn deleted, gives -4.3 ps, so the offset comes
+from the source switch nodes' wiring and wells (36 and 49 fF). The reset
+pulse at ss is 250.5 ps, 0.5 ps above the 150 to 250 ps planned, because
+each pfd line now carries 18 to 20 fF of wiring (`pfd_reset_pulse_ss` in
+`signoff/pending`).
+
+![Charge pump layout](doc/layout_chargepump.png)
+
+![Capacitance multiplier layout](doc/layout_capmult.png)
+
+The pictures are drawn from the GDS by `doc/layout_plot.py` (`make
+layout-plots`). The GDS and the extractions are built in CI and never
+committed.
+
+## 8 CI
 
 `.ci/run` installs the Python packages, runs pytest (384 cases), prints
 `signoff/pending` and runs `signoff run signoff/flucap.toml`. On a clean clone
@@ -411,7 +494,7 @@ The loop started at once and ended 28 minutes in, and the other runs ended
 the 90 that architecture section 11 allows, which leaves little room for the
 layout, flow and faults still to come (`ci_time` in `signoff/pending`).
 
-## 8 Files
+## 9 Files
 
 The table below lists where each part of the design is kept.
 
@@ -424,4 +507,5 @@ The table below lists where each part of the design is kept.
 | `flucap/` | measurement, fitting, loop and noise code |
 | `tests/` | pytest cases, the logic testbenches (`tests/logic/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the copy of the specification table, open items |
+| `layout/` | the klayout.db scripts of the drawn blocks and the device shapes they share |
 | `doc/` | design review, design failures, crossings, figures and their generators (`doc/plots.py`, `doc/phase_noise.py`) |

@@ -747,3 +747,67 @@ rather than a clip, and only the cut-off side is fitted, with node A
 required to fall twice as far as the fitted limit needs. A larger maximum
 step in the settling runs (80 ps) took longer, 164 s against 137 s at tt,
 and moved the late-step figures to 53.0 and 275.7 ps, so the step was kept.
+
+## 10 Layout
+
+**Ideal wire loads refused by LVS.** The multiplier's schematic still held
+the estimated bottom-plate and wire capacitors (CBP, CWA, CWI, CWP, CWC and
+CWH), which netgen counts as ideal elements. They were removed, because the
+extraction now carries the plates and the wires.
+
+**Implant spacing at a diffusion break.** The multiplier's mirror row needs
+one break, since M1 has a drain of its own. A 0.6 um gap left the nsdm of the
+two halves 0.35 um apart against 0.38 um (nsdm.1 and psdm.1). The breaks are
+now 0.7 um.
+
+**li short of its contacts.** The shared device shapes ended the li of a
+source or drain column 0.02 um past its contact span, which left 0.035 to
+0.075 um past the last licon in rows of 4, 8 and 30 um against 0.08 um (li.5,
+260 places in the multiplier and 1033 in Magic's check of the pump). The
+column's li now reaches 0.08 um past its end contacts in
+`layout/shapes.py`.
+
+**Diffusion far from a tap.** Magic's latch-up rules (LU.2, LU.3) found
+diffusion more than 15 um from a tap in the 20 um nmos cascode and the 24 to
+32 um pmos rows, which had taps only below. Each tall row now has a tap above
+and a tap column beside it, and the 16 gates of the wide pmos cascode are
+split 8 and 8 around a tap column.
+
+**Tap implants too close.** An n tap above the first half of the pmos
+cascode came within 0.25 um of the next tap column's implant, and the n tap
+rail started 0.05 um from the first tap column (nsdm.1). The top tap ends at
+the row's last column, and the rail starts under the column.
+
+**Long pfd lines in the pump's first floorplan.** The switching lines ran in
+a channel beyond the widest band, with complementary lines on neighbouring
+tracks. Each pfd line carried about 30 fF, and up to up_b and down to down_b
+11 fF each, which slowed the pfd's pass-gate outputs by about 70 ps. At tt
+the skew was 30.6 ps, the charge at aligned edges -12.1 fC and the phase
+offset +50.5 ps (pump bench, extracted pump). The switches and input loads
+now sit beside the channel, which runs past the switch bands, with up and
+down on one side of hold_b and down_b and up_b on the other. Each line
+carries 18 to 20 fF, 0.2 to 0.5 fF to its complement, and the skew is 3.8 ps.
+
+**Large wells on the pump's switch nodes.** The tap rings around the pmos
+switches first enclosed their routing tracks, so the wells on src_sw and
+src_drn added well capacitance. Closing each ring above the gate heads took
+src_sw from 53 to 36 fF and the phase offset from 19.3 to 11.1 ps at tt.
+
+**The bench's bias cell has no layout.** The multiplier's own configuration
+first listed the bias cell with its bench, and signoff judged the row on the
+schematic because that cell is not drawn. The bench now reads the bias
+cell's schematic as a fixture beside the extracted multiplier
+(`--fixtures bias`), and the configuration lists the multiplier alone. The
+pump's bench reads the pfd, bias cell and filter the same way.
+
+**Benches four times slower on Magic's netlist.** Magic writes a transistor
+for every drawn gate, 273 in the pump and 128 in the multiplier against 52
+and 45 instances in their schematics. The offset bench's run at ss took
+4.2 minutes against 1.1 on the schematic, and the pump bench 3.2 to 3.8
+minutes a corner, which would have taken CI past its budget.
+`flucap/extraction.py` writes Magic's netlist with parallel transistors on
+the same nets and sizes as one instance with m and mult equal to their
+count, as the schematics write them, and averages their junctions, keeping
+every capacitor. On it the offset bench at ss gives 12.3952 ps in 1.1
+minutes against 12.3953 ps in 4.2 minutes on Magic's netlist, and the pump
+bench gives the same figures to four digits.

@@ -50,6 +50,7 @@ bench: $(STAMP)
 	@test -n "$(BLOCK)" || { echo "make bench needs BLOCK=<bench>: one of $(BENCHES)"; exit 2; }
 	@$(call known_bench,$(BLOCK))
 	@$(call known_corner,$(CORNER))
+	@$(MAKE) --no-print-directory extract
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
 # At tt the whole transistor loop settles in CI. At ss and ff two runs stand
@@ -57,6 +58,7 @@ bench: $(STAMP)
 # transistor loop started in lock.
 loop: $(STAMP)
 	@$(call known_corner,$(CORNER))
+	@$(MAKE) --no-print-directory extract
 	@if [ "$(CORNER)" = "tt" ]; then \
 	    signoff sim $(CONFIG) loop --corner tt; \
 	else \
@@ -65,10 +67,12 @@ loop: $(STAMP)
 	fi
 
 timing: $(STAMP)
+	@$(MAKE) --no-print-directory extract
 	signoff sim $(CONFIG) loop_timing --corner tt
 
 fit: $(STAMP)
 	@$(call known_corner,$(CORNER))
+	@$(MAKE) --no-print-directory extract
 	signoff sim $(CONFIG) fit --corner $(CORNER)
 
 # The specification names the slow corner for jitter, so budget runs there
@@ -77,9 +81,11 @@ BUDGET_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORN
 
 budget: $(STAMP)
 	@$(call known_corner,$(BUDGET_CORNER))
+	@$(MAKE) --no-print-directory extract
 	signoff sim $(CONFIG) budget --corner $(BUDGET_CORNER)
 
 crossings: $(STAMP)
+	@$(MAKE) --no-print-directory extract
 	$(PYTHON) benches/crossings.py
 
 # --------------------------------------------------------------------------
@@ -96,12 +102,12 @@ build/layout/%.gds: layout/%.py layout/shapes.py
 # Magic's netlist has a transistor for every drawn gate. The benches simulate
 # a copy with the parallel ones merged, as the schematic writes them
 # (build/extracted/merged); -D merged= makes signoff write Magic's own.
-extract: layout
+extract: $(DRAWN:%=build/extracted/merged/%.spice)
+
+build/extracted/merged/%.spice: build/layout/%.gds cells/%.spice signoff/%.toml flucap/extraction.py
 	@mkdir -p build/extracted/merged
-	@for cell in $(DRAWN); do \
-	    signoff extract -D merged= --out build/signoff/$$cell.extract signoff/$$cell.toml $$cell && \
-	    $(PYTHON) -m flucap.extraction build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
-	done
+	signoff extract -D merged= --out build/signoff/$*.extract signoff/$*.toml $*
+	$(PYTHON) -m flucap.extraction build/extracted/$*.spice $@
 
 layout-plots: layout
 	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done

@@ -99,7 +99,7 @@ def main():
     two = commands.add_parser("lock", help="lock transient from a loop bench run folder")
     two.add_argument("folder")
     two.add_argument("output")
-    two.add_argument("--title", default="Whole transistor loop from a preset phase error, tt, schematic")
+    two.add_argument("--title", default="Transistor loop at tt, extracted pump and multiplier")
     args = parser.parse_args()
     {"tuning": lambda: tuning(args.log, args.output), "lock": lambda: lock(args.folder, args.output, args.title)}[args.command]()
 

@@ -1287,17 +1287,29 @@ def sensed_top(folder):
 TANK_KICK = 0.08
 
 
+PFD_STATE_FROM = 0.2e-9
+PFD_STATE_TO = 0.5e-9
+
+
 def pfd_clearing(time, current, fb, icp):
-    """A reference edge ahead of the first fb edge when the PFD powers up in its down state."""
-    start = np.asarray(current)[np.asarray(time) < 0.3e-9]
-    if start.size == 0 or fb.size == 0:
-        raise BenchError("no pump current or fb edge at the start of the probe run")
-    level = float(np.mean(start))
+    """A reference edge ahead of the first fb edge when the PFD powers up in its down state.
+
+    The pump's state is read from its current after the first 0.2 ns, where
+    the start-up transient of the switch nodes has passed; a mean from time
+    zero read 110 uA for a 253 uA down state on the extracted pump at ff.
+    """
+    time, current = np.asarray(time), np.asarray(current)
+    if fb.size == 0:
+        raise BenchError("no fb edge in the probe run")
+    if fb[0] < PFD_STATE_FROM:
+        raise BenchError("the first fb edge comes too soon to clear the PFD ahead of it")
+    window = (time >= PFD_STATE_FROM) & (time <= min(PFD_STATE_TO, fb[0]))
+    if not window.any():
+        raise BenchError("no pump current before the first fb edge of the probe run")
+    level = float(np.mean(current[window]))
     if level > icp / 2:
         raise BenchError("the PFD powers up in its up state, which no reference edge clears")
     if level < -icp / 2:
-        if fb[0] < 0.3e-9:
-            raise BenchError("the first fb edge comes too soon to clear the PFD ahead of it")
         return [0.1e-9]
     return []
 

@@ -410,9 +410,10 @@ offset bench at ss gave 12.3952 ps in 1.1 minutes, against 12.3953 ps in
 4.2 minutes on Magic's netlist, and the pump bench gave the same figures to
 four digits.
 
-In the multiplier, M1 is the middle unit of its 16-unit mirror row, between
-7 and 8 units of the output leg, with a dummy at each end, and the 16 ratio
-units of the pmos sources sit likewise in the middle of their row. Ci's four
+In the multiplier, M1 sits between 7 and 8 units of the output leg in its
+16-unit mirror row, with a dummy at each end, and the pmos row places XM2
+the same way between 7 and 8 of its 15 output units, with the other units
+on pb beside them and a dummy at each end. Ci's four
 35.2 um plates have their bottom plate (met3) on node A. In the pump, the
 source and sink arrays are interdigitated with the replica's units and end
 in dummies, and every switch group sits in a tap ring of its own, with the

@@ -36,14 +36,17 @@ clocked by the reference.
 
 The first table gives every row of the specification at each corner it names,
 with the bench that made the figure and whether it comes from the model (the
-behavioural loop fitted at that corner) or the schematic. Every figure in it
-is from the `signoff run` of `.ci/run` on a clean clone of commit 9c75049
-under `taskset -c 0,1` with an empty HOME, which ended `SIGNOFF OPEN` with
-the three flow rows and drift_fixed_band open, in 58 minutes 50 seconds
-(section 7). No layout is drawn yet, so no figure comes from an extracted
-layout. Corners are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high)
-and ff (1.89 V, -40 °C, passives low). A row that is not met, or whose bench
-is not built, stands in `signoff/pending` with its reason.
+behavioural loop fitted at that corner), the schematic or an extracted
+layout. The charge pump and the multiplier are drawn (section 7), and every
+bench simulates them from their extraction, so a row whose run holds them
+names the extracted pump and multiplier; the other blocks are schematics.
+Every figure in it is from the `signoff run` of `.ci/run` on a clean clone
+of commit b2ca839 under `taskset -c 0,1` with an empty HOME, in 70
+minutes 55 seconds (section 8), where the flucap run ended
+`SIGNOFF OPEN` with the three flow rows and drift_fixed_band open. Corners
+are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V,
+-40 °C, passives low). A row that is not met, or whose bench is not built,
+stands in `signoff/pending` with its reason.
 
 | row | tt | ss | ff | limit | run, source |
 |---|---|---|---|---|---|
@@ -51,23 +54,23 @@ is not built, stands in `signoff/pending` with its reason.
 | range_high | 4.515 GHz | 4.546 GHz | 4.414 GHz | at least 4.10 GHz | vco bench, schematic |
 | band_overlap | 343.6 % | 316.1 % | 352.1 % | at least 30 % | vco bench, schematic |
 | band_reach | 54.0 MHz | 61.4 MHz | 44.0 MHz | at least 40 MHz | vco bench, schematic |
-| bandwidth, 3.90 / 4.00 / 4.10 GHz | 1.045 / 1.090 / 1.063 MHz | 1.082 / 1.147 / 1.106 MHz | 1.049 / 1.123 / 1.050 MHz | 0.8 to 1.2 MHz | fit bench, linear loop of the fitted blocks |
-| phase_margin, worst | 57.6 deg | 59.5 deg | 54.0 deg | at least 50 deg | fit bench, linear loop of the fitted blocks |
-| jitter (random jitter estimate) | | 1.48 ps | | at most 2.0 ps at ss | model bench at ss, from simulated sensitivities and device noise |
-| cold_start, 3.90 / 4.10 GHz | 14.21 / 14.10 us | 14.37 / 13.34 us | 13.64 / 13.41 us | at most 20 us | model bench, controller's RTL around the fitted blocks |
-| settle_error, fb early / late | 3.2 / 50.9 ps | 35.2 / 53.6 ps | 23.2 / 12.9 ps | at most 100 ps | model bench, model |
-| settle_peak, fb early / late | 233 / 250 ps | 202 / 197 ps | 291 / 264 ps | at most 1600 ps | model bench, model |
-| ref_spur | -93.6 dBc | -96.7 dBc | -91.0 dBc | at most -40 dBc (stretch -45) | spur bench, schematic, window comparator on ctrl |
-| static_phase_error, 16 seeds at tt | 76.8 ps worst | | | at most 100 ps | offset bench, schematic |
-| static_phase_error_corners | 6.9 ps | 10.2 ps | 0.4 ps | at most 100 ps | offset bench, schematic |
+| bandwidth, 3.90 / 4.00 / 4.10 GHz | 1.033 / 1.078 / 1.051 MHz | 1.073 / 1.138 / 1.097 MHz | 1.034 / 1.106 / 1.034 MHz | 0.8 to 1.2 MHz | fit bench, linear loop of the blocks fitted at the corner (extracted pump and multiplier, other blocks schematic) |
+| phase_margin, worst | 58.3 deg | 60.0 deg | 54.8 deg | at least 50 deg | fit bench, linear loop of the blocks fitted at the corner (extracted pump and multiplier, other blocks schematic) |
+| jitter (random jitter estimate) | | 1.45 ps | | at most 2.0 ps at ss | model bench at ss, from simulated sensitivities and device noise (extracted pump and multiplier, other blocks schematic) |
+| cold_start, 3.90 / 4.10 GHz | 14.21 / 14.10 us | 14.54 / 13.38 us | 13.64 / 13.41 us | at most 20 us | model bench, controller's RTL around the blocks fitted at the corner |
+| settle_error, fb early / late | 19.1 / 31.2 ps | 57.1 / 16.9 ps | 6.6 / 3.8 ps | at most 100 ps | model bench, model of the blocks fitted at the corner |
+| settle_peak, fb early / late | 254 / 215 ps | 234 / 151 ps | 286 / 237 ps | at most 1600 ps | model bench, model of the blocks fitted at the corner |
+| ref_spur | -94.4 dBc | -97.1 dBc | -92.4 dBc | at most -40 dBc (stretch -45) | spur bench, extracted pump and multiplier, other blocks schematic, window comparator on ctrl |
+| static_phase_error, 16 seeds at tt | 35.7 ps worst | | | at most 100 ps | offset bench, extracted pump and multiplier, other blocks schematic |
+| static_phase_error_corners | 8.9 ps | 11.7 ps | 7.6 ps | at most 100 ps | offset bench, extracted pump and multiplier, other blocks schematic |
 | duty_cycle, 10 seeds | 49.62 to 50.26 % | 49.48 to 50.29 % | 49.69 to 50.21 % | 48 to 52 % | buffer bench, schematic |
-| power | 26.2 mW | | | at most 50 mW at tt | loop bench, schematic |
-| lock_transistors | 29.5 ps | | | at most 100 ps at tt | loop bench, schematic |
-| lock_transistors_peak | 183 ps | | | at most 1600 ps at tt | loop bench, schematic |
-| cycles_count | 0 | 0 | 0 | 0 | agree bench, schematic |
-| cycles_sign | 0 | 0 | 0 | 0 | agree bench, schematic |
-| model_vctrl | 5.49 % | 7.56 % | 6.16 % | at most 20 % | agree bench, model against schematic |
-| model_phase | 3.61 % | 2.22 % | 17.56 % | at most 20 % | agree bench, model against schematic |
+| power | 26.2 mW | | | at most 50 mW at tt | loop bench, extracted pump and multiplier, other blocks schematic |
+| lock_transistors | 12.3 ps | | | at most 100 ps at tt | loop bench, extracted pump and multiplier, other blocks schematic |
+| lock_transistors_peak | 203 ps | | | at most 1600 ps at tt | loop bench, extracted pump and multiplier, other blocks schematic |
+| cycles_count | 0 | 0 | 0 | 0 | agree bench, extracted pump and multiplier, other blocks schematic |
+| cycles_sign | 0 | 0 | 0 | 0 | agree bench, extracted pump and multiplier, other blocks schematic |
+| model_vctrl | 3.79 % | 8.17 % | 5.25 % | at most 20 % | agree bench, model against transistors (extracted pump and multiplier, other blocks schematic) |
+| model_phase | 3.60 % | 2.43 % | 17.45 % | at most 20 % | agree bench, model against transistors (extracted pump and multiplier, other blocks schematic) |
 | logic_bench | 0 of 33 checks fail | | | 0 | logic bench, Verilator around the behavioural loop |
 | logic_reset | 0 unknown outputs | | | 0 | logic bench, Icarus reset test |
 | logic_setup, logic_hold, logic_route | not built | | | | OpenROAD flow |
@@ -76,11 +79,14 @@ is not built, stands in `signoff/pending` with its reason.
 The drift of a fixed band at tt stands in `signoff/pending` until the
 oscillator's references stop following the supply (design review finding
 25). The random jitter estimate comes from simulated sensitivities and
-device noise. The settling run at ss met one co-simulation time reversal of
-150 fs, which the bench counts and passes (`doc/failures.md`).
+device noise. No co-simulation time reversal was met in the model and agree
+runs (an earlier settling run at ss met one of 150 fs, which the benches
+count and pass, see `doc/failures.md`).
 
-The block figures behind these rows are listed below. Every one is from the
-schematic and names its bench, run through `signoff sim` at each corner.
+The block figures behind these rows are listed below, each with its bench.
+The pump and multiplier figures come from the runs of their own
+configurations in the same CI run, on their extraction. The others are from
+the schematic, run through `signoff sim` at each corner.
 
 | figure | tt | ss | ff | plan | bench |
 |---|---|---|---|---|---|
@@ -92,29 +98,29 @@ schematic and names its bench, run through `signoff sim` at each corner.
 | Kvco, band 0 to band 31 (MHz/V) | 190.1 to 114.1 | 210.2 to 122.2 | 159.9 to 101.1 | | vco |
 | band and ctrl for 4.000 GHz | 15, 0.967 V | 13, 0.780 V | 14, 1.009 V | | vco |
 | vco current (tt also cmlbuf) | 4.83 mA, cmlbuf 5.93 mA | 3.92 mA | 5.95 mA | 4 mA, cmlbuf 6 mA | vco |
-| pump current at code 8, up / down | 198.7 / 198.7 uA | 158.7 / 158.6 uA | 253.3 / 253.3 uA | 200 uA at tt | pump |
-| pump current at trim 0 / 8 / 15 | 93.3 / 198.7 / 282.5 uA | 74.7 / 158.7 / 225.6 uA | 119.0 / 253.3 / 357.5 uA | 100 + 12.5 code | pump |
-| pump up/down match over vmid ± 0.4 V | 0.21 % | 0.33 % | 0.15 % | at most 2 % | pump |
-| PFD reset pulse | 195.8 ps | 246.7 ps | 153.7 ps | 150 to 250 ps | pump |
-| PFD skew, lines of the same role | 3.5 ps | 3.7 ps | 3.4 ps | 10 ps | pump |
-| net charge at coincident edges | 0.94 fC | 1.12 fC | -0.54 fC | | pump |
-| charge in the 200 ns after hold falls | -0.91 fC | -1.11 fC | -0.89 fC | | pump |
-| hold path current, output forced at 0 V / at 0.80 V below vmid | 17.1 / 14.1 uA | 9.6 / 8.6 uA | 29.6 / 22.5 uA | | pump |
-| multiplier capacitance | 159.8 pF | 179.0 pF | 141.6 pF | 160 pF | capmult |
-| multiplier real part at 0.7 MHz, R1 | 1426, 2570 ohm | 1658, 3054 ohm | 1223, 2170 ohm | sum 4.0 kohm at tt | capmult, model fit |
-| gm1, mirror pole | 51.8 uS, 4.25 MHz | 43.5 uS, 3.76 MHz | 62.1 uS, 4.85 MHz | counted in the fit | capmult |
-| Cp1, upper corner wc3 | 1.94 pF, 68.1 MHz | 1.84 pF, 60.1 MHz | 2.04 pF, 77.6 MHz | above 50 MHz | capmult |
-| goA, leakage over vmid ± 0.4 V | 12.5 nS, 8.2 nA | 13.1 nS, 16.8 nA | 13.6 nS, 7.5 nA | 40 nS, 20 nA | capmult |
-| multiplier offset, 16 seeds | 3 sigma 2.25 uA | | | 2 uA | capmult, `--samples 16` |
-| multiplier settle after enable | 508 ns | 695 ns | 423 ns | 1.0 us (160 reference cycles) | capmult |
-| recovery from clipping | 156 ns | 178 ns | 136 ns | no latch | capmult |
-| multiplier input noise at 100 kHz / 1 MHz | 35.8 / 28.7 pA/√Hz | 36.5 / 27.0 pA/√Hz | 36.6 / 30.0 pA/√Hz | | capmult |
+| pump current at code 8, up / down | 198.7 / 198.7 uA | 158.7 / 158.6 uA | 253.3 / 253.3 uA | 200 uA at tt | pump, extracted pump |
+| pump current at trim 0 / 8 / 15 | 93.3 / 198.7 / 282.5 uA | 74.7 / 158.7 / 225.6 uA | 119.0 / 253.3 / 357.5 uA | 100 + 12.5 code | pump, extracted pump |
+| pump up/down match over vmid ± 0.4 V | 0.21 % | 0.33 % | 0.15 % | at most 2 % | pump, extracted pump |
+| PFD reset pulse | 199.3 ps | 250.5 ps | 157.2 ps | 150 to 250 ps | pump, extracted pump |
+| PFD skew, lines of the same role | 3.8 ps | 1.7 ps | 3.8 ps | 10 ps | pump, extracted pump |
+| net charge at coincident edges, phase offset | -2.48 fC, +10.5 ps | -2.78 fC, +15.0 ps | -2.98 fC, +10.2 ps | | pump, extracted pump |
+| charge in the 200 ns after hold falls | -1.09 fC | -1.62 fC | -0.91 fC | | pump, extracted pump |
+| hold path current, output forced at 0 V / at 0.80 V below vmid | 17.1 / 14.1 uA | 9.6 / 8.6 uA | 29.6 / 22.5 uA | | pump, extracted pump |
+| multiplier capacitance | 167.1 pF | 186.3 pF | 148.8 pF | 160 pF | capmult, extracted multiplier |
+| multiplier real part at 0.7 MHz, R1 | 1404, 2596 ohm | 1637, 2363 ohm | 1201, 2799 ohm | sum 4.0 kohm at tt | capmult, extracted multiplier, model fit |
+| gm1, mirror pole | 52.0 uS, 4.43 MHz | 43.6 uS, 3.90 MHz | 62.3 uS, 5.07 MHz | counted in the fit | capmult, extracted multiplier |
+| Cp1, upper corner wc3 | 1.87 pF, 70.9 MHz | 1.78 pF, 62.5 MHz | 1.96 pF, 81.0 MHz | above 50 MHz | capmult, extracted multiplier (section 7) |
+| goA, leakage over vmid ± 0.4 V | 11.3 nS, 7.5 nA | 12.1 nS, 16.6 nA | 12.2 nS, 6.8 nA | 40 nS, 20 nA | capmult, extracted multiplier |
+| multiplier offset, 16 seeds | 3 sigma 2.25 uA | | | 2 uA | capmult, `--samples 16`, schematic with wire loads |
+| multiplier settle after enable | 652 ns | 735 ns | 601 ns | 1.0 us (160 reference cycles) | capmult, extracted multiplier |
+| recovery from clipping | 136 ns | 157 ns | 118 ns | no latch | capmult, extracted multiplier |
+| multiplier input noise at 100 kHz / 1 MHz | 36.0 / 27.4 pA/√Hz | 36.7 / 25.5 pA/√Hz | 36.7 / 29.2 pA/√Hz | | capmult, extracted multiplier |
 | chain count errors, every ratio at the band top plus 12 % | 0 of 72 | 0 of 72 | 0 of 72 | 0 | chain |
 | chain count errors at N = 24.96, words 2.5 ns after clk_mod | 0 of 26 | 0 of 26 | 0 of 26 | 0 | chain |
 | retiming setup / hold margin | 290.5 / 90.4 ps | 261.6 / 110.8 ps | 303.9 / 65.8 ps | | chain |
 | clk_fast duty | 47.5 % | 49.8 % | 47.1 % | 45 to 55 % | chain |
-| free-running phase noise at 1 MHz (estimate) | | -103.6 dBc/Hz | | -112 dBc/Hz | budget |
-| jitter estimate by source at ss: oscillator, multiplier, pump, bias, R1 and R3, reference, MASH | | 0.645, 0.874, 0.625, 0.760, 0.136, 0.121, 0.115 ps | | | budget |
+| free-running phase noise at 1 MHz (estimate) | | -103.6 dBc/Hz | | -112 dBc/Hz | budget, schematic blocks before the layout |
+| jitter estimate by source at ss: oscillator, multiplier, pump, bias, R1 and R3, reference, MASH | | 0.645, 0.860, 0.610, 0.736, 0.137, 0.120, 0.115 ps | | | model, extracted pump and multiplier |
 | window comparator thresholds from vmid, upper / lower | +418.2 / -421.0 mV | +406.0 / -409.7 mV | +424.4 / -428.5 mV | ±420 mV | ctrlmon |
 | window threshold sigma over 10 seeds, upper / lower | 5.6 / 4.9 mV | 5.2 / 4.6 mV | 5.8 / 5.3 mV | | ctrlmon, kit mismatch |
 | window hysteresis, upper / lower | 16.9 / 14.2 mV | 15.1 / 10.3 mV | 18.6 / 16.0 mV | 10 to 20 mV | ctrlmon |
@@ -129,9 +135,11 @@ schematic and names its bench, run through `signoff sim` at each corner.
 ![Phase noise estimate by source](doc/phase_noise.png)
 
 The tuning curves come from the vco bench at tt (schematic). The lock
-transient is the whole transistor loop, `make loop` at tt (schematic). The
-phase noise by source is the budget bench at ss, an estimate from simulated
-sensitivities and device noise. The first two are drawn by `doc/plots.py`
+transient is the whole transistor loop at tt on the extracted pump and
+multiplier (`signoff sim` of the loop bench on commit e9450d7, the same
+figures as the CI run). The phase noise by source is the budget bench at ss
+on the schematic blocks, run before the layout and not rerun since, an
+estimate from simulated sensitivities and device noise. The first two are drawn by `doc/plots.py`
 and the third by `doc/phase_noise.py`.
 
 ## 3 Use
@@ -351,6 +359,7 @@ table below gives each step of that record, run with `benches/loop.py
 | every block, reworked pump, oscillator, bias, multiplier and divider | 320 | 24.5 ps | 990 ps | `make loop` |
 | every block, raised bank, pump in finger units, settled multiplier | 320 | 28.1 ps | 169 ps | the loop bench in `signoff run` |
 | every block, window comparator and its flops on ctrl, PFD started clear | 320 | 29.5 ps | 183 ps | the loop bench in `signoff run` |
+| every block, pump and multiplier from their extraction | 320 | 12.3 ps | 203 ps | the loop bench in `signoff run` |
 
 The step with the transistor oscillator and the divider model stopped at
 18 ns, and the whole loop with the kit's cap_var_lvt at 409 ns, each when a
@@ -361,28 +370,31 @@ control line or its offset nodes). Their control port is 1.35 pF at the
 preset, more than the 1.0 pF planned for C3, so C3 is left out and R3 is
 3.9 kohm, which puts the pole near 30 MHz.
 
-With every block on transistors the loop locks at tt. The run starts in
-band 15 at 0.9674 V with trim 7, the tank at its running common mode
-(0.560 V) with an 80 mV kick, and the first reference edge 1.0 ns after the
-modulator's first fb edge, so the corrected phase error starts at -1026 ps.
-fb crosses zero error near cycle 75, overshoots to about +180 ps near cycle
-115 and decays on the slow tail of the filter zero. The peak over the final
-256 cycles is 183 ps, and the mean over the final 64 cycles is 29.5 ps. The
-mean of ctrl over the final reference cycle is 0.965 V, 2 mV below the vco
-bench's 0.967 V for 4.000 GHz in band 15. Neither window flag was set in the
-final 256 cycles. Every one of the 320 ratios counted between fb edges
-matched its sequence, and the 319 words read at p equalled the modulator's
-log in order at a latency of 2 words. Power over the final 256 cycles is
-26.2 mW.
+With every block on transistors, the pump and the multiplier from their
+extraction, the loop locks at tt. The run starts in band 15 at 0.9674 V with
+trim 7, the tank at its running common mode (0.560 V) with an 80 mV kick,
+and the first reference edge 1.0 ns after the modulator's first fb edge, so
+the corrected phase error starts at -1026 ps. fb crosses zero error near
+cycle 75, overshoots to about +190 ps near cycle 110 and decays on the slow
+tail of the filter zero. The peak over the final 256 cycles is 203 ps, and
+the mean over the final 64 cycles is 12.3 ps. The mean of ctrl over the
+final reference cycle is 0.965 V, 2 mV below the vco bench's 0.967 V for
+4.000 GHz in band 15. Neither window flag was set in the final 256 cycles.
+Every one of the 320 ratios counted between fb edges matched its sequence,
+and the 319 words read at p equalled the modulator's log in order at a
+latency of 2 words. Power over the final 256 cycles is 26.2 mW. On the
+schematic blocks the same run gave 29.5 ps, 183 ps and 26.2 mW.
 
 In the two-core `.ci/run` the run of 320 reference cycles (2 048 ns) started
-first and took 28.0 minutes: 416 107 time points at 4.03 ms each,
-3.44 Newton iterations a point and 0.32 % of points rejected, with only the
-probed vectors saved. The same deck without the window comparator took
-72.3 minutes at 10.4 ms a step in the CI run of the previous landing, so the
-time a step follows the machine by more than a factor of two. The loop
-bench's time-out in `signoff/flucap.toml` is a third above that slower run,
-97 minutes.
+first and took 33.4 minutes: 416 007 time points at 4.81 ms each,
+3.44 Newton iterations a point and 0.31 % of points rejected, with only the
+probed vectors saved. A `signoff sim` of the same run on an otherwise idle
+machine took 38.0 minutes at 5.47 ms a step, and the loop bench's time-out
+in `signoff/flucap.toml` is a third above it, 51 minutes. The time a step
+follows the machine more than the netlist: 20-cycle runs of `make timing`
+on the extracted and the schematic blocks, one after the other, took 6.53
+and 6.42 ms a step, where the same deck on the schematic blocks had taken
+4.03 ms a step in the previous CI run.
 
 ## 7 Layout
 
@@ -396,7 +408,10 @@ with the kit's contact and gate spacings. Each block has its own
 configuration of kind analog (`signoff/chargepump.toml`,
 `signoff/capmult.toml`) with its one row, and in `signoff/flucap.toml` both
 carry their `layout` key, so every bench of the loop simulates them from
-their extraction. Their schematics no longer carry estimated wire loads.
+their extraction. Their schematics no longer carry estimated wire loads. In
+a drawn block's own configuration its bench reads the blocks that drive and
+load it, which are not drawn, from their schematics (`--fixtures`: the bias
+cell for the multiplier; the pfd, bias cell and filter for the pump).
 
 Magic writes a transistor for every drawn gate, 273 in the pump and 128 in
 the multiplier, where the schematics have 52 and 45 instances. `make
@@ -468,32 +483,41 @@ committed.
 
 ## 8 CI
 
-`.ci/run` installs the Python packages, runs pytest (384 cases), prints
-`signoff/pending` and runs `signoff run signoff/flucap.toml`. On a clean clone
-of commit 9c75049 under `taskset -c 0,1`, which stands for a machine of two
-cores, with an empty HOME, it took 58 minutes 50 seconds and ended
-`SIGNOFF OPEN`. The table below gives the minutes of each bench in that run,
+`.ci/run` installs the Python packages, runs pytest (410 cases), prints
+`signoff/pending`, builds and extracts the drawn blocks, and runs `signoff
+run` of `signoff/flucap.toml`, `signoff/chargepump.toml` and
+`signoff/capmult.toml`, each whole. On a clean clone of commit b2ca839 under
+`taskset -c 0,1`, which stands for a machine of two cores, with an empty
+HOME, it took 70 minutes 55 seconds. The flucap run ended
+`SIGNOFF OPEN`, and the pump's and the multiplier's runs ended
+`SIGNOFF PASS`. The table below gives the minutes of each bench in that run,
 summed over its runs. signoff gives each run one core, so a run's wall time,
 taken from the first and last file of its run folder, is its CPU time.
 
-| bench | runs | tt | ss | ff | total |
-|---|---|---|---|---|---|
-| loop | 1 | 28.0 | | | 28.0 |
-| model | 3 | 6.3 | 9.9 | 7.2 | 23.4 |
-| offset | 19 | 14.5 (17 runs, 16 seeds) | 0.9 | 0.9 | 16.3 |
-| agree | 3 | 2.6 | 3.4 | 3.8 | 9.8 |
-| buffer | 30 | 3.4 | 2.8 | 3.7 | 9.9 |
-| spur | 3 | 2.9 | 3.3 | 3.5 | 9.7 |
-| vco | 3 | 2.7 | 2.2 | 2.8 | 7.6 |
-| fit | 3 | 1.4 | 1.8 | 1.8 | 5.0 |
-| drift | 3 | 1.8 | 1.4 | 1.7 | 4.9 |
-| logic | 1 | 0.8 | | | 0.8 |
-| every run but the loop | 68 | | | | 87.5 |
+| bench | configuration | runs | tt | ss | ff | total |
+|---|---|---|---|---|---|---|
+| loop | flucap | 1 | 33.4 |  |  | 33.4 |
+| model | flucap | 3 | 8.6 | 13.0 | 9.7 | 31.3 |
+| offset | flucap | 19 | 14.5 (17 runs, 16 seeds) | 0.9 | 1.0 | 16.4 |
+| agree | flucap | 3 | 3.0 | 3.5 | 3.5 | 10.0 |
+| buffer | flucap | 30 | 3.6 | 3.5 | 3.3 | 10.4 |
+| spur | flucap | 3 | 3.9 | 3.5 | 3.5 | 10.9 |
+| vco | flucap | 3 | 3.2 | 2.7 | 3.4 | 9.3 |
+| fit | flucap | 3 | 2.3 | 1.9 | 2.1 | 6.3 |
+| drift | flucap | 3 | 2.3 | 1.8 | 1.7 | 5.7 |
+| logic | flucap | 1 | 0.9 |  |  | 0.9 |
+| pump | chargepump | 3 | 0.9 | 0.9 | 1.0 | 2.8 |
+| capmult | capmult | 3 | 0.2 | 0.1 | 0.1 | 0.5 |
+| drc, lvs and pex of both drawn blocks | chargepump, capmult | 6 | | | | 0.5 |
+| every run but the loop | | 80 | | | | 104.9 |
 
-The loop started at once and ended 28 minutes in, and the other runs ended
-58.5 minutes in. The runs other than the loop take 87.5 CPU minutes against
-the 90 that architecture section 11 allows, which leaves little room for the
-layout, flow and faults still to come (`ci_time` in `signoff/pending`).
+The loop started at once and took 33.4 minutes, against the 80 that
+architecture section 11 allows. The runs other than the loop took
+104.9 CPU minutes against 90, with the flow and the faults still to
+come (`ci_time` in `signoff/pending`). The machine sets much of it: the
+20-cycle loop run took 6.53 ms a step on the extracted blocks and 6.42 on
+the schematic ones one after the other on this machine, against 4.03 ms a
+step for the schematic loop in the previous CI run.
 
 ## 9 Files
 

@@ -811,3 +811,14 @@ count, as the schematics write them, and averages their junctions, keeping
 every capacitor. On it the offset bench at ss gives 12.3952 ps in 1.1
 minutes against 12.3953 ps in 4.2 minutes on Magic's netlist, and the pump
 bench gives the same figures to four digits.
+
+**The PFD's start state missed on the extracted pump at ff.** The model and
+agree benches read whether the PFD powers up in its down state from the mean
+pump current over the first 0.3 ns of a probe run, and then clear it with an
+early reference edge. On the extracted pump the switch nodes' start-up kick
+pulled that mean to -110 uA at ff, above half of the 253 uA down current, so
+the clearing edge was left out. In the CI run of commit e9450d7 the agree
+bench's transistor loop then pumped down for 7 ns before its first reference
+edge, ctrl fell 73 mV, and model_vctrl read 175 % at ff. The state is now
+read from the mean current between 0.2 and 0.5 ns, after the kick and before
+the first fb edge, and the agree bench at ff gives 5.25 % on the extraction.

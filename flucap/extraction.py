@@ -29,9 +29,12 @@ class ExtractionError(ValueError):
 def parse_device(line):
     """Name, nets, model and parameters of one X line."""
     words = line.split()
-    positional = [word for word in words if "=" not in word]
+    count = next((i for i, word in enumerate(words) if "=" in word), len(words))
+    positional = words[:count]
+    if len(positional) < 3:
+        raise ExtractionError(f"unreadable device line: {line}")
     params = {}
-    for word in words[len(positional):]:
+    for word in words[count:]:
         match = PARAMETER.match(word)
         if not match:
             raise ExtractionError(f"unreadable parameter {word!r} in: {line}")
@@ -40,10 +43,6 @@ def parse_device(line):
             params[key] = float(match.group(2))
         except ValueError:
             raise ExtractionError(f"{key} is not a number in: {line}") from None
-    if any("=" in word for word in words[:len(positional)]) or len(positional) < 3:
-        raise ExtractionError(f"unreadable device line: {line}")
-    if any("=" not in word for word in words[len(positional):]):
-        raise ExtractionError(f"net after a parameter in: {line}")
     return positional[0], positional[1:-1], positional[-1], params
 
 

@@ -20,10 +20,22 @@ from pathlib import Path
 
 JUNCTION = ("ad", "as", "pd", "ps")
 PARAMETER = re.compile(r"^([a-z_][a-z0-9_]*)=(\S+)$", re.IGNORECASE)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
+         "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class ExtractionError(ValueError):
     pass
+
+
+def spice_number(text):
+    """A SPICE number, with its scale suffix (Magic writes 1.17026k)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(text)
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
 
 
 def parse_device(line):
@@ -40,7 +52,7 @@ def parse_device(line):
             raise ExtractionError(f"unreadable parameter {word!r} in: {line}")
         key = match.group(1).lower()
         try:
-            params[key] = float(match.group(2))
+            params[key] = spice_number(match.group(2))
         except ValueError:
             raise ExtractionError(f"{key} is not a number in: {line}") from None
     return positional[0], positional[1:-1], positional[-1], params

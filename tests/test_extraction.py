@@ -52,8 +52,19 @@ def test_shorted_dummy_dropped_and_capacitor_kept():
     assert names == ["X1", "X2"]
 
 
+def test_scale_suffixes_read():
+    text = (f"X0 a g b vss {FET} ad=3.96 pd=24.33 as=187.99 ps=1.17026k w=24 l=4\n"
+            f"X1 a g b vss {FET} ad=3.96 pd=24.33 as=187.99 ps=1170.26 w=24 l=4\n")
+    (device,) = devices(extraction.merge(text))
+    assert float(params(device)["ps"]) == pytest.approx(1170.26)
+    assert extraction.spice_number("2m") == pytest.approx(2e-3)
+    assert extraction.spice_number("1.5MEG") == pytest.approx(1.5e6)
+    assert extraction.spice_number("-4e-1u") == pytest.approx(-4e-7)
+
+
 @pytest.mark.parametrize("line", [
     f"X0 a g b vss {FET} ad=1 pd=1 as=1 ps=1 w=two l=1",
+    f"X0 a g b vss {FET} ad=1 pd=1 as=1 ps=1.2kx w=2 l=1",
     f"X0 a g b {FET} ad=1 pd=1 as=1 ps=1 w=2 l=1",
     f"X0 a g b vss {FET} ad=1 pd=1 as=1 w=2 l=1",
     f"X0 a g b vss {FET} ad=1 pd=1 as=1 ps=1 w=2 l=1 m=2",

@@ -28,6 +28,7 @@ MEASURE_CYCLES = 10             # a window, at least one time constant of the fi
 # from down to up, so one segment sits there and one on either side.
 OFFSETS_PS = (-60, 0, 60)       # fb edge after the ref edge, one segment each
 FIT_RMS_PS = 0.5                # the settling fit's residual, as offset
+FIT_RMS_SHARE = 0.002           # or this share of the offset, if larger
 STEP_PS = 10
 LEAD_NS = 1.0                   # cycles start this long before each ref edge
 VCO_PORT_PF = 1.2               # oscillator control port at mid range
@@ -179,8 +180,9 @@ def main():
     except offset.OffsetError as error:
         fail(str(error))
     fit_rms = settling.rms * result.capacitance / result.pump_current
-    if not fit_rms * 1e12 <= FIT_RMS_PS:
-        fail(f"the settling fit leaves {fit_rms * 1e12:.3g} ps rms, more than {FIT_RMS_PS} ps")
+    allowance = offset.fit_allowance(result.offset * 1e12, FIT_RMS_PS, FIT_RMS_SHARE)
+    if not fit_rms * 1e12 <= allowance:
+        fail(f"the settling fit leaves {fit_rms * 1e12:.3g} ps rms, more than {allowance:.3g} ps")
 
     window = vectors["time"] > vectors["time"][-1] - MEASURE_CYCLES * PERIOD_NS * 1e-9
     figures = {

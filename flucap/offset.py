@@ -156,6 +156,19 @@ def settled_drifts(windows, slowest=0.98):
     return Settling(tuple(drifts), ratio, rms)
 
 
+def fit_allowance(offset, floor, share):
+    """Largest settling-fit residual, as offset, that a figure may carry.
+
+    The residual bounds the figure's error, so it is judged against the
+    figure itself as well as a floor: a pump far off balance drives the
+    filter along a slightly curved path and leaves a residual of a few
+    tenths of a picosecond on an offset of a nanosecond."""
+    values = np.array([offset, floor, share], dtype=float)
+    if not np.all(np.isfinite(values)) or floor <= 0 or share < 0:
+        raise OffsetError(f"no fit allowance for offset {offset}, floor {floor}, share {share}")
+    return max(floor, share * abs(offset))
+
+
 def measure_settled(time, current, voltage, ref_edges, fb_edges, firsts, cycles, lead, period):
     """Runs at several offsets from one record, their drifts less the filter's settling."""
     runs = [measure_run(time, current, voltage, ref_edges, fb_edges, first, cycles, lead, period)

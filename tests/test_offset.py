@@ -232,3 +232,21 @@ def test_settled_runs_find_the_lock_through_the_transient():
     straight = [offset.measure_run(time, current, voltage, ref, fb, first, cycles - 1, 0.5e-9, PERIOD)
                 for first in firsts]
     assert abs(offset.static_offset(straight).offset + 163e-12) > 5e-12
+
+
+# --------------------------------------------------------------------------
+# Settling-fit allowance
+# --------------------------------------------------------------------------
+
+def test_fit_allowance_floor_and_share():
+    assert offset.fit_allowance(10.0, 0.5, 0.002) == pytest.approx(0.5)
+    assert offset.fit_allowance(1258.0, 0.5, 0.002) == pytest.approx(2.516)
+    assert offset.fit_allowance(-1258.0, 0.5, 0.002) == pytest.approx(2.516)
+    assert offset.fit_allowance(500.0, 0.5, 0.002) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 0.5, 0.002), (10.0, 0.0, 0.002), (10.0, 0.5, -1.0),
+                                  (10.0, float("inf"), 0.002)])
+def test_fit_allowance_garbled_fails(args):
+    with pytest.raises(offset.OffsetError):
+        offset.fit_allowance(*args)

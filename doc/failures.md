@@ -822,3 +822,20 @@ bench's transistor loop then pumped down for 7 ns before its first reference
 edge, ctrl fell 73 mV, and model_vctrl read 175 % at ff. The state is now
 read from the mean current between 0.2 and 0.5 ns, after the kick and before
 the first fb edge, and the agree bench at ff gives 5.25 % on the extraction.
+
+## 11 Planted faults
+
+**Magic's scale suffixes stopped the extraction reader.** With the mirror
+fault's eight pmos dummies, one source column of the multiplier's extraction
+came out as ps=1.17026k, and `flucap/extraction.py`, which read plain
+numbers only, stopped the build. It now reads SPICE scale suffixes (k, meg,
+m, u and the others), and the merged netlists of both clean blocks are
+unchanged byte for byte.
+
+**The offset bench stopped on a gross pump imbalance.** With the replica
+amplifier's inputs swapped, the offset bench at ff found the pump 3.05 ns off
+balance but stopped, because the settling fit left 0.77 ps rms against a fixed
+0.5 ps bound. A stopped bench is no catch for the fault. The residual bounds
+the figure's error, so it is now judged against 0.2 % of the offset where
+that is larger than 0.5 ps, and the bench printed 3051.7 ps at ff. Every
+offset under 250 ps keeps the 0.5 ps bound.

@@ -4,6 +4,7 @@
 # ==========================================================================
 
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -48,9 +49,10 @@ STEP_NS = 1
 SETTLE_MV = 2.0                 # node A back within this of its quiet value
 DRIFT_MV_PER_US = 2.0           # input slope once the mirror works again
 SOURCE_OHM = 10e6               # keeps the input's DC level defined
+OWN_PREFIX = "xcap."            # the multiplier's devices in the noise summary
+SOURCE_LINE = re.compile(r"^\s*(onoise[._][^\s:]+|onoise_spectrum)\s*:")
 
-SMALL_SIGNAL = """\
-capmult admittance
+SETUP = """\
 .include "{header}"
 .include "{netlist}"
 {kit}
@@ -66,7 +68,12 @@ xbias    enable   iref     ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias
 xref     iref     iref     0        0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vbias    ibias_cap ibias   0
 xcap     in       vmid     hold     ibias    vdd      0        {cell}
-vin      in       vmid     dc 0 ac 1
+
+* The input is forced from ground at vmid's level, read from a first
+* operating point. The sweep and the AC source ride on that number.
+.param level = {{vdd/2}}
+vlevel   level    0        {{level}}
+vin      in       level    dc 0 ac 1
 hsense   sense    0        vin      1
 
 .control
@@ -74,6 +81,14 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
+let level_mid = v(vmid)
+set level_mid = "$&level_mid"
+alterparam level = $level_mid
+reset
+op
+"""
+
+SMALL_SIGNAL = "capmult admittance\n" + SETUP + """\
 print v(vmid) v(xcap.a) i(vbias) > op.txt
 dc vin -{swing} {swing} {swing}
 let current = -i(vin)
@@ -82,12 +97,28 @@ ac dec {points} {start} {stop}
 let y = -i(vin) / v(in)
 let gain = v(xcap.a) / v(in)
 wrdata admittance.txt y gain
-noise v(sense) vin dec {noise_points} {noise_start} {noise_stop}
-setplot noise1
+noise v(sense) vin dec {noise_points} {noise_start} {noise_stop} 1
+setplot previous
 wrdata noise.txt onoise_spectrum
+display > noise_sources.txt
 .endc
 .end
 """
+
+# The kit's models can leave NaN in a partial source of a device whose total
+# is finite (the bias cell's enable switch at ff), so only the totals of the
+# multiplier's own devices are summed, by name.
+OWN_NOISE = "capmult own noise\n" + SETUP + """\
+noise v(sense) vin dec {noise_points} {noise_start} {noise_stop} 1
+setplot previous
+let own_psd = 0 * onoise_spectrum
+{sums}
+let own_density = sqrt(own_psd)
+wrdata noise_own.txt own_density
+.endc
+.end
+"""
+
 
 RECOVERY = """\
 capmult clipping and recovery
@@ -230,6 +261,30 @@ def fit_sweep(folder):
     return sweep, result
 
 
+def own_sources(listing, own=OWN_PREFIX):
+    """Names of the multiplier's own device totals in ngspice's listing of a
+    noise summary plot (display).
+
+    ngspice names a device's total onoise.m.PATH for a MOSFET and
+    onoise_r.PATH for the others, and each partial source of a device extends
+    that name."""
+    names = [match[1].lower() for match in (SOURCE_LINE.match(line) for line in listing.splitlines()) if match]
+    if "onoise_spectrum" not in names:
+        raise ValueError("listing holds no onoise_spectrum")
+    sources = [name for name in names if name != "onoise_spectrum"]
+    totals = [name for name in sources
+              if not any(name != other and name.startswith(other) and name[len(other):len(other) + 1] in "._"
+                         for other in sources)]
+    if not totals:
+        raise ValueError("listing holds no device contributions")
+    mine = [name for name in totals if name[len("onoise_"):].split(".", 1)[-1].startswith(own)]
+    if not mine:
+        raise ValueError(f"listing holds no device of {own.rstrip('.')}")
+    if len(mine) == len(totals):
+        raise ValueError("listing holds no device outside the multiplier")
+    return mine
+
+
 def leakage(vectors):
     sweep, current = vectors["v-sweep"], vectors["current"]
     if sweep.size != 3:
@@ -307,6 +362,18 @@ def main():
         run(where, name, text)
         seconds[name] = time.monotonic() - began
 
+    listing = folder / "noise_sources.txt"
+    if not listing.is_file():
+        fail(f"{listing.name}: not written")
+    try:
+        mine = own_sources(listing.read_text())
+    except ValueError as error:
+        fail(f"{listing.name}: {error}")
+    sums = "\n".join(f"let own_psd = own_psd + {name}^2" for name in mine)
+    began = time.monotonic()
+    run(folder, "own_noise", OWN_NOISE.format(cell="capmult", schematic="", sums=sums, **small_signal))
+    seconds["own_noise"] = time.monotonic() - began
+
     op = operating_point(folder / "op.txt")
     sweep, result = fit_sweep(folder)
     model = result.multiplier
@@ -316,9 +383,16 @@ def main():
     high_error = np.abs(model.admittance(F_STOP) / sweep["y"][-1]) - 1
 
     spectrum = table(folder / "noise.txt", ("frequency", "onoise_spectrum"))
-    density = [np.interp(f, spectrum["frequency"], spectrum["onoise_spectrum"]) for f in NOISE_AT]
+    own = table(folder / "noise_own.txt", ("frequency", "own_density"))
+    freq, total = spectrum["frequency"], spectrum["onoise_spectrum"]
+    if own["frequency"].shape != freq.shape or not np.allclose(own["frequency"], freq):
+        fail("noise_own.txt: frequencies differ from noise.txt")
+    if np.any(own["own_density"] > total * (1 + 1e-6)):
+        fail("noise_own.txt: the multiplier's own noise exceeds the total")
+    density = [np.interp(f, freq, total) for f in NOISE_AT]
+    own_density = [np.interp(f, freq, own["own_density"]) for f in NOISE_AT]
     try:
-        in_band = noise.fit_current_noise(spectrum["frequency"], spectrum["onoise_spectrum"], model.fc2)
+        in_band = noise.fit_current_noise(freq, own["own_density"], model.fc2)
     except noise.NoiseError as error:
         fail(str(error))
 
@@ -363,8 +437,11 @@ def main():
         "node_a_v":             op["v(xcap.a)"],
         "noise_in_pa_rthz_100khz": density[0] * 1e12,
         "noise_in_pa_rthz_1mhz":   density[1] * 1e12,
+        "noise_own_pa_rthz_100khz": own_density[0] * 1e12,
+        "noise_own_pa_rthz_1mhz":   own_density[1] * 1e12,
         "noise_white_pa_rthz":  np.sqrt(in_band.white) * 1e12,
         "noise_corner_khz":     in_band.corner / 1e3,
+        "noise_flicker_slope":  in_band.slope,
         "settle_ns":            settle,
         "hold_peak_ua":         hold_peak * 1e6,
         "clip_node_a_v":        node_low,
@@ -373,6 +450,7 @@ def main():
         "sim_small_signal_s":   seconds["small_signal"],
         "sim_small_signal_schematic_s": seconds["small_signal_schematic"],
         "sim_recovery_s":       seconds["recovery"],
+        "sim_own_noise_s":      seconds["own_noise"],
         "sim_s":                sum(seconds.values()),
     }
     for name, value in figures.items():

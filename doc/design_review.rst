@@ -388,8 +388,8 @@ corners. Seven findings were taken into the plan as below.
      - Benches force nodes at absolute voltages.
      - The pump bench, whose outputs are forced from ground, at tt, ss and ff
        and at the four crossings (13.0 to 17.1 uA in the hold path with the
-       output at 0 V). The capmult bench's small-signal deck still sweeps its
-       input from vmid (``capmult_bench_forcing`` in ``signoff/pending``).
+       output at 0 V). The capmult bench forces the multiplier's input
+       from ground at vmid's level, read from a first operating point.
    * - 29
      - Magic's extraction has a transistor for every drawn gate, so every
        bench on the drawn pump and multiplier ran about four times slower

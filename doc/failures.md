@@ -663,15 +663,24 @@ oscillator run now starts at the running common mode of the run before, and
 the Kvco is 165.6 MHz/V. The spur bench's gain runs start the same way.
 
 **The multiplier's input was swept from the live vmid node.** The capmult
-bench's small-signal deck puts its ±0.4 V sweep and its AC source between
-the input and vmid. Forcing the input from ground at the level vmid takes
-gave the same admittance to four digits at every frequency from 10 Hz to
-91 MHz, but the noise analysis then counts vmid's own noise in the input
-current, and the flicker and white fit's residual rose to 0.122 against its
-0.1 bound. The deck was kept as it was and the item is open
-(`capmult_bench_forcing`). Note that ngspice numbers its plots with one
-counter over every analysis, so a deck that names `noise1` breaks when an
-analysis is added ahead of it.
+bench's small-signal deck put its ±0.4 V sweep and its AC and noise source
+between the input and vmid. The noise analysis then counted vmid's own noise
+times the multiplier's admittance (5.3 pA/√Hz at 630 kHz at tt) and divided
+every noise current by vmid's output impedance against that admittance (0.70
+at 1 MHz). With the input forced from ground, vmid adds nothing, since the
+hold switch is open, but the white and 1/f fit still missed its bound (0.121
+against 0.1). The bias cell's current noise reaches the input through ibias
+(a bump of about 34 pA/√Hz near 0.6 MHz), and the kit's flicker slope is
+0.84, not 1. The input is now forced from ground at vmid's level, read from a
+first operating point, and the fit runs on the multiplier's own devices from
+ngspice's per-device noise summary, with the flicker slope fitted. The
+admittance, leakage and fit figures moved by less than 0.1 %. The input
+noise at 1 MHz now reads 39.0, 39.7 and 38.1 pA/√Hz at tt, ss and ff, where
+it read 27.4, 25.5 and 29.2, and the multiplier's own part is 22.9, 22.7 and
+23.6 pA/√Hz with a flicker slope of 0.84 to 0.85 (capmult bench, extracted
+multiplier). Note that ngspice numbers its plots with one counter over every
+analysis, so a deck that names `noise1` breaks when an analysis is added
+ahead of it.
 
 **The window comparator's first cuts.** The reference's PMOS mirrors need
 about 1.3 V in the regular device, so the reference stuck with its follower
@@ -839,3 +848,55 @@ balance but stopped, because the settling fit left 0.77 ps rms against a fixed
 the figure's error, so it is now judged against 0.2 % of the offset where
 that is larger than 0.5 ps, and the bench printed 3051.7 ps at ff. Every
 offset under 250 ps keeps the 0.5 ps bound.
+
+## 12 Rows left open, three attempts each
+
+Each row below stands in `signoff/pending` with its best figure. Every
+attempt was simulated and reverted, and the product holds the design before
+the first attempt.
+
+### capmult_leak_crossing
+
+At ff, 125 °C and 1.71 V the bias cell gives 7.6 µA. At vmid + 0.4 V the
+output cascode XMPOC then sits 5 mV below its saturation voltage, and the
+multiplier's input current changes by 62.0 nA over vmid ± 0.4 V on the
+schematic and 65.5 nA on the extracted multiplier, against the planned
+20 nA (capmult bench at the crossing). Each attempt was run on the
+schematic.
+
+1. XRCP at 50 and 78 µm (from 63) gave 56.8 and 98.2 nA, and 22.6 and
+   20.3 nA at ss. At 50 µm both output devices sit 40 to 70 mV inside
+   saturation and the leakage still stays at 57 nA.
+2. Every pmos unit on pb (31 units) widened from 24 to 32 and 48 µm gave
+   40.1 and 27.7 nA.
+3. Pmos units of 80 and 96 µm with XRCP at 76 µm gave 19.6 and 17.8 nA,
+   with 5.6 to 9.1 nA at the corners. The pb line's load then puts node A's
+   settle at 892 and 997 ns at ss against the 1.0 µs of the bias settle,
+   before the extraction's 50 to 150 ns is added.
+
+XMPOC at 480/1, 720/2 and 960/2 was also tried at the crossing alone and
+gave 77, 54 and 54 nA, and moved the systematic offset by 0.2 to 0.45 µA.
+The best figure is 17.8 nA (schematic, 96 µm units). What is left to try is
+a wide pmos unit with a start-up path that holds node A's settle under
+1 µs, carried into the layout.
+
+### capmult_offset
+
+The multiplier's input offset is 2.25 µA at 3 sigma over 16 seeds at tt
+(capmult bench, schematic), against the 2 µA of the offset budget. M1 and
+XM2 carry about 41 % and 27 % of the variance, and M1's area is held by
+ωc3. Each attempt was run on the same 16 seeds.
+
+1. M1 at four times its area (W 10, L 8) gave 1.87 µA about a mean of
+   -9.8 µA, because M1 no longer matches a unit of XMO, and c_eff fell to
+   147 to 149 pF.
+2. XM2 at four times its area (W 48, L 8) gave 2.01 µA about a mean of
+   -5.6 µA.
+3. Pmos units of 80 µm with XRCP at 74 µm and M1's family at 1.25 times its
+   area gave 1.87 µA (mean +0.24 µA), but put ωc3 at ss at 55.1 MHz on the
+   schematic (about 51 MHz extracted, against 50) and node A's settle at ss
+   at 943 ns. A stronger start-up pull to win the settle back made it
+   1026 ns.
+
+The best figure is 1.87 µA. What is left to try is the same wider pmos unit
+once its settle is held, or an offset trim.

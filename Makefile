@@ -8,7 +8,7 @@ CORNER  ?= tt
 BLOCK   ?=
 STAMP   := build/.requirements
 
-.PHONY: help setup bench loop timing fit budget crossings layout extract layout-plots datasheet check test signoff pending
+.PHONY: help setup bench loop timing fit budget crossings layout extract layout-plots flow datasheet check test signoff pending
 
 CORNERS := tt ss ff
 BENCHES := vco capmult pump chain ctrlmon offset buffer spur drift fit model agree budget logic
@@ -30,6 +30,8 @@ help:
 	@echo "make crossings                               block benches at the crossings (outside CI)"
 	@echo "make layout extract                          drawn blocks to build/layout, extraction to build/extracted"
 	@echo "make layout-plots                            doc/layout_<block>.png from the drawn blocks"
+	@echo "make flow                                    stock OpenROAD flow on the controller, into build/flow"
+	@echo "make datasheet                               doc/datasheet.md from the last signoff run"
 	@echo "make check                                   pytest, then signoff run"
 
 # --------------------------------------------------------------------------
@@ -112,8 +114,13 @@ build/extracted/merged/%.spice: build/layout/%.gds cells/%.spice signoff/%.toml 
 layout-plots: layout
 	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) doc/layout_plot.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
+# The stock OpenROAD flow on the controller, into build/flow
+flow: $(STAMP)
+	signoff sim $(CONFIG) flow
+
+# doc/datasheet.md from the last signoff run of each configuration
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	$(PYTHON) -m flucap.datasheet --signoff build/signoff --out doc/datasheet.md
 
 # --------------------------------------------------------------------------
 # Checks
@@ -127,11 +134,14 @@ pending:
 	@cat signoff/pending
 
 # The whole loop is in flucap.toml and starts first; the two drawn blocks'
-# own configurations follow.
+# own configurations follow. Each run folder keeps the commit it ran on,
+# which the datasheet names.
 signoff: $(STAMP) extract
 	@status=0; \
 	for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
 	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    if [ -d build/signoff/$$name ]; then git rev-parse HEAD > build/signoff/$$name/commit || status=1; fi; \
 	done; \
 	exit $$status
 

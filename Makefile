@@ -8,7 +8,7 @@ CORNER  ?= tt
 BLOCK   ?=
 STAMP   := build/.requirements
 
-.PHONY: help setup bench loop timing fit budget crossings layout extract layout-plots flow datasheet check test signoff pending
+.PHONY: help setup bench loop timing fit budget crossings cold-phases layout extract layout-plots flow datasheet check test signoff pending
 
 CORNERS := tt ss ff
 BENCHES := vco capmult pump chain ctrlmon offset buffer spur drift fit model agree budget logic
@@ -28,6 +28,7 @@ help:
 	@echo "make fit [CORNER=tt]                         block benches and the fit of the model"
 	@echo "make budget [CORNER=ss]                      noise budget, random jitter estimate"
 	@echo "make crossings                               block benches at the crossings (outside CI)"
+	@echo "make cold-phases CORNER=<tt|ss|ff>           model cold start from eight reference phases (outside CI)"
 	@echo "make layout extract                          drawn blocks to build/layout, extraction to build/extracted"
 	@echo "make layout-plots                            doc/layout_<block>.png from the drawn blocks"
 	@echo "make flow                                    stock OpenROAD flow on the controller, into build/flow"
@@ -89,6 +90,12 @@ budget: $(STAMP)
 crossings: $(STAMP)
 	@$(MAKE) --no-print-directory extract
 	$(PYTHON) benches/crossings.py
+
+# The model's cold start from eight reference phases at 3.90 and 4.10 GHz
+cold-phases: $(STAMP)
+	@$(call known_corner,$(CORNER))
+	@$(MAKE) --no-print-directory extract
+	$(PYTHON) benches/cold_start_phases.py --corner $(CORNER)
 
 # --------------------------------------------------------------------------
 # Drawn blocks

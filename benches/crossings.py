@@ -53,6 +53,11 @@ res     = "low"
 cap     = "low"
 """
 
+# Every block bench with a crossing run, the shortest for each block. The
+# buffer's duty is judged under mismatch, so it keeps its ten seeds.
+BENCHES = ["capmult", "pump", "buffer", "offset", "chain", "vco", "ctrlmon"]
+SAMPLES = {"buffer": 10}
+
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # --------------------------------------------------------------------------
@@ -72,24 +77,32 @@ def crossing_config(config, out):
 
 
 def figures_of(folder):
-    """name = number lines of the logs a signoff sim run left in folder."""
+    """name = number lines of the logs a signoff sim run left in folder. A figure
+    that differs between the logs of a run's samples is given as its range."""
     logs = sorted(folder.glob("spec/*/*/command.log")) + sorted(folder.glob("spec/*/*/run.log"))
     if not logs:
         raise FileNotFoundError(f"no command.log or run.log under {folder}")
-    figures = {}
+    values = {}
     for log in logs:
+        found = {}
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line)
             if match:
-                figures[match[1]] = match[2]
+                found[match[1]] = match[2]
+        for name, value in found.items():
+            values.setdefault(name, []).append(value)
+    figures = {}
+    for name, texts in values.items():
+        least, greatest = min(texts, key=float), max(texts, key=float)
+        figures[name] = least if float(least) == float(greatest) else f"{least} to {greatest}"
     return figures
 
 
 def run(config, bench, crossing, out):
     folder = out / bench / crossing.name
-    # One run without mismatch; a bench with a samples row would otherwise run every seed
-    command = ["signoff", "sim", "-j", "1", "--samples", "0", "--out", str(folder), str(config), bench,
-               "--corner", crossing.corner]
+    # One run without mismatch unless the bench is judged over seeds
+    command = ["signoff", "sim", "-j", "1", "--samples", str(SAMPLES.get(bench, 0)), "--out", str(folder),
+               str(config), bench, "--corner", crossing.corner]
     for name, value in crossing.at.items():
         command += ["--at", f"{name}={value}"]
     start = time.monotonic()
@@ -106,7 +119,7 @@ def run(config, bench, crossing, out):
 
 def main():
     parser = argparse.ArgumentParser(description="Run block benches once at each crossing.")
-    parser.add_argument("benches", nargs="+", metavar="BENCH")
+    parser.add_argument("benches", nargs="*", metavar="BENCH", help=f"default: {' '.join(BENCHES)}")
     parser.add_argument("--config", default="signoff/flucap.toml")
     parser.add_argument("--crossing", action="append", choices=[crossing.name for crossing in CROSSINGS],
                         help="only these crossings (repeat for more)")
@@ -119,7 +132,7 @@ def main():
     chosen = [crossing for crossing in CROSSINGS if not args.crossing or crossing.name in args.crossing]
 
     failed = []
-    for bench in args.benches:
+    for bench in args.benches or BENCHES:
         (out / bench).mkdir(exist_ok=True)
         for crossing in chosen:
             passed, minutes, figures = run(config, bench, crossing, out)

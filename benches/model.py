@@ -1022,6 +1022,7 @@ def print_settle(runner, fitted):
 COLD_TARGETS = (24.96, 26.24)   # the ends of the range
 COLD_STOP_US = 25
 COLD_STEP_PS = 50
+COLD_REF_DELAY_NS = 5
 RESET_RELEASE_NS = 20
 HOLD_OHM = 1e3                  # the hold switches of pump and multiplier
 FLOP_CLK_Q_PS = 300             # kit flop's clock to output
@@ -1133,7 +1134,8 @@ def window_lines(vmid, window, vdd):
     ])
 
 
-def cold_deck(runner, fitted, ratio, name):
+def cold_deck(runner, fitted, ratio, name, phase=0.0):
+    """The cold start deck. phase delays the reference by that share of its period."""
     vdd = supply()
     osc = fitted.oscillator
     values = oscillator_parameters(osc, 0, ratio * F_REF, exact=False)
@@ -1151,7 +1153,7 @@ def cold_deck(runner, fitted, ratio, name):
     analog = "[band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 fail locked hold fb]"
     return f"""flucap cold start: controller RTL, fitted blocks
 vvmid vmid 0 {osc.vmid:.5f}
-vref ref_src 0 pulse(0 {vdd:g} 5n {REF_EDGE_PS}p {REF_EDGE_PS}p {T_REF * 1e9 / 2 - REF_EDGE_PS / 1000:.4f}n {T_REF * 1e9:.4f}n)
+vref ref_src 0 pulse(0 {vdd:g} {COLD_REF_DELAY_NS + phase * T_REF * 1e9:g}n {REF_EDGE_PS}p {REF_EDGE_PS}p {T_REF * 1e9 / 2 - REF_EDGE_PS / 1000:.4f}n {T_REF * 1e9:.4f}n)
 vrst rst_src 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.05}n {vdd:g})
 abr_in [ref_src rst_src] [ref_d rst_d] bridge_in
 .model bridge_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p
@@ -1211,7 +1213,7 @@ write {name}.raw v(locked) v(fail) v(hold) v(ctrl)
 """
 
 
-def cold_start(runner, fitted, ratio):
+def cold_start(runner, fitted, ratio, phase=0.0):
     rtl = ROOT / "rtl"
     if not (rtl / "flucap_ctrl.sv").is_file():
         raise BenchError("rtl/flucap_ctrl.sv is not in the tree, so the cold start cannot run")
@@ -1227,7 +1229,9 @@ def cold_start(runner, fitted, ratio):
     if done.returncode:
         raise BenchError(f"iverilog failed on the controller: {done.stderr.strip()[:400]}")
     name = f"cold_{ratio:.2f}".replace(".", "p")
-    runner.run(name, cold_deck(runner, fitted, ratio, name))
+    if phase:
+        name += f"_phase{phase:.4f}".replace(".", "p")
+    runner.run(name, cold_deck(runner, fitted, ratio, name, phase))
     vectors = rawfile.read(runner.folder / f"{name}.raw", ["time", "v(locked)", "v(fail)"])
     t = vectors["time"]
     locked = measure.crossings(t, vectors["v(locked)"], supply() / 2, "rising")

@@ -61,3 +61,24 @@ def test_summary_lists_every_kept_run(tmp_path):
     rows = (tmp_path / "summary.md").read_text().splitlines()[2:]
     assert rows == ["| chain | ss_cold | ss, -40 C, 1.71 V, res and cap high | ran | 11.0 |",
                     "| chain | tt_passives_low | tt, 27 C, 1.80 V, res and cap low | failed | 0.5 |"]
+
+
+def test_sample_logs_give_each_figure_as_its_range(tmp_path):
+    for sample, duty, swing in ((1, "50.21", "0.70"), (2, "49.64", "0.70"), (10, "49.90", "0.70")):
+        run = tmp_path / "spec" / "buffer" / f"ss_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"duty_pct = {duty}\nswing_v = {swing}\n")
+    assert crossings.figures_of(tmp_path) == {"duty_pct": "49.64 to 50.21", "swing_v": "0.70"}
+
+
+def test_the_range_does_not_depend_on_the_log_order(tmp_path):
+    for sample, duty in ((1, "48.5"), (2, "51.25")):
+        run = tmp_path / "spec" / "buffer" / f"ss_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"duty_pct = {duty}\n")
+    assert crossings.figures_of(tmp_path)["duty_pct"] == "48.5 to 51.25"
+
+
+def test_buffer_keeps_its_seeds_and_the_rest_run_once():
+    assert set(crossings.BENCHES) >= {"vco", "ctrlmon", "chain", "capmult", "pump", "offset", "buffer"}
+    assert crossings.SAMPLES == {"buffer": 10}

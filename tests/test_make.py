@@ -20,6 +20,7 @@ def make(*arguments):
     ("loop", "CORNER=nokit"),
     ("fit", "CORNER=nokit"),
     ("budget", "CORNER=nokit"),
+    ("cold-phases", "CORNER=nokit"),
 ])
 def test_unknown_corner_is_refused(arguments):
     result = make(*arguments)

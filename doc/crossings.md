@@ -10,7 +10,7 @@ high supply and low passives (ff: 1.89 V, -40 °C). The specification's
 ranges also allow the crossings of section 1. Each block's shortest bench is
 run once at every crossing, outside CI, by `benches/crossings.py`. A block
 that stops working or misses a row there is mended and the case kept as a
-row, or the miss is listed in section 4.
+row, or the miss is listed in section 10.
 
 ## 1 Crossings
 
@@ -33,10 +33,14 @@ corner. No header is written by hand.
 ## 2 Use
 
 The script takes a list of benches and runs each at every crossing, one
-`signoff sim -j 1` at a time, without mismatch (`--samples 0`).
+`signoff sim -j 1` at a time. Without a list it runs capmult, pump, buffer,
+offset, chain, vco and ctrlmon, which is what `make crossings` does. Every
+bench runs without mismatch (`--samples 0`) except the buffer, whose duty is
+judged over 10 seeds (`--samples 10`). A figure that differs between seeds is
+recorded as its range.
 
 ```
-python3 benches/crossings.py chain vco capmult pump buffer
+python3 benches/crossings.py
 python3 benches/crossings.py --crossing ss_cold --crossing ff_hot_low chain
 ```
 
@@ -122,21 +126,28 @@ above by 9.8 % or more, and the chain was not run again.
 
 ## 4 Oscillator
 
-The vco bench ran at the two crossings of supply and temperature
-(`python3 benches/crossings.py --crossing ss_cold --crossing ff_hot_low vco`,
-schematic, raised bank). The oscillator starts in every band at both, and
-every figure of the four oscillator rows holds there. The vco bench has not
-run at the two passive crossings.
+The vco bench ran at the four crossings, all from the schematic with the
+raised bank. The oscillator starts in every band at each of them, and every
+figure of the four oscillator rows holds there.
 
-| figure | ss_cold | ff_hot_low | limit |
-|---|---|---|---|
-| lowest and highest frequency (GHz) | 3.527, 4.583 | 3.632, 4.447 | at most 3.90, at least 4.10 |
-| band 0 and band 31 at vmid (MHz) | 4491.3, 3569.4 | 4379.4, 3679.5 | |
-| smallest overlap | 306.8 % | 395.9 % | at least 30 % |
-| smallest reach | 51.9 MHz | 50.0 MHz | at least 40 MHz |
-| small-signal start gain, smallest | 3.69 | 3.23 | at least 2 (plan) |
-| tail margin above saturation | 22 mV | 439 mV | above 0 |
-| band and ctrl for 4.000 GHz | 14, 0.775 V | 15, 0.881 V | |
+| figure | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | limit |
+|---|---|---|---|---|---|
+| lowest and highest frequency (GHz) | 3.527, 4.583 | 3.632, 4.447 | 3.482, 4.549 | 3.662, 4.468 | at most 3.90, at least 4.10 |
+| band 0 and band 31 at vmid (MHz) | 4491.3, 3569.4 | 4379.4, 3679.5 | 4463.7, 3528.4 | 4395.3, 3705.9 | |
+| smallest overlap | 306.8 % | 395.9 % | 296.0 % | 394.4 % | at least 30 % |
+| smallest reach | 51.9 MHz | 50.0 MHz | 58.9 MHz | 49.7 MHz | at least 40 MHz |
+| small-signal start gain, smallest | 3.69 | 3.23 | 3.12 | 4.30 | at least 2 (plan) |
+| tail margin above saturation | 22 mV | 439 mV | 346 mV | 261 mV | above 0 |
+| band and ctrl for 4.000 GHz | 14, 0.775 V | 15, 0.881 V | 13, 0.885 V | 16, 0.913 V | |
+
+The table below names the runs. The passive crossings took 3.3 and
+4.1 minutes of CPU time with the machine busy, and their last row is the
+bench's preset (`preset_band`, `preset_ctrl_v`).
+
+| columns | run |
+|---|---|
+| ss_cold, ff_hot_low | `python3 benches/crossings.py --crossing ss_cold --crossing ff_hot_low vco` |
+| tt_passives_high, tt_passives_low | `python3 benches/crossings.py --crossing tt_passives_high --crossing tt_passives_low vco` |
 
 ## 5 Multiplier
 
@@ -215,7 +226,46 @@ at the three corners and the four crossings. Every figure is far inside the
 | settling decay a cycle | 0.835 | 0.868 | 0.792 | 0.858 | 0.808 | 0.863 | 0.796 |
 | ctrl in the last window (V) | 0.906 | 0.861 | 0.951 | 0.861 | 0.861 | 0.906 | 0.906 |
 
-## 9 Misses
+## 9 Window comparator
+
+The ctrlmon bench (`benches/ctrlmon.py`, comparator and its two kit flops,
+schematic) ran at the four crossings with the figures below. The tt, ss and
+ff columns are its sign-off corner runs (`signoff sim signoff/flucap.toml
+ctrlmon --corner C`) and the crossings `python3 benches/crossings.py
+ctrlmon`, which took 2.0 to 2.4 minutes of CPU time each.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | plan |
+|---|---|---|---|---|---|---|---|---|
+| thresholds from vmid, upper / lower (mV) | +418.2 / -421.0 | +406.0 / -409.7 | +424.4 / -428.5 | +410.7 / -365.5 | +365.1 / -422.6 | +409.8 / -412.5 | +426.9 / -429.8 | ±420 |
+| threshold sigma over 10 seeds, upper / lower (mV) | 5.6 / 4.9 | 5.2 / 4.6 | 5.8 / 5.3 | | 5.9 / 7.7 | 5.8 / 5.2 | 5.2 / 4.5 | |
+| hysteresis, upper / lower (mV) | 16.9 / 14.2 | 15.1 / 10.3 | 18.6 / 16.0 | 14.0 / 12.9 | 14.3 / 1.7 | 17.0 / 14.4 | 16.8 / 13.7 | 10 to 20 |
+| threshold shift for 50 mV of vmid, upper / lower (mV) | 49.8 / 52.1 | 50.1 / 52.0 | 49.8 / 52.1 | 50.2 / 75.6 or more | 50.0 / 75.5 | 49.9 / 51.6 | 50.1 / 52.9 | 50 |
+| response at 50 mV overdrive, upper / lower (ns) | 85 / 63 | 103 / 82 | 69 / 50 | | 84.5 / 88.3 | 92.2 / 69.4 | 77.6 / 57.0 | 100 |
+| supply current (uA) | 21.7 | 17.7 | 26.2 | 18.1 | 22.4 | 18.7 | 25.9 | at most 40 |
+
+The two passive crossings meet the plan as the corners do. Both crossings
+at 1.71 V miss it. At ff_hot_low the upper threshold sits 55 mV inside
+vmid + 0.42 V (62 mV for the worst seed), and the lower comparator keeps
+1.7 mV of hysteresis and moves 75.5 mV for 50 mV of vmid. At ss_cold the
+lower threshold sits 54 mV inside vmid - 0.42 V, and with vmid raised by
+50 mV the lower output is set as soon as ctrl reaches vmid - 0.34 V, the
+start of the bench's ramp. The bench then stops with no release edge in its
+ramp (`shifted: output falling: 0 crossings`), and prints no figure. The
+ss_cold column is read from that run's nominal and shifted records with the
+bench's own threshold code. Its seeds and response were not run.
+
+Operating points of the cell alone, with each crossing's model header and
+ctrl held at vmid ± 0.42 V, show where the lower comparator runs out of room.
+At ss_cold the PMOS inputs' sources sit 0.73 V above vmid, so the seven-unit
+source XMQ4 keeps 0.12 V to vdd (0.08 V with vmid raised 50 mV) and leaves
+saturation. At ff_hot_low the source of the LVT input XMK3 sits only 0.33 V
+above its gate at ctrl = vmid - 0.42 V, level with the load diode's gate
+(0.763 against 0.759 V), so the input has no drain-source voltage left at
+the trip point. The reference current holds at ff_hot_low, since the lower threshold
+is on its plan there, so the upper threshold's 55 mV lies in the upper
+comparator itself. Its cause is not isolated.
+
+## 10 Misses
 
 The table below lists what misses at a crossing. Each stands in
 `signoff/pending` under the name given.
@@ -225,6 +275,8 @@ The table below lists what misses at a crossing. Each stands in
 | ss_cold | clk_fast duty 43.5 %, below the 45 to 55 % planned for cml2cmos | `cml2cmos_duty_cold` |
 | ss_cold | PFD skew 11.0 ps against the 10 ps budget | `pfd_skew_crossings` |
 | ff_hot_low | multiplier leakage 61.9 nA against 20 nA | `capmult_leak_crossing` |
+| ff_hot_low | window thresholds +365.1 / -422.6 mV from vmid, lower hysteresis 1.7 mV, lower shift 75.5 mV for 50 mV of vmid | `ctrlmon_crossings` |
+| ss_cold | lower window threshold -365.5 mV from vmid, set at vmid - 0.34 V with vmid 50 mV higher | `ctrlmon_crossings` |
 
 The duty at ss_cold follows the converter's inverters. Their trip point sits
 97 mV below vdd/2 at -40 °C, and the 4/2 output inverter's edges are too slow

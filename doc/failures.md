@@ -832,6 +832,20 @@ edge, ctrl fell 73 mV, and model_vctrl read 175 % at ff. The state is now
 read from the mean current between 0.2 and 0.5 ns, after the kick and before
 the first fb edge, and the agree bench at ff gives 5.25 % on the extraction.
 
+**make crossings had no bench list.** benches/crossings.py required one, so
+`make crossings` stopped at an argument error. It now runs every block bench
+by default, with the buffer over its 10 seeds.
+
+**The window comparator at the 1.71 V crossings.** Its lower stage runs out
+of headroom at 1.71 V. At ss and -40 °C the pmos inputs' sources sit 0.73 V
+above vmid, and the seven-unit source XMQ4 keeps 0.12 V to vdd, so the lower
+threshold is vmid - 365.5 mV and, with vmid 50 mV higher, the lower output
+is set at vmid - 0.34 V. At ff and 125 °C the LVT input's source sits level
+with the nmos load diode's gate, which leaves 1.7 mV of hysteresis and a
+75.5 mV shift for 50 mV of vmid, and the upper threshold is vmid + 365.1 mV
+(ctrlmon bench at the crossings, schematic). The row `ctrlmon_crossings`
+stands in `signoff/pending`.
+
 ## 11 Planted faults
 
 **Magic's scale suffixes stopped the extraction reader.** With the mirror

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from flucap.measure import MeasureError, counted_ratios, crossings, read_wrdata  # noqa: E402
+from flucap.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 # ngspice expands $PDK_ROOT when it reads the deck
 KIT_CELLS = Path("$PDK_ROOT") / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -41,6 +41,9 @@ WARMUP_TIME     = 30e-9
 POWER_RATIO     = 25
 POWER_TIME      = 40e-9
 SELECT_WINDOW   = 1e-9                  # p changes later than this after fb are not select changes
+SETTLE          = 3e-9                  # fb edges before this are start-up edges
+PERIOD_SPREAD   = 0.25                  # input periods may differ this much from their median
+PHASE_STEP      = 0.4                   # fb phase steps beyond this, in input periods, are ambiguous
 CLOCK_AMPLITUDE = 0.4                   # each side, 0.8 V differential peak
 CLOCK_SOURCE    = 100                   # ohm each side, the tank near resonance
 
@@ -58,6 +61,66 @@ LATE_SEQUENCE   = [26, 21, 21, 21, 26, 21, 30, 21, 21, 21, 30, 21, 21,
 # --------------------------------------------------------------------------
 # Measurement
 # --------------------------------------------------------------------------
+
+
+def input_positions(input_edges, times):
+    """Each of times in input periods from the first input edge, interpolated between the
+    crossings on either side. The input is a fixed sine, so a missing or extra crossing shows
+    as a period far from the median and fails."""
+    input_edges = np.asarray(input_edges, float)
+    times = np.asarray(times, float)
+    if input_edges.ndim != 1 or input_edges.size < 2 or not np.all(np.isfinite(input_edges)):
+        raise MeasureError("the input needs at least two finite crossings")
+    periods = np.diff(input_edges)
+    median = np.median(periods)
+    if median <= 0 or np.any(np.abs(periods / median - 1) > PERIOD_SPREAD):
+        raise MeasureError("input crossings are not evenly spaced")
+    if times.size == 0 or not np.all(np.isfinite(times)):
+        raise MeasureError("no finite times to place")
+    if np.any(times < input_edges[0]) or np.any(times >= input_edges[-1]):
+        raise MeasureError("a time lies outside the input record")
+    index = np.searchsorted(input_edges, times, side="right") - 1
+    return index + (times - input_edges[index]) / periods[index]
+
+
+def cycle_counts(input_edges, fb_edges):
+    """Input periods in each fb cycle, with the phase steps between fb edges.
+
+    Each fb edge is placed in input periods and a cycle's count is the rounded difference of
+    its two places. Counting the crossings between fb edges would give +1 and -1 in turn when
+    an fb edge lies within a few ps of a crossing. A step of the fb phase near half a period
+    leaves the count undecided and fails."""
+    fb_edges = np.asarray(fb_edges, float)
+    if fb_edges.ndim != 1 or fb_edges.size < 2 or np.any(np.diff(fb_edges) <= 0):
+        raise MeasureError("at least two increasing fb edges are needed")
+    spans = np.diff(input_positions(input_edges, fb_edges))
+    counts = np.rint(spans).astype(int)
+    steps = np.abs(spans - counts)
+    if np.any(steps > PHASE_STEP):
+        raise MeasureError(f"an fb edge moved {np.max(steps):.2f} of an input period, the count is ambiguous")
+    return counts, steps
+
+
+def counted_fb_edges(input_edges, fb_edges):
+    """fb edges after start-up that lie within the input record, so a run that ends between
+    its last fb edge and the next input crossing drops that edge."""
+    input_edges = np.asarray(input_edges, float)
+    fb_edges = np.asarray(fb_edges, float)
+    if input_edges.size < 2:
+        raise MeasureError("the input needs at least two crossings")
+    return fb_edges[(fb_edges > max(SETTLE, input_edges[0])) & (fb_edges < input_edges[-1])]
+
+
+def off_grid(edges, period):
+    """Largest distance of an interval between edges from a whole number of periods. A partial
+    swallow in div23cml shows on clk_fast as a period of, say, 2.2 input periods."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("at least two increasing finite edges are needed")
+    if not period > 0:
+        raise MeasureError(f"period {period} is not positive")
+    spans = np.diff(edges) / period
+    return np.max(np.abs(spans - np.rint(spans))) * period
 
 
 def count_errors(counts, expected):
@@ -348,14 +411,21 @@ def run_sequence(folder, name, frequency, sequence, delay, vdd):
     text = deck(f"{name} at {frequency / 1e9:.3f} GHz", frequency, stop, scheduled_words(changes, vdd), vdd,
                 f"{name}.dat")
     t, v = simulate(folder, name, text, f"{name}.dat")
-    fb_edges = crossings(t, v["fb"], vdd / 2, "rising")
-    fb_edges = fb_edges[fb_edges > 3e-9]
-    counts = counted_ratios(crossings(t, v["input"], 0.0, "rising"), fb_edges)[1:]
-    delivered = 16 + delivered_words(t, [v[f"p{bit}"] for bit in range(4)], fb_edges, vdd)
+    counts, delivered, fb_edges, steps = counted_cycles(t, v, vdd)
     first = int(np.searchsorted(fb_edges, start - period / 2)) - 1
     if first < 0:
         raise MeasureError(f"{name}: the sequence starts before the first fb edge")
-    return t, v, fb_edges, ratios, counts, delivered, first
+    return t, v, fb_edges, ratios, counts, delivered, first, steps
+
+
+def counted_cycles(t, v, vdd):
+    """Counts and delivered ratios of the fb cycles after the first, the fb edges they use and
+    the fb phase steps of the counts."""
+    input_edges = crossings(t, v["input"], 0.0, "rising")
+    fb_edges = counted_fb_edges(input_edges, crossings(t, v["fb"], vdd / 2, "rising"))
+    counts, steps = cycle_counts(input_edges, fb_edges)
+    delivered = 16 + delivered_words(t, [v[f"p{bit}"] for bit in range(4)], fb_edges, vdd)
+    return counts[1:], delivered, fb_edges, steps[1:]
 
 
 def bit_reads(t, v, fb_edges, vdd):
@@ -392,8 +462,8 @@ def read_timing(t, v, reads, vdd):
 
 
 def count_pass(folder, frequency, vdd):
-    t, v, fb_edges, ratios, counts, delivered, first = run_sequence(folder, "count", frequency, SEQUENCE,
-                                                                    LOGIC_DELAY, vdd)
+    t, v, fb_edges, ratios, counts, delivered, first, steps = run_sequence(folder, "count", frequency, SEQUENCE,
+                                                                           LOGIC_DELAY, vdd)
     figures = {"sequence_errors": count_errors(delivered[first:first + len(ratios)], ratios[:len(delivered) - first])
                + max(0, len(ratios) - (len(delivered) - first))}
 
@@ -407,6 +477,8 @@ def count_pass(folder, frequency, vdd):
     figures["setup_margin_ps"] = np.min(edge_slack(fast_edges, raw)) * 1e12
     figures["hold_margin_ps"] = np.min(raw_delay) * 1e12
     figures["clk_fast_duty_pct"] = duty_cycle(fast_edges, crossings(t, v["clk_fast"], vdd / 2, "falling")) * 100
+    figures["fb_phase_step_ps"] = np.max(steps) / frequency * 1e12
+    figures["clk_fast_off_grid_ps"] = off_grid(fast_edges[fast_edges > fb_edges[0]], 1.0 / frequency) * 1e12
 
     # reads of each bit against the next fb edge, which ends the cycle p0 counts and starts the
     # cycle the look-ahead bits count
@@ -437,8 +509,8 @@ def late_word_pass(folder, vdd):
     """Ratio 21 at N = 24.96, each word reaching retime as late as the slow logic allows. The
     counts are held to the sequence itself, because a word this late changes after the middle of
     a ratio-21 cycle, where delivered_words would read it."""
-    t, v, fb_edges, ratios, counts, delivered, first = run_sequence(folder, "late", F_LOW_N, LATE_SEQUENCE,
-                                                                    LATE_WORD_DELAY, vdd)
+    t, v, fb_edges, ratios, counts, delivered, first, _ = run_sequence(folder, "late", F_LOW_N,
+                                                                       LATE_SEQUENCE, LATE_WORD_DELAY, vdd)
     clk_mod_edges = both_edges(t, v["clk_mod"], vdd)
     word_changes = np.sort(np.concatenate([both_edges(t, v[f"ratio_{slot}{bit}"], vdd)
                                            for slot in "ab" for bit in range(4)]))
@@ -473,9 +545,7 @@ def power_pass(folder, vdd):
     def average(current):
         return np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
 
-    fb_edges = fb_edges[fb_edges > 3e-9]
-    counts = counted_ratios(crossings(t, v["input"], 0.0, "rising"), fb_edges)[1:]
-    delivered = 16 + delivered_words(t, [v[f"p{bit}"] for bit in range(4)], fb_edges, vdd)
+    counts, delivered, _, _ = counted_cycles(t, v, vdd)
     figures = {"idd_cml_ma": average(v["i_cml"]) * 1e3,
                "idd_tspc_ma": (average(v["i_tspc"]) + average(v["i_ret"])) * 1e3}
     return counts, delivered, figures

@@ -56,6 +56,98 @@ def test_count_errors_refuses_bad_lists(counts, expected):
         chain.count_errors(counts, expected)
 
 
+PERIOD = 200e-12
+
+
+def fb_train(ratios, delays, start=1e-9):
+    """fb edges after the given input periods, each delayed by its own amount after the input
+    crossing that makes it."""
+    crossing = start + PERIOD * np.concatenate([[0], np.cumsum(ratios)])
+    return crossing + np.asarray(delays)
+
+
+@pytest.mark.parametrize("first, second", [(-3e-12, 2e-12), (2e-12, -3e-12)])
+def test_count_holds_with_fb_near_an_input_crossing(first, second):
+    inputs = 1e-9 - 5 * PERIOD + PERIOD * np.arange(140)
+    ratios = [21, 24, 21, 30]
+    fb = fb_train(ratios, [first, second, first, second, first])
+    counts, steps = chain.cycle_counts(inputs, fb)
+    assert counts.tolist() == ratios
+    assert np.max(steps) == pytest.approx(5e-12 / PERIOD)
+
+
+def test_count_sees_a_whole_extra_period():
+    inputs = 1e-9 - 5 * PERIOD + PERIOD * np.arange(140)
+    fb = fb_train([21, 25, 21], [2e-12, -3e-12, 2e-12, -3e-12])
+    assert chain.cycle_counts(inputs, fb)[0].tolist() == [21, 25, 21]
+    assert chain.cycle_counts(inputs, fb + np.array([0, 0, PERIOD, PERIOD]))[0].tolist() == [21, 26, 21]
+
+
+def test_count_refuses_an_undecided_phase_step():
+    inputs = 1e-9 - 5 * PERIOD + PERIOD * np.arange(140)
+    fb = fb_train([21, 24], [60e-12, 150e-12, 60e-12])
+    with pytest.raises(MeasureError):
+        chain.cycle_counts(inputs, fb)
+
+
+@pytest.mark.parametrize("inputs", [
+    np.delete(1e-9 - 5 * PERIOD + PERIOD * np.arange(140), 40),
+    np.insert(1e-9 - 5 * PERIOD + PERIOD * np.arange(140), 40, 1e-9 + 35.5 * PERIOD),
+    np.array([1e-9]),
+    np.where(np.arange(140) == 60, np.nan, 1e-9 + PERIOD * np.arange(140)),
+])
+def test_count_refuses_a_garbled_input(inputs):
+    with pytest.raises(MeasureError):
+        chain.cycle_counts(inputs, fb_train([21, 24, 21], [60e-12] * 4))
+
+
+def test_count_refuses_fb_outside_the_input_record():
+    inputs = 1e-9 + PERIOD * np.arange(50)
+    with pytest.raises(MeasureError):
+        chain.cycle_counts(inputs, fb_train([21, 30], [60e-12] * 3))
+    with pytest.raises(MeasureError):
+        chain.cycle_counts(inputs, np.array([0.5e-9, 2e-9]))
+
+
+def test_record_ending_after_the_last_fb_edge_drops_it():
+    # the run stops 80 ps after its last fb edge, before the next input crossing
+    fb = fb_train([25, 25, 25, 25], [60e-12] * 5, start=4e-9)
+    inputs = 1e-9 + PERIOD * np.arange(130)
+    inputs = inputs[inputs < fb[-1] + 80e-12]
+    kept = chain.counted_fb_edges(inputs, fb)
+    assert np.allclose(kept, fb[:-1])
+    assert chain.cycle_counts(inputs, kept)[0].tolist() == [25, 25, 25]
+
+
+def test_counted_cycles_match_the_delivered_words():
+    # the power pass's record ends 80 ps after its last fb edge
+    t = np.arange(0, 24.14e-9, 5e-12)
+    phase = 2 * np.pi * t / PERIOD
+    fb_times = fb_train([25] * 4, [60e-12] * 5, start=4e-9)
+    fb = np.where(np.any([(t >= edge) & (t < edge + 2e-9) for edge in fb_times], axis=0), VDD, 0.0)
+    high = np.full(t.size, VDD)
+    low = np.zeros(t.size)
+    v = {"input": np.sin(phase), "fb": fb, "p0": high, "p1": low, "p2": low, "p3": high}
+    assert t[-1] < fb_times[-1] + PERIOD
+    counts, delivered, edges, _ = chain.counted_cycles(t, v, VDD)
+    assert counts.tolist() == [25, 25]
+    assert delivered.tolist() == [25, 25]
+    assert len(edges) == 4
+
+
+def test_off_grid_finds_a_partial_swallow():
+    edges = 1e-9 + PERIOD * np.cumsum([0, 2, 2, 3, 2.2, 1.8, 2])
+    assert chain.off_grid(edges, PERIOD) == pytest.approx(0.2 * PERIOD)
+    assert chain.off_grid(edges[:4], PERIOD) == pytest.approx(0.0, abs=1e-18)
+    assert chain.off_grid(1e-9 + PERIOD * np.cumsum([0, 2, 1.6]), PERIOD) == pytest.approx(0.4 * PERIOD)
+    with pytest.raises(MeasureError):
+        chain.off_grid([1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        chain.off_grid(edges[::-1], PERIOD)
+    with pytest.raises(MeasureError):
+        chain.off_grid(edges, 0.0)
+
+
 def test_word_reads_p0_as_the_low_bit():
     t = np.array([0.0, 1.0])
     bits = [np.full(2, VDD), np.zeros(2), np.full(2, VDD), np.zeros(2)]

@@ -311,6 +311,36 @@ coincident edges to +2.6 to +3.5 fC, and keepers between up and up_b doubled
 the skew. At the crossings the skew is still 11.0 ps at ss, -40 C, 1.71 V
 (open, `pfd_skew_crossings`).
 
+**The pfd's reset pulse off centre at ss.** The pulse is the q_b to rst
+delay of the NOR's series pmos plus the rst to q_b delay, seen at the
+outputs. With each pfd line carrying 18 to 20 fF of the drawn pump's wiring,
+it read 250.4 ps at ss, 199.3 at tt and 157.2 at ff (pump bench, extracted
+pump), against the planned 150 to 250 ps. The ss to ff ratio of 1.59 fits
+the window's 1.67, so the window was missed on centring, not spread. Three
+attempts were run on the aligned-edge deck of the pump bench, with the skew
+fix below: the NOR pmos at 2.4 um gave 243.9, 194.4 and 153.3 ps at ss, tt
+and ff, at 2.55 um the pulse fell to 149.8 ps at ff, and 2.35 um was kept.
+The full pump bench gives 245.8, 196.0 and 154.5 ps, and 245.0 and 192.5 ps
+at the two supply and temperature crossings.
+
+**The pfd's skew at the cold crossing.** On the extracted pump the skew
+between lines of the same role was 16.1 ps at ss, -40 °C and 1.71 V and
+7.6 ps at ff, 125 °C and 1.71 V, against 10 ps. The worst pair is at the
+trailing edge, where a pass-gate output (up_b or down_b rising) lags the
+other side's inverter output when cold and leads it when hot. The pass pmos,
+with its gate at ground, conducts only once q_b passes |Vtp|, so it slows
+when cold while the fully driven inverter nmos speeds up. Attempts (skew at
+tt / ss / ff / ss cold / ff hot): three set units gave 2.4 / 2.3 / 2.7 /
+12.6 / 7.0 ps; three units and a 3 um pass nmos raised the leading-edge skew
+to 12.8 ps at tt and 23.1 ps cold; three units and an LVT pass pmos of
+20/0.35 gave 15.7 ps at tt and 21.0 ps cold; three units and an inverter
+nmos of L = 0.25 gave 8.9 ps cold but 12.1 ps hot; six units and L = 0.22
+gave 7.7 and 8.2 ps but a 268 ps pulse at ss. Four set units, an inverter
+nmos of L = 0.22 and the NOR pmos at 2.35 um are kept. The pump bench gives
+2.06 / 5.16 / 2.76 / 9.24 / 8.22 ps, and 2.08 and 2.02 ps at the passive
+crossings. The phase offset at coincident edges fell from +10.5 to +3.9 ps
+at tt and from +15.0 to +10.7 ps at ss.
+
 ## 6 Oscillator and output buffer
 
 **PMOS tail headroom.** The first core left the tail at 0.17 V and ran
@@ -420,6 +450,15 @@ against supply, the group biases referred to a fixed voltage, or about
 55 MHz of drift budgeted into the reach. This is open
 (`drift_fixed_band`).
 
+**The vco bench's step too coarse at the top of the range.** A fixed 5 ps
+step gave 44 to 50 steps a cycle above 4.0 GHz, and band 0 at vmid + 0.4 V
+read 4514.98 MHz at tt against 4519.5 at 2.5 ps. A fixed 4 ps step gave
+4517.28 MHz with 25 % more steps. Each band, target and preset run now steps
+at most 5 ps and at least 50 times a cycle of its expected frequency plus a
+3 % guard, with its stop time on its own step grid: band 0 reads 4516.55 MHz
+at tt with 50.7 steps a cycle at the least and 4.3 % more steps than at
+5 ps, and every figure at ss and ff moves by a few MHz at most.
+
 ## 7 Divider
 
 **CML clock at the tank's common mode.** DC-coupled at 0.8 V, the clock
@@ -488,6 +527,18 @@ after each fb edge is 2.20 input periods instead of 2, a partial extra
 swallow that the count still reads right. The p hold figure (163.5 ps) does
 not show it, because it is taken at fb_raw's vdd/2 crossing and not at the
 level shift's window into div23cml. This is open.
+
+**The chain bench's count at an fb edge beside an input crossing.** The
+bench counted input rising crossings between fb edges, so an fb edge a few ps
+from a crossing fell on either side of it in turn and gave count pairs of
++1 and -1. The power pass stopped when its record ended between the last fb
+edge and the next input crossing. Each fb edge is now placed in input
+periods between the crossings on either side, and a cycle's count is the
+rounded difference of its two places. A phase step beyond 0.4 of a period,
+uneven input crossings and fb edges outside the record fail, and fb edges
+after the last crossing are dropped before counting. The bench also prints
+`fb_phase_step_ps` and `clk_fast_off_grid_ps`, and gives the same counts as
+before at tt, ss and ff (0 of 72, 0 of 26).
 
 ## 8 Controller logic
 
@@ -757,6 +808,14 @@ required to fall twice as far as the fitted limit needs. A larger maximum
 step in the settling runs (80 ps) took longer, 164 s against 137 s at tt,
 and moved the late-step figures to 53.0 and 275.7 ps, so the step was kept.
 
+**The window comparator's upper response at ss.** The upper comparator's
+load mirror, two 8x8 um LVT pmos on d2 with about 1.1 pF of gate, made a
+pole near 50 ns at 4 uA. Half of the overdrive current reaches o1 through
+it, so the response was 103 ns at ss for 50 mV against 100 ns. A 1/0.5 um
+XMG2 gave 93.3 ns but moved the threshold to 399.6 mV, and a 6x6 um mirror
+gave 66.9 ns. The 7x7 um mirror is kept: 69.6, 83.7 and 56.7 ns at tt, ss
+and ff (ctrlmon bench), with the threshold sigma 0.1 to 0.2 mV higher.
+
 ## 10 Layout
 
 **Ideal wire loads refused by LVS.** The multiplier's schematic still held
@@ -914,3 +973,44 @@ XM2 carry about 41 % and 27 % of the variance, and M1's area is held by
 
 The best figure is 1.87 µA. What is left to try is the same wider pmos unit
 once its settle is held, or an offset trim.
+
+### cml2cmos_duty_cold
+
+At ss, -40 °C and 1.71 V the output inverters' edges are slow for the
+400 ps period, so the clk_fast duty at vdd/2 follows their trip point, which
+lies below vdd/2, and reads 43.5 % against the 45 to 55 % planned (chain
+bench at the crossing). Each attempt ran the chain bench's count pass.
+
+1. An 8/4 output stage gave 49.0 to 53.0 % but lowered the retiming hold
+   margin at ff from 65.8 to 21.7 ps, and an 8/4 output taper swallowed
+   twice at ss.
+2. A p to n ratio of 3 in all four inverters gave 48.3 % at the cold
+   crossing, 54.1 % at ff, 125 °C, 1.71 V, 50.7 % at tt and 49.7 % at ff,
+   and 27 count errors at ss, 125 °C.
+3. An output pull-down of 1.5 um (falling edge only) gave 47.3 % at the cold
+   crossing with fb timing unchanged, and 27 count errors at ss, 125 °C.
+
+The best figure is 48.3 %. Every sizing that centres the duty moves clk_fast
+by a few ps, and div23cml then miscounts at ss, so what is left to try is
+any of these once divider_swallow_window is closed.
+
+### divider_swallow_window
+
+At ss (125 °C, 1.71 V, 5.03 GHz input) div23cml's swallow request, fb_raw
+AND p0 at CML levels, lasts about 2.75 input periods. The next-state latch's
+valid windows are two periods apart before a swallow and three after it, and
+the request reaches that latch about 20 ps before it closes. The result is a
+partial swallow, with clk_fast 40 ps off the input's grid and no count error
+(chain bench).
+
+1. The level shift's reference on vref (about 0.3 V higher threshold, so a
+   shorter and later request) gave 33 missed swallows at ss.
+2. A CML latch holding the request while the next-state latch is
+   transparent gave whole swallows (6.4 ps off grid), but each one cycle
+   late (18 count errors), for 150 uA more.
+3. The level shift at 300 uA with half its loads left the fb phase
+   undecided, and about a third of the cycles counted wrong.
+
+The best figure is the unchanged cell. What is left to try is a request
+exactly one output period long, sampled by div23cml's own output or taken
+from the first TSPC cell's state, or a sharper mod_out fall in div23tspc.

@@ -116,13 +116,16 @@ let delta       = 0.05
 let gain_min    = 2
 
 * Every run but the first stops one cycle after its last counted crossing
-* at the expected frequency less guard, on the 5 ps grid. In the band sweep
-* the expected frequency is the band above's at the same control voltage,
-* because the frequency falls as the code rises, and elsewhere it is the
-* target. A run that stops short of its last crossing is repeated to the
-* full stop time.
+* at the expected frequency less guard, on its own step grid. In the band
+* sweep the expected frequency is the band above's at the same control
+* voltage, because the frequency falls as the code rises, and elsewhere it
+* is the target. A run that stops short of its last crossing is repeated to
+* the full stop time. Each run steps at most 5 ps and at least 50 times a
+* cycle of the expected frequency plus guard, because the trapezoidal rule
+* reads an LC tank low by about (2 pi f h)^2/12.
 let guard       = 0.03
 let grid        = 5e-12
+let steps_cycle = 50
 
 * The admittance sweep keeps the 5 MHz grid of the full 2.5 to 6 GHz sweep
 * but spans only the band above's resonance less 150 MHz to plus 50 MHz.
@@ -189,6 +192,7 @@ let cm_run        = 0
 let f_start       = 0
 let f_expected    = 0
 let stop_run      = 0
+let step_run      = 0
 let resonance_end = vector(2)
 let end_index     = 0
 let ac_points     = 0
@@ -331,12 +335,16 @@ while band < bands
     if band > 0 and side > 0
       let f_expected = f_high_ctl[band-1]
     end
-    let stop_run = grid*ceil((last + 1)/((1 - guard)*f_expected*1e6)/grid)
+    let step_run = 1e-14*floor(1/(steps_cycle*(1 + guard)*f_expected*1e6)/1e-14)
+    if step_run > grid
+      let step_run = grid
+    end
+    let stop_run = step_run*ceil((last + 1)/((1 - guard)*f_expected*1e6)/step_run)
     if stop_run > tstop
       let stop_run = tstop
     end
     while 1
-      tran 5p $&stop_run 0 5p
+      tran $&step_run $&stop_run 0 $&step_run
       let vd = v(tank_p) - v(tank_n)
       let t_first = -1
       let t_last  = -1
@@ -530,9 +538,13 @@ while target_index < 3
   while side < 2
     let vc = ctrl_target + (2*side - 1)*delta
     alter vctrl dc = $&vc
-    let stop_run = grid*ceil((last + 1)/((1 - guard)*f_t*1e6)/grid)
+    let step_run = 1e-14*floor(1/(steps_cycle*(1 + guard)*f_t*1e6)/1e-14)
+    if step_run > grid
+      let step_run = grid
+    end
+    let stop_run = step_run*ceil((last + 1)/((1 - guard)*f_t*1e6)/step_run)
     while 1
-      tran 5p $&stop_run 0 5p
+      tran $&step_run $&stop_run 0 $&step_run
       let vd = v(tank_p) - v(tank_n)
       let t_first = -1
       let t_last  = -1
@@ -605,9 +617,13 @@ let ctrl_previous = preset_ctrl
 let step = 0
 while step < 3
   alter vctrl dc = $&preset_ctrl
-  let stop_run = grid*ceil((last_long + 1)/((1 - guard)*target*1e6)/grid)
+  let step_run = 1e-14*floor(1/(steps_cycle*(1 + guard)*target*1e6)/1e-14)
+  if step_run > grid
+    let step_run = grid
+  end
+  let stop_run = step_run*ceil((last_long + 1)/((1 - guard)*target*1e6)/step_run)
   while 1
-    tran 5p $&stop_run 0 5p
+    tran $&step_run $&stop_run 0 $&step_run
     let vd = v(tank_p) - v(tank_n)
     let t_first = -1
     let t_last  = -1

@@ -40,8 +40,8 @@ XMH2     d2       vmid     s2       vss  sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf
 XRDH     s1       s2       vss      sky130_fd_pr__res_high_po W=0.5 L=182  $ about 120 kohm, less than RDL by the inputs' body effect
 XMS1     s1       ng       vss      vss  sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one unit
 XMS2     s2       ng       vss      vss  sky130_fd_pr__nfet_01v8 W=3 L=12 nf=1 m=7 mult=7 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ seven units
-XML2     d2       d2       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ load diode, LVT keeps d2 above s2 at 1.71 V
-XML1     o1       d2       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ load mirror, long so its mismatch stays small against 3 uA x RDH
+XML2     d2       d2       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=7 L=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ load diode, LVT keeps d2 above s2 at 1.71 V, gate area sets the d2 pole
+XML1     o1       d2       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=7 L=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ load mirror, large against 3 uA x RDH but small enough for 100 ns at ss
 
 * Gain stage
 XMG2     x2       o1       vdd      vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, o1 is slewed by the overdrive current alone

@@ -25,11 +25,6 @@ module flucap_edges (
         return binary ^ (binary >> 1);
     endfunction
 
-    function automatic logic [8:0] to_binary(input logic [8:0] gray);
-        return gray ^ (gray >> 1) ^ (gray >> 2) ^ (gray >> 3) ^ (gray >> 4)
-             ^ (gray >> 5) ^ (gray >> 6) ^ (gray >> 7) ^ (gray >> 8);
-    endfunction
-
     always_ff @(posedge clk_mod or negedge rst_mod_n)
         if (!rst_mod_n) begin
             binary_rise <= '0;
@@ -72,12 +67,19 @@ module flucap_edges (
     // Running count of fb edges
     // ----------------------------------------------------------------------
 
-    // Each counter wraps at its own modulus, so their steps are added here
-    // and the sum never mixes two wraps.
-    logic [8:0] rise_now, fall_now, rise_last, fall_last, rise_step, fall_step;
+    // Each counter moves at most once a reference cycle, so its step is the
+    // difference of the three low bits of its binary count. The whole binary
+    // count and its 9-bit difference did not fit one reference cycle at the
+    // slow corner. The steps are added here, so the sum never mixes two
+    // wraps of the counters.
+    function automatic logic [2:0] low_binary(input logic [8:0] gray);
+        return {^gray[8:2], ^gray[8:1], ^gray[8:0]};
+    endfunction
 
-    assign rise_now  = to_binary(rise_ref);
-    assign fall_now  = to_binary(fall_ref);
+    logic [2:0] rise_now, fall_now, rise_last, fall_last, rise_step, fall_step;
+
+    assign rise_now  = low_binary(rise_ref);
+    assign fall_now  = low_binary(fall_ref);
     assign rise_step = rise_now - rise_last;
     assign fall_step = fall_now - fall_last;
 

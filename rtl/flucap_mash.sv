@@ -22,33 +22,55 @@ module flucap_mash (
     logic [2:0]  word_a, word_b_next, word_b;
 
     // ----------------------------------------------------------------------
-    // Earlier sample of the pair
+    // Both samples of the pair from the registered state
     // ----------------------------------------------------------------------
 
-    logic [20:0] sum1_a, sum2_a, sum3_a;
-    logic [2:0]  offset_a;
+    // Chained, the pair's six additions run four 20-bit carries in series,
+    // which misses the clk_mod period at the slow corner. Each stage's sum
+    // after one and two samples is a weighted sum of the state and frac, so
+    // it is formed in one multi-operand addition. Its bits above 19 count the
+    // carries of that stage and of the stages ahead of it, and each carry is
+    // that count less the earlier ones. The result is bit for bit the chain's.
+    logic [20:0] total1_a;
+    logic [21:0] total1_b, total2_a, total3_a;
+    logic [22:0] total2_b;
+    logic [23:0] total3_b;
 
-    assign sum1_a = {1'b0, acc1} + {1'b0, frac};
-    assign sum2_a = {1'b0, acc2} + {1'b0, sum1_a[19:0]};
-    assign sum3_a = {1'b0, acc3} + {1'b0, sum2_a[19:0]};
+    assign total1_a = 21'(acc1) + 21'(frac);
+    assign total1_b = 22'(acc1) + 22'({frac, 1'b0});
+    assign total2_a = 22'(acc2) + 22'(acc1) + 22'(frac);
+    assign total2_b = 23'(acc2) + 23'({acc1, 1'b0}) + 23'(frac) + 23'({frac, 1'b0});
+    assign total3_a = 22'(acc3) + 22'(acc2) + 22'(acc1) + 22'(frac);
+    assign total3_b = 24'(acc3) + 24'({acc2, 1'b0}) + 24'(acc1) + 24'({acc1, 1'b0})
+                    + 24'({frac, 2'b00});
+
+    // Carry counts: stage k after sample a or b holds the carries of stages
+    // 1 to k, and after b those of sample a as well
+    logic [1:0] count1_b, count2_a, count3_a;
+    logic [2:0] count2_b;
+    logic [3:0] count3_b;
+    logic       carry1_a, carry1_b, carry2_a, carry2_b, carry3_a, carry3_b;
+
+    assign count1_b = total1_b[21:20];
+    assign count2_a = total2_a[21:20];
+    assign count2_b = total2_b[22:20];
+    assign count3_a = total3_a[21:20];
+    assign count3_b = total3_b[23:20];
+
+    assign carry1_a = total1_a[20];
+    assign carry1_b = 1'(count1_b - 2'(carry1_a));
+    assign carry2_a = 1'(count2_a - 2'(carry1_a));
+    assign carry3_a = 1'(count3_a - count2_a);
+    assign carry2_b = 1'(count2_b - 3'(count1_b) - 3'(count2_a));
+    assign carry3_b = 1'(count3_b - 4'(count3_a) - 4'(count2_b));
 
     // y = c1 + (c2 - c2[-1]) + (c3 - 2 c3[-1] + c3[-2]), plus 3
-    assign offset_a = {2'b00, sum1_a[20]} + {2'b00, sum2_a[20]} + {2'b00, ~carry2_last}
-                    + {2'b00, sum3_a[20]} + {1'b0, ~carry3_last, 1'b0} + {2'b00, carry3_before};
+    logic [2:0] offset_a, offset_b;
 
-    // ----------------------------------------------------------------------
-    // Later sample of the pair
-    // ----------------------------------------------------------------------
-
-    logic [20:0] sum1_b, sum2_b, sum3_b;
-    logic [2:0]  offset_b;
-
-    assign sum1_b = {1'b0, sum1_a[19:0]} + {1'b0, frac};
-    assign sum2_b = {1'b0, sum2_a[19:0]} + {1'b0, sum1_b[19:0]};
-    assign sum3_b = {1'b0, sum3_a[19:0]} + {1'b0, sum2_b[19:0]};
-
-    assign offset_b = {2'b00, sum1_b[20]} + {2'b00, sum2_b[20]} + {2'b00, ~sum2_a[20]}
-                    + {2'b00, sum3_b[20]} + {1'b0, ~sum3_a[20], 1'b0} + {2'b00, carry3_last};
+    assign offset_a = {2'b00, carry1_a} + {2'b00, carry2_a} + {2'b00, ~carry2_last}
+                    + {2'b00, carry3_a} + {1'b0, ~carry3_last, 1'b0} + {2'b00, carry3_before};
+    assign offset_b = {2'b00, carry1_b} + {2'b00, carry2_b} + {2'b00, ~carry2_a}
+                    + {2'b00, carry3_b} + {1'b0, ~carry3_a, 1'b0} + {2'b00, carry3_last};
 
     // ----------------------------------------------------------------------
     // Pair update on the rising edge
@@ -65,12 +87,12 @@ module flucap_mash (
             word_a        <= 3'd3;
             word_b_next   <= 3'd3;
         end else begin
-            acc1          <= sum1_b[19:0];
-            acc2          <= sum2_b[19:0];
-            acc3          <= sum3_b[19:0];
-            carry2_last   <= sum2_b[20];
-            carry3_last   <= sum3_b[20];
-            carry3_before <= sum3_a[20];
+            acc1          <= total1_b[19:0];
+            acc2          <= total2_b[19:0];
+            acc3          <= total3_b[19:0];
+            carry2_last   <= carry2_b;
+            carry3_last   <= carry3_b;
+            carry3_before <= carry3_a;
             word_a        <= offset_a;
             word_b_next   <= offset_b;
         end

@@ -31,22 +31,47 @@ module flucap_search (
     // above the target asks for a higher band code.
     localparam logic signed [27:0] TWO_EDGES = 28'sd196608;
 
-    logic [9:0]         count, snapshot;
+    logic [7:0]         timer;
+    logic               counting;
+    logic [9:0]         count, snapshot, count_kept;
     logic signed [27:0] error, best_error;
     logic [26:0]        magnitude, best_magnitude;
     logic               too_slow_half;
+    logic [27:0]        scaled, above;
+    logic [26:0]        below;
 
-    assign count         = edge_count - snapshot;
-    assign error         = signed'(28'({count, 15'd0}) + 28'({count, 16'd0})) - signed'(28'(ratio));
-    assign magnitude     = error[27] ? 27'(-error) : 27'(error);
-    assign too_slow_half = (28'({count, 16'd0}) + 28'({count, 17'd0})) < 28'(ratio);
+    assign count  = edge_count - snapshot;
+    assign scaled = 28'({count_kept, 15'd0}) + 28'({count_kept, 16'd0});
+    assign above  = scaled - 28'(ratio);
+    assign below  = 27'(28'(ratio) - scaled);
+
+    // The count is judged over three reference cycles (error, comparison,
+    // step) after the window closes, because the whole chain does not fit
+    // one cycle at the slow corner. The judgement overlaps the settle time,
+    // so every step still takes 16 + 256 cycles and the new band has 13
+    // cycles to settle before the snapshot.
+    logic [1:0]  judge;
+    logic        better, below_range, above_range, best_below, best_above;
+    logic [4:0]  result_kept, last_kept;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            count_kept    <= '0;
+            error         <= '0;
+            magnitude     <= '0;
+            too_slow_half <= 1'b0;
+        end else if (counting && timer == 8'(WINDOW - 1))
+            count_kept <= count;
+        else if (judge == 2'd1) begin
+            error         <= signed'(above);
+            magnitude     <= above[27] ? below : 27'(above);
+            too_slow_half <= 28'({scaled, 1'b0}) < 28'(ratio);
+        end
 
     // ----------------------------------------------------------------------
     // Successive approximation
     // ----------------------------------------------------------------------
 
-    logic [7:0]  timer;
-    logic        counting;
     logic [2:0]  step;
     logic [4:0]  result, result_next, best_band, last_band;
     logic [31:0] visited, visited_next;
@@ -68,6 +93,25 @@ module flucap_search (
             last_band = result_next;
     end
 
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            better      <= 1'b0;
+            result_kept <= '0;
+            last_kept   <= '0;
+            below_range <= 1'b0;
+            above_range <= 1'b0;
+            best_below  <= 1'b0;
+            best_above  <= 1'b0;
+        end else if (judge == 2'd2) begin
+            better      <= magnitude < best_magnitude;
+            result_kept <= result_next;
+            last_kept   <= last_band;
+            below_range <= band == 5'd0  && error < -TWO_EDGES;
+            above_range <= band == 5'd31 && error >  TWO_EDGES;
+            best_below  <= best_band == 5'd0  && best_error < -TWO_EDGES;
+            best_above  <= best_band == 5'd31 && best_error >  TWO_EDGES;
+        end
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             band           <= 5'd16;
@@ -84,6 +128,7 @@ module flucap_search (
             best_band      <= '0;
             best_error     <= '0;
             best_magnitude <= '1;
+            judge          <= '0;
         end else begin
             done <= 1'b0;
             if (start || abort) begin
@@ -97,7 +142,41 @@ module flucap_search (
                 result         <= '0;
                 visited        <= '0;
                 best_magnitude <= '1;
+                judge          <= '0;
             end else if (busy) begin
+                if (judge != 2'd0)
+                    judge <= judge + 2'd1;
+                if (judge == 2'd3) begin
+                    visited  <= visited_next;
+                    result   <= result_kept;
+                    step     <= step + 3'd1;
+                    if (better) begin
+                        best_magnitude <= magnitude;
+                        best_error     <= error;
+                        best_band      <= band;
+                    end
+
+                    if (too_slow_half) begin
+                        busy <= 1'b0;
+                        done <= 1'b1;
+                        dead <= 1'b1;
+                    end else if (step < 3'd4)
+                        band <= result_kept | (5'd8 >> step);
+                    else if (step == 3'd4)
+                        band <= last_kept;
+                    else begin
+                        busy <= 1'b0;
+                        done <= 1'b1;
+                        if (better) begin
+                            band         <= band;
+                            out_of_range <= below_range || above_range;
+                        end else begin
+                            band         <= best_band;
+                            out_of_range <= best_below || best_above;
+                        end
+                    end
+                end
+
                 if (!counting) begin
                     timer <= timer + 8'd1;
                     if (timer == 8'(SETTLE - 1)) begin
@@ -110,36 +189,7 @@ module flucap_search (
                     if (timer == 8'(WINDOW - 1)) begin
                         counting <= 1'b0;
                         timer    <= '0;
-                        visited  <= visited_next;
-                        result   <= result_next;
-                        step     <= step + 3'd1;
-                        if (magnitude < best_magnitude) begin
-                            best_magnitude <= magnitude;
-                            best_error     <= error;
-                            best_band      <= band;
-                        end
-
-                        if (too_slow_half) begin
-                            busy <= 1'b0;
-                            done <= 1'b1;
-                            dead <= 1'b1;
-                        end else if (step < 3'd4)
-                            band <= result_next | (5'd8 >> step);
-                        else if (step == 3'd4)
-                            band <= last_band;
-                        else begin
-                            busy <= 1'b0;
-                            done <= 1'b1;
-                            if (magnitude < best_magnitude) begin
-                                band         <= band;
-                                out_of_range <= (band == 5'd0  && error < -TWO_EDGES)
-                                             || (band == 5'd31 && error >  TWO_EDGES);
-                            end else begin
-                                band         <= best_band;
-                                out_of_range <= (best_band == 5'd0  && best_error < -TWO_EDGES)
-                                             || (best_band == 5'd31 && best_error >  TWO_EDGES);
-                            end
-                        end
+                        judge    <= 2'd1;
                     end
                 end
             end

@@ -157,11 +157,15 @@ Every target installs the Python packages of `requirements.txt` first.
 | `make crossings` | the block benches at the specification's crossings, outside CI |
 | `make layout extract` | the drawn pump and multiplier into `build/layout`, Magic's extraction into `build/extracted` and its merged copy into `build/extracted/merged` |
 | `make layout-plots` | `doc/layout_chargepump.png` and `doc/layout_capmult.png` from the GDS |
+| `make flow` | the stock OpenROAD flow on the controller into `build/flow`, with its slack at the slow and fast corners and its violations |
+| `make cold-phases CORNER=tt` | the model's cold start from eight reference phases at 3.90 and 4.10 GHz, outside CI |
+| `make datasheet` | `doc/datasheet.md` from the last `signoff run` of each configuration in `build/signoff` |
 | `make check` | the tests: pytest, then `signoff run` of `signoff/flucap.toml`, `signoff/chargepump.toml` and `signoff/capmult.toml`, printing `signoff/pending` |
 
 `make check` is the test command that CI runs. A corner or bench that the
 configuration does not know is refused with a message and a non-zero exit.
-The target `datasheet` is not built yet and exits with a message.
+`make datasheet` stops with a message when an input is missing or does not
+read.
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation
 library, Icarus Verilog, Verilator, OpenVAF, Yosys, Magic, Netgen, KLayout's
@@ -283,8 +287,8 @@ of the bench give their large-signal behaviour:
 
 The window flags reach the controller through a flop model clocked on the
 reference edge, as the kit flops do. The comparator's response is not
-fitted at each corner and is taken as the slowest that the ctrlmon bench
-gives, 103 ns at ss.
+fitted at each corner and is taken as 103 ns, above the slowest that the
+ctrlmon bench gives (83.7 ns at ss).
 
 The agree bench fits only the band that serves 4.00 GHz, the pump at two
 codes and the chain, then starts the whole transistor loop and the model in

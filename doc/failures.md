@@ -596,6 +596,38 @@ while the loop was railed and held off target for 1550 cycles. Qualifying
 lock on ctrl inside its matched range, aligning the divider when hold falls,
 or a longer qualification are the choices. This is open.
 
+**The controller's long paths at the flow's slow corner.** The first flow
+runs on the controller (ss_100C_1v60 Liberty, 5 % derate, after global
+routing) gave -2.27 ns of setup slack on clk_mod in the modulator and
+-1.52 ns on clk_ref in the edge counter, and the band search's judgement of
+a count took about 12 ns against the 6.4 ns reference period.
+- The modulator computed its pair of samples as six chained 20-bit
+  additions, four of whose carries ran in series. Each stage's sum after one
+  and after two samples is a weighted sum of the registered state and frac,
+  so it is now formed in one multi-operand addition, and each carry is read
+  from the upper bits of these sums less the carries before it. The words
+  equal the chained version's bit for bit over 140 000 pairs with frac
+  changed while running.
+- The edge counter converted both Gray counts to binary and added two 9-bit
+  differences to the count in one cycle. Each counter moves at most once a
+  reference cycle, so the step now comes from the three low bits of the
+  binary count.
+- The band search registers its count error, then its magnitude and the
+  comparison, and takes its step in the fourth cycle. The judgement
+  overlaps the settle time, so a step still takes 16 + 256 cycles, and the
+  new band settles 13 cycles before its first snapshot where it had 16.
+The logic bench gives 33 checks and no failure on the three changes.
+
+**The stock flow's synthesis on the controller.** The kit's full-adder cells
+(the flow's adder map) gave ripple carries through the modulator, about
+19 ns, so the adder map is left empty and Yosys's own carry look-ahead is
+kept. ABC on the flattened design rebuilt a 27-bit comparison as a 13 ns
+chain and a wide reduction as a chain of or4 gates, where the same compare
+alone took 2.2 ns, so synthesis maps one module at a time
+(SYNTH_HIERARCHICAL). Padding conb_1 by its Liberty cell stopped detailed
+placement (DPL-0039) because two corners give two Liberty cells, so the
+padding names the master.
+
 ## 9 Model and agreement
 
 **The model's control voltage ran 35 % off the transistors' at ff.** The

@@ -278,6 +278,14 @@ def probes(blocks):
     return ["i(vdd)", "v(ref)"] + [f"v({inner(blocks, net)})" for net in nets] + flags
 
 
+# When gmin and source stepping both fail, ngspice falls back to a transient
+# operating point of 10 us, which on the whole loop ran for more than 5 minutes
+# and need not end at a DC solution. A zero step deselects it, so a failed
+# operating point stops the run at once. The first three fields keep the
+# default Newton, gmin and source stepping.
+OPTRAN_OFF = "optran 1 1 1 0 10u 0"
+
+
 def deck(blocks, cycles, ref_delay_ns, header, netlist):
     stop_ns = cycles * 1e9 / F_REF
     step = STEP_PS if "vco" in blocks else MODEL_STEP_PS
@@ -305,6 +313,7 @@ def deck(blocks, cycles, ref_delay_ns, header, netlist):
 .control
 set num_threads=1
 set filetype=binary
+{OPTRAN_OFF}
 save {' '.join(probes(blocks))}
 run
 rusage all

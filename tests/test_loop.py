@@ -75,3 +75,11 @@ def test_window_needs_its_vectors_and_cycles():
     del vectors["v(ctrl_low)"]
     with pytest.raises(SystemExit):
         loop.window_figures(vectors, ref, 20)
+
+
+def test_transient_operating_point_deselected_before_run():
+    text = loop.deck(set(loop.BLOCKS), 1, loop.PRESET["ref_ns"], "header.spice", "cells.spice")
+    control = text[text.index(".control"):].splitlines()
+    found = [line.split() for line in control if line.startswith("optran")]
+    assert found == [["optran", "1", "1", "1", "0", "10u", "0"]]
+    assert control.index(loop.OPTRAN_OFF) < control.index("run")

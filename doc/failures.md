@@ -1046,3 +1046,40 @@ partial swallow, with clk_fast 40 ps off the input's grid and no count error
 The best figure is the unchanged cell. What is left to try is a request
 exactly one output period long, sampled by div23cml's own output or taken
 from the first TSPC cell's state, or a sharper mod_out fall in div23tspc.
+
+### loop_op_margin
+
+The whole loop's operating point is found only by gmin stepping: true gmin
+at tt and ff, dynamic gmin at ss (a one-step operating-point deck built from
+the loop bench's own deck). From the zero start, Newton diverges in the
+pump's replica amplifier, the bias cell's loops and the divider's latches,
+and the kit buffers behind the logic's bridges swing several volts. Source
+stepping meets a singular matrix at xdivider.xcml.clk_n, which reaches DC
+only through its 20 kohm coupling resistor. When gmin and source stepping
+both fail, ngspice-45 falls back to a 10 us transient operating point, which
+ran for more than 5 minutes on the loop. The bench now turns that fallback
+off (`optran` with a zero step), so a failed operating point stops the run
+at once, and the operating point is unchanged to 0.0 mV at tt, ss and ff
+with the same iteration counts. The cml2cmos output stage of 8/4 um, which
+once failed, now converges at every corner.
+
+1. Source stepping in place of gmin stepping (gminsteps=0) converged at tt
+   (1498 iterations, 2.05 s) and ff (1671), but the divider and a window
+   flop settled in other states. At ss source stepping failed and the
+   transient fallback did not finish in 300 s.
+2. A nodeset of all 303 nodes from the tt solution, with itl1=300, gave
+   Newton alone in 138 iterations (1.24 s) at tt. At ss and ff the table
+   did not hold, and the run fell back to dynamic and true gmin stepping
+   with more iterations than before.
+3. Each corner's own nodeset of the bias, pump, multiplier, divider,
+   retime, pfd and flop nodes, with itl1=300, gave Newton alone in 133
+   iterations at tt and 21 at ss. At ff true gmin stepping was still needed
+   (3603 iterations, 32.4 s). A nodeset of every node at its converged value
+   fails at ff with KLU, because the supply current alternates by 54 uA
+   while every node holds, and the same deck converges in 26 iterations
+   with the Sparse solver.
+
+The best figure is Newton alone at tt and ss, with true gmin stepping still
+needed at ff. What is left to try is the device behind the supply-current
+cycle under KLU, or an operating point solved with Sparse in its own run
+and handed to the KLU transient as a full `.ic` with `uic`.

@@ -1027,8 +1027,8 @@ RESET_RELEASE_NS = 20
 HOLD_OHM = 1e3                  # the hold switches of pump and multiplier
 FLOP_CLK_Q_PS = 300             # kit flop's clock to output
 # The comparator's response is not fitted at each corner. 103 ns lies above
-# the slowest that the ctrlmon bench gives, 83.7 ns at ss for 50 mV of
-# overdrive, and was that slowest before the load mirror was made smaller.
+# the slowest that the ctrlmon bench gives, 85.9 ns at ss for 50 mV of
+# overdrive, and was the slowest of an earlier cell.
 WINDOW_DELAY_NS = 103
 
 # The controller runs in Icarus with a chain model and a register writer

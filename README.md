@@ -288,7 +288,7 @@ of the bench give their large-signal behaviour:
 The window flags reach the controller through a flop model clocked on the
 reference edge, as the kit flops do. The comparator's response is not
 fitted at each corner and is taken as 103 ns, above the slowest that the
-ctrlmon bench gives (83.7 ns at ss).
+ctrlmon bench gives (85.9 ns at ss).
 
 The agree bench fits only the band that serves 4.00 GHz, the pump at two
 codes and the chain, then starts the whole transistor loop and the model in

@@ -229,41 +229,37 @@ at the three corners and the four crossings. Every figure is far inside the
 ## 9 Window comparator
 
 The ctrlmon bench (`benches/ctrlmon.py`, comparator and its two kit flops,
-schematic) ran at the four crossings with the figures below. The tt, ss and
-ff columns are its sign-off corner runs (`signoff sim signoff/flucap.toml
-ctrlmon --corner C`) and the crossings `python3 benches/crossings.py
-ctrlmon`, which took 2.0 to 2.4 minutes of CPU time each.
+schematic) ran at the three sign-off corners (`signoff sim
+signoff/flucap.toml ctrlmon --corner C`) and at the four crossings
+(`python3 benches/crossings.py --crossing NAME ctrlmon`), one run at a time,
+with 1.8 to 2.7 minutes of CPU time each. The table below gives its figures.
 
 | figure | tt | ss | ff | ss_cold | ff_hot_low | tt_passives_high | tt_passives_low | plan |
 |---|---|---|---|---|---|---|---|---|
-| thresholds from vmid, upper / lower (mV) | +418.2 / -421.0 | +406.0 / -409.7 | +424.4 / -428.5 | +410.7 / -365.5 | +365.1 / -422.6 | +409.8 / -412.5 | +426.9 / -429.8 | ±420 |
-| threshold sigma over 10 seeds, upper / lower (mV) | 5.6 / 4.9 | 5.2 / 4.6 | 5.8 / 5.3 | | 5.9 / 7.7 | 5.8 / 5.2 | 5.2 / 4.5 | |
-| hysteresis, upper / lower (mV) | 16.9 / 14.2 | 15.1 / 10.3 | 18.6 / 16.0 | 14.0 / 12.9 | 14.3 / 1.7 | 17.0 / 14.4 | 16.8 / 13.7 | 10 to 20 |
-| threshold shift for 50 mV of vmid, upper / lower (mV) | 49.8 / 52.1 | 50.1 / 52.0 | 49.8 / 52.1 | 50.2 / 75.6 or more | 50.0 / 75.5 | 49.9 / 51.6 | 50.1 / 52.9 | 50 |
-| response at 50 mV overdrive, upper / lower (ns) | 85 / 63 | 103 / 82 | 69 / 50 | | 84.5 / 88.3 | 92.2 / 69.4 | 77.6 / 57.0 | 100 |
-| supply current (uA) | 21.7 | 17.7 | 26.2 | 18.1 | 22.4 | 18.7 | 25.9 | at most 40 |
+| thresholds from vmid, upper / lower (mV) | +419.1 / -419.8 | +417.1 / -415.3 | +422.6 / -425.5 | +414.9 / -414.2 | +416.7 / -418.8 | +407.1 / -407.8 | +432.8 / -433.8 | ±420 |
+| threshold sigma over 10 seeds, upper / lower (mV) | 7.6 / 6.0 | 7.6 / 5.8 | 7.9 / 6.2 | 7.6 / 5.7 | 7.1 / 5.7 | 7.8 / 6.0 | 7.6 / 5.9 | |
+| worst seed from vmid ± 0.42 V, upper / lower (mV) | 11.6 / -10.6 | -12.3 / 10.5 | 15.5 / -16.7 | -15.8 / 11.9 | -12.1 / -8.8 | -22.6 / 18.3 | 25.4 / -24.3 | |
+| hysteresis, upper / lower (mV) | 17.0 / 16.6 | 16.2 / 14.3 | 18.4 / 18.1 | 14.0 / 14.5 | 18.0 / 12.2 | 17.0 / 16.9 | 17.1 / 16.3 | 10 to 20 |
+| threshold shift for 50 mV of vmid, upper / lower (mV) | 49.9 / 50.0 | 50.0 / 50.2 | 49.8 / 50.0 | 50.2 / 51.4 | 50.1 / 50.7 | 49.8 / 50.0 | 49.8 / 50.3 | 50 |
+| response at 50 mV overdrive, upper / lower (ns) | 74.1 / 56.6 | 85.9 / 67.5 | 62.2 / 46.9 | 72.7 / 54.8 | 73.5 / 60.8 | 78.7 / 62.6 | 68.7 / 50.0 | 100 |
+| supply current (uA) | 27.4 | 22.4 | 33.1 | 24.4 | 30.1 | 23.2 | 33.4 | at most 40 |
 
-The two passive crossings meet the plan as the corners do. Both crossings
-at 1.71 V miss it. At ff_hot_low the upper threshold sits 55 mV inside
-vmid + 0.42 V (62 mV for the worst seed), and the lower comparator keeps
-1.7 mV of hysteresis and moves 75.5 mV for 50 mV of vmid. At ss_cold the
-lower threshold sits 54 mV inside vmid - 0.42 V, and with vmid raised by
-50 mV the lower output is set as soon as ctrl reaches vmid - 0.34 V, the
-start of the bench's ramp. The bench then stops with no release edge in its
-ramp (`shifted: output falling: 0 crossings`), and prints no figure. The
-ss_cold column is read from that run's nominal and shifted records with the
-bench's own threshold code. Its seeds and response were not run.
+Every column meets the plan. The spread of the thresholds over the corners
+and crossings comes mostly from the passive corners, because the reference
+current follows the Vgs of XMN1 at the current that RR sets. Between -40 and
+125 °C the offsets hold within 2%, since part of RR is xhigh_po, whose
+negative temperature coefficient cancels the fall of that Vgs with heat.
 
-Operating points of the cell alone, with each crossing's model header and
-ctrl held at vmid ± 0.42 V, show where the lower comparator runs out of room.
-At ss_cold the PMOS inputs' sources sit 0.73 V above vmid, so the seven-unit
-source XMQ4 keeps 0.12 V to vdd (0.08 V with vmid raised 50 mV) and leaves
-saturation. At ff_hot_low the source of the LVT input XMK3 sits only 0.33 V
-above its gate at ctrl = vmid - 0.42 V, level with the load diode's gate
-(0.763 against 0.759 V), so the input has no drain-source voltage left at
-the trip point. The reference current holds at ff_hot_low, since the lower threshold
-is on its plan there, so the upper threshold's 55 mV lies in the upper
-comparator itself. Its cause is not isolated.
+The lower comparator compares ctrl with vl, a copy of vmid 0.21 V lower
+made by two units through a resistor matched to RDL, and its pair supplies
+the other 0.21 V. At 1.71 V a pmos input on vmid itself left its source
+0.12 V below vdd at ss_cold, so the seven-unit source left saturation. The
+pair's sources carry four and eight units, so XMK3 still conducts at rest
+and its well follows ctrl. The input capacitance at ctrl then rises by at most
+7 fF over the previous cell's from vmid - 0.4 V to vmid + 0.3 V (ac analysis
+of the cell alone at tt, ss_cold and ff_hot_low). The net current that the
+cell draws from vmid at rest is below 10 nA (operating points at tt, ff,
+ss_cold and ff_hot_low without mismatch).
 
 ## 10 Misses
 
@@ -275,8 +271,6 @@ The table below lists what misses at a crossing. Each stands in
 | ss_cold | clk_fast duty 43.5 %, below the 45 to 55 % planned for cml2cmos | `cml2cmos_duty_cold` |
 | ss_cold | PFD skew 11.0 ps against the 10 ps budget | `pfd_skew_crossings` |
 | ff_hot_low | multiplier leakage 61.9 nA against 20 nA | `capmult_leak_crossing` |
-| ff_hot_low | window thresholds +365.1 / -422.6 mV from vmid, lower hysteresis 1.7 mV, lower shift 75.5 mV for 50 mV of vmid | `ctrlmon_crossings` |
-| ss_cold | lower window threshold -365.5 mV from vmid, set at vmid - 0.34 V with vmid 50 mV higher | `ctrlmon_crossings` |
 
 The duty at ss_cold follows the converter's inverters. Their trip point sits
 97 mV below vdd/2 at -40 °C, and the 4/2 output inverter's edges are too slow

@@ -846,7 +846,8 @@ pole near 50 ns at 4 uA. Half of the overdrive current reaches o1 through
 it, so the response was 103 ns at ss for 50 mV against 100 ns. A 1/0.5 um
 XMG2 gave 93.3 ns but moved the threshold to 399.6 mV, and a 6x6 um mirror
 gave 66.9 ns. The 7x7 um mirror is kept: 69.6, 83.7 and 56.7 ns at tt, ss
-and ff (ctrlmon bench), with the threshold sigma 0.1 to 0.2 mV higher.
+and ff (ctrlmon bench), with the threshold sigma 0.1 to 0.2 mV higher. The crossings later gave
+the upper comparator a W20 L5 mirror (below), with 85.9 ns at ss.
 
 ## 10 Layout
 
@@ -927,15 +928,33 @@ the first fb edge, and the agree bench at ff gives 5.25 % on the extraction.
 `make crossings` stopped at an argument error. It now runs every block bench
 by default, with the buffer over its 10 seeds.
 
-**The window comparator at the 1.71 V crossings.** Its lower stage runs out
-of headroom at 1.71 V. At ss and -40 °C the pmos inputs' sources sit 0.73 V
-above vmid, and the seven-unit source XMQ4 keeps 0.12 V to vdd, so the lower
-threshold is vmid - 365.5 mV and, with vmid 50 mV higher, the lower output
-is set at vmid - 0.34 V. At ff and 125 °C the LVT input's source sits level
-with the nmos load diode's gate, which leaves 1.7 mV of hysteresis and a
-75.5 mV shift for 50 mV of vmid, and the upper threshold is vmid + 365.1 mV
-(ctrlmon bench at the crossings, schematic). The row `ctrlmon_crossings`
-stands in `signoff/pending`.
+**The window comparator at the 1.71 V crossings.** At ff, 125 °C and 1.71 V
+the upper threshold was vmid + 365 mV and the lower comparator had 1.7 mV of
+hysteresis and moved 75.5 mV for 50 mV of vmid. At ss, -40 °C and 1.71 V the
+lower threshold was vmid - 365.5 mV, and with vmid 50 mV higher the lower
+output was set at vmid - 0.34 V (ctrlmon bench at the crossings,
+schematic). There were three causes. The offset current follows the Vgs of
+XMN1, which fell 7 % at ff and 125 °C, and at ss and -40 °C the reference
+itself had only 0.07 V across XMP2. The upper load mirror (7x7 um, W/L 1)
+was in triode where the gain stage switches, with 0.33 V across it against a
+0.44 V saturation voltage. The lower pmos inputs on vmid left the source
+XMQ4 0.12 V at ss and -40 °C, and at ff and 125 °C the input met the nmos
+load diode's level.
+1. A plain pmos pair against a copy of vmid 0.42 V lower met the
+   thresholds, but ctrl's input capacitance rose from 89 to 186 fF, because
+   the ctrl input was cut off at rest.
+2. The offset split between the copy (0.21 V) and the pair (0.21 V), with
+   LVT W4 L2 loads and a W14 L3.5 upper mirror, met the plan everywhere, but
+   the threshold sigma rose to 10.6 mV and the worst seed reached -35.3 mV.
+3. The same with W8 L4 loads, a W20 L5 upper mirror, an LVT follower XMN2
+   and RR partly in xhigh_po to cancel the Vgs temperature slope is kept.
+   It gives thresholds of +407.1 to +432.8 and -407.8 to -433.8 mV,
+   hysteresis of 12.2 to 18.4 mV, a shift of 49.8 to 51.4 mV, a response of
+   at most 85.9 ns and at most 33.4 uA (ctrlmon bench at tt, ss, ff and the
+   four crossings, schematic). ctrl's input capacitance rises by at most
+   6.6 fF.
+The upper threshold's sigma is now 7.1 to 7.9 mV, against 5.2 to 5.9 mV
+before.
 
 ## 11 Planted faults
 

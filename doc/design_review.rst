@@ -239,7 +239,11 @@ They were taken into the plan as below.
      - moderate
      - Constrain clk_mod to its shortest period and half period over
        search, acquisition and every MASH sequence.
-     - The flow constraints: not built yet.
+     - The flow bench (``benches/flow.py`` with ``flow/constraint.sdc``):
+       clk_mod at 11.0 ns with both half-period directions at 5.2 ns,
+       ratio_b timed from the falling edge, a 5 % derate, at the slow and
+       fast corners (rows logic_setup and logic_hold, open in
+       ``signoff/pending``).
    * - 18
      - The cold-start model uses the small-signal multiplier, though cold
        start drives it into clipping and slow recovery.
@@ -379,8 +383,8 @@ corners. Seven findings were taken into the plan as below.
      - The fit bench prints bandwidth and phase margin from the linear loop
        of the blocks it fits, and the locked rows read them there.
      - The rows bandwidth and phase_margin from the fit bench at tt, ss and
-       ff. The halved-mirror fault is not built yet
-       (``fault_mirror_gain`` in ``signoff/pending``).
+       ff, and the planted fault mirror_gain (output leg at 7 units),
+       which takes the bandwidth to 1.40 to 1.51 MHz.
    * - 28
      - The pump bench forced its outputs through an ideal copy of vmid, and
        at an offset of -vmid found a second operating point drawing 4.2 mA.

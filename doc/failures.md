@@ -628,6 +628,19 @@ alone took 2.2 ns, so synthesis maps one module at a time
 placement (DPL-0039) because two corners give two Liberty cells, so the
 padding names the master.
 
+**The flow's detailed routing ran past the bench's time-out.** Pin access
+ran in both global and detailed routing, 3.3 to 4.1 CPU minutes each, and
+the first run stopped after three routing iterations with 681 violations
+left. The router converges normally (1786, 610, 557, 41 and no violation
+at the fifth iteration, as the platform's own gcd design does), so detailed
+routing now reuses the access points that global routing stores, and the
+repair pass after global routing, which moved no slack by more than 35 ps,
+is left out. A diode added after detailed routing had no access points and
+stopped the router (DRT-0218), so antenna repair runs with a 20 % margin at
+global routing, and a net still over its ratio after routing gets a diode
+and a second routing pass with pin access of its own (about 6 CPU minutes,
+which one met1 net of the register block needed).
+
 ## 9 Model and agreement
 
 **The model's control voltage ran 35 % off the transistors' at ff.** The
@@ -1102,3 +1115,53 @@ The best figure is Newton alone at tt and ss, with true gmin stepping still
 needed at ff. What is left to try is the device behind the supply-current
 cycle under KLU, or an operating point solved with Sparse in its own run
 and handed to the KLU transient as a full `.ic` with `uic`.
+
+### logic_setup
+
+The stock flow on the controller, routed, with the 5 % derate, at the slow
+Liberty corner (ss_100C_1v60, below the 1.71 V of the specification's ss).
+
+1. Flattened synthesis with the kit's full-adder cells gave the modulator
+   ripple carries of about 19 ns, and ABC rebuilt comparators as long
+   chains. Synthesis one module at a time with Yosys's own carry look-ahead
+   left -2.27 ns in the modulator (clk_mod) and -1.52 ns in the edge counter
+   (clk_ref), after global routing.
+2. The modulator's pair from multi-operand sums, the edge counter's step
+   from three low bits and the band search's judgement over three cycles
+   (section 8) removed both paths. The routed worst is -1.924 ns, in the
+   band search's 27-bit magnitude compare (search/best_magnitude[0] to
+   search/better, 13 cells, 8 of them a maj3 ripple), followed by its
+   28-bit count compare (-1.68 ns) and ratio_a and ratio_b (-0.83 ns at the
+   output, against the chain's 2.3 ns, because the base is added after the
+   word flops).
+3. Arithmetic swapping in the flow (SWAP_ARITH_OPERATORS with hierarchical
+   OpenROAD, the platform's own gcd setting) gave -1.36 ns after the clock
+   tree, but Yosys's ABC stopped twice (exit 134), so it is not kept. An ABC
+   clock period gave the same netlist.
+
+The best routed figure is -1.924 ns, with +0.443 ns at the fast corner.
+What is left to try is a pipeline stage or a split compare in the band
+search's two compares, and the ratio words registered after the base is
+added (the reset value then needs the base).
+
+### logic_hold
+
+The chain bench's count run changes the ratio words 0.8 ns after clk_mod,
+and its late run 2.3 ns after, so the flow holds both ports to a window of
+0.8 to 2.3 ns after the clk_mod pin.
+
+1. The flow's own hold repair left ratio_b at 0.64 ns after clk_mod at the
+   fast corner (-0.161 ns), because it adds no delay where the same port
+   misses setup.
+2. Forced with setup violations allowed, it added 14 delay cells, and hold
+   at the fast corner passed (+0.24 ns) while setup at the slow corner fell
+   to -4.37 ns.
+3. A word registered straight to its port arrives 0.57 ns after the edge at
+   the fast corner (clock tree 0.29, clock to output 0.21, buffer 0.07 ns),
+   and lifting it to 0.84 ns adds about 0.65 ns at the slow corner, where
+   the path already takes about 2.0 ns against 2.19.
+
+The best figure is -0.161 ns. Clock to output and buffer delays differ by
+about three times between the two corners, so no flop-to-port path meets
+both bounds, and what is left is a chain count run at ff with earlier
+words, which would give the fast corner a bound of its own.

@@ -140,8 +140,8 @@ built yet, the row says so, and the part stands in ``signoff/pending``.
        goA bound, and the halved-mirror fault aimed at the bandwidth row.
      - minor
      - Corrected in the plan.
-     - The halved-mirror fault is not built yet (``fault_mirror_gain`` in
-       ``signoff/pending``).
+     - The planted fault mirror_gain, which the fit bench's bandwidth row
+       catches.
 
 2 Second round
 ==============
@@ -305,8 +305,9 @@ from the plan, so it is recorded here with its own case.
        which replaces the plan's constraint of settling after fb.
      - The chain bench at 4.0, 4.55 and 5.0 GHz with the ratio changing every
        cycle, and the loop bench's check that the words read where the chain
-       reads them equal the modulator's log in order. The flow constraint is
-       not built yet.
+       reads them equal the modulator's log in order. The flow constrains
+       ratio_a and ratio_b to settle 2.3 ns after clk_mod, where the chain
+       bench's late run changes them.
 
 5 Third round
 =============
@@ -414,3 +415,77 @@ corners. Seven findings were taken into the plan as below.
        on src_drn, as Xcsink holds the sink side, would restore the balance.
      - The pump bench on the extraction at tt, ss and ff, and the offset
        bench's rows on the extracted blocks.
+
+6 Runs that cover the findings
+==============================
+
+Every run named below is part of the two-core ``.ci/run`` of a clean clone
+of commit bb37acd (README section 9): pytest, then ``signoff run`` of
+``signoff/flucap.toml``, ``signoff/chargepump.toml`` and
+``signoff/capmult.toml``, each with its planted faults. Runs made outside CI
+are named as such.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60
+
+   * - Finding
+     - Run that covers it
+   * - 1
+     - pytest (``tests/test_measure.py``) and the loop bench at tt.
+   * - 2, 4, 11, 27
+     - The fit bench at tt, ss and ff (rows bandwidth and phase_margin), the
+       capmult bench of ``signoff/capmult.toml`` at tt, ss and ff, pytest
+       (``tests/test_admittance.py``, ``tests/test_loopmodel.py``,
+       ``tests/test_trim.py``), and the fault mirror_gain, whose fit bench
+       at tt, ss and ff failed the bandwidth row.
+   * - 3, 12
+     - The capmult bench at tt, ss and ff, the pump bench of
+       ``signoff/chargepump.toml`` at tt, ss and ff, the offset bench's 16
+       seeds at tt and its runs at tt, ss and ff without mismatch, and the
+       fault replica_inputs, whose offset runs failed the corners row. The
+       multiplier's 16-seed offset comes from ``make bench`` outside CI
+       (``capmult_offset`` in ``signoff/pending``).
+   * - 5, 17
+     - pytest (``tests/test_mash.py``), the logic bench, the agree bench at
+       tt, ss and ff, the loop bench at tt, and the flow bench (rows
+       logic_setup and logic_hold open). The chain bench at tt, ss and ff
+       runs through ``make bench`` outside CI.
+   * - 6, 7, 13, 24
+     - The logic bench (33 checks) and the fault band_search, whose logic
+       bench failed 12 checks.
+   * - 8, 19
+     - The chain bench at tt, ss and ff and at the four crossings, through
+       ``make bench`` and ``make crossings`` outside CI (``doc/crossings.md``).
+   * - 9
+     - The model bench at ss (random jitter estimate and its parts by source)
+       and the capmult bench's noise at tt, ss and ff.
+   * - 10, 14, 22
+     - The loop bench at tt and the CI run's own time (README sections 6 and
+       9; ``ci_time`` in ``signoff/pending``).
+   * - 15, 26
+     - The vco bench at tt, ss and ff, and at the four crossings through
+       ``make crossings`` outside CI.
+   * - 16, 25
+     - The drift bench at tt, ss and ff (row drift_fixed_band, open until a
+       later issue).
+   * - 18
+     - The model bench's cold start at tt, ss and ff, and ``make cold-phases``
+       at tt, ss and ff outside CI.
+   * - 20
+     - The logic bench (refused_24_95, refused_26_25, applied_together).
+   * - 21
+     - The loop bench at tt, whose words read at p equal the modulator's
+       log, and the chain bench at tt, ss and ff through ``make bench``
+       outside CI.
+   * - 23
+     - The ctrlmon bench at tt, ss and ff and at the four crossings through
+       ``make crossings`` outside CI, the spur bench at tt, ss and ff, the
+       loop bench at tt and the logic bench.
+   * - 28
+     - The pump bench of ``signoff/chargepump.toml`` at tt, ss and ff and the
+       capmult bench of ``signoff/capmult.toml`` at tt, ss and ff.
+   * - 29, 30
+     - ``pex`` of both drawn blocks, the pump bench and the offset bench's
+       runs on the extraction, and the fault capmult_via, whose layout failed
+       LVS in ``signoff/capmult.toml``.

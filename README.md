@@ -41,40 +41,46 @@ layout. The charge pump and the multiplier are drawn (section 7), and every
 bench simulates them from their extraction, so a row whose run holds them
 names the extracted pump and multiplier; the other blocks are schematics.
 Every figure in it is from the `signoff run` of `.ci/run` on a clean clone
-of commit b2ca839 under `taskset -c 0,1` with an empty HOME, in 70
-minutes 55 seconds (section 8), where the flucap run ended
-`SIGNOFF OPEN` with the three flow rows and drift_fixed_band open. Corners
+of commit bb37acd under `taskset -c 0,1` with an empty HOME, in 98 minutes
+28 seconds (section 9), where the flucap run ended `SIGNOFF OPEN` with
+logic_setup, logic_hold and drift_fixed_band open, and the pump's and the
+multiplier's runs ended `SIGNOFF PASS`. `doc/datasheet.md` is written from
+the same run. Corners
 are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V,
--40 °C, passives low). A row that is not met, or whose bench is not built,
-stands in `signoff/pending` with its reason.
+-40 °C, passives low). A row that is not met stands in `signoff/pending` with its reason.
 
-| row | tt | ss | ff | limit | run, source |
-|---|---|---|---|---|---|
-| range_low | 3.580 GHz | 3.488 GHz | 3.623 GHz | at most 3.90 GHz | vco bench, schematic |
-| range_high | 4.515 GHz | 4.546 GHz | 4.414 GHz | at least 4.10 GHz | vco bench, schematic |
-| band_overlap | 343.6 % | 316.1 % | 352.1 % | at least 30 % | vco bench, schematic |
-| band_reach | 54.0 MHz | 61.4 MHz | 44.0 MHz | at least 40 MHz | vco bench, schematic |
-| bandwidth, 3.90 / 4.00 / 4.10 GHz | 1.033 / 1.078 / 1.051 MHz | 1.073 / 1.138 / 1.097 MHz | 1.034 / 1.106 / 1.034 MHz | 0.8 to 1.2 MHz | fit bench, linear loop of the blocks fitted at the corner (extracted pump and multiplier, other blocks schematic) |
-| phase_margin, worst | 58.3 deg | 60.0 deg | 54.8 deg | at least 50 deg | fit bench, linear loop of the blocks fitted at the corner (extracted pump and multiplier, other blocks schematic) |
-| jitter (random jitter estimate) | | 1.45 ps | | at most 2.0 ps at ss | model bench at ss, from simulated sensitivities and device noise (extracted pump and multiplier, other blocks schematic) |
-| cold_start, 3.90 / 4.10 GHz | 14.21 / 14.10 us | 14.54 / 13.38 us | 13.64 / 13.41 us | at most 20 us | model bench, controller's RTL around the blocks fitted at the corner |
-| settle_error, fb early / late | 19.1 / 31.2 ps | 57.1 / 16.9 ps | 6.6 / 3.8 ps | at most 100 ps | model bench, model of the blocks fitted at the corner |
-| settle_peak, fb early / late | 254 / 215 ps | 234 / 151 ps | 286 / 237 ps | at most 1600 ps | model bench, model of the blocks fitted at the corner |
-| ref_spur | -94.4 dBc | -97.1 dBc | -92.4 dBc | at most -40 dBc (stretch -45) | spur bench, extracted pump and multiplier, other blocks schematic, window comparator on ctrl |
-| static_phase_error, 16 seeds at tt | 35.7 ps worst | | | at most 100 ps | offset bench, extracted pump and multiplier, other blocks schematic |
-| static_phase_error_corners | 8.9 ps | 11.7 ps | 7.6 ps | at most 100 ps | offset bench, extracted pump and multiplier, other blocks schematic |
-| duty_cycle, 10 seeds | 49.62 to 50.26 % | 49.48 to 50.29 % | 49.69 to 50.21 % | 48 to 52 % | buffer bench, schematic |
-| power | 26.2 mW | | | at most 50 mW at tt | loop bench, extracted pump and multiplier, other blocks schematic |
-| lock_transistors | 12.3 ps | | | at most 100 ps at tt | loop bench, extracted pump and multiplier, other blocks schematic |
-| lock_transistors_peak | 203 ps | | | at most 1600 ps at tt | loop bench, extracted pump and multiplier, other blocks schematic |
-| cycles_count | 0 | 0 | 0 | 0 | agree bench, extracted pump and multiplier, other blocks schematic |
-| cycles_sign | 0 | 0 | 0 | 0 | agree bench, extracted pump and multiplier, other blocks schematic |
-| model_vctrl | 3.79 % | 8.17 % | 5.25 % | at most 20 % | agree bench, model against transistors (extracted pump and multiplier, other blocks schematic) |
-| model_phase | 3.60 % | 2.43 % | 17.45 % | at most 20 % | agree bench, model against transistors (extracted pump and multiplier, other blocks schematic) |
-| logic_bench | 0 of 33 checks fail | | | 0 | logic bench, Verilator around the behavioural loop |
-| logic_reset | 0 unknown outputs | | | 0 | logic bench, Icarus reset test |
-| logic_setup, logic_hold, logic_route | not built | | | | OpenROAD flow |
-| drift_fixed_band (the project's own row) | -7.5 MHz (not met) | 12.1 MHz | 2.6 MHz | at least 0 MHz | drift bench, schematic |
+| row                              | tt                                            | ss                                            | ff                                            | limit                     | run, source |
+|----------------------------------|-----------------------------------------------|-----------------------------------------------|-----------------------------------------------|---------------------------|-------------|
+| power                            | 26.2 mW                                       |                                               |                                               | at most 50 mW             | loop bench, extracted pump and multiplier, other blocks schematic |
+| lock_transistors                 | 19.8 ps                                       |                                               |                                               | at most 100 ps            | loop bench, extracted pump and multiplier, other blocks schematic |
+| lock_transistors_peak            | 179 ps                                        |                                               |                                               | at most 1600 ps           | loop bench, extracted pump and multiplier, other blocks schematic |
+| cycles_count                     | 0                                             | 0                                             | 0                                             | at most 0                 | agree bench, extracted pump and multiplier, other blocks schematic |
+| cycles_sign                      | 0                                             | 0                                             | 0                                             | at most 0                 | agree bench, extracted pump and multiplier, other blocks schematic |
+| bandwidth                        | 1.033 to 1.078 MHz                            | 1.073 to 1.138 MHz                            | 1.034 to 1.106 MHz                            | 0.8 to 1.2 MHz            | fit bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| phase_margin                     | 58.3 deg                                      | 60.0 deg                                      | 54.8 deg                                      | at least 50 deg           | fit bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| jitter                           |                                               | 1.45 ps                                       |                                               | at most 2 ps              | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| cold_start                       | 13.30 us                                      | 13.75 us                                      | 13.59 us                                      | at most 20 us             | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| settle_error                     | 45.2 ps                                       | 53.5 ps                                       | 14.4 ps                                       | at most 100 ps            | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| settle_peak                      | 235 ps                                        | 203 ps                                        | 281 ps                                        | at most 1600 ps           | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| model_vctrl                      | 4.69 %                                        | 6.98 %                                        | 5.85 %                                        | at most 20 %              | agree bench, extracted pump and multiplier, other blocks schematic |
+| model_phase                      | 3.01 %                                        | 2.98 %                                        | 17.34 %                                       | at most 20 %              | agree bench, extracted pump and multiplier, other blocks schematic |
+| range_low                        | 3.580 GHz                                     | 3.488 GHz                                     | 3.623 GHz                                     | at most 3.9 GHz           | vco bench, schematic |
+| range_high                       | 4.517 GHz                                     | 4.548 GHz                                     | 4.415 GHz                                     | at least 4.1 GHz          | vco bench, schematic |
+| band_overlap                     | 343.8 %                                       | 316.1 %                                       | 352.1 %                                       | at least 30 %             | vco bench, schematic |
+| band_reach                       | 54.0 MHz                                      | 61.6 MHz                                      | 44.1 MHz                                      | at least 40 MHz           | vco bench, schematic |
+| ref_spur                         | -93.1 dBc                                     | -96.7 dBc                                     | -91.0 dBc                                     | at most -40 dBc           | spur bench, extracted pump and multiplier, other blocks schematic |
+| ref_spur_stretch (met (stretch)) | -93.1 dBc                                     | -96.7 dBc                                     | -91.0 dBc                                     | at most -45 dBc (stretch) | spur bench, extracted pump and multiplier, other blocks schematic |
+| static_phase_error               | 32.3 ps worst, 0.0 to 32.3 ps over 16 seeds   |                                               |                                               | at most 100 ps            | offset bench, extracted pump and multiplier, other blocks schematic |
+| static_phase_error_corners       | 1.9 ps                                        | 7.2 ps                                        | 1.7 ps                                        | at most 100 ps            | offset bench, extracted pump and multiplier, other blocks schematic |
+| duty_cycle                       | 49.62 % worst, 49.62 to 50.26 % over 10 seeds | 49.48 % worst, 49.48 to 50.29 % over 10 seeds | 49.69 % worst, 49.69 to 50.21 % over 10 seeds | 48 to 52 %                | buffer bench, schematic |
+| logic_bench                      | 0                                             |                                               |                                               | at most 0                 | logic bench, RTL |
+| logic_reset                      | 0                                             |                                               |                                               | at most 0                 | logic bench, RTL |
+| logic_setup (missed)             | -1.924 ns                                     |                                               |                                               | at least 0 ns             | flow bench, routed logic |
+| logic_hold (missed)              | -0.161 ns                                     |                                               |                                               | at least 0 ns             | flow bench, routed logic |
+| logic_route                      | 0                                             |                                               |                                               | at most 0                 | flow bench, routed logic |
+| drift_fixed_band (missed)        | -7.5 MHz                                      | 12.1 MHz                                      | 2.6 MHz                                       | at least 0 MHz            | drift bench, schematic |
+| match                            | 0.21 %                                        | 0.33 %                                        | 0.15 %                                        | at most 2 %               | pump bench, extracted layout |
+| capacitance                      | 167.1 pF                                      | 186.3 pF                                      | 148.8 pF                                      | 128 to 192 pF             | capmult bench, extracted layout |
 
 The drift of a fixed band at tt stands in `signoff/pending` until the
 oscillator's references stop following the supply (design review finding
@@ -85,8 +91,10 @@ count and pass, see `doc/failures.md`).
 
 The block figures behind these rows are listed below, each with its bench.
 The pump and multiplier figures come from the runs of their own
-configurations in the same CI run, on their extraction. The others are from
-the schematic, run through `signoff sim` at each corner.
+configurations in the CI run of commit b2ca839, on their extraction, except
+the pfd, noise and window rows, which come from `signoff sim` of the pump,
+capmult and ctrlmon benches at each corner on commit bb37acd's cells. The
+others are from the schematic, run through `signoff sim` at each corner.
 
 | figure | tt | ss | ff | plan | bench |
 |---|---|---|---|---|---|
@@ -101,9 +109,9 @@ the schematic, run through `signoff sim` at each corner.
 | pump current at code 8, up / down | 198.7 / 198.7 uA | 158.7 / 158.6 uA | 253.3 / 253.3 uA | 200 uA at tt | pump, extracted pump |
 | pump current at trim 0 / 8 / 15 | 93.3 / 198.7 / 282.5 uA | 74.7 / 158.7 / 225.6 uA | 119.0 / 253.3 / 357.5 uA | 100 + 12.5 code | pump, extracted pump |
 | pump up/down match over vmid ± 0.4 V | 0.21 % | 0.33 % | 0.15 % | at most 2 % | pump, extracted pump |
-| PFD reset pulse | 199.3 ps | 250.5 ps | 157.2 ps | 150 to 250 ps | pump, extracted pump |
-| PFD skew, lines of the same role | 3.8 ps | 1.7 ps | 3.8 ps | 10 ps | pump, extracted pump |
-| net charge at coincident edges, phase offset | -2.48 fC, +10.5 ps | -2.78 fC, +15.0 ps | -2.98 fC, +10.2 ps | | pump, extracted pump |
+| PFD reset pulse | 196.0 ps | 245.8 ps | 154.5 ps | 150 to 250 ps | pump, extracted pump |
+| PFD skew, lines of the same role (ss -40 °C / ff 125 °C at 1.71 V: 9.2 / 8.2 ps) | 2.1 ps | 5.2 ps | 2.8 ps | 10 ps | pump, extracted pump |
+| net charge at coincident edges, phase offset | -0.95 fC, +3.9 ps | -1.95 fC, +10.7 ps | -0.90 fC, +2.8 ps | | pump, extracted pump |
 | charge in the 200 ns after hold falls | -1.09 fC | -1.62 fC | -0.91 fC | | pump, extracted pump |
 | hold path current, output forced at 0 V / at 0.80 V below vmid | 17.1 / 14.1 uA | 9.6 / 8.6 uA | 29.6 / 22.5 uA | | pump, extracted pump |
 | multiplier capacitance | 167.1 pF | 186.3 pF | 148.8 pF | 160 pF | capmult, extracted multiplier |
@@ -114,19 +122,20 @@ the schematic, run through `signoff sim` at each corner.
 | multiplier offset, 16 seeds | 3 sigma 2.25 uA | | | 2 uA | capmult, `--samples 16`, schematic with wire loads |
 | multiplier settle after enable | 652 ns | 735 ns | 601 ns | 1.0 us (160 reference cycles) | capmult, extracted multiplier |
 | recovery from clipping | 136 ns | 157 ns | 118 ns | no latch | capmult, extracted multiplier |
-| multiplier input noise at 100 kHz / 1 MHz | 36.0 / 27.4 pA/√Hz | 36.7 / 25.5 pA/√Hz | 36.7 / 29.2 pA/√Hz | | capmult, extracted multiplier |
+| multiplier input noise at 100 kHz / 1 MHz | 36.6 / 39.0 pA/√Hz | 37.9 / 39.7 pA/√Hz | 37.0 / 38.1 pA/√Hz | | capmult, extracted multiplier |
+| multiplier's own noise at 100 kHz / 1 MHz, flicker slope | 34.9 / 22.9 pA/√Hz, 0.85 | 35.2 / 22.7 pA/√Hz, 0.85 | 36.0 / 23.6 pA/√Hz, 0.84 | | capmult, extracted multiplier |
 | chain count errors, every ratio at the band top plus 12 % | 0 of 72 | 0 of 72 | 0 of 72 | 0 | chain |
 | chain count errors at N = 24.96, words 2.5 ns after clk_mod | 0 of 26 | 0 of 26 | 0 of 26 | 0 | chain |
 | retiming setup / hold margin | 290.5 / 90.4 ps | 261.6 / 110.8 ps | 303.9 / 65.8 ps | | chain |
 | clk_fast duty | 47.5 % | 49.8 % | 47.1 % | 45 to 55 % | chain |
 | free-running phase noise at 1 MHz (estimate) | | -103.6 dBc/Hz | | -112 dBc/Hz | budget, schematic blocks before the layout |
 | jitter estimate by source at ss: oscillator, multiplier, pump, bias, R1 and R3, reference, MASH | | 0.645, 0.860, 0.610, 0.736, 0.137, 0.120, 0.115 ps | | | model, extracted pump and multiplier |
-| window comparator thresholds from vmid, upper / lower | +418.2 / -421.0 mV | +406.0 / -409.7 mV | +424.4 / -428.5 mV | ±420 mV | ctrlmon |
-| window threshold sigma over 10 seeds, upper / lower | 5.6 / 4.9 mV | 5.2 / 4.6 mV | 5.8 / 5.3 mV | | ctrlmon, kit mismatch |
-| window hysteresis, upper / lower | 16.9 / 14.2 mV | 15.1 / 10.3 mV | 18.6 / 16.0 mV | 10 to 20 mV | ctrlmon |
-| window threshold shift for 50 mV of vmid, upper / lower | 49.8 / 52.1 mV | 50.1 / 52.0 mV | 49.8 / 52.1 mV | 50 mV | ctrlmon |
-| window response at 50 mV overdrive, upper / lower | 85 / 63 ns | 103 / 82 ns | 69 / 50 ns | 100 ns | ctrlmon |
-| window comparator supply current | 21.7 uA | 17.7 uA | 26.2 uA | at most 40 uA | ctrlmon |
+| window comparator thresholds from vmid, upper / lower | +419.1 / -419.8 mV | +417.1 / -415.3 mV | +422.6 / -425.5 mV | ±420 mV | ctrlmon |
+| window threshold sigma over 10 seeds, upper / lower | 7.6 / 6.0 mV | 7.6 / 5.8 mV | 7.9 / 6.2 mV | | ctrlmon, kit mismatch |
+| window hysteresis, upper / lower | 17.0 / 16.6 mV | 16.2 / 14.3 mV | 18.4 / 18.1 mV | 10 to 20 mV | ctrlmon |
+| window threshold shift for 50 mV of vmid, upper / lower | 49.9 / 50.0 mV | 50.0 / 50.2 mV | 49.8 / 50.0 mV | 50 mV | ctrlmon |
+| window response at 50 mV overdrive, upper / lower | 74 / 57 ns | 86 / 68 ns | 62 / 47 ns | 100 ns | ctrlmon |
+| window comparator supply current | 27.4 uA | 22.4 uA | 33.1 uA | at most 40 uA | ctrlmon |
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -251,6 +260,27 @@ count each must meet.
 Its Icarus reset test drives reset with every input unknown and then random,
 and counts unknown outputs after reset.
 
+The stock OpenROAD flow (`make flow`, `flow/config.mk` and
+`flow/constraint.sdc`) places and routes the controller on sky130hd. The
+constraints hold clk_ref at 156.25 MHz and clk_mod at 11.0 ns with both
+half-period directions at 5.2 ns, the shortest over band search,
+acquisition and every modulator sequence. ratio_a is timed from the rising
+and ratio_b from the falling edge of clk_mod, each to settle 2.3 ns after
+it and not before 0.8 ns, the times at which the chain bench changes the
+words, and a 5 % derate applies. The flow repairs and judges the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners. The table gives the
+flow bench of the CI run of commit bb37acd (routed, 18.8 CPU minutes):
+4328 standard cells (5940 instances with taps and fill) in 43 830 um², with
+no routing, antenna or unrouted violation.
+
+| corner | setup slack | worst setup path | hold slack | worst hold path |
+|---|---|---|---|---|
+| slow | -1.924 ns | search/best_magnitude[0] to search/better (27-bit compare) | +0.318 ns | |
+| fast | +0.443 ns | up to lockdet/up_late | -0.161 ns | mash/word_b[2] to ratio_b[2] |
+
+The setup and hold misses stand in `signoff/pending` with their attempts in
+`doc/failures.md`.
+
 ## 5 Model and agreement
 
 The fit bench (`benches/model.py --fit`) measures the blocks at its corner
@@ -284,6 +314,12 @@ of the bench give their large-signal behaviour:
 | chargepump | operating points of the output from each rail to 0.6 V inside it, trim 8 | up and down current against output voltage, as a share of the value at vdd/2 |
 | capmult | input ramped 0.4 V down at 2 V/µs, then held for 1.5 µs | branch current at cut-off (the mirror gives 15 times it), and the current that returns node A |
 | ctrlmon | ctrl ramped at 2 mV/µs through each threshold and back | the four thresholds from vmid, hysteresis included |
+
+`make cold-phases CORNER=tt` runs the same cold start from eight reference
+phases, evenly over a period, at 3.90 and 4.10 GHz. On commit bb37acd at tt
+every run locked, the worst in 14.24 us (3.90 GHz, phase 7/8) against 20 us,
+in 12.2 CPU minutes. On the controller before its timing changes (commit
+d7fe255) the worst was 14.21, 14.54 and 14.16 us at tt, ss and ff.
 
 The window flags reach the controller through a flop model clocked on the
 reference edge, as the kit flops do. The comparator's response is not
@@ -364,6 +400,7 @@ table below gives each step of that record, run with `benches/loop.py
 | every block, raised bank, pump in finger units, settled multiplier | 320 | 28.1 ps | 169 ps | the loop bench in `signoff run` |
 | every block, window comparator and its flops on ctrl, PFD started clear | 320 | 29.5 ps | 183 ps | the loop bench in `signoff run` |
 | every block, pump and multiplier from their extraction | 320 | 12.3 ps | 203 ps | the loop bench in `signoff run` |
+| every block, reworked pfd and window comparator, controller timing changes | 320 | 19.8 ps | 179 ps | the loop bench in `signoff run` of commit bb37acd |
 
 The step with the transistor oscillator and the divider model stopped at
 18 ns, and the whole loop with the kit's cap_var_lvt at 409 ns, each when a
@@ -380,19 +417,20 @@ trim 7, the tank at its running common mode (0.560 V) with an 80 mV kick,
 and the first reference edge 1.0 ns after the modulator's first fb edge, so
 the corrected phase error starts at -1026 ps. fb crosses zero error near
 cycle 75, overshoots to about +190 ps near cycle 110 and decays on the slow
-tail of the filter zero. The peak over the final 256 cycles is 203 ps, and
-the mean over the final 64 cycles is 12.3 ps. The mean of ctrl over the
-final reference cycle is 0.965 V, 2 mV below the vco bench's 0.967 V for
-4.000 GHz in band 15. Neither window flag was set in the final 256 cycles.
+tail of the filter zero. In the CI run of commit bb37acd the peak over the
+final 256 cycles is 179 ps, and the mean over the final 64 cycles is
+19.8 ps. The mean of ctrl over the final reference cycle is 0.967 V, level
+with the vco bench's 0.967 V for 4.000 GHz in band 15. Neither window flag was set in the final 256 cycles.
 Every one of the 320 ratios counted between fb edges matched its sequence,
 and the 319 words read at p equalled the modulator's log in order at a
 latency of 2 words. Power over the final 256 cycles is 26.2 mW. On the
 schematic blocks the same run gave 29.5 ps, 183 ps and 26.2 mW.
 
-In the two-core `.ci/run` the run of 320 reference cycles (2 048 ns) started
-first and took 33.4 minutes: 416 007 time points at 4.81 ms each,
-3.44 Newton iterations a point and 0.31 % of points rejected, with only the
-probed vectors saved. A `signoff sim` of the same run on an otherwise idle
+In the two-core `.ci/run` of commit bb37acd the run of 320 reference cycles
+(2 048 ns) started first and took 43.7 minutes, with only the probed
+vectors saved. In the run of commit b2ca839 it took 33.4 minutes: 416 007
+time points at 4.81 ms each, 3.44 Newton iterations a point and 0.31 % of
+points rejected. A `signoff sim` of the same run on an otherwise idle
 machine took 38.0 minutes at 5.47 ms a step, and the loop bench's time-out
 in `signoff/flucap.toml` is a third above it, 51 minutes. The time a step
 follows the machine more than the netlist: 20-cycle runs of `make timing`
@@ -472,10 +510,8 @@ the phase offset at coincident edges goes from -5.1 ps on the schematic to
 from 199.6 to 227.0 uA at tt (pump bench, `--schematic` against the
 extraction). The bench's edge deck at tt, rerun with only the extracted
 capacitors of src_sw and src_drn deleted, gives -4.3 ps, so the offset comes
-from the source switch nodes' wiring and wells (36 and 49 fF). The reset
-pulse at ss is 250.5 ps, 0.5 ps above the 150 to 250 ps planned, because
-each pfd line now carries 18 to 20 fF of wiring (`pfd_reset_pulse_ss` in
-`signoff/pending`).
+from the source switch nodes' wiring and wells (36 and 49 fF). The pfd's reset pulse, 250.5 ps at ss once each pfd line carried 18 to
+20 fF of the pump's wiring, is 245.8 ps with the reworked pfd (pump bench).
 
 ![Charge pump layout](doc/layout_chargepump.png)
 
@@ -485,45 +521,62 @@ The pictures are drawn from the GDS by `doc/layout_plot.py` (`make
 layout-plots`). The GDS and the extractions are built in CI and never
 committed.
 
-## 8 CI
+## 8 Planted faults
 
-`.ci/run` installs the Python packages, runs pytest (410 cases), prints
+Each planted fault is a patch in `tests/faults/` that signoff applies to a
+copy of the project, and its entry names the check that it must turn from
+passing to failing. A fault in a drawn block changes its schematic and its
+layout script alike, and its entry remakes the layout and the extraction.
+The table gives the catch of each in the CI run of commit bb37acd.
+
+| fault | slip | caught by | figure in the patched copy |
+|---|---|---|---|
+| mirror_gain | the multiplier's output leg at 7 of its 15 units, LVS still matching | `spec:bandwidth` (fit bench) in `signoff/flucap.toml` | 1.402 to 1.511 MHz at tt, ss and ff against 0.8 to 1.2 MHz |
+| replica_inputs | the pump's replica amplifier inputs swapped | `spec:static_phase_error_corners` (offset bench) | 1018 to 3570 ps at tt, ss and ff against 100 ps |
+| band_search | the band search comparison inverted | `spec:logic_bench` (logic bench) | 12 failed checks |
+| capmult_via | one via2 left out of the drawn multiplier | `lvs` in `signoff/capmult.toml` | 24 nets in the layout against 23, a hold switch gate left open |
+
+## 9 CI
+
+`.ci/run` installs the Python packages, runs pytest (503 cases), prints
 `signoff/pending`, builds and extracts the drawn blocks, and runs `signoff
 run` of `signoff/flucap.toml`, `signoff/chargepump.toml` and
-`signoff/capmult.toml`, each whole. On a clean clone of commit b2ca839 under
-`taskset -c 0,1`, which stands for a machine of two cores, with an empty
-HOME, it took 70 minutes 55 seconds. The flucap run ended
-`SIGNOFF OPEN`, and the pump's and the multiplier's runs ended
+`signoff/capmult.toml`, each whole with its planted faults. On a clean clone
+of commit bb37acd under `taskset -c 0,1`, which stands for a machine of two
+cores, with an empty HOME, it took 98 minutes 28 seconds. The flucap run
+ended `SIGNOFF OPEN`, and the pump's and the multiplier's runs ended
 `SIGNOFF PASS`. The table below gives the minutes of each bench in that run,
 summed over its runs. signoff gives each run one core, so a run's wall time,
 taken from the first and last file of its run folder, is its CPU time.
 
 | bench | configuration | runs | tt | ss | ff | total |
 |---|---|---|---|---|---|---|
-| loop | flucap | 1 | 33.4 |  |  | 33.4 |
-| model | flucap | 3 | 8.6 | 13.0 | 9.7 | 31.3 |
-| offset | flucap | 19 | 14.5 (17 runs, 16 seeds) | 0.9 | 1.0 | 16.4 |
-| agree | flucap | 3 | 3.0 | 3.5 | 3.5 | 10.0 |
-| buffer | flucap | 30 | 3.6 | 3.5 | 3.3 | 10.4 |
-| spur | flucap | 3 | 3.9 | 3.5 | 3.5 | 10.9 |
-| vco | flucap | 3 | 3.2 | 2.7 | 3.4 | 9.3 |
-| fit | flucap | 3 | 2.3 | 1.9 | 2.1 | 6.3 |
-| drift | flucap | 3 | 2.3 | 1.8 | 1.7 | 5.7 |
-| logic | flucap | 1 | 0.9 |  |  | 0.9 |
-| pump | chargepump | 3 | 0.9 | 0.9 | 1.0 | 2.8 |
-| capmult | capmult | 3 | 0.2 | 0.1 | 0.1 | 0.5 |
-| drc, lvs and pex of both drawn blocks | chargepump, capmult | 6 | | | | 0.5 |
-| every run but the loop | | 80 | | | | 104.9 |
+| loop | flucap | 1 | 43.7 |  |  | 43.7 |
+| model | flucap | 3 | 9.8 | 12.7 | 8.6 | 31.1 |
+| offset | flucap | 19 | 14.8 (17 runs) | 0.9 | 1.0 | 16.6 |
+| agree | flucap | 3 | 4.5 | 4.0 | 4.2 | 12.8 |
+| buffer | flucap | 30 | 3.1 (10 runs) | 2.8 (10 runs) | 3.6 (10 runs) | 9.5 |
+| spur | flucap | 3 | 3.9 | 3.6 | 3.3 | 10.8 |
+| vco | flucap | 3 | 2.8 | 2.5 | 3.2 | 8.5 |
+| flow | flucap | 1 | 18.8 |  |  | 18.8 |
+| fit | flucap | 3 | 1.8 | 1.8 | 1.9 | 5.5 |
+| drift | flucap | 3 | 2.2 | 1.8 | 1.8 | 5.8 |
+| logic | flucap | 1 | 1.0 |  |  | 1.0 |
+| pump | chargepump | 3 | 1.3 | 1.3 | 1.4 | 4.0 |
+| capmult | capmult | 3 | 0.2 | 0.1 | 0.2 | 0.5 |
+| fault band_search | flucap | 1 | 1.1 |  |  | 1.1 |
+| fault mirror_gain | flucap | 3 | 2.1 | 4.1 | 3.9 | 10.2 |
+| fault replica_inputs | flucap | 3 | 1.0 | 2.0 | 2.0 | 5.0 |
+| fault capmult_via | capmult | 1 |  |  |  | 0.1 |
+| drc, lvs and pex of both drawn blocks | chargepump, capmult | 6 | | | | 0.7 |
+| every run but the loop | | 89 | | | | 141.9 |
 
-The loop started at once and took 33.4 minutes, against the 80 that
+The loop started at once and took 43.7 minutes, against the 80 that
 architecture section 11 allows. The runs other than the loop took
-104.9 CPU minutes against 90, with the flow and the faults still to
-come (`ci_time` in `signoff/pending`). The machine sets much of it: the
-20-cycle loop run took 6.53 ms a step on the extracted blocks and 6.42 on
-the schematic ones one after the other on this machine, against 4.03 ms a
-step for the schematic loop in the previous CI run.
+141.9 CPU minutes against 90, of which the flow took 18.8 and the faults
+16.4 (`ci_time` in `signoff/pending`).
 
-## 9 Files
+## 10 Files
 
 The table below lists where each part of the design is kept.
 

@@ -1165,3 +1165,31 @@ The best figure is -0.161 ns. Clock to output and buffer delays differ by
 about three times between the two corners, so no flop-to-port path meets
 both bounds, and what is left is a chain count run at ff with earlier
 words, which would give the fast corner a bound of its own.
+
+### ci_time
+
+Architecture section 11 allows the runs other than the whole loop 90 CPU
+minutes together. In the two-core CI run of commit bb37acd (98 minutes
+28 seconds in all, the loop 43.7 minutes) they took 141.9 CPU minutes, of
+which the flow took 18.8, the planted faults 16.4, the model bench 31.1, the
+offset bench's 19 runs 16.6 and the agree bench 12.8. Each attempt below
+was kept, and each is recorded in its own note above.
+
+1. The vco bench stopped each run at 24 cycles of 3.2 GHz. Each run now
+   stops one cycle after its last counted crossing: 2.25 CPU minutes at tt
+   where it took 3.24, with every figure unchanged.
+2. Bandwidth and phase margin moved from the model bench to the fit bench,
+   so the mirror fault reruns the fit (2 to 4 minutes a corner) rather than
+   the whole model bench (10 to 21).
+3. The benches simulate Magic's netlist with its parallel transistors
+   merged, where Magic's own netlist made every bench on the drawn blocks
+   about four times slower (offset bench at ss 1.1 against 4.2 minutes).
+4. The flow's detailed routing reuses the pin access of global routing, and
+   the repair pass after global routing is left out: 13.6 CPU minutes
+   against more than 20.
+
+The best figure is this run's 141.9 CPU minutes, with the whole CI within
+its 110 minutes on two cores. What is left to try is the model bench's two
+settling runs on the transistor pump, filter and multiplier (about 5
+minutes a corner), the offset bench's 16 seeds in one deck, and the flow's
+second routing pass for a single antenna net (about 6 minutes).

@@ -11,7 +11,7 @@ STAMP   := build/.requirements
 .PHONY: help setup bench loop timing fit budget crossings cold-phases layout extract layout-plots flow datasheet check test signoff pending
 
 CORNERS := tt ss ff
-BENCHES := vco capmult pump chain ctrlmon offset buffer spur drift fit model agree budget logic
+BENCHES := vco capmult pump chain ctrlmon offset buffer spur drift fit model agree budget logic top
 DRAWN   := chargepump capmult
 
 # The layout scripts need the klayout module, which $PYTHON_EXE has.

@@ -148,12 +148,15 @@ def whole_loop():
     return """
 * the whole transistor loop
 xpll ref enable hold trim0 trim1 trim2 trim3 band0 band1 band2 band3 band4
-+ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod ctrl_high ctrl_low out_p out_n vdd 0 flucap
++ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod ctrl_high ctrl_low up down
++ out_p out_n vdd 0 flucap
 cout_p out_p 0 150f
 cout_n out_n 0 150f
-* window flags into the logic
+* window flags and PFD outputs into the logic
 xrcv_ctrl_high ctrl_high 0 0 vdd vdd ctrl_high_buf sky130_fd_sc_hd__buf_1
 xrcv_ctrl_low ctrl_low 0 0 vdd vdd ctrl_low_buf sky130_fd_sc_hd__buf_1
+xrcv_up up 0 0 vdd vdd up_buf sky130_fd_sc_hd__buf_1
+xrcv_down down 0 0 vdd vdd down_buf sky130_fd_sc_hd__buf_1
 """
 
 
@@ -166,6 +169,7 @@ def transistor_blocks(blocks):
     lines = ["* transistor blocks", "xbias enable iref ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias"]
     if "pfd" in blocks:
         lines.append("xpfd ref fb up up_b down down_b vdd 0 pfd")
+        lines.append(benchenv.lock_taps().rstrip())
     if "pump" in blocks:
         lines.append("xcp up up_b down down_b pump vmid hold trim0 trim1 trim2 trim3 iref vdd 0 chargepump")
     if "filter" in blocks:

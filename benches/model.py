@@ -326,6 +326,7 @@ def pump_deck(runner, trims, compliance=False, pfd=False):
             "cwfb fb 0 15f",
             "xpfd ref fb pup pup_b pdown pdown_b vdd 0 pfd",
             "xcp2 pup pup_b pdown pdown_b pump2 vmid hold trim0 trim1 trim2 trim3 iref2 vdd 0 chargepump",
+            benchenv.lock_taps("pup", "pup_b", "pdown", "pdown_b"),
             "xbias2 enable iref2 ibias_cml2 ibias_cap2 ibias_buf2 itail2 vmid2 vdd 0 bias",
             f"vout2 pump2 0 dc {vdd / 2:g}",
         ]
@@ -908,7 +909,7 @@ xcp up up_b down down_b pump_cp vmid hold trim0 trim1 trim2 trim3 iref vdd 0 cha
 vsense pump_cp pump 0
 xfilter pump zero ctrl 0 filter
 xcapmult zero vmid hold ibias_cap vdd 0 capmult
-* top-level wires
+{benchenv.lock_taps()}* top-level wires
 cwref ref 0 10f
 cwfb fb 0 15f
 cwup up 0 3f
@@ -1341,7 +1342,8 @@ def cleared_pfd(runner, deck, top=""):
 
 
 TRANSISTOR_PROBES = ["v(ref)", "v(xpll.fb)", "v(xpll.tank_p)", "v(xpll.tank_n)", "v(xpll.ctrl)",
-                     "i(v.xpll.vsense)"] + [f"v(xpll.p{bit})" for bit in range(4)]
+                     "i(v.xpll.vsense)", "v(up)", "v(down)", "v(xpll.pfd_up)", "v(xpll.pfd_down)"] + \
+                    [f"v(xpll.p{bit})" for bit in range(4)]
 
 
 def transistor_deck(runner, setup, edges, stop):
@@ -1358,12 +1360,14 @@ def transistor_deck(runner, setup, edges, stop):
         + loop.logic_drivers(blocks)
         + """
 xpll ref enable hold trim0 trim1 trim2 trim3 band0 band1 band2 band3 band4
-+ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod ctrl_high ctrl_low out_p out_n vdd 0
-+ flucap_sensed
++ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod ctrl_high ctrl_low up down
++ out_p out_n vdd 0 flucap_sensed
 cout_p out_p 0 150f
 cout_n out_n 0 150f
 xrcv_ctrl_high ctrl_high 0 0 vdd vdd ctrl_high_buf sky130_fd_sc_hd__buf_1
 xrcv_ctrl_low ctrl_low 0 0 vdd vdd ctrl_low_buf sky130_fd_sc_hd__buf_1
+xrcv_up up 0 0 vdd vdd up_buf sky130_fd_sc_hd__buf_1
+xrcv_down down 0 0 vdd vdd down_buf sky130_fd_sc_hd__buf_1
 """
         + f".ic v(xpll.pump)={setup['ctrl']:.5f} v(xpll.zero)={setup['ctrl']:.5f} v(xpll.ctrl)={setup['ctrl']:.5f}\n"
         + f".ic v(xpll.tank_p)={setup['tank_cm'] + TANK_KICK / 2:.4f} v(xpll.tank_n)={setup['tank_cm'] - TANK_KICK / 2:.4f}\n"
@@ -1419,6 +1423,20 @@ def from_step(ref, edges):
     return kept
 
 
+def pin_pulses(vectors, start):
+    """Widest pulse after the step on the top's up and down pins and on the PFD outputs behind them."""
+    widths = {}
+    for side in ("up", "down"):
+        for where, key in (("pin", f"v({side})"), ("pfd", f"v(pfd_{side})")):
+            if key not in vectors:
+                raise BenchError(f"transistor loop: no vector {key}")
+            width = measure.widest_pulse(vectors["time"], vectors[key], supply() / 2, start)
+            widths[f"{where}_{side}_widest_ps"] = width * 1e12
+    widths["pin_pulse_difference_ps"] = max(abs(widths[f"pin_{side}_widest_ps"] - widths[f"pfd_{side}_widest_ps"])
+                                            for side in ("up", "down"))
+    return widths
+
+
 def agreement(runner, fitted):
     setup = settle_setup(fitted, "agree_transistors", SETTLE_RATIO)
     loop = loop_bench()
@@ -1452,6 +1470,7 @@ def agreement(runner, fitted):
     window = slice(first, first + AGREE_CYCLES)
     count_errors = agree.count_errors(counts_t[window], words[window])
     wrong, judged = agree.wrong_signs(record_t, transistors["time"], transistors["i(vsense)"], T_REF)
+    pins = pin_pulses(transistors, ref_t[0] - T_REF / 4)
 
     # model: same band, ctrl, trim and step, on the same sample of the sequence
     compile_logic(runner.folder, "divmodel", "flucap_divmodel", ["flucap_divmodel.sv", "flucap_mash.sv"],
@@ -1498,6 +1517,8 @@ def agreement(runner, fitted):
     print(f"wrong_sign = {wrong}")
     print(f"vctrl_error_pct = {vctrl:.2f}")
     print(f"phase_error_pct = {phase:.2f}")
+    for name, value in pins.items():
+        print(f"{name} = {value:.1f}")
 
 
 # --------------------------------------------------------------------------

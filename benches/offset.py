@@ -62,7 +62,7 @@ rfb      fb_src   fb       {source}
 xbias    enable   iref     ibias_cml ibias_cap ibias_buf itail vmid vdd 0 bias
 xpfd     ref      fb       up       up_b     down     down_b   vdd      0        pfd
 xcp      up       up_b     down     down_b   pump_cp  vmid     hold     trim0 trim1 trim2 trim3 iref vdd 0 chargepump
-vprobe   pump_cp  pump     0
+""" + benchenv.lock_taps() + """vprobe   pump_cp  pump     0
 xfilter  pump     zero     ctrl     0        filter
 xcapmult zero     vmid     hold     ibias_cap vdd     0        capmult
 

@@ -229,6 +229,7 @@ xclk_fb  fb_in    0 0 vdd vdd fb  sky130_fd_sc_hd__buf_2
 
 xpfd     ref fb up up_b down down_b vdd 0 pfd
 xpump    up up_b down down_b pump vmid hold trim0 trim1 trim2 trim3 iref vdd 0 chargepump
+""" + benchenv.lock_taps() + """
 
 * The multiplier stands in as its 160 pF and the oscillator as its 1.23 pF
 * control port.

@@ -3,7 +3,8 @@
 * ==========================================================================
 
 .subckt flucap ref enable hold trim0 trim1 trim2 trim3 band0 band1 band2 band3 band4
-+ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod ctrl_high ctrl_low out_p out_n vdd vss
++ ratio_a0 ratio_a1 ratio_a2 ratio_a3 ratio_b0 ratio_b1 ratio_b2 ratio_b3 clk_mod ctrl_high ctrl_low up down
++ out_p out_n vdd vss
 
 * --------------------------------------------------------------------------
 * Bias
@@ -15,8 +16,8 @@ Xbias     enable iref ibias_cml ibias_cap ibias_buf itail vmid vdd vss          
 * Phase detector, pump and filter
 * --------------------------------------------------------------------------
 
-Xpfd      ref fb up up_b down down_b vdd vss                                          pfd
-Xpump     up up_b down down_b pump vmid hold trim0 trim1 trim2 trim3 iref vdd vss      chargepump
+Xpfd      ref fb pfd_up pfd_up_b pfd_down pfd_down_b vdd vss                          pfd
+Xpump     pfd_up pfd_up_b pfd_down pfd_down_b pump vmid hold trim0 trim1 trim2 trim3 iref vdd vss  chargepump
 Xfilter   pump zero ctrl vss                                                          filter
 Xcapmult  zero vmid hold ibias_cap vdd vss                                            capmult
 
@@ -45,15 +46,31 @@ Xflophigh ref ctrl_above vss vss vdd vdd ctrl_high                              
 Xfloplow  ref ctrl_below vss vss vdd vdd ctrl_low                                     sky130_fd_sc_hd__dfxtp_1
 
 * --------------------------------------------------------------------------
+* PFD outputs to the lock detector
+* --------------------------------------------------------------------------
+
+* Minimum buffers beside the PFD. The spare pair loads up_b and down_b as the
+* taps load up and down, which keeps the pump's switch lines of each role
+* aligned (pump bench at tt: skew 3.5 ps without it, 1.8 ps with it).
+Xtapup    pfd_up vss vss vdd vdd up                                                   sky130_fd_sc_hd__buf_1
+Xtapdown  pfd_down vss vss vdd vdd down                                               sky130_fd_sc_hd__buf_1
+Xspareupb pfd_up_b vss vss vdd vdd spare_up_b                                         sky130_fd_sc_hd__buf_1
+Xsparednb pfd_down_b vss vss vdd vdd spare_down_b                                     sky130_fd_sc_hd__buf_1
+
+* --------------------------------------------------------------------------
 * Wire loads between blocks, 0.1 fF/um
 * --------------------------------------------------------------------------
 
 Cwref     ref         vss  10f   $ wire, 100 um from the pad ring
 Cwfb      fb          vss  15f   $ wire, 150 um from retime to the pfd
-Cwup      up          vss  3f    $ wire, 30 um
-Cwupb     up_b        vss  3f    $ wire, 30 um
-Cwdown    down        vss  3f    $ wire, 30 um
-Cwdownb   down_b      vss  3f    $ wire, 30 um
+Cwup      pfd_up      vss  3f    $ wire, 30 um
+Cwupb     pfd_up_b    vss  3f    $ wire, 30 um
+Cwdown    pfd_down    vss  3f    $ wire, 30 um
+Cwdownb   pfd_down_b  vss  3f    $ wire, 30 um
+Cwtapup   pfd_up      vss  1f    $ wire, 10 um to its buffer
+Cwtapdown pfd_down    vss  1f    $ wire, 10 um to its buffer
+Cwspupb   pfd_up_b    vss  1f    $ wire, 10 um to its spare buffer
+Cwspdownb pfd_down_b  vss  1f    $ wire, 10 um to its spare buffer
 Cwctrl    ctrl        vss  15f   $ wire, 150 um from the filter to the varactors
 Cwtankp   tank_p      vss  8f    $ wire, 80 um to the divider and buffer
 Cwtankn   tank_n      vss  8f    $ wire, 80 um to the divider and buffer
@@ -62,5 +79,7 @@ Cwabove   ctrl_above  vss  5f    $ wire, 50 um from the comparator to its flop
 Cwbelow   ctrl_below  vss  5f    $ wire, 50 um from the comparator to its flop
 Cwhigh    ctrl_high   vss  10f   $ wire, 100 um to the logic
 Cwlow     ctrl_low    vss  10f   $ wire, 100 um to the logic
+Cwpinup   up          vss  10f   $ wire, 100 um to the logic
+Cwpindown down        vss  10f   $ wire, 100 um to the logic
 
 .ends flucap

@@ -280,8 +280,8 @@ They were taken into the plan as below.
 4 Later changes
 ===============
 
-The divider was rebuilt after its first bench runs, and one change departs
-from the plan, so it is recorded here with its own case.
+Changes that depart from the plan, or mend a fault that no review found,
+are recorded here with their own case.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +308,13 @@ from the plan, so it is recorded here with its own case.
        reads them equal the modulator's log in order. The flow constrains
        ratio_a and ratio_b to settle 2.3 ns after clk_mod, where the chain
        bench's late run changes them.
+   * - 42
+     - The top kept up and down internal, so the lock detector's phase
+       window had no input.
+     - minor
+     - A kit buffer beside the PFD brings each out as a pin.
+     - The top bench (row top_controller_pins) and the agree bench's pin
+       pulses.
 
 5 Third round
 =============

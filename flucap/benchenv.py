@@ -109,3 +109,26 @@ def print_reversals(reversals):
     """A bench's figures for the co-simulation reversals that passed."""
     print(f"cosim_reversals = {len(reversals)}")
     print(f"cosim_reversal_max_fs = {max(reversals, default=0.0) * 1e15:.1f}")
+
+
+# --------------------------------------------------------------------------
+# Loads of the PFD outputs
+# --------------------------------------------------------------------------
+
+def lock_taps(up="up", up_b="up_b", down="down", down_b="down_b"):
+    """The top's buffers on the PFD outputs: up and down to the lock detector, with their wires
+    and the logic's input, and the spare pair that loads up_b and down_b alike."""
+    lines = ["* PFD outputs to the lock detector, as the top carries them"]
+    for side, net in (("up", up), ("down", down)):
+        lines += [
+            f"cwtap_{side} {net} 0 1f",
+            f"xtap_{side} {net} 0 0 vdd vdd lock_{side} sky130_fd_sc_hd__buf_1",
+            f"cwpin_{side} lock_{side} 0 10f",
+            f"xrcv_{side} lock_{side} 0 0 vdd vdd lock_{side}_logic sky130_fd_sc_hd__buf_1",
+        ]
+    for side, net in (("up_b", up_b), ("down_b", down_b)):
+        lines += [
+            f"cwspare_{side} {net} 0 1f",
+            f"xspare_{side} {net} 0 0 vdd vdd spare_{side} sky130_fd_sc_hd__buf_1",
+        ]
+    return "\n".join(lines) + "\n"

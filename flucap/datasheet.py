@@ -658,7 +658,8 @@ HEADER = """\
 
 DIAGRAM = """\
 ```
- ref ─►┌─────┐ up/down ┌────────────┐ pump ┌─────────────────────┐ ctrl ┌──────────┐  ┌────────┐
+          ▲ up, down through kit buffers to the top's pins and flucap_ctrl
+ ref ─►┌──┴──┐ up/down ┌────────────┐ pump ┌─────────────────────┐ ctrl ┌──────────┐  ┌────────┐
        │ pfd ├────────►│ chargepump ├─────►│ filter R1 C2 R3     ├─────►│ vco+coil ├─►│ cmlbuf ├─► out_p/n
   fb ─►└─────┘         └────────────┘      │ zero ─► capmult     │      └────┬─────┘  └────────┘
    ▲                      ▲ trim, hold     └─────────────────────┘           │ tank_p/n
@@ -718,6 +719,7 @@ TOP_PINS = (
     ("clk_mod", "out", "fb/2, the modulator clock"),
     ("ctrl_high", "out", "ctrl above vmid + 0.42 V, sampled on ref"),
     ("ctrl_low", "out", "ctrl below vmid - 0.42 V, sampled on ref"),
+    ("up, down", "out", "PFD outputs through kit buffers, for the lock detector's phase window"),
     ("out_p, out_n", "out", "CML clock output, planned for 0.6 V differential into 150 fF a side"),
     ("vdd, vss", "supply", "1.8 V ± 5 % and ground"),
 )

@@ -182,6 +182,20 @@ def crossings(time, values, threshold, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def widest_pulse(time, values, threshold, start):
+    """Width of the widest high pulse that rises at or after start and falls within the record."""
+    rises = crossings(time, values, threshold, "rising")
+    falls = crossings(time, values, threshold, "falling")
+    widths = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasureError(f"no whole pulse after {start:g} s")
+    return max(widths)
+
+
 def frequency(edges, cycles, start=None):
     """Frequency in Hz over exactly cycles periods of one edge direction.
 

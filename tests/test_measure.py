@@ -558,3 +558,37 @@ def test_best_alignment_unrelated_sequences():
 def test_best_alignment_too_short():
     with pytest.raises(MeasureError):
         measure.best_alignment([25] * 10, [25] * 10)
+
+
+# --------------------------------------------------------------------------
+# Widest pulse
+# --------------------------------------------------------------------------
+
+def pulses(spans, stop=20e-9, step=1e-12, edge=40e-12):
+    """A 1.8 V trace high over each (rise, width) span, with linear edges."""
+    time = np.arange(0, stop, step)
+    level = np.zeros_like(time)
+    for rise, width in spans:
+        level = np.maximum(level, np.clip((time - rise) / edge + 0.5, 0, 1)
+                           * np.clip((rise + width - time) / edge + 0.5, 0, 1))
+    return time, 1.8 * level
+
+
+@pytest.mark.parametrize("spans", [[(2e-9, 0.2e-9), (9e-9, 1.2e-9)], [(2e-9, 1.2e-9), (9e-9, 0.2e-9)]])
+def test_widest_pulse_in_either_order(spans):
+    time, level = pulses(spans)
+    assert measure.widest_pulse(time, level, 0.9, 1e-9) == pytest.approx(1.2e-9, abs=1e-12)
+
+
+def test_widest_pulse_skips_pulses_before_start_and_low_gaps():
+    time, level = pulses([(2e-9, 3e-9), (9e-9, 0.25e-9)])
+    # the 3 ns pulse rises before the start, and the 3.75 ns gap is low time
+    assert measure.widest_pulse(time, level, 0.9, 4e-9) == pytest.approx(0.25e-9, abs=1e-12)
+
+
+def test_widest_pulse_needs_a_whole_pulse():
+    time, level = pulses([(18e-9, 5e-9)])
+    with pytest.raises(MeasureError, match="no whole pulse"):
+        measure.widest_pulse(time, level, 0.9, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.widest_pulse(time, level[:-1], 0.9, 1e-9)

@@ -14,7 +14,8 @@ capacitor scaled by a cascode mirror of gain 15.
 ## 1 Block diagram
 
 ```
- ref ─►┌─────┐ up/down ┌────────────┐ pump ┌─────────────────────┐ ctrl ┌──────────┐  ┌────────┐
+          ▲ up, down through kit buffers to the top's pins and flucap_ctrl
+ ref ─►┌──┴──┐ up/down ┌────────────┐ pump ┌─────────────────────┐ ctrl ┌──────────┐  ┌────────┐
        │ pfd ├────────►│ chargepump ├─────►│ filter R1 C2 R3 C3  ├─────►│ vco+coil ├─►│ cmlbuf ├─► out_p/n
   fb ─►└─────┘         └────────────┘      │ zero ─► capmult     │      └────┬─────┘  └────────┘
    ▲                      ▲ trim, hold     └─────────────────────┘           │ tank_p/n
@@ -161,7 +162,7 @@ Every target installs the Python packages of `requirements.txt` first.
 | `make loop CORNER=ss` | at ss or ff, the settling run of the model fitted there and ten cycles of the transistor loop started in lock |
 | `make fit CORNER=tt` | block benches at the corner and the fit of the behavioural loop |
 | `make budget` | noise budget and random jitter estimate, at ss unless a corner is given |
-| `make bench BLOCK=capmult CORNER=ss` | one bench: vco, buffer, capmult, pump, chain, ctrlmon, offset, spur, drift, fit, model, agree, budget or logic |
+| `make bench BLOCK=capmult CORNER=ss` | one bench: vco, buffer, capmult, pump, chain, ctrlmon, offset, spur, drift, fit, model, agree, budget, logic or top |
 | `make timing` | a 20-cycle run of the whole loop that sizes the full one |
 | `make crossings` | the block benches at the specification's crossings, outside CI |
 | `make layout extract` | the drawn pump and multiplier into `build/layout`, Magic's extraction into `build/extracted` and its merged copy into `build/extracted/merged` |
@@ -194,7 +195,12 @@ through kit buffers outside the logic, on which up and down are sampled, and
 `ctrl_high` and `ctrl_low`, the outputs of the control-voltage window
 comparator (ctrl above vmid + 0.42 V, ctrl below vmid - 0.42 V). Each window
 output is sampled on clk_ref by a kit flop outside the logic and once more
-inside it.
+inside it. up and down leave the PFD through one kit buffer each
+(sky130_fd_sc_hd__buf_1, beside the PFD) and reach the controller as pins of
+the top. The top bench (`benches/top.py`) reads the top netlist and counts
+the controller inputs that an analog block drives (up, down, clk_mod,
+ctrl_high, ctrl_low) and that are not pins carried from their source net,
+directly or through kit buffers, as `unserved_inputs`.
 
 The sequence is shown below. Hold is high through bias settle and band
 search, which opens the pump and ties the filter to vmid.
@@ -344,6 +350,11 @@ Over the ten reference cycles after the step:
 - `wrong_sign` counts cycles whose net pump charge has the opposite sign to
   their raw edge difference, where that exceeds 20 ps.
 
+The transistor run also prints the widest pulse after the step on the top's
+up and down pins and on the PFD outputs behind them (`pin_up_widest_ps`,
+`pfd_up_widest_ps` and the same for down), and the larger difference of the
+two pairs as `pin_pulse_difference_ps`.
+
 ## 6 Loop bench
 
 The loop bench (`benches/loop.py`) runs every analog block as transistors,
@@ -361,8 +372,11 @@ before any reference edge and leave the tristate PFD in its down state.
 
 The top level carries the control-voltage window comparator (ctrlmon) on
 ctrl. Two kit flops (sky130_fd_sc_hd__dfxtp_1) clocked by ref hold its
-outputs as ctrl_high and ctrl_low, and in the loop bench each drives a kit
-sky130_fd_sc_hd__buf_1 input as the logic would. The bench prints how many of
+outputs as ctrl_high and ctrl_low. In the loop bench each flag and each of
+the pins up and down drives a kit sky130_fd_sc_hd__buf_1 input as the logic
+would. Every bench
+that runs the PFD into the pump outside the top gives the PFD's up and down
+the same buffers, wires and logic inputs. The bench prints how many of
 the final 256 reference cycles had each flag set (window_high_cycles,
 window_low_cycles). ctrl carries the tank's second harmonic through the
 varactors, about 30 mV rms at 8 GHz, so the control voltage is given as its

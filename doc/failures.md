@@ -341,6 +341,24 @@ nmos of L = 0.22 and the NOR pmos at 2.35 um are kept. The pump bench gives
 crossings. The phase offset at coincident edges fell from +10.5 to +3.9 ps
 at tt and from +15.0 to +10.7 ps at ss.
 
+**The top gave the lock detector no up or down.** The controller samples up
+and down for its phase window, but the top kept both as nets between the PFD
+and the pump with no pin. The logic bench drives them from its behavioural
+PFD and no bench joined the top's pins to the controller, so nothing failed.
+The top bench now reads the top netlist and counts the controller inputs that
+an analog block drives and that are not pins carried from their source net
+(2 on the old top). A kit buf_1 beside the PFD brings each out as a pin, with
+1 fF of stub and 10 fF of wire to the logic. With the buffers on up and down
+alone, the pump bench at tt (extracted pump) gave a skew between lines of the
+same role of 3.46 ps against 2.06 ps before, because up and down were loaded
+and up_b and down_b were not. A spare buf_1 on each of up_b and down_b loads
+them alike. The pump bench then gives a skew of 1.77 ps, a reset pulse of
+196.2 ps (196.0 before) and an offset at coincident edges of +5.1 ps (+3.9
+before) at tt, and skews of 9.88 and 8.19 ps at ss cold and ff hot at 1.71 V
+(9.24 and 8.22 before). The pins carry the PFD's pulses less the buffers'
+edge difference: after a 1 ns step at tt the widest pulse is 1140 ps on down
+against 1186 ps at the PFD, and 108 ps on up against 187 ps (agree bench).
+
 ## 6 Oscillator and output buffer
 
 **PMOS tail headroom.** The first core left the tail at 0.17 V and ran

@@ -33,6 +33,7 @@ EXTRACTED = "extracted pump and multiplier, other blocks schematic"
 RTL = "RTL"
 ROUTED = "routed logic"
 LAYOUT = "extracted layout"
+NETLIST = "top netlist"
 
 # A row that is not listed here stops the datasheet, so that no figure is
 # printed without the netlists that made it.
@@ -66,6 +67,7 @@ ROWS = {
     "logic_hold":                 ("flucap",     "flow",    ROUTED,     3),
     "logic_route":                ("flucap",     "flow",    ROUTED,     0),
     "drift_fixed_band":           ("flucap",     "drift",   SCHEMATIC,  1),
+    "top_controller_pins":        ("flucap",     "top",     NETLIST,    0),
     "match":                      ("chargepump", "pump",    LAYOUT,     2),
     "capacitance":                ("capmult",    "capmult", LAYOUT,     1),
 }

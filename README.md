@@ -42,8 +42,8 @@ layout. The charge pump and the multiplier are drawn (section 7), and every
 bench simulates them from their extraction, so a row whose run holds them
 names the extracted pump and multiplier; the other blocks are schematics.
 Every figure in it is from the `signoff run` of `.ci/run` on a clean clone
-of commit bb37acd under `taskset -c 0,1` with an empty HOME, in 98 minutes
-28 seconds (section 9), where the flucap run ended `SIGNOFF OPEN` with
+of commit 77be56d under `taskset -c 0,1` with an empty HOME, in 71 minutes
+12 seconds (section 9), where the flucap run ended `SIGNOFF OPEN` with
 logic_setup, logic_hold and drift_fixed_band open, and the pump's and the
 multiplier's runs ended `SIGNOFF PASS`. `doc/datasheet.md` is written from
 the same run. Corners
@@ -53,7 +53,7 @@ are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V,
 | row                              | tt                                            | ss                                            | ff                                            | limit                     | run, source |
 |----------------------------------|-----------------------------------------------|-----------------------------------------------|-----------------------------------------------|---------------------------|-------------|
 | power                            | 26.2 mW                                       |                                               |                                               | at most 50 mW             | loop bench, extracted pump and multiplier, other blocks schematic |
-| lock_transistors                 | 19.8 ps                                       |                                               |                                               | at most 100 ps            | loop bench, extracted pump and multiplier, other blocks schematic |
+| lock_transistors                 | 19.1 ps                                       |                                               |                                               | at most 100 ps            | loop bench, extracted pump and multiplier, other blocks schematic |
 | lock_transistors_peak            | 179 ps                                        |                                               |                                               | at most 1600 ps           | loop bench, extracted pump and multiplier, other blocks schematic |
 | cycles_count                     | 0                                             | 0                                             | 0                                             | at most 0                 | agree bench, extracted pump and multiplier, other blocks schematic |
 | cycles_sign                      | 0                                             | 0                                             | 0                                             | at most 0                 | agree bench, extracted pump and multiplier, other blocks schematic |
@@ -61,27 +61,35 @@ are tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, passives high) and ff (1.89 V,
 | phase_margin                     | 58.3 deg                                      | 60.0 deg                                      | 54.8 deg                                      | at least 50 deg           | fit bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
 | jitter                           |                                               | 1.45 ps                                       |                                               | at most 2 ps              | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
 | cold_start                       | 13.30 us                                      | 13.75 us                                      | 13.59 us                                      | at most 20 us             | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
-| settle_error                     | 45.2 ps                                       | 53.5 ps                                       | 14.4 ps                                       | at most 100 ps            | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
-| settle_peak                      | 235 ps                                        | 203 ps                                        | 281 ps                                        | at most 1600 ps           | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
-| model_vctrl                      | 4.69 %                                        | 6.98 %                                        | 5.85 %                                        | at most 20 %              | agree bench, extracted pump and multiplier, other blocks schematic |
-| model_phase                      | 3.01 %                                        | 2.98 %                                        | 17.34 %                                       | at most 20 %              | agree bench, extracted pump and multiplier, other blocks schematic |
+| settle_error                     | 41.8 ps                                       | 55.5 ps                                       | 13.5 ps                                       | at most 100 ps            | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| settle_peak                      | 232 ps                                        | 227 ps                                        | 266 ps                                        | at most 1600 ps           | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| model_vctrl                      | 4.55 %                                        | 6.97 %                                        | 5.76 %                                        | at most 20 %              | agree bench, extracted pump and multiplier, other blocks schematic |
+| model_phase                      | 2.88 %                                        | 2.57 %                                        | 17.27 %                                       | at most 20 %              | agree bench, extracted pump and multiplier, other blocks schematic |
 | range_low                        | 3.580 GHz                                     | 3.488 GHz                                     | 3.623 GHz                                     | at most 3.9 GHz           | vco bench, schematic |
 | range_high                       | 4.517 GHz                                     | 4.548 GHz                                     | 4.415 GHz                                     | at least 4.1 GHz          | vco bench, schematic |
 | band_overlap                     | 343.8 %                                       | 316.1 %                                       | 352.1 %                                       | at least 30 %             | vco bench, schematic |
 | band_reach                       | 54.0 MHz                                      | 61.6 MHz                                      | 44.1 MHz                                      | at least 40 MHz           | vco bench, schematic |
-| ref_spur                         | -93.1 dBc                                     | -96.7 dBc                                     | -91.0 dBc                                     | at most -40 dBc           | spur bench, extracted pump and multiplier, other blocks schematic |
-| ref_spur_stretch (met (stretch)) | -93.1 dBc                                     | -96.7 dBc                                     | -91.0 dBc                                     | at most -45 dBc (stretch) | spur bench, extracted pump and multiplier, other blocks schematic |
-| static_phase_error               | 32.3 ps worst, 0.0 to 32.3 ps over 16 seeds   |                                               |                                               | at most 100 ps            | offset bench, extracted pump and multiplier, other blocks schematic |
-| static_phase_error_corners       | 1.9 ps                                        | 7.2 ps                                        | 1.7 ps                                        | at most 100 ps            | offset bench, extracted pump and multiplier, other blocks schematic |
+| ref_spur                         | -93.0 dBc                                     | -96.7 dBc                                     | -91.1 dBc                                     | at most -40 dBc           | spur bench, extracted pump and multiplier, other blocks schematic |
+| ref_spur_stretch (met (stretch)) | -93.0 dBc                                     | -96.7 dBc                                     | -91.1 dBc                                     | at most -45 dBc (stretch) | spur bench, extracted pump and multiplier, other blocks schematic |
+| static_phase_error               | 59.7 ps worst, 1.2 to 59.7 ps over 16 seeds   |                                               |                                               | at most 100 ps            | offset bench, extracted pump and multiplier, other blocks schematic |
+| static_phase_error_corners       | 3.4 ps                                        | 9.1 ps                                        | 2.4 ps                                        | at most 100 ps            | offset bench, extracted pump and multiplier, other blocks schematic |
 | duty_cycle                       | 49.62 % worst, 49.62 to 50.26 % over 10 seeds | 49.48 % worst, 49.48 to 50.29 % over 10 seeds | 49.69 % worst, 49.69 to 50.21 % over 10 seeds | 48 to 52 %                | buffer bench, schematic |
 | logic_bench                      | 0                                             |                                               |                                               | at most 0                 | logic bench, RTL |
 | logic_reset                      | 0                                             |                                               |                                               | at most 0                 | logic bench, RTL |
 | logic_setup (missed)             | -1.924 ns                                     |                                               |                                               | at least 0 ns             | flow bench, routed logic |
 | logic_hold (missed)              | -0.161 ns                                     |                                               |                                               | at least 0 ns             | flow bench, routed logic |
 | logic_route                      | 0                                             |                                               |                                               | at most 0                 | flow bench, routed logic |
+| top_controller_pins              | 0                                             | 0                                             | 0                                             | at most 0                 | top bench, top netlist |
 | drift_fixed_band (missed)        | -7.5 MHz                                      | 12.1 MHz                                      | 2.6 MHz                                       | at least 0 MHz            | drift bench, schematic |
 | match                            | 0.21 %                                        | 0.33 %                                        | 0.15 %                                        | at most 2 %               | pump bench, extracted layout |
 | capacitance                      | 167.1 pF                                      | 186.3 pF                                      | 148.8 pF                                      | 128 to 192 pF             | capmult bench, extracted layout |
+
+The mismatch of each fixed seed is drawn device by device in netlist order,
+so the four kit buffers that the offset bench now carries beside the PFD
+moved the multiplier's draws, and the 16 seeds are new samples of the same
+spread. Seed 10, the new worst at 59.7 ps, gives 11.7 ps without the buffers
+and 9.4 ps with them placed after the multiplier, where the draws are kept.
+An offset of 2 uA in the multiplier, its 3-sigma budget, is 64 ps.
 
 The drift of a fixed band at tt stands in `signoff/pending` until the
 oscillator's references stop following the supply (design review finding
@@ -93,8 +101,11 @@ count and pass, see `doc/failures.md`).
 The block figures behind these rows are listed below, each with its bench.
 The pump and multiplier figures come from the runs of their own
 configurations in the CI run of commit b2ca839, on their extraction, except
-the pfd, noise and window rows, which come from `signoff sim` of the pump,
-capmult and ctrlmon benches at each corner on commit bb37acd's cells. The
+the noise and window rows, which come from `signoff sim` of the capmult and
+ctrlmon benches at each corner on commit bb37acd's cells, and the pump rows
+from its reset pulse down, which come from the pump bench of
+`signoff/chargepump.toml` in the CI run of commit 77be56d and, at the
+crossings, from `python3 benches/crossings.py pump` on the same cells. The
 others are from the schematic, run through `signoff sim` at each corner.
 
 | figure | tt | ss | ff | plan | bench |
@@ -110,10 +121,10 @@ others are from the schematic, run through `signoff sim` at each corner.
 | pump current at code 8, up / down | 198.7 / 198.7 uA | 158.7 / 158.6 uA | 253.3 / 253.3 uA | 200 uA at tt | pump, extracted pump |
 | pump current at trim 0 / 8 / 15 | 93.3 / 198.7 / 282.5 uA | 74.7 / 158.7 / 225.6 uA | 119.0 / 253.3 / 357.5 uA | 100 + 12.5 code | pump, extracted pump |
 | pump up/down match over vmid ± 0.4 V | 0.21 % | 0.33 % | 0.15 % | at most 2 % | pump, extracted pump |
-| PFD reset pulse | 196.0 ps | 245.8 ps | 154.5 ps | 150 to 250 ps | pump, extracted pump |
-| PFD skew, lines of the same role (ss -40 °C / ff 125 °C at 1.71 V: 9.2 / 8.2 ps) | 2.1 ps | 5.2 ps | 2.8 ps | 10 ps | pump, extracted pump |
-| net charge at coincident edges, phase offset | -0.95 fC, +3.9 ps | -1.95 fC, +10.7 ps | -0.90 fC, +2.8 ps | | pump, extracted pump |
-| charge in the 200 ns after hold falls | -1.09 fC | -1.62 fC | -0.91 fC | | pump, extracted pump |
+| PFD reset pulse | 196.1 ps | 245.0 ps | 154.6 ps | 150 to 250 ps | pump, extracted pump |
+| PFD skew, lines of the same role (ss -40 °C / ff 125 °C at 1.71 V: 9.9 / 8.2 ps) | 1.8 ps | 5.1 ps | 2.7 ps | 10 ps | pump, extracted pump |
+| net charge at coincident edges, phase offset | -1.31 fC, +5.4 ps | -2.39 fC, +12.9 ps | -1.09 fC, +3.4 ps | | pump, extracted pump |
+| charge in the 200 ns after hold falls | -1.07 fC | -1.64 fC | -0.89 fC | | pump, extracted pump |
 | hold path current, output forced at 0 V / at 0.80 V below vmid | 17.1 / 14.1 uA | 9.6 / 8.6 uA | 29.6 / 22.5 uA | | pump, extracted pump |
 | multiplier capacitance | 167.1 pF | 186.3 pF | 148.8 pF | 160 pF | capmult, extracted multiplier |
 | multiplier real part at 0.7 MHz, R1 | 1404, 2596 ohm | 1637, 2363 ohm | 1201, 2799 ohm | sum 4.0 kohm at tt | capmult, extracted multiplier, model fit |
@@ -275,7 +286,7 @@ and ratio_b from the falling edge of clk_mod, each to settle 2.3 ns after
 it and not before 0.8 ns, the times at which the chain bench changes the
 words, and a 5 % derate applies. The flow repairs and judges the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners. The table gives the
-flow bench of the CI run of commit bb37acd (routed, 18.8 CPU minutes):
+flow bench of the CI run of commit 77be56d (routed, 12.6 CPU minutes):
 4328 standard cells (5940 instances with taps and fill) in 43 830 um², with
 no routing, antenna or unrouted violation.
 
@@ -415,6 +426,7 @@ table below gives each step of that record, run with `benches/loop.py
 | every block, window comparator and its flops on ctrl, PFD started clear | 320 | 29.5 ps | 183 ps | the loop bench in `signoff run` |
 | every block, pump and multiplier from their extraction | 320 | 12.3 ps | 203 ps | the loop bench in `signoff run` |
 | every block, reworked pfd and window comparator, controller timing changes | 320 | 19.8 ps | 179 ps | the loop bench in `signoff run` of commit bb37acd |
+| every block, up and down brought out as pins through kit buffers | 320 | 19.1 ps | 179 ps | the loop bench in `signoff run` of commit 77be56d |
 
 The step with the transistor oscillator and the divider model stopped at
 18 ns, and the whole loop with the kit's cap_var_lvt at 409 ns, each when a
@@ -431,18 +443,19 @@ trim 7, the tank at its running common mode (0.560 V) with an 80 mV kick,
 and the first reference edge 1.0 ns after the modulator's first fb edge, so
 the corrected phase error starts at -1026 ps. fb crosses zero error near
 cycle 75, overshoots to about +190 ps near cycle 110 and decays on the slow
-tail of the filter zero. In the CI run of commit bb37acd the peak over the
+tail of the filter zero. In the CI run of commit 77be56d the peak over the
 final 256 cycles is 179 ps, and the mean over the final 64 cycles is
-19.8 ps. The mean of ctrl over the final reference cycle is 0.967 V, level
+19.1 ps. The mean of ctrl over the final reference cycle is 0.966 V, level
 with the vco bench's 0.967 V for 4.000 GHz in band 15. Neither window flag was set in the final 256 cycles.
 Every one of the 320 ratios counted between fb edges matched its sequence,
 and the 319 words read at p equalled the modulator's log in order at a
 latency of 2 words. Power over the final 256 cycles is 26.2 mW. On the
 schematic blocks the same run gave 29.5 ps, 183 ps and 26.2 mW.
 
-In the two-core `.ci/run` of commit bb37acd the run of 320 reference cycles
-(2 048 ns) started first and took 43.7 minutes, with only the probed
-vectors saved. In the run of commit b2ca839 it took 33.4 minutes: 416 007
+In the two-core `.ci/run` of commit 77be56d the run of 320 reference cycles
+(2 048 ns) started first and took 26.3 minutes, with only the probed
+vectors saved: 416 013 time points at 3.79 ms each. On the machine of the
+run of commit bb37acd it took 43.7 minutes. In the run of commit b2ca839 it took 33.4 minutes: 416 007
 time points at 4.81 ms each, 3.44 Newton iterations a point and 0.31 % of
 points rejected. A `signoff sim` of the same run on an otherwise idle
 machine took 38.0 minutes at 5.47 ms a step, and the loop bench's time-out
@@ -541,54 +554,64 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a
 copy of the project, and its entry names the check that it must turn from
 passing to failing. A fault in a drawn block changes its schematic and its
 layout script alike, and its entry remakes the layout and the extraction.
-The table gives the catch of each in the CI run of commit bb37acd.
+The table gives the catch of each in the CI run of commit 77be56d.
 
 | fault | slip | caught by | figure in the patched copy |
 |---|---|---|---|
 | mirror_gain | the multiplier's output leg at 7 of its 15 units, LVS still matching | `spec:bandwidth` (fit bench) in `signoff/flucap.toml` | 1.402 to 1.511 MHz at tt, ss and ff against 0.8 to 1.2 MHz |
-| replica_inputs | the pump's replica amplifier inputs swapped | `spec:static_phase_error_corners` (offset bench) | 1018 to 3570 ps at tt, ss and ff against 100 ps |
+| replica_inputs | the pump's replica amplifier inputs swapped | `spec:static_phase_error_corners` (offset bench) | 1001 to 3586 ps at tt, ss and ff against 100 ps |
 | band_search | the band search comparison inverted | `spec:logic_bench` (logic bench) | 12 failed checks |
 | capmult_via | one via2 left out of the drawn multiplier | `lvs` in `signoff/capmult.toml` | 24 nets in the layout against 23, a hold switch gate left open |
 
 ## 9 CI
 
-`.ci/run` installs the Python packages, runs pytest (503 cases), prints
+`.ci/run` installs the Python packages, runs pytest (524 cases), prints
 `signoff/pending`, builds and extracts the drawn blocks, and runs `signoff
 run` of `signoff/flucap.toml`, `signoff/chargepump.toml` and
 `signoff/capmult.toml`, each whole with its planted faults. On a clean clone
-of commit bb37acd under `taskset -c 0,1`, which stands for a machine of two
-cores, with an empty HOME, it took 98 minutes 28 seconds. The flucap run
+of commit 77be56d under `taskset -c 0,1`, which stands for a machine of two
+cores, with an empty HOME, it took 71 minutes 12 seconds. The flucap run
 ended `SIGNOFF OPEN`, and the pump's and the multiplier's runs ended
 `SIGNOFF PASS`. The table below gives the minutes of each bench in that run,
 summed over its runs. signoff gives each run one core, so a run's wall time,
-taken from the first and last file of its run folder, is its CPU time.
+taken from the first and last file of its run folder, is its CPU time. The
+machine of this run is faster than that of the run of commit bb37acd, which
+took 98 minutes 28 seconds with the loop at 43.7 minutes.
 
 | bench | configuration | runs | tt | ss | ff | total |
 |---|---|---|---|---|---|---|
-| loop | flucap | 1 | 43.7 |  |  | 43.7 |
-| model | flucap | 3 | 9.8 | 12.7 | 8.6 | 31.1 |
-| offset | flucap | 19 | 14.8 (17 runs) | 0.9 | 1.0 | 16.6 |
-| agree | flucap | 3 | 4.5 | 4.0 | 4.2 | 12.8 |
-| buffer | flucap | 30 | 3.1 (10 runs) | 2.8 (10 runs) | 3.6 (10 runs) | 9.5 |
-| spur | flucap | 3 | 3.9 | 3.6 | 3.3 | 10.8 |
-| vco | flucap | 3 | 2.8 | 2.5 | 3.2 | 8.5 |
-| flow | flucap | 1 | 18.8 |  |  | 18.8 |
-| fit | flucap | 3 | 1.8 | 1.8 | 1.9 | 5.5 |
-| drift | flucap | 3 | 2.2 | 1.8 | 1.8 | 5.8 |
-| logic | flucap | 1 | 1.0 |  |  | 1.0 |
-| pump | chargepump | 3 | 1.3 | 1.3 | 1.4 | 4.0 |
-| capmult | capmult | 3 | 0.2 | 0.1 | 0.2 | 0.5 |
-| fault band_search | flucap | 1 | 1.1 |  |  | 1.1 |
-| fault mirror_gain | flucap | 3 | 2.1 | 4.1 | 3.9 | 10.2 |
-| fault replica_inputs | flucap | 3 | 1.0 | 2.0 | 2.0 | 5.0 |
+| loop | flucap | 1 | 26.3 |  |  | 26.3 |
+| model | flucap | 3 | 7.9 | 10.5 | 8.1 | 26.5 |
+| offset | flucap | 19 | 13.5 (17 runs) | 0.8 | 0.8 | 15.1 |
+| flow | flucap | 1 | 12.6 |  |  | 12.6 |
+| spur | flucap | 3 | 3.2 | 3.1 | 3.3 | 9.6 |
+| agree | flucap | 3 | 2.8 | 2.9 | 2.9 | 8.6 |
+| buffer | flucap | 30 | 2.3 (10 runs) | 2.1 (10 runs) | 2.4 (10 runs) | 6.9 |
+| vco | flucap | 3 | 2.2 | 2.0 | 2.6 | 6.7 |
+| fit | flucap | 3 | 1.3 | 1.2 | 1.5 | 4.0 |
+| drift | flucap | 3 | 1.4 | 1.2 | 1.3 | 3.9 |
+| logic | flucap | 1 | 0.5 |  |  | 0.5 |
+| top | flucap | 3 | 0.0 | 0.0 | 0.0 | 0.0 |
+| pump | chargepump | 3 | 1.0 | 0.9 | 1.0 | 2.9 |
+| capmult | capmult | 3 | 0.2 | 0.1 | 0.1 | 0.4 |
+| fault band_search | flucap | 1 | 0.7 |  |  | 0.7 |
+| fault mirror_gain | flucap | 3 | | | | 3.9 |
+| fault replica_inputs | flucap | 3 | | | | 2.3 |
 | fault capmult_via | capmult | 1 |  |  |  | 0.1 |
-| drc, lvs and pex of both drawn blocks | chargepump, capmult | 6 | | | | 0.7 |
-| every run but the loop | | 89 | | | | 141.9 |
+| drc, lvs and pex of both drawn blocks | chargepump, capmult | 6 | | | | 0.3 |
+| every run but the loop | | 92 | | | | 105.0 |
 
-The loop started at once and took 43.7 minutes, against the 80 that
+The loop started at once and took 26.3 minutes, against the 80 that
 architecture section 11 allows. The runs other than the loop took
-141.9 CPU minutes against 90, of which the flow took 18.8 and the faults
-16.4 (`ci_time` in `signoff/pending`).
+105.0 CPU minutes against 90 (`ci_time` in `signoff/pending`). The kit
+buffers on the PFD's outputs lengthen every deck that runs the PFD into the
+pump outside the loop by about a fifth: on this machine the offset run went
+from 35.5 to 42.5 s, the pump bench's edge run from 37.5 to 45.9 s, a model
+settling run from 112.7 to 142.4 s and the agree bench's transistor run from
+52.1 to 63.0 s (each deck of the CI run timed alone with and without the
+buffers). Applied to every run of these decks in CI, that is an estimated 8
+to 9 CPU minutes, not paid for. The
+whole loop ran the same 416 013 time points as before the buffers.
 
 ## 10 Files
 
@@ -601,7 +624,7 @@ The table below lists where each part of the design is kept.
 | `veriloga/` | the fitted oscillator of the model |
 | `benches/` | ngspice benches and the scripts that run them |
 | `flucap/` | measurement, fitting, loop and noise code |
-| `tests/` | pytest cases, the logic testbenches (`tests/logic/`) and planted faults (`tests/faults/`) |
+| `tests/` | pytest cases, their netlist inputs (`tests/cases/`), the logic testbenches (`tests/logic/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the copy of the specification table, open items |
 | `layout/` | the klayout.db scripts of the drawn blocks and the device shapes they share |
 | `doc/` | design review, design failures, crossings, figures and their generators (`doc/plots.py`, `doc/phase_noise.py`) |

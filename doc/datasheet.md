@@ -17,9 +17,9 @@ schematic or an extracted layout.
 
 | configuration | verdict      | run |
 |---------------|--------------|-----|
-| flucap        | SIGNOFF OPEN | commit bb37acd |
-| chargepump    | SIGNOFF PASS | commit bb37acd |
-| capmult       | SIGNOFF PASS | commit bb37acd |
+| flucap        | SIGNOFF OPEN | commit 77be56d |
+| chargepump    | SIGNOFF PASS | commit 77be56d |
+| capmult       | SIGNOFF PASS | commit 77be56d |
 
 ## 1 Description
 
@@ -47,7 +47,8 @@ controller through kit flops clocked by the reference. The block diagram is
 shown below.
 
 ```
- ref ─►┌─────┐ up/down ┌────────────┐ pump ┌─────────────────────┐ ctrl ┌──────────┐  ┌────────┐
+          ▲ up, down through kit buffers to the top's pins and flucap_ctrl
+ ref ─►┌──┴──┐ up/down ┌────────────┐ pump ┌─────────────────────┐ ctrl ┌──────────┐  ┌────────┐
        │ pfd ├────────►│ chargepump ├─────►│ filter R1 C2 R3     ├─────►│ vco+coil ├─►│ cmlbuf ├─► out_p/n
   fb ─►└─────┘         └────────────┘      │ zero ─► capmult     │      └────┬─────┘  └────────┘
    ▲                      ▲ trim, hold     └─────────────────────┘           │ tank_p/n
@@ -81,6 +82,7 @@ The analog top level (subcircuit flucap) has the pins listed below.
 | clk_mod              | out       | fb/2, the modulator clock |
 | ctrl_high            | out       | ctrl above vmid + 0.42 V, sampled on ref |
 | ctrl_low             | out       | ctrl below vmid - 0.42 V, sampled on ref |
+| up, down             | out       | PFD outputs through kit buffers, for the lock detector's phase window |
 | out_p, out_n         | out       | CML clock output, planned for 0.6 V differential into 150 fF a side |
 | vdd, vss             | supply    | 1.8 V ± 5 % and ground |
 
@@ -158,7 +160,7 @@ layout of the drawn pump and multiplier.
 | row                        | tt                                            | ss                                            | ff                                            | limit                     | status        | bench, source |
 |----------------------------|-----------------------------------------------|-----------------------------------------------|-----------------------------------------------|---------------------------|---------------|---------------|
 | power                      | 26.2 mW                                       |                                               |                                               | at most 50 mW             | met           | loop bench, extracted pump and multiplier, other blocks schematic |
-| lock_transistors           | 19.8 ps                                       |                                               |                                               | at most 100 ps            | met           | loop bench, extracted pump and multiplier, other blocks schematic |
+| lock_transistors           | 19.1 ps                                       |                                               |                                               | at most 100 ps            | met           | loop bench, extracted pump and multiplier, other blocks schematic |
 | lock_transistors_peak      | 179 ps                                        |                                               |                                               | at most 1600 ps           | met           | loop bench, extracted pump and multiplier, other blocks schematic |
 | cycles_count               | 0                                             | 0                                             | 0                                             | at most 0                 | met           | agree bench, extracted pump and multiplier, other blocks schematic |
 | cycles_sign                | 0                                             | 0                                             | 0                                             | at most 0                 | met           | agree bench, extracted pump and multiplier, other blocks schematic |
@@ -166,24 +168,25 @@ layout of the drawn pump and multiplier.
 | phase_margin               | 58.3 deg                                      | 60.0 deg                                      | 54.8 deg                                      | at least 50 deg           | met           | fit bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
 | jitter                     |                                               | 1.45 ps                                       |                                               | at most 2 ps              | met           | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
 | cold_start                 | 13.30 us                                      | 13.75 us                                      | 13.59 us                                      | at most 20 us             | met           | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
-| settle_error               | 45.2 ps                                       | 53.5 ps                                       | 14.4 ps                                       | at most 100 ps            | met           | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
-| settle_peak                | 235 ps                                        | 203 ps                                        | 281 ps                                        | at most 1600 ps           | met           | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
-| model_vctrl                | 4.69 %                                        | 6.98 %                                        | 5.85 %                                        | at most 20 %              | met           | agree bench, extracted pump and multiplier, other blocks schematic |
-| model_phase                | 3.01 %                                        | 2.98 %                                        | 17.34 %                                       | at most 20 %              | met           | agree bench, extracted pump and multiplier, other blocks schematic |
+| settle_error               | 41.8 ps                                       | 55.5 ps                                       | 13.5 ps                                       | at most 100 ps            | met           | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| settle_peak                | 232 ps                                        | 227 ps                                        | 266 ps                                        | at most 1600 ps           | met           | model bench, model fitted at the corner (pump and multiplier fitted on their extraction) |
+| model_vctrl                | 4.55 %                                        | 6.97 %                                        | 5.76 %                                        | at most 20 %              | met           | agree bench, extracted pump and multiplier, other blocks schematic |
+| model_phase                | 2.88 %                                        | 2.57 %                                        | 17.27 %                                       | at most 20 %              | met           | agree bench, extracted pump and multiplier, other blocks schematic |
 | range_low                  | 3.580 GHz                                     | 3.488 GHz                                     | 3.623 GHz                                     | at most 3.9 GHz           | met           | vco bench, schematic |
 | range_high                 | 4.517 GHz                                     | 4.548 GHz                                     | 4.415 GHz                                     | at least 4.1 GHz          | met           | vco bench, schematic |
 | band_overlap               | 343.8 %                                       | 316.1 %                                       | 352.1 %                                       | at least 30 %             | met           | vco bench, schematic |
 | band_reach                 | 54.0 MHz                                      | 61.6 MHz                                      | 44.1 MHz                                      | at least 40 MHz           | met           | vco bench, schematic |
-| ref_spur                   | -93.1 dBc                                     | -96.7 dBc                                     | -91.0 dBc                                     | at most -40 dBc           | met           | spur bench, extracted pump and multiplier, other blocks schematic |
-| ref_spur_stretch           | -93.1 dBc                                     | -96.7 dBc                                     | -91.0 dBc                                     | at most -45 dBc (stretch) | met (stretch) | spur bench, extracted pump and multiplier, other blocks schematic |
-| static_phase_error         | 32.3 ps worst, 0.0 to 32.3 ps over 16 seeds   |                                               |                                               | at most 100 ps            | met           | offset bench, extracted pump and multiplier, other blocks schematic |
-| static_phase_error_corners | 1.9 ps                                        | 7.2 ps                                        | 1.7 ps                                        | at most 100 ps            | met           | offset bench, extracted pump and multiplier, other blocks schematic |
+| ref_spur                   | -93.0 dBc                                     | -96.7 dBc                                     | -91.1 dBc                                     | at most -40 dBc           | met           | spur bench, extracted pump and multiplier, other blocks schematic |
+| ref_spur_stretch           | -93.0 dBc                                     | -96.7 dBc                                     | -91.1 dBc                                     | at most -45 dBc (stretch) | met (stretch) | spur bench, extracted pump and multiplier, other blocks schematic |
+| static_phase_error         | 59.7 ps worst, 1.2 to 59.7 ps over 16 seeds   |                                               |                                               | at most 100 ps            | met           | offset bench, extracted pump and multiplier, other blocks schematic |
+| static_phase_error_corners | 3.4 ps                                        | 9.1 ps                                        | 2.4 ps                                        | at most 100 ps            | met           | offset bench, extracted pump and multiplier, other blocks schematic |
 | duty_cycle                 | 49.62 % worst, 49.62 to 50.26 % over 10 seeds | 49.48 % worst, 49.48 to 50.29 % over 10 seeds | 49.69 % worst, 49.69 to 50.21 % over 10 seeds | 48 to 52 %                | met           | buffer bench, schematic |
 | logic_bench                | 0                                             |                                               |                                               | at most 0                 | met           | logic bench, RTL |
 | logic_reset                | 0                                             |                                               |                                               | at most 0                 | met           | logic bench, RTL |
 | logic_setup                | -1.924 ns                                     |                                               |                                               | at least 0 ns             | missed        | flow bench, routed logic |
 | logic_hold                 | -0.161 ns                                     |                                               |                                               | at least 0 ns             | missed        | flow bench, routed logic |
 | logic_route                | 0                                             |                                               |                                               | at most 0                 | met           | flow bench, routed logic |
+| top_controller_pins        | 0                                             | 0                                             | 0                                             | at most 0                 | met           | top bench, top netlist |
 | drift_fixed_band           | -7.5 MHz                                      | 12.1 MHz                                      | 2.6 MHz                                       | at least 0 MHz            | missed        | drift bench, schematic |
 | match                      | 0.21 %                                        | 0.33 %                                        | 0.15 %                                        | at most 2 %               | met           | pump bench, extracted layout |
 | capacitance                | 167.1 pF                                      | 186.3 pF                                      | 148.8 pF                                      | 128 to 192 pF             | met           | capmult bench, extracted layout |
@@ -219,6 +222,7 @@ Each row is defined as follows.
 | logic_setup                | worst setup slack at the slow and fast corners with a 5% derate, routed |
 | logic_hold                 | worst hold slack at the slow and fast corners with a 5% derate, routed |
 | logic_route                | detailed-route and antenna violations of the routed logic |
+| top_controller_pins        | controller inputs from the analog blocks (up, down, clk_mod, ctrl_high, ctrl_low) that are not pins of the top carried from their source net, directly or through kit buffers (netlist) |
 | drift_fixed_band           | smallest distance of 3.90, 4.00 and 4.10 GHz inside vmid +- 0.4 V of the band calibrated at the corner's temperature and supply, from -40 to 125 C and 1.71 to 1.89 V at fixed band (transistors) |
 | match                      | up and down current at code 8 over the control range, on the drawn and extracted pump |
 | capacitance                | effective capacitance (1+M)Ci at 0.7 MHz on the drawn and extracted multiplier; the MIM alone spreads 11 to 12% each way at the cap corners (179.8 pF on the schematic at ss) |
@@ -254,13 +258,13 @@ are listed below.
 
 | corner | cold start, 3.90 / 4.10 GHz | settling mean, fb early / late | settling peak, worst |
 |--------|-----------------------------|--------------------------------|----------------------|
-| tt     | 13.30 / 13.30 us            | 13.6 / -45.2 ps                | 235 ps |
-| ss     | 13.75 / 13.44 us            | 53.5 / -25.9 ps                | 203 ps |
-| ff     | 13.40 / 13.59 us            | -14.4 / -12.6 ps               | 281 ps |
+| tt     | 13.30 / 13.30 us            | 13.8 / -41.8 ps                | 232 ps |
+| ss     | 13.75 / 13.44 us            | 55.5 / -24.4 ps                | 227 ps |
+| ff     | 13.40 / 13.59 us            | -11.2 / -13.5 ps               | 266 ps |
 
 The whole transistor loop (loop bench at tt, extracted pump and multiplier,
 other blocks schematic) starts from its preset codes with about 1 ns of
-phase error and settles to a mean phase error of 19.8 ps over the final 64
+phase error and settles to a mean phase error of 19.1 ps over the final 64
 reference cycles, with a peak of 179 ps over the final 256. A lock transient
 of the same loop is shown below, with ctrl as its mean over each reference
 cycle. It is drawn by doc/plots.py from a `signoff sim` of the loop bench at
@@ -302,9 +306,9 @@ multiplier, other blocks schematic). Its stretch limit is at most -45 dBc.
 
 | corner | reference spur | limit |
 |--------|----------------|-------|
-| tt     | -93.1 dBc      | at most -40 dBc |
+| tt     | -93.0 dBc      | at most -40 dBc |
 | ss     | -96.7 dBc      | at most -40 dBc |
-| ff     | -91.0 dBc      | at most -40 dBc |
+| ff     | -91.1 dBc      | at most -40 dBc |
 
 The output phase noise by source is shown below. It was drawn from the
 budget bench at ss on the schematic blocks before the layout, and is an
@@ -441,9 +445,9 @@ Each configuration's run ended with the verdict below.
 
 | configuration | verdict      | run |
 |---------------|--------------|-----|
-| flucap        | SIGNOFF OPEN | commit bb37acd |
-| chargepump    | SIGNOFF PASS | commit bb37acd |
-| capmult       | SIGNOFF PASS | commit bb37acd |
+| flucap        | SIGNOFF OPEN | commit 77be56d |
+| chargepump    | SIGNOFF PASS | commit 77be56d |
+| capmult       | SIGNOFF PASS | commit 77be56d |
 
 Every row that is not met, every part not yet built and the project's own
 open items stand in the pending list with their reason, which is listed

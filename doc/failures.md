@@ -358,6 +358,12 @@ before) at tt, and skews of 9.88 and 8.19 ps at ss cold and ff hot at 1.71 V
 (9.24 and 8.22 before). The pins carry the PFD's pulses less the buffers'
 edge difference: after a 1 ns step at tt the widest pulse is 1140 ps on down
 against 1186 ps at the PFD, and 108 ps on up against 187 ps (agree bench).
+The buffers lengthen the offset bench's run at tt from 35.5 to 42.5 s. Left
+without the logic's input cells it took 42.1 s, and without the spare pair
+41.7 s, so neither is worth its loss of fidelity. They also move the
+mismatch that each fixed seed draws for the multiplier, which is drawn after
+them in the deck: seed 10 reads 59.7 ps in the CI run of commit 77be56d,
+11.7 ps without the buffers and 9.4 ps with them after the multiplier.
 
 ## 6 Oscillator and output buffer
 

@@ -1110,10 +1110,10 @@ Calibration fails, and cal_fail is asserted with one of the causes below.
 
 {causes}
 
-The controller is verified by a self-checking Verilator testbench closed
-around a behavioural loop, calibration failure cases included, and by a
-reset test in Icarus, and its timing and routing come from the OpenROAD
-flow. Its rows are listed below.
+The controller runs in a self-checking Verilator testbench of 33 named
+checks closed around a behavioural loop (README section 4), calibration
+failure cases included, and in a reset test in Icarus. Its timing and
+routing come from the OpenROAD flow. Its rows are listed below.
 
 {logic}"""
 

@@ -426,10 +426,10 @@ Calibration fails, and cal_fail is asserted with one of the causes below.
 | dead divided clock      | 2    | a count reads under half the target |
 | no lock                 | 3    | acquisition times out three times, a loss of lock within 1024 cycles counting as one |
 
-The controller is verified by a self-checking Verilator testbench closed
-around a behavioural loop, calibration failure cases included, and by a
-reset test in Icarus, and its timing and routing come from the OpenROAD
-flow. Its rows are listed below.
+The controller runs in a self-checking Verilator testbench of 33 named
+checks closed around a behavioural loop (README section 4), calibration
+failure cases included, and in a reset test in Icarus. Its timing and
+routing come from the OpenROAD flow. Its rows are listed below.
 
 | row         | figure    | limit         | bench, source |
 |-------------|-----------|---------------|---------------|
@@ -463,4 +463,4 @@ below as it stood when this datasheet was generated.
 | capmult_leak_crossing        | the multiplier's input current changes by 65.5 nA over vmid +- 0.4 V at ff, 125 C, 1.71 V on the extracted multiplier (62.0 nA on the schematic) against the planned 20 nA, because the bias cell gives 7.6 uA there and XMPOC leaves saturation at vmid + 0.4 V; best 17.8 nA on the schematic with 96 um pmos units, which put node A's settle at 1.0 us at ss (three attempts in doc/failures.md) |
 | capmult_offset               | the multiplier's input offset is 2.25 uA at 3 sigma over 16 seeds at tt (capmult bench, schematic) against the 2 uA of the offset budget; best 1.87 uA with 80 um pmos units and 1.25 times M1's area, which put wc3 at ss near 51 MHz extracted and node A's settle at 943 ns (three attempts in doc/failures.md); the static phase error rows carry its effect |
 | loop_op_margin               | the whole loop's operating point needs true gmin stepping at tt and ff (dynamic gmin at ss); from the zero start Newton diverges in the pump's replica amplifier, the bias loops and the divider, source stepping meets a singular matrix at xdivider.xcml.clk_n and fails at ss, and with KLU a nodeset of every node at ff still leaves a 54 uA cycle in the supply current (Sparse converges in 26 iterations); best Newton alone at tt and ss (three attempts in doc/failures.md); the bench turns off ngspice's transient operating point, so a failure stops at once |
-| ci_time                      | the two-core CI run (taskset -c 0,1, clean clone of bb37acd, empty HOME) took 98 minutes 28 seconds against 110, and the loop 43.7 minutes against 80, but the runs other than the loop took 141.9 CPU minutes against the 90 of architecture section 11: model 31.1, flow 18.8, offset 16.6, faults 16.4, agree 12.8, spur 10.8 (four attempts in doc/failures.md) |
+| ci_time                      | the two-core CI run (taskset -c 0,1, clean clone of 77be56d, empty HOME) took 71 minutes 12 seconds against 110, and the loop 26.3 minutes against 80, but the runs other than the loop took 105.0 CPU minutes against the 90 of architecture section 11: model 26.5, offset 15.1, flow 12.6, spur 9.6, agree 8.6, faults 6.9; the kit buffers on the PFD's outputs add an estimated 8 to 9 of them, because every deck that runs the PFD into the pump outside the loop runs about a fifth longer (four attempts in doc/failures.md; the run of bb37acd on a slower machine took 98 minutes 28 seconds) |

@@ -13,19 +13,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+from flucap import toppins  # noqa: E402
 
 T_REF = 6.4e-9
 
 
-def subckt_ports(text, name):
-    joined = re.sub(r"\n\+", " ", text)
-    found = re.search(rf"(?m)^\.subckt {name} (.*)$", joined)
-    assert found, f"no subckt {name}"
-    return found[1].split()
-
-
 def test_bench_instance_follows_top_ports():
-    ports = subckt_ports((ROOT / "cells" / "flucap.spice").read_text(), "flucap")
+    ports = toppins.subckt_ports((ROOT / "cells" / "flucap.spice").read_text())["flucap"]
     instance = re.search(r"(?m)^xpll (.*)$", re.sub(r"\n\+", " ", loop.whole_loop()))[1].split()
     assert instance[-1] == "flucap"
     assert instance[:-1] == [{"vss": "0"}.get(port, port) for port in ports]

@@ -426,8 +426,8 @@ Calibration fails, and cal_fail is asserted with one of the causes below.
 | dead divided clock      | 2    | a count reads under half the target |
 | no lock                 | 3    | acquisition times out three times, a loss of lock within 1024 cycles counting as one |
 
-The controller runs in a self-checking Verilator testbench of 33 named
-checks closed around a behavioural loop (README section 4), calibration
+The controller runs in a self-checking Verilator testbench of named checks
+closed around a behavioural loop (listed in README section 4), calibration
 failure cases included, and in a reset test in Icarus. Its timing and
 routing come from the OpenROAD flow. Its rows are listed below.
 
